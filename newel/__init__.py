@@ -1,0 +1,1 @@
+# NEWEL bench and measurement code

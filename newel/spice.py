@@ -1,0 +1,147 @@
+# Running ngspice decks
+
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICE = ROOT / "spice"
+
+# Parents are included by the decks, never listed as cells
+PARENTS = ["tx_serializer", "tx_driver", "dqs_tree"]
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+FAILURE = re.compile(r"(simulation\(s\) aborted|^Error|error:|singular matrix|timestep too small|"
+                     r"could not find|unknown subckt|no such vector)", re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner that signoff (or a developer's environment) names."""
+    missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+               if not os.environ.get(key)]
+    if missing:
+        raise SimulationError("not set: " + " ".join(missing))
+    return {
+        "name": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "header": os.environ["SIGNOFF_HEADER"],
+    }
+
+
+def model_lines():
+    """Models and cells: the corner header, the leaf cells, then the parents."""
+    lines = [f".include {corner()['header']}"]
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist:
+        lines.append(f".include {netlist}")
+    else:
+        leaves = sorted(path for path in SPICE.glob("*.spice") if path.stem not in PARENTS)
+        lines += [f".include {path}" for path in leaves]
+    for parent in PARENTS:
+        path = SPICE / f"{parent}.spice"
+        if path.exists():
+            lines.append(f".include {path}")
+    return lines
+
+
+def run_folder():
+    base = os.environ.get("SIGNOFF_DIR") or os.environ.get("NEWEL_RUN_DIR") or str(ROOT / "build" / "runs")
+    folder = Path(base)
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def simulate(name, title, body, folder=None, need=(), models=True):
+    """Run one deck in its own folder and return the figures it printed as name = value.
+
+    body holds the circuit and its own .control block. Every name in need must be printed,
+    otherwise the run counts as failed.
+    """
+    folder = Path(folder or run_folder()) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    lines = [title]
+    if models:
+        lines += model_lines()
+    deck = "\n".join(lines) + "\n" + body.rstrip() + "\n.end\n"
+    (folder / "deck.sp").write_text(deck)
+
+    # Run with one thread, in the run's own folder
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {folder / 'run.log'}")
+    failure = FAILURE.search(log)
+    if failure:
+        raise SimulationError(f"{name}: '{failure.group(0)}' in {folder / 'run.log'}")
+
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    absent = [key for key in need if key.lower() not in figures]
+    if absent:
+        raise SimulationError(f"{name}: no value for {', '.join(absent)}, see {folder / 'run.log'}")
+    figures["_folder"] = folder
+    return figures
+
+
+def simulate_many(jobs, workers=None):
+    """Run (name, title, body, need) jobs side by side, one ngspice thread each, results in order."""
+    workers = workers or int(os.environ.get("NEWEL_JOBS", "4"))
+    with ThreadPoolExecutor(workers) as pool:
+        futures = [pool.submit(simulate, name, title, body, None, need) for name, title, body, need in jobs]
+        return [future.result() for future in futures]
+
+
+def read_table(path):
+    """Columns written by wrdata with wr_singlescale and wr_vecnames, as a dict of lists."""
+    import numpy
+
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"no data file {path}")
+    with open(path) as stream:
+        names = stream.readline().split()
+    data = numpy.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names):
+        raise SimulationError(f"{path}: {len(names)} names for {data.shape[1]} columns")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def subcircuit_body(text, cell):
+    """Device lines of one subcircuit, comments and blank lines dropped."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or line.lstrip().startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = True
+            continue
+        if inside and words[0].lower() == ".ends":
+            return lines
+        if inside:
+            lines.append(" ".join(line.split(";")[0].split()))
+    raise SimulationError(f"no subcircuit {cell}")
+
+
+def is_extracted(cell):
+    """1 when the cell simulated is not its schematic under spice/, else 0."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        return 0
+    simulated = subcircuit_body(Path(netlist).read_text(), cell)
+    schematic = subcircuit_body((SPICE / f"{cell}.spice").read_text(), cell)
+    return 0 if simulated == schematic else 1
