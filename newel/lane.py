@@ -20,6 +20,9 @@ FIRST_WORD_PS = 12000
 WORDS = 24
 TAIL_WORDS = 4
 
+# Largest time step; edges are resolved by the truncation-error control below it
+STEP_PS = 20
+
 # Supplies of the lane, and the share of each charged to one DQ
 SUPPLIES = {"vdd_dq_tx": 1.0, "vddq_dq_tx": 1.0, "vdd_dq_rx": 1.0, "vddq_dq_rx": 1.0,
             "vdd_dqs_tx": 1 / 8, "vddq_dqs_tx": 1 / 8, "vdd_dqs_rx": 1 / 8, "vddq_dqs_rx": 1 / 8}
@@ -141,9 +144,10 @@ def run(codes, tx_latency_ps, name="lane"):
     probes = ["v(rx_dq)", "v(vref)", "v(word_clk)"] + [f"v(q{bit})" for bit in range(8)]
     currents = [f"i(v{supply})" for supply in SUPPLIES]
     body = "\n".join(lines) + f"""
+.options klu
 .control
 save {' '.join(probes + currents)}
-tran 10p {stop_ps}p
+tran {STEP_PS}p {stop_ps}p
 set wr_singlescale
 set wr_vecnames
 wrdata lane.txt {' '.join(probes + currents)}
@@ -210,9 +214,10 @@ def path_delays(codes, name="path_delays"):
     probes = ["v(tx_dq)", "v(tx_dqs_t)", "v(rx_dqs_t)", "v(rx_dqs_c)", "v(slicer_in)", "v(vref)",
               "v(strobe)", "v(strobe_delayed)", "v(clk0)"]
     body = "\n".join(lines) + f"""
+.options klu
 .control
 save {' '.join(probes)}
-tran 10p {stop_ps}p
+tran {STEP_PS}p {stop_ps}p
 set wr_singlescale
 set wr_vecnames
 wrdata paths.txt {' '.join(probes)}
@@ -234,13 +239,13 @@ quit
 
     # DQS: transmit pad, receive pads, receiver, delay line, tree
     dqs_tx = first_rise(time, table["v(tx_dqs_t)"], pad_mid, dq_tx - 100e-12)
-    dqs_rx = first_rise(time, table["v(rx_dqs_t)"] - table["v(rx_dqs_c)"], 0.0, dqs_tx)
+    # The strobe toggles from the start, so its receive edge is looked for one DQ flight later
+    dqs_rx = first_rise(time, table["v(rx_dqs_t)"] - table["v(rx_dqs_c)"], 0.0, dqs_tx + (dq_in - dq_tx) - 250e-12)
     strobe = first_rise(time, table["v(strobe)"], vdd / 2, dqs_rx)
     delayed = first_rise(time, table["v(strobe_delayed)"], vdd / 2, strobe)
     clock = first_rise(time, table["v(clk0)"], vdd / 2, delayed)
     return {"dq_path_delay_ps": (dq_in - dq_tx) * 1e12, "dqs_path_delay_ps": (clock - dqs_tx) * 1e12,
-            "dq_channel_delay_ps": (dq_in - dq_tx) * 1e12, "dqs_channel_delay_ps": (dqs_rx - dqs_tx) * 1e12,
-            "strobe_skew_ps": (clock - dq_in) * 1e12}
+            "dqs_pad_to_pad_ps": (dqs_rx - dqs_tx) * 1e12, "strobe_skew_ps": (clock - dq_in) * 1e12}
 
 
 def dqs_code(delays_ps, strobe_skew_ps):
