@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SPICE = ROOT / "spice"
 
 # Parents are included by the decks, never listed as cells
-PARENTS = ["tx_serializer", "tx_driver", "dqs_tree"]
+PARENTS = ["tx_serializer", "tx_driver", "rx_odt", "dqs_tree"]
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
 
