@@ -15,10 +15,10 @@ LAUNCH_PS = 200
 DATA_SEED = 0x7F
 AGGRESSOR_SEED = 0x35
 LOAD_PS = 1000
-RESET_RELEASE_PS = 9000
-FIRST_WORD_PS = 12000
+RESET_RELEASE_PS = 8000
+FIRST_WORD_PS = 10000
 WORDS = 24
-TAIL_WORDS = 4
+TAIL_WORDS = 3
 
 # Largest time step; edges are resolved by the truncation-error control below it
 STEP_PS = 20

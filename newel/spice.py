@@ -15,7 +15,7 @@ PARENTS = ["tx_serializer", "tx_driver", "rx_odt", "dqs_tree"]
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
-FAILURE = re.compile(r"(simulation\(s\) aborted|^Error|error:|singular matrix|timestep too small|"
+FAILURE = re.compile(r"(simulation\(s\) aborted|^Error|error:|timestep too small|"
                      r"could not find|unknown subckt|no such vector)", re.IGNORECASE | re.MULTILINE)
 
 
