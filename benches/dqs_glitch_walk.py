@@ -53,7 +53,9 @@ def main():
         job, window = segment_job(index, codes[bounds[index]:bounds[index + 1] + 1], bounds[index])
         jobs.append(job)
         windows.append(window)
-        print(f"walk: part {index} at {name}, codes {codes[bounds[index]]} to {codes[bounds[index + 1]]}, "
+        part = codes[bounds[index]:bounds[index + 1] + 1]
+        turn = f" by {max(part)}" if max(part) not in (part[0], part[-1]) else ""
+        print(f"walk: part {index} at {name}, codes {part[0]} to {part[-1]}{turn}, "
               f"{bounds[index + 1] - bounds[index]} loads", flush=True)
 
     try:
