@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 # Receive-pad eye plot
 #
-# Generates doc/eye_tt.png from the wrdata table of a lane run (lane.txt), by default the
+# Generates doc/eye_tt.png from the wrdata table of a lane run (table.txt), by default the
 # one that `make lane CORNER=tt` leaves under build/.
 
 import argparse
@@ -32,9 +32,9 @@ def main():
     if arguments.table:
         path = Path(arguments.table)
     else:
-        found = sorted(ROOT.glob("build/**/lane/lane.txt"), key=lambda item: item.stat().st_mtime)
+        found = sorted(ROOT.glob("build/**/lane*/table.txt"), key=lambda item: item.stat().st_mtime)
         if not found:
-            print("plot_eye: no lane.txt under build/; run make lane CORNER=tt first", file=sys.stderr)
+            print("plot_eye: no lane table under build/; run make lane CORNER=tt first", file=sys.stderr)
             return 1
         path = found[-1]
     print(f"plot_eye: reading {path}")

@@ -23,6 +23,9 @@ TAIL_WORDS = 3
 # Largest time step; edges are resolved by the truncation-error control below it
 STEP_PS = 20
 
+# Supply ramp of the power-up start
+RAMP_PS = 500
+
 # Supplies of the lane, and the share of each charged to one DQ
 SUPPLIES = {"vdd_dq_tx": 1.0, "vddq_dq_tx": 1.0, "vdd_dq_rx": 1.0, "vddq_dq_rx": 1.0,
             "vdd_dqs_tx": 1 / 8, "vddq_dqs_tx": 1 / 8, "vdd_dqs_rx": 1 / 8, "vddq_dqs_rx": 1 / 8}
@@ -57,13 +60,13 @@ def source(name, bits, start_ps, bit_ps, source_ohm=SOURCE_OHM):
     return [f"vsrc_{name} src_{name} 0 pwl({' '.join(points)})", f"rsrc_{name} src_{name} {name} {source_ohm}"]
 
 
-def front_end(codes):
+def front_end(codes, ramp=False):
     """Supplies, clocks, codes, both transmitters, pads, channel, termination and strobe path."""
     lines = [f".include {spice.ROOT / 'benches' / 'channel.spice'}"]
 
     # Supplies, one per group so the energy can be split
-    lines += [f"v{name} {name} 0 {{vdd}}" for name in SUPPLIES]
-    lines.append("vvdd_bench vdd_bench 0 {vdd}")
+    level = f"pwl(0 0 {RAMP_PS}p {{vdd}})" if ramp else "{vdd}"
+    lines += [f"v{name} {name} 0 {level}" for name in list(SUPPLIES) + ["vdd_bench"]]
 
     # Bench clocks, phase aligned
     lines += clock("clk250", 4000) + clock("clk500", 2000) + clock("clk1g", 1000)
@@ -131,6 +134,39 @@ def receiver(codes):
     return lines
 
 
+def transient(name, title, codes, lines, probes, stop_ps):
+    """Run a lane deck and return its table of probes.
+
+    Where ngspice finds no operating point, the deck is run again from power-up: the supplies
+    ramp from zero, Vref starts at its ladder value, and every other node starts at 0 V.
+    """
+    def body(ramp):
+        deck = front_end(codes, ramp) + receiver(codes) + lines
+        if ramp:
+            deck.append(f".ic v(vref)={{vdd*(0.6+0.325*{codes['vref_code']}/63)}}")
+        return "\n".join(deck) + f"""
+.options klu
+.control
+save {' '.join(probes)}
+tran {STEP_PS}p {stop_ps}p{' uic' if ramp else ''}
+set wr_singlescale
+set wr_vecnames
+wrdata table.txt {' '.join(probes)}
+echo run_done = 1
+quit
+.endc
+"""
+    try:
+        result = spice.simulate(name, title, body(False), need=["run_done"])
+    except spice.SimulationError:
+        log = spice.run_folder() / name / "run.log"
+        if not log.exists() or "operating point could not be simulated" not in log.read_text():
+            raise
+        print(f"lane: no operating point for {name}, so it is run again from power-up", flush=True)
+        result = spice.simulate(f"{name}_power_up", title + ", from power-up", body(True), need=["run_done"])
+    return spice.read_table(result["_folder"] / "table.txt")
+
+
 def run(codes, tx_latency_ps, name="lane"):
     """Simulate the lane with PRBS7 and return its errors, eye and energy."""
     sent_bits = prbs7(WORDS * 8, seed=DATA_SEED)
@@ -138,25 +174,12 @@ def run(codes, tx_latency_ps, name="lane"):
     first_ps = FIRST_WORD_PS - WORD_PS
     stop_ps = FIRST_WORD_PS + (WORDS + TAIL_WORDS) * WORD_PS
 
-    lines = front_end(codes) + receiver(codes)
+    lines = []
     for bit in range(8):
         lines += source(f"dq_d{bit}", [word[bit] for word in words], first_ps + LAUNCH_PS, WORD_PS)
     probes = ["v(rx_dq)", "v(vref)", "v(word_clk)"] + [f"v(q{bit})" for bit in range(8)]
-    currents = [f"i(v{supply})" for supply in SUPPLIES]
-    body = "\n".join(lines) + f"""
-.options klu
-.control
-save {' '.join(probes + currents)}
-tran {STEP_PS}p {stop_ps}p
-set wr_singlescale
-set wr_vecnames
-wrdata lane.txt {' '.join(probes + currents)}
-echo lane_done = 1
-quit
-.endc
-"""
-    result = spice.simulate(name, "NEWEL lane, PRBS7 at 2 Gb/s", body, need=["lane_done"])
-    table = spice.read_table(result["_folder"] / "lane.txt")
+    probes += [f"i(v{supply})" for supply in SUPPLIES]
+    table = transient(name, "NEWEL lane, PRBS7 at 2 Gb/s", codes, lines, probes, stop_ps)
     return analyse(table, sent_bits, tx_latency_ps)
 
 
@@ -208,25 +231,12 @@ def path_delays(codes, name="path_delays"):
     words = [[0] * 8] + [[1, 0] * 4] * 4
     first_ps = FIRST_WORD_PS - WORD_PS
     stop_ps = FIRST_WORD_PS + 4 * WORD_PS
-    lines = front_end(probe_codes) + receiver(probe_codes)
+    lines = []
     for bit in range(8):
         lines += source(f"dq_d{bit}", [word[bit] for word in words], first_ps + LAUNCH_PS, WORD_PS)
     probes = ["v(tx_dq)", "v(tx_dqs_t)", "v(rx_dqs_t)", "v(rx_dqs_c)", "v(slicer_in)", "v(vref)",
               "v(strobe)", "v(strobe_delayed)", "v(clk0)"]
-    body = "\n".join(lines) + f"""
-.options klu
-.control
-save {' '.join(probes)}
-tran {STEP_PS}p {stop_ps}p
-set wr_singlescale
-set wr_vecnames
-wrdata paths.txt {' '.join(probes)}
-echo paths_done = 1
-quit
-.endc
-"""
-    result = spice.simulate(name, "NEWEL lane path delays at delay code 0", body, need=["paths_done"])
-    table = spice.read_table(result["_folder"] / "paths.txt")
+    table = transient(name, "NEWEL lane path delays at delay code 0", probe_codes, lines, probes, stop_ps)
     time = table["time"]
     vdd = spice.corner()["vdd"]
 
