@@ -251,9 +251,9 @@ def slicer_trim(mismatch=False):
         _sample.update(lines="", prefix="")
 
     def measure(codes, label):
-        todo = [code for code in codes if code not in known]
-        if todo:
-            known.update(thresholds(todo, label, bands))
+        missing = [code for code in codes if code not in known]
+        if missing:
+            known.update(thresholds(missing, label, bands))
         return {code: known[code] for code in codes}
 
     # Offset with no net trim
