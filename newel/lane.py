@@ -23,8 +23,9 @@ TAIL_WORDS = 3
 # Largest time step; edges are resolved by the truncation-error control below it
 STEP_PS = 20
 
-# Supply ramp of the power-up start
+# Supply ramp of the power-up start, and the supplies already on
 RAMP_PS = 500
+SETTLED = ("vdd_dq_rx", "vddq_dq_rx")
 
 # Supplies of the lane, and the share of each charged to one DQ
 SUPPLIES = {"vdd_dq_tx": 1.0, "vddq_dq_tx": 1.0, "vdd_dq_rx": 1.0, "vddq_dq_rx": 1.0,
@@ -65,8 +66,10 @@ def front_end(codes, ramp=False):
     lines = [f".include {spice.ROOT / 'benches' / 'channel.spice'}"]
 
     # Supplies, one per group so the energy can be split
-    level = f"pwl(0 0 {RAMP_PS}p {{vdd}})" if ramp else "{vdd}"
-    lines += [f"v{name} {name} 0 {level}" for name in list(SUPPLIES) + ["vdd_bench"]]
+    # From power-up, the DQ receiver is already on, so Vref is settled
+    for name in list(SUPPLIES) + ["vdd_bench"]:
+        level = f"pwl(0 0 {RAMP_PS}p {{vdd}})" if ramp and name not in SETTLED else "{vdd}"
+        lines.append(f"v{name} {name} 0 {level}")
 
     # Bench clocks, phase aligned
     lines += clock("clk250", 4000) + clock("clk500", 2000) + clock("clk1g", 1000)
@@ -137,18 +140,17 @@ def receiver(codes):
 def transient(name, title, codes, lines, probes, stop_ps):
     """Run a lane deck and return its table of probes.
 
-    Where ngspice finds no operating point, the deck is run again from power-up: the supplies
-    ramp from zero, Vref starts at its ladder value, and every other node starts at 0 V.
+    Where ngspice finds no operating point, the deck is run again from power-up: the operating
+    point is taken with only the DQ receiver's supplies on, so Vref is settled, and the other
+    supplies ramp up from 0 V at the start of the transient.
     """
     def body(ramp):
         deck = front_end(codes, ramp) + receiver(codes) + lines
-        if ramp:
-            deck.append(f".ic v(vref)={{vdd*(0.6+0.325*{codes['vref_code']}/63)}}")
         return "\n".join(deck) + f"""
 .options klu
 .control
 save {' '.join(probes)}
-tran {STEP_PS}p {stop_ps}p{' uic' if ramp else ''}
+tran {STEP_PS}p {stop_ps}p
 set wr_singlescale
 set wr_vecnames
 wrdata table.txt {' '.join(probes)}
