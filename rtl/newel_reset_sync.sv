@@ -1,0 +1,21 @@
+// Reset synchroniser
+
+module newel_reset_sync (
+  input  logic clock,
+  input  logic reset_n,
+  output logic synced_reset_n
+);
+
+  logic first;
+
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n) begin
+      first          <= 1'b0;
+      synced_reset_n <= 1'b0;
+    end else begin
+      first          <= 1'b1;
+      synced_reset_n <= first;
+    end
+  end
+
+endmodule

@@ -1,0 +1,771 @@
+// Training sequencer
+
+module newel_sequencer #(
+  parameter int Pins     = 8,
+  parameter int Latency  = 8,
+  parameter int Dwell    = 3,
+  parameter int Settle   = 2,
+  parameter int Sync     = 3,
+  parameter int TrimWait = 8,
+  parameter int MinRun   = 4
+) (
+  input  logic        clock,
+  input  logic        reset_n,
+
+  input  logic        start,
+  input  logic        wake,
+  input  logic [11:0] timeout,
+
+  // Codes now applied
+  input  logic [6:0]  code_dqs,
+  input  logic [2*Pins-1:0][5:0] code_trim,
+
+  // Receive path
+  input  logic [Pins-1:0][15:0] raw_word,
+  input  logic [Pins-1:0]       word_error,
+  input  logic [Pins-1:0][15:0] aligned,
+  input  logic [Pins-1:0]       marker_found,
+  input  logic [Pins-1:0][3:0]  marker_rotation,
+
+  // ZQ comparator
+  input  logic        zq_out,
+  output logic        zq_clock,
+  output logic        zq_swap,
+  output logic [1:0]  zq_select,
+
+  // Register writes
+  output logic        pullup_write,
+  output logic        pulldown_write,
+  output logic        odt_write,
+  output logic        vref_write,
+  output logic        dqs_write,
+  output logic        edges_write,
+  output logic [2*Pins-1:0] trim_write,
+  output logic        framing_write,
+  output logic [5:0]  zq_value,
+  output logic [5:0]  vref_value,
+  output logic [6:0]  dqs_value,
+  output logic [6:0]  left_edge,
+  output logic [6:0]  right_edge,
+  output logic [2*Pins-1:0][5:0] trim_value,
+  output logic [Pins-1:0][3:0] rotation_value,
+  output logic [Pins-1:0][1:0] word_delay_value,
+
+  // Analog and data path control
+  output logic        calibrate,
+  output logic        driver_enable,
+  output logic [1:0]  transmit_source,
+  output logic        divider_reset,
+  output logic        fifo_restart,
+
+  // Status
+  output logic        done,
+  output logic        valid,
+  output logic        error,
+  output logic        timed_out,
+  output logic [3:0]  failed_state,
+  output logic [3:0]  state
+);
+
+  typedef enum logic [3:0] {
+    Idle       = 4'd0,
+    Prepare    = 4'd1,
+    ZqPullup   = 4'd2,
+    ZqPulldown = 4'd3,
+    ZqOdt      = 4'd4,
+    Trim       = 4'd5,
+    DqsScan    = 4'd6,
+    DqsMove    = 4'd7,
+    VrefScan   = 4'd8,
+    Rephase    = 4'd9,
+    Framing    = 4'd10,
+    WakeScan   = 4'd11,
+    WakeBisect = 4'd12,
+    Wake       = 4'd13
+  } state_t;
+
+  localparam logic [1:0] SourceData    = 2'd0;
+  localparam logic [1:0] SourcePrbs    = 2'd1;
+  localparam logic [1:0] SourceFraming = 2'd2;
+
+  // ZQ step phases: settle, clock the comparator, wait out its synchroniser, then swap
+  localparam int ZqClockA = Settle;
+  localparam int ZqReadA  = ZqClockA + 1 + Sync;
+  localparam int ZqClockB = ZqReadA + Settle;
+  localparam int ZqReadB  = ZqClockB + 1 + Sync;
+
+  localparam int TrimCountStart = 1 + Latency + 2;
+  localparam int TrimCountEnd   = TrimCountStart + TrimWait;
+  localparam int TrimHalf       = 4 * TrimWait;
+
+  localparam int FramingObserve = Latency + 4;
+  localparam int FramingVerify  = FramingObserve + 12;
+
+  // History of what each clock sampled, so that a count arriving Latency clocks later is
+  // credited to the code that produced it
+  typedef struct packed {
+    logic       count;
+    logic       last;
+    logic [6:0] code;
+  } sample_t;
+
+  state_t  current;
+  state_t  return_state;
+  sample_t history [Latency];
+  logic [11:0] state_clocks;
+  logic [5:0]  phase;
+  logic [2:0]  bit_index;
+  logic [5:0]  zq_code;
+  logic        decision_a;
+  logic        zq_first;
+  logic        zq_synced;
+  logic        full_training;
+
+  // Scans
+  logic [6:0]  scan_code;
+  logic [1:0]  dwell_position;
+  logic        issuing;
+  logic        sample_failed;
+  logic        seen_fail;
+  logic        in_run;
+  logic        run_found;
+  logic [6:0]  run_first;
+  logic [6:0]  run_last;
+  logic [6:0]  fail_before;
+  logic [6:0]  fail_after;
+  logic [6:0]  last_fail;
+  logic [6:0]  trained_width;
+  logic [6:0]  applied_dqs;
+
+  // Moves and bisection
+  logic [6:0]  move_target;
+  logic        move_measure;
+  logic        move_result;
+  logic [1:0]  measure_position;
+  logic        measuring;
+  logic        bisect_right;
+  logic        bisect_started;
+  logic [6:0]  bisect_low;
+  logic [6:0]  bisect_high;
+
+  // Trim
+  logic [2*Pins-1:0][6:0] ones;
+  logic [2*Pins-1:0][5:0] trim_work;
+
+  // Framing
+  logic [Pins-1:0]      marker_seen;
+  logic [Pins-1:0]      marker_twice;
+  logic [Pins-1:0][1:0] marker_clock;
+  logic [2:0]           verify_markers;
+  logic                 verify_failed;
+
+  assign state = current;
+
+  // Comparator output synchroniser
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n) begin
+      zq_first  <= 1'b0;
+      zq_synced <= 1'b0;
+    end else begin
+      zq_first  <= zq_out;
+      zq_synced <= zq_first;
+    end
+  end
+
+  function automatic logic [6:0] wake_sample_code(input logic [4:0] sample);
+    return {sample[4:1], sample[0], 2'b00};
+  endfunction
+
+  // Next code on the way to a target: the coarse tap moves one step, the fine part jumps
+  function automatic logic [6:0] next_move_code(input logic [3:0] from, input logic [6:0] target);
+    if (from < target[6:3])
+      return {from + 4'd1, target[2:0]};
+    else if (from > target[6:3])
+      return {from - 4'd1, target[2:0]};
+    else
+      return target;
+  endfunction
+
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n) begin
+      current          <= Idle;
+      return_state     <= Idle;
+      for (int index = 0; index < Latency; index++)
+        history[index] <= '0;
+      state_clocks     <= '0;
+      phase            <= '0;
+      bit_index        <= '0;
+      zq_code          <= '0;
+      decision_a       <= 1'b0;
+      full_training    <= 1'b0;
+      scan_code        <= '0;
+      dwell_position   <= '0;
+      issuing          <= 1'b0;
+      sample_failed    <= 1'b0;
+      seen_fail        <= 1'b0;
+      in_run           <= 1'b0;
+      run_found        <= 1'b0;
+      run_first        <= '0;
+      run_last         <= '0;
+      fail_before      <= '0;
+      fail_after       <= '0;
+      last_fail        <= '0;
+      trained_width    <= '0;
+      applied_dqs      <= '0;
+      move_target      <= '0;
+      move_measure     <= 1'b0;
+      move_result      <= 1'b0;
+      measure_position <= '0;
+      measuring        <= 1'b0;
+      bisect_right     <= 1'b0;
+      bisect_started   <= 1'b0;
+      bisect_low       <= '0;
+      bisect_high      <= '0;
+      ones             <= '0;
+      trim_work        <= '0;
+      marker_seen      <= '0;
+      marker_twice     <= '0;
+      marker_clock     <= '0;
+      verify_markers   <= '0;
+      verify_failed    <= 1'b0;
+      zq_clock         <= 1'b0;
+      zq_swap          <= 1'b0;
+      zq_select        <= '0;
+      pullup_write     <= 1'b0;
+      pulldown_write   <= 1'b0;
+      odt_write        <= 1'b0;
+      vref_write       <= 1'b0;
+      dqs_write        <= 1'b0;
+      edges_write      <= 1'b0;
+      trim_write       <= '0;
+      framing_write    <= 1'b0;
+      zq_value         <= '0;
+      vref_value       <= '0;
+      dqs_value        <= '0;
+      left_edge        <= '0;
+      right_edge       <= '0;
+      trim_value       <= '0;
+      rotation_value   <= '0;
+      word_delay_value <= '0;
+      calibrate        <= 1'b0;
+      driver_enable    <= 1'b1;
+      transmit_source  <= SourceData;
+      divider_reset    <= 1'b0;
+      fifo_restart     <= 1'b0;
+      done             <= 1'b0;
+      valid            <= 1'b0;
+      error            <= 1'b0;
+      timed_out        <= 1'b0;
+      failed_state     <= '0;
+    end else begin
+      sample_t push;
+      sample_t arriving;
+      logic    result_ready;
+      logic    result_pass;
+      logic [6:0] result_code;
+      state_t  next;
+      logic    fail_now;
+
+      push     = '0;
+      arriving = history[Latency-1];
+      next     = current;
+      fail_now = 1'b0;
+
+      pullup_write   <= 1'b0;
+      pulldown_write <= 1'b0;
+      odt_write      <= 1'b0;
+      vref_write     <= 1'b0;
+      dqs_write      <= 1'b0;
+      edges_write    <= 1'b0;
+      trim_write     <= '0;
+      framing_write  <= 1'b0;
+      zq_clock       <= 1'b0;
+      fifo_restart   <= 1'b0;
+
+      // Credit the errors now arriving to the code applied Latency clocks ago
+      result_ready = 1'b0;
+      result_pass  = 1'b0;
+      result_code  = arriving.code;
+      if (arriving.count) begin
+        if (arriving.last) begin
+          result_ready  = 1'b1;
+          result_pass   = !(sample_failed || |word_error);
+          sample_failed <= 1'b0;
+        end else begin
+          sample_failed <= sample_failed || |word_error;
+        end
+      end
+
+      case (current)
+
+        Idle: begin
+          transmit_source <= SourceData;
+          calibrate       <= 1'b0;
+          driver_enable   <= 1'b1;
+          if (start) begin
+            done          <= 1'b0;
+            valid         <= 1'b0;
+            error         <= 1'b0;
+            timed_out     <= 1'b0;
+            failed_state  <= '0;
+            full_training <= 1'b1;
+            next          = Prepare;
+          end else if (wake) begin
+            done          <= 1'b0;
+            full_training <= 1'b0;
+            next          = Wake;
+          end
+        end
+
+        // Re-phase the divider and the FIFO so that the scans see data
+        Prepare, Rephase: begin
+          transmit_source <= SourcePrbs;
+          divider_reset   <= phase < 6'd2;
+          fifo_restart    <= phase == 6'd5;
+          phase           <= phase + 6'd1;
+          if (phase == 6'd9) begin
+            phase <= '0;
+            next  = (current == Prepare) ? ZqPullup : Framing;
+          end
+        end
+
+        // SAR on each code, each decision taken at both input orders of the comparator
+        ZqPullup, ZqPulldown, ZqOdt: begin
+          logic [5:0] trial;
+          logic       decision_b;
+          trial          = zq_code | (6'd1 << bit_index);
+          decision_b     = !zq_synced;
+          driver_enable  <= 1'b0;
+          zq_select      <= (current == ZqPullup) ? 2'd0 : (current == ZqPulldown) ? 2'd1 : 2'd2;
+          phase          <= phase + 6'd1;
+
+          if (phase == 6'd0) begin
+            if (state_clocks == '0) begin
+              trial     = 6'd32;
+              zq_code   <= '0;
+              bit_index <= 3'd5;
+            end
+            zq_value       <= trial;
+            pullup_write   <= current == ZqPullup;
+            pulldown_write <= current == ZqPulldown;
+            odt_write      <= current == ZqOdt;
+            zq_swap        <= 1'b0;
+          end
+          if (phase == 6'(ZqClockA) || phase == 6'(ZqClockB))
+            zq_clock <= 1'b1;
+          if (phase == 6'(ZqReadA)) begin
+            decision_a <= zq_synced;
+            zq_swap    <= 1'b1;
+          end
+          if (phase == 6'(ZqReadB)) begin
+            logic [5:0] kept;
+            phase <= '0;
+
+            // Keep the bit only when both input orders find the trial too weak
+            kept = (decision_a && decision_b) ? trial : zq_code;
+            zq_code <= kept;
+            zq_swap <= 1'b0;
+            // The code is the weakest one that both orders find strong enough. No code too
+            // weak at all means no reference, and is an error like a code at the top.
+            if (bit_index == 3'd0) begin
+              zq_value       <= (kept == 6'd63) ? kept : kept + 6'd1;
+              pullup_write   <= current == ZqPullup;
+              pulldown_write <= current == ZqPulldown;
+              odt_write      <= current == ZqOdt;
+              if (kept == 6'd0 || kept >= 6'd62)
+                fail_now = 1'b1;
+              else
+                next = (current == ZqPullup) ? ZqPulldown : (current == ZqPulldown) ? ZqOdt : Trim;
+            end else begin
+              bit_index <= bit_index - 3'd1;
+            end
+          end
+        end
+
+        // Offset trim of every slicer at once with the inputs shorted to Vref
+        Trim: begin
+          driver_enable <= 1'b1;
+          calibrate     <= 1'b1;
+          phase         <= phase + 6'd1;
+          if (phase == 6'd0) begin
+            logic [5:0] start_bit;
+            start_bit = (state_clocks == '0) ? 6'd32 : (6'd1 << bit_index);
+            if (state_clocks == '0) begin
+              bit_index <= 3'd5;
+              trim_work <= '0;
+            end
+            for (int slicer = 0; slicer < 2 * Pins; slicer++)
+              trim_value[slicer] <= ((state_clocks == '0) ? 6'd0 : trim_work[slicer]) | start_bit;
+            trim_write <= '1;
+            ones       <= '0;
+          end
+
+          // Count ones after the latency, even bits from the rising-edge slicer
+          if (phase >= 6'(TrimCountStart) && phase < 6'(TrimCountEnd)) begin
+            for (int pin = 0; pin < Pins; pin++) begin
+              logic [3:0] rising_ones;
+              logic [3:0] falling_ones;
+              rising_ones  = '0;
+              falling_ones = '0;
+              for (int bit_number = 0; bit_number < 8; bit_number++) begin
+                rising_ones  += 4'(raw_word[pin][2*bit_number]);
+                falling_ones += 4'(raw_word[pin][2*bit_number+1]);
+              end
+              ones[2*pin]   <= ones[2*pin] + 7'(rising_ones);
+              ones[2*pin+1] <= ones[2*pin+1] + 7'(falling_ones);
+            end
+          end
+
+          // A slicer that reads high has too much trim: drop the bit on trial
+          if (phase == 6'(TrimCountEnd)) begin
+            logic [2*Pins-1:0][5:0] kept;
+            logic any_end;
+            phase   <= '0;
+            any_end = 1'b0;
+            for (int slicer = 0; slicer < 2 * Pins; slicer++) begin
+              kept[slicer] = (ones[slicer] > 7'(TrimHalf)) ? (code_trim[slicer] & ~(6'd1 << bit_index))
+                                                            : code_trim[slicer];
+              any_end = any_end || kept[slicer] == 6'd0 || kept[slicer] == 6'd63;
+            end
+            trim_work <= kept;
+            if (bit_index == 3'd0) begin
+              trim_value <= kept;
+              trim_write <= '1;
+              if (any_end)
+                fail_now = 1'b1;
+              else
+                next = DqsScan;
+            end else begin
+              bit_index <= bit_index - 3'd1;
+            end
+          end
+        end
+
+        // One pass over every code, up to the end of the earliest whole passing run
+        DqsScan, WakeScan, VrefScan: begin
+          logic [6:0] last_code;
+          logic [6:0] index;
+          logic [1:0] position;
+          logic [6:0] applied;
+          calibrate       <= 1'b0;
+          transmit_source <= SourcePrbs;
+          last_code = (current == DqsScan) ? 7'd127 : (current == WakeScan) ? 7'd31 : 7'd63;
+          index     = (state_clocks == '0) ? 7'd0 : scan_code;
+          position  = (state_clocks == '0) ? 2'd0 : dwell_position;
+          applied   = (current == WakeScan) ? wake_sample_code(index[4:0]) : index;
+
+          if (state_clocks == '0) begin
+            seen_fail <= current == VrefScan;
+            in_run    <= 1'b0;
+            run_found <= 1'b0;
+          end
+
+          if (issuing || state_clocks == '0) begin
+            if (position == '0) begin
+              if (current == VrefScan) begin
+                vref_value <= applied[5:0];
+                vref_write <= 1'b1;
+              end else begin
+                dqs_value   <= applied;
+                dqs_write   <= 1'b1;
+                applied_dqs <= applied;
+              end
+            end
+            push.count = position != '0;
+            push.last  = position == 2'(Dwell - 1);
+            push.code  = applied;
+            issuing    <= 1'b1;
+            if (position == 2'(Dwell - 1)) begin
+              dwell_position <= '0;
+              scan_code      <= index + 7'd1;
+              if (index == last_code)
+                issuing <= 1'b0;
+            end else begin
+              dwell_position <= position + 2'd1;
+              scan_code      <= index;
+            end
+          end
+
+          // Runs: every state needs failing codes on both sides of a run, except Vref,
+          // whose range may end inside the eye
+          if (result_ready && !run_found) begin
+            logic       run_open;
+            logic [6:0] first;
+            logic [6:0] last;
+            logic       whole;
+            logic       closed;
+            run_open = in_run;
+            first    = run_first;
+            last     = run_last;
+            closed   = 1'b0;
+            if (result_pass && !in_run && seen_fail) begin
+              run_open = 1'b1;
+              first    = result_code;
+              last     = result_code;
+              fail_before <= last_fail;
+            end else if (result_pass && in_run) begin
+              last = result_code;
+            end
+            whole = (current == WakeScan) ? (last - first <= trained_width + (trained_width >> 2))
+                                          : (last - first + 7'd1 >= 7'(MinRun));
+            if (!result_pass) begin
+              seen_fail <= 1'b1;
+              last_fail <= result_code;
+              if (in_run && whole) begin
+                closed = 1'b1;
+                fail_after <= result_code;
+              end
+              run_open = 1'b0;
+            end else if (current == VrefScan && result_code == last_code && run_open && whole) begin
+              closed = 1'b1;
+            end
+            in_run    <= run_open;
+            run_first <= first;
+            run_last  <= last;
+            if (closed) begin
+              run_found <= 1'b1;
+              issuing   <= 1'b0;
+            end else if (result_code == last_code) begin
+              fail_now = 1'b1;
+            end
+          end
+
+          // Act on the run once it is found
+          if (run_found) begin
+            logic [6:0] centre;
+            centre = (run_first + run_last) >> 1;
+            case (current)
+              DqsScan: begin
+                left_edge     <= run_first;
+                right_edge    <= run_last;
+                edges_write   <= 1'b1;
+                trained_width <= run_last - run_first;
+                if (centre == 7'd0 || centre == 7'd127) begin
+                  fail_now = 1'b1;
+                end else begin
+                  move_target  <= centre;
+                  move_measure <= 1'b0;
+                  return_state <= VrefScan;
+                  next         = DqsMove;
+                end
+              end
+              WakeScan: begin
+                bisect_right   <= 1'b1;
+                bisect_started <= 1'b0;
+                bisect_low     <= run_last;
+                bisect_high    <= fail_after;
+                next           = WakeBisect;
+              end
+              default: begin
+                vref_value <= centre[5:0];
+                vref_write <= 1'b1;
+                if (centre == 7'd0 || centre == 7'd63)
+                  fail_now = 1'b1;
+                else
+                  next = Rephase;
+              end
+            endcase
+          end
+        end
+
+        // Walk the code one coarse tap at a time, a load every other clock, then optionally
+        // measure it
+        DqsMove: begin
+          transmit_source <= SourcePrbs;
+          if (!measuring) begin
+            if (phase[0] == 1'b0) begin
+              if (applied_dqs != move_target) begin
+                logic [6:0] step;
+                step = next_move_code(applied_dqs[6:3], move_target);
+                dqs_value   <= step;
+                dqs_write   <= 1'b1;
+                applied_dqs <= step;
+                phase       <= 6'd1;
+                if (step == move_target && move_measure) begin
+                  measuring        <= 1'b1;
+                  measure_position <= 2'd1;
+                end
+              end else if (move_measure) begin
+                measuring        <= 1'b1;
+                measure_position <= 2'd1;
+              end else begin
+                next = return_state;
+              end
+            end else begin
+              phase <= '0;
+            end
+          end else begin
+            phase <= '0;
+            if (measure_position != '0) begin
+              push.count = 1'b1;
+              push.last  = measure_position == 2'(Dwell - 1);
+              push.code  = move_target;
+              measure_position <= (measure_position == 2'(Dwell - 1)) ? 2'd0 : measure_position + 2'd1;
+            end
+            if (result_ready) begin
+              measuring   <= 1'b0;
+              move_result <= result_pass;
+              next        = return_state;
+            end
+          end
+        end
+
+        // Bisect the right edge, then the left edge, each within half a tap
+        WakeBisect: begin
+          logic [6:0] low;
+          logic [6:0] high;
+          low  = bisect_low;
+          high = bisect_high;
+          if (bisect_started) begin
+            if (bisect_right == move_result)
+              low = move_target;
+            else
+              high = move_target;
+            bisect_low  <= low;
+            bisect_high <= high;
+          end
+          bisect_started <= 1'b1;
+          if (high - low > 7'd1) begin
+            move_target  <= (low + high) >> 1;
+            move_measure <= 1'b1;
+            return_state <= WakeBisect;
+            next         = DqsMove;
+          end else if (bisect_right) begin
+            right_edge     <= low;
+            bisect_right   <= 1'b0;
+            bisect_started <= 1'b0;
+            bisect_low     <= fail_before;
+            bisect_high    <= run_first;
+          end else begin
+            logic [6:0] centre;
+            left_edge   <= high;
+            edges_write <= 1'b1;
+            centre = (high + right_edge) >> 1;
+            if (centre == 7'd0 || centre == 7'd127) begin
+              fail_now = 1'b1;
+            end else begin
+              move_target  <= centre;
+              move_measure <= 1'b0;
+              return_state <= Rephase;
+              next         = DqsMove;
+            end
+          end
+        end
+
+        // Framing: each pin finds the framing word, then all pins are brought to the latest
+        Framing: begin
+          transmit_source <= SourceFraming;
+          phase <= phase + 6'd1;
+          if (phase == '0) begin
+            marker_seen    <= '0;
+            marker_twice   <= '0;
+            verify_markers <= '0;
+            verify_failed  <= 1'b0;
+          end
+          if (phase >= 6'(FramingObserve) && phase < 6'(FramingObserve + 4)) begin
+            for (int pin = 0; pin < Pins; pin++) begin
+              if (marker_found[pin]) begin
+                marker_twice[pin]   <= marker_seen[pin];
+                marker_seen[pin]    <= 1'b1;
+                marker_clock[pin]   <= 2'(phase - 6'(FramingObserve));
+                rotation_value[pin] <= marker_rotation[pin];
+              end
+            end
+          end
+          if (phase == 6'(FramingObserve + 4)) begin
+            logic [3:0] occupied;
+            logic [1:0] latest;
+            logic [2:0] candidates;
+            occupied   = '0;
+            latest     = '0;
+            candidates = '0;
+            for (int pin = 0; pin < Pins; pin++)
+              occupied[marker_clock[pin]] = 1'b1;
+            for (int slot = 0; slot < 4; slot++) begin
+              if (occupied[slot] && !occupied[(slot + 1) % 4]) begin
+                latest     = 2'(slot);
+                candidates = candidates + 3'd1;
+              end
+            end
+            for (int pin = 0; pin < Pins; pin++)
+              word_delay_value[pin] <= latest - marker_clock[pin];
+            framing_write <= 1'b1;
+            if (!(&marker_seen) || |marker_twice || candidates != 3'd1)
+              fail_now = 1'b1;
+          end
+
+          // Every pin must now give the same words, the framing word once in four
+          if (phase >= 6'(FramingVerify - 3) && phase <= 6'(FramingVerify)) begin
+            for (int pin = 1; pin < Pins; pin++)
+              if (aligned[pin] != aligned[0])
+                verify_failed <= 1'b1;
+            if (aligned[0] == 16'h00ff)
+              verify_markers <= verify_markers + 3'd1;
+            else if (aligned[0] != 16'h0000)
+              verify_failed <= 1'b1;
+          end
+          if (phase == 6'(FramingVerify + 1)) begin
+            phase <= '0;
+            if (verify_failed || verify_markers != 3'd1) begin
+              fail_now = 1'b1;
+            end else begin
+              done <= 1'b1;
+              if (full_training)
+                valid <= 1'b1;
+              next  = Idle;
+            end
+          end
+        end
+
+        // Wake-up keeps every code but the strobe's, and needs a valid full training
+        Wake: begin
+          if (!valid) begin
+            fail_now = 1'b1;
+          end else begin
+            applied_dqs  <= code_dqs;
+            move_target  <= '0;
+            move_measure <= 1'b0;
+            return_state <= WakeScan;
+            next         = DqsMove;
+          end
+        end
+
+        default: next = Idle;
+      endcase
+
+      // Time-out of every state
+      if (current != Idle && state_clocks >= timeout) begin
+        fail_now = 1'b1;
+        timed_out <= 1'b1;
+      end
+
+      if (fail_now) begin
+        error           <= 1'b1;
+        valid           <= 1'b0;
+        done            <= 1'b0;
+        failed_state    <= current;
+        next            = Idle;
+        phase           <= '0;
+        measuring       <= 1'b0;
+        issuing         <= 1'b0;
+        divider_reset   <= 1'b0;
+        calibrate       <= 1'b0;
+        driver_enable   <= 1'b1;
+        transmit_source <= SourceData;
+      end
+
+      // Drop what is still in flight when the state changes
+      for (int index = Latency - 1; index > 0; index--)
+        history[index] <= (next != current) ? '0 : history[index-1];
+      history[0] <= (next != current) ? '0 : push;
+      if (next != current) begin
+        sample_failed <= 1'b0;
+        phase         <= '0;
+      end
+
+      state_clocks <= (next != current) ? '0 : state_clocks + 12'd1;
+      current      <= next;
+    end
+  end
+
+endmodule

@@ -1,0 +1,868 @@
+// Byte bench around the lane model
+
+#include <array>
+#include <cmath>
+#include <cstdarg>
+#include <cstdint>
+#include <cstdio>
+#include <cstdlib>
+#include <cstring>
+#include <deque>
+#include <exception>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <memory>
+#include <random>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "Vnewel_byte.h"
+#include "newel_model.h"
+#include "verilated.h"
+
+namespace {
+
+constexpr int kPins = 8;
+constexpr int kSlicers = 2 * kPins;
+constexpr int kTicksPerFast = 16;      // 250 ps ticks in a 250 MHz period
+constexpr int kTicksPerWord = 32;
+constexpr double kTickPs = 250.0;
+constexpr int kHistoryBits = 1 << 13;
+constexpr int kBaseDelayBits = 48;     // serializer, channel and deserializer
+constexpr int kLatency = 8;            // the sequencer's read latency in word clocks
+
+// Register map
+constexpr int kControl = 0;
+constexpr int kStatus = 1;
+constexpr int kVref = 2;
+constexpr int kZq = 3;
+constexpr int kDqsDelay = 4;
+constexpr int kTrim = 6;
+constexpr int kPrbsErrors = 7;
+constexpr int kTimeout = 8;
+
+// Sequencer states as STATUS reports them
+constexpr int kStateIdle = 0;
+constexpr int kStateZqPullup = 2;
+constexpr int kStateDqsScan = 6;
+constexpr int kStateFraming = 10;
+constexpr int kStateWake = 13;
+constexpr int kFullTrainingStates = 10;
+constexpr int kWakeTrainingStates = 6;
+
+// The analog conditions of one run
+struct Conditions {
+  std::array<double, kPins> skew_ps{};
+  double common_skew_ps = 0;
+  std::array<int, kPins> rotation{};
+  bool divider_spread = false;
+  std::array<double, kSlicers> slicer_offset_mv{};
+  double zq_offset_mv = 0;
+  bool missing_resistor = false;
+  int phase_ticks = 0;
+  int garble_pin = -1;
+};
+
+struct Codes {
+  int pullup = 0, pulldown = 0, odt = 0, vref = 0, dqs = 0;
+  std::array<int, kSlicers> trim{};
+};
+
+struct Training {
+  bool done = false, valid = false, error = false, timed_out = false;
+  int failed_state = 0;
+  int clocks = 0;
+  Codes codes;
+};
+
+// The analog between the RTL's 8-bit ports: serializer, driver, channel, ODT, slicers, deserializer
+class Analog {
+ public:
+  Analog(const newel::Parameters& parameters, const Conditions& conditions, uint64_t seed)
+      : conditions_(conditions), random_(seed) {
+    set_parameters(parameters);
+    for (auto& history : transmitted_) history.assign(kHistoryBits, 0);
+    divider_edge_.fill(0);
+  }
+
+  void set_parameters(const newel::Parameters& parameters) {
+    parameters_ = parameters;
+    model_ = std::make_unique<newel::Model>(parameters_);
+    newel::Parameters zq = parameters_;
+    if (conditions_.missing_resistor) zq.zq_reference_ohm = 1e12;
+    zq_model_ = std::make_unique<newel::Model>(zq);
+    probability_cache_.clear();
+  }
+
+  const newel::Model& model() const { return *model_; }
+  Conditions& conditions() { return conditions_; }
+  const Conditions& conditions() const { return conditions_; }
+
+  // Bits that the serializers send in one fast clock, bit 0 first
+  void transmit(const std::array<uint8_t, kPins>& beat) {
+    for (int pin = 0; pin < kPins; ++pin)
+      for (int bit = 0; bit < 8; ++bit)
+        transmitted_[pin][(sent_ + bit) % kHistoryBits] = (beat[pin] >> bit) & 1;
+    sent_ += 8;
+  }
+
+  // Where a slicer samples, from the DQ bit start of the bit it belongs to (not wrapped)
+  double sampling_ps(int pin, bool rising, int dqs_code) const {
+    const double strobe = parameters_.dqs_receiver_ps + model_->strobe_delay_ps(dqs_code, rising) +
+                          (rising ? parameters_.dqs_tree_ps : parameters_.dqs_tree_complement_ps);
+    return parameters_.tx_dqs_minus_dq_ps + strobe - conditions_.skew_ps[pin] - conditions_.common_skew_ps;
+  }
+
+  double error_probability(int pin, bool rising, const Codes& codes) {
+    const int slicer = 2 * pin + (rising ? 0 : 1);
+    const long key = ((((static_cast<long>(slicer) * 128 + codes.dqs) * 64 + codes.vref) * 64 + codes.trim[slicer]) *
+                          64 + codes.pullup) * 64 * 64 + codes.pulldown * 64 + codes.odt;
+    const auto found = probability_cache_.find(key);
+    if (found != probability_cache_.end()) return found->second;
+    const double offset = conditions_.slicer_offset_mv[slicer] + model_->slicer_trim_mv(codes.trim[slicer]);
+    const double probability = model_->bit_error_probability(sampling_ps(pin, rising, codes.dqs),
+                                                             model_->vref_v(codes.vref), offset, codes.pullup,
+                                                             codes.pulldown, codes.odt);
+    probability_cache_[key] = probability;
+    return probability;
+  }
+
+  // The 8 bits that each pin's deserializer gives at one word_clk edge
+  std::array<uint8_t, kPins> receive(const Codes& codes, bool calibrate, bool driver_enable, bool framing) {
+    std::array<uint8_t, kPins> beat{};
+    const int64_t first = sent_ - kBaseDelayBits;
+    std::array<double, kSlicers> probability{};
+    std::array<int64_t, kSlicers> slip{};
+    if (!calibrate && driver_enable) {
+      for (int slicer = 0; slicer < kSlicers; ++slicer) {
+        const bool rising = (slicer % 2) == 0;
+        probability[slicer] = error_probability(slicer / 2, rising, codes);
+        slip[slicer] = static_cast<int64_t>(
+            std::floor(sampling_ps(slicer / 2, rising, codes.dqs) / newel::kUnitIntervalPs));
+      }
+    }
+    for (int pin = 0; pin < kPins; ++pin) {
+      uint8_t word = 0;
+      for (int bit = 0; bit < 8; ++bit) {
+        const bool rising = (bit % 2) == 0;
+        const int slicer = 2 * pin + (rising ? 0 : 1);
+        int value = 0;
+        if (calibrate) {
+          value = model_->slicer_cal_output(conditions_.slicer_offset_mv[slicer], codes.trim[slicer],
+                                            normal_(random_));
+        } else if (driver_enable) {
+          // A strobe late by whole bits takes later bits
+          const int64_t index = first + bit - conditions_.rotation[pin] - 2 * divider_edge_[pin] + slip[slicer];
+          value = transmitted_[pin][((index % kHistoryBits) + kHistoryBits) % kHistoryBits];
+          if (probability[slicer] > 1e-15 && uniform_(random_) < probability[slicer]) value ^= 1;
+          if (framing && pin == conditions_.garble_pin && bit == 3) value ^= 1;
+        }
+        word |= static_cast<uint8_t>(value << bit);
+      }
+      beat[pin] = word;
+    }
+    return beat;
+  }
+
+  // The divider's reset is released on a strobe edge, one for the byte or one a pin
+  void release_divider() {
+    std::uniform_int_distribution<int> edge(0, 3);
+    const int common = edge(random_);
+    for (int pin = 0; pin < kPins; ++pin) divider_edge_[pin] = conditions_.divider_spread ? edge(random_) : common;
+  }
+
+  // Comparator decision when clocked; with swap the offset stays at the physical input
+  bool compare(int select, bool swap, const Codes& codes) const {
+    const double offset = swap ? -conditions_.zq_offset_mv : conditions_.zq_offset_mv;
+    bool too_weak = false;
+    if (select == 0) too_weak = zq_model_->zq_pullup_too_weak(codes.pullup, offset);
+    else if (select == 1) too_weak = zq_model_->zq_pulldown_too_weak(codes.pulldown, codes.pullup, offset);
+    else too_weak = zq_model_->zq_odt_too_weak(codes.odt, offset);
+    return swap ? !too_weak : too_weak;
+  }
+
+ private:
+  newel::Parameters parameters_;
+  std::unique_ptr<newel::Model> model_;
+  std::unique_ptr<newel::Model> zq_model_;
+  Conditions conditions_;
+  std::mt19937_64 random_;
+  std::uniform_real_distribution<double> uniform_{0.0, 1.0};
+  std::normal_distribution<double> normal_{0.0, 1.0};
+  std::array<std::vector<uint8_t>, kPins> transmitted_;
+  std::array<int, kPins> divider_edge_{};
+  int64_t sent_ = 0;
+  std::map<long, double> probability_cache_;
+};
+
+std::string codes_text(const Codes& codes);
+
+// The verilated byte with its clocks, bus and analog
+class Bench {
+ public:
+  Bench(const newel::Parameters& parameters, const Conditions& conditions, uint64_t seed)
+      : context_(std::make_unique<VerilatedContext>()), analog_(parameters, conditions, seed), random_(seed ^ 0x5eed) {
+    top_ = std::make_unique<Vnewel_byte>(context_.get());
+    reset();
+  }
+
+  Analog& analog() { return analog_; }
+  Vnewel_byte& top() { return *top_; }
+
+  void reset() {
+    top_->reset_n = 0;
+    top_->register_write = 0;
+    top_->zq_out = 0;
+    top_->eval();
+    for (int clock = 0; clock < 4; ++clock) run_clock();
+    top_->reset_n = 1;
+    for (int clock = 0; clock < 4; ++clock) run_clock();
+  }
+
+  Codes applied_codes() const {
+    Codes codes;
+    codes.pullup = top_->code_pullup;
+    codes.pulldown = top_->code_pulldown;
+    codes.odt = top_->code_odt;
+    codes.vref = top_->code_vref;
+    codes.dqs = strobe_code_;
+    for (int pin = 0; pin < kPins; ++pin) {
+      codes.trim[2 * pin] = static_cast<int>((top_->code_trim_rise >> (6 * pin)) & 63);
+      codes.trim[2 * pin + 1] = static_cast<int>((top_->code_trim_fall >> (6 * pin)) & 63);
+    }
+    return codes;
+  }
+
+  // One 250 ps step of every clock
+  void tick() {
+    ++tick_;
+    const bool clock = (tick_ % kTicksPerWord) < kTicksPerWord / 2;
+    const bool fast = (tick_ % kTicksPerFast) < kTicksPerFast / 2;
+    const int64_t shifted = tick_ - word_phase_ticks();
+    const bool word_level = ((shifted % kTicksPerFast) + kTicksPerFast) % kTicksPerFast < kTicksPerFast / 2;
+    const bool word_edge = word_level && !word_level_;
+    word_level_ = word_level;
+    const bool clock_edge = clock && !top_->clock;
+    const bool fast_edge = fast && !top_->clock_fast;
+    const bool word_clk = word_level && !divider_held_;
+    if (clock == static_cast<bool>(top_->clock) && fast == static_cast<bool>(top_->clock_fast) &&
+        word_clk == static_cast<bool>(top_->word_clk) && !word_edge)
+      return;
+
+    top_->clock = clock;
+    top_->clock_fast = fast;
+    top_->word_clk = word_clk;
+    top_->eval();
+
+    if (fast_edge) {
+      std::array<uint8_t, kPins> beat{};
+      for (int pin = 0; pin < kPins; ++pin) beat[pin] = static_cast<uint8_t>(top_->dq_serial >> (8 * pin));
+      analog_.transmit(beat);
+    }
+    if (word_edge) {
+      const auto beat = analog_.receive(applied_codes(), top_->calibrate, top_->driver_enable, framing_);
+      if (!divider_held_) {
+        uint64_t packed = 0;
+        for (int pin = 0; pin < kPins; ++pin) packed |= static_cast<uint64_t>(beat[pin]) << (8 * pin);
+        top_->dq_deserialized = packed;
+      }
+    }
+    if (clock_edge) after_clock_edge();
+  }
+
+  void run_clock() {
+    for (int step = 0; step < kTicksPerWord; ++step) tick();
+  }
+
+  void run_clocks(int count) {
+    for (int clock = 0; clock < count; ++clock) run_clock();
+  }
+
+  void write_register(int address, uint32_t data) {
+    top_->register_write = 1;
+    top_->register_address = address;
+    top_->register_write_data = data;
+    run_clock();
+    top_->register_write = 0;
+  }
+
+  uint32_t read_register(int address) {
+    top_->register_address = address;
+    top_->eval();
+    return top_->register_read_data;
+  }
+
+  // Codes as the registers hold them at the end of a run, checked against the ports
+  Codes read_codes() {
+    Codes codes;
+    const uint32_t zq = read_register(kZq);
+    codes.pullup = zq & 63;
+    codes.pulldown = (zq >> 8) & 63;
+    codes.odt = (zq >> 16) & 63;
+    codes.vref = read_register(kVref) & 63;
+    codes.dqs = read_register(kDqsDelay) & 127;
+    for (int slicer = 0; slicer < kSlicers; ++slicer) {
+      write_register(kTrim, static_cast<uint32_t>(slicer) << 8);
+      codes.trim[slicer] = read_register(kTrim) & 63;
+    }
+    const Codes ports = applied_codes();
+    if (ports.pullup != codes.pullup || ports.pulldown != codes.pulldown || ports.odt != codes.odt ||
+        ports.vref != codes.vref || ports.dqs != codes.dqs || ports.trim != codes.trim)
+      throw std::runtime_error("codes at the ports differ from the registers: ports " + codes_text(ports) +
+                               ", registers " + codes_text(codes));
+    return codes;
+  }
+
+  uint32_t timeout() { return read_register(kTimeout) & 0xfff; }
+
+  Training train(bool full) {
+    Training result;
+    write_register(kControl, full ? 1u : 2u);
+    const int limit = static_cast<int>(timeout()) * (kFullTrainingStates + 4) + 64;
+    int clocks = 1;
+    uint32_t status = 0;
+    for (;; ++clocks) {
+      status = read_register(kStatus);
+      const int state = (status >> 8) & 15;
+      framing_ = state == kStateFraming;
+      if (clocks > 3 && state == kStateIdle) break;
+      if (clocks > limit) throw std::runtime_error("training never returned to idle");
+      run_clock();
+    }
+    framing_ = false;
+    run_clocks(2);
+    status = read_register(kStatus);
+    result.done = status & 1;
+    result.valid = (status >> 1) & 1;
+    result.error = (status >> 2) & 1;
+    result.timed_out = (status >> 3) & 1;
+    result.failed_state = (status >> 4) & 15;
+    result.codes = read_codes();
+    if (std::getenv("NEWEL_BENCH_TRACE"))
+      std::fprintf(stderr, "training %s: done %d valid %d error %d timeout %d failed %d clocks %d dqs %d\n",
+                   full ? "full" : "wake", result.done, result.valid, result.error, result.timed_out,
+                   result.failed_state, clocks, result.codes.dqs);
+    const bool counted = result.done && result.valid && !result.error;
+    result.clocks = counted ? clocks
+                            : static_cast<int>(timeout()) * (full ? kFullTrainingStates : kWakeTrainingStates);
+    return result;
+  }
+
+  bool fifo_error() { return (read_register(kStatus) >> 12) & 1; }
+
+  // PRBS7 on every pin; the errors counted by each pin's checker
+  std::array<int, kPins> prbs(int words) {
+    write_register(kControl, 4u);
+    run_clocks(32);
+    write_register(kControl, 4u | 16u);
+    run_clocks(words);
+    std::array<int, kPins> errors{};
+    for (int pin = 0; pin < kPins; ++pin) {
+      write_register(kPrbsErrors, static_cast<uint32_t>(pin));
+      errors[pin] = static_cast<int>(read_register(kPrbsErrors) >> 16);
+    }
+    write_register(kControl, 0u);
+    return errors;
+  }
+
+  // Changing words on every pin; every pin's word must come back, at one latency for the byte
+  int word_mismatches(int words, int* latency) {
+    std::vector<std::array<uint16_t, kPins>> sent;
+    std::vector<std::array<uint16_t, kPins>> received;
+    std::uniform_int_distribution<int> word(0, 0xffff);
+    for (int index = 0; index < words + 64; ++index) {
+      std::array<uint16_t, kPins> out{};
+      for (int pin = 0; pin < kPins; ++pin) {
+        out[pin] = static_cast<uint16_t>(word(random_));
+        top_->transmit_data[pin / 2] = (top_->transmit_data[pin / 2] & ~(0xffffu << (16 * (pin % 2)))) |
+                                       (static_cast<uint32_t>(out[pin]) << (16 * (pin % 2)));
+      }
+      sent.push_back(out);
+      run_clock();
+      std::array<uint16_t, kPins> in{};
+      for (int pin = 0; pin < kPins; ++pin)
+        in[pin] = static_cast<uint16_t>(top_->receive_data[pin / 2] >> (16 * (pin % 2)));
+      received.push_back(in);
+    }
+
+    // Latency of pin 0, then every word of every pin at that latency
+    *latency = -1;
+    for (int lag = 1; lag < 60 && *latency < 0; ++lag) {
+      bool match = true;
+      for (int index = 60; index < 76 && match; ++index) match = received[index][0] == sent[index - lag][0];
+      if (match) *latency = lag;
+    }
+    if (*latency < 0) return words * kPins;
+    int mismatches = 0;
+    for (int index = 64; index < words + 64; ++index)
+      for (int pin = 0; pin < kPins; ++pin)
+        if (received[index][pin] != sent[index - *latency][pin]) ++mismatches;
+    return mismatches;
+  }
+
+  // Clocks from a bus write of the strobe code to the first error flag it causes
+  int measured_latency(int failing_code, int passing_code) {
+    write_register(kControl, 8u | 4u);
+    write_register(kDqsDelay, static_cast<uint32_t>(passing_code));
+    run_clocks(40);
+    if (top_->word_error) return -1;
+    write_register(kDqsDelay, static_cast<uint32_t>(failing_code));
+    int clocks = 1;
+    for (; clocks < 40 && !top_->word_error; ++clocks) run_clock();
+    write_register(kDqsDelay, static_cast<uint32_t>(passing_code));
+    write_register(kControl, 0u);
+    run_clocks(40);
+    return clocks;
+  }
+
+ private:
+  int word_phase_ticks() const {
+    // The divider runs from the delayed strobe, so word_clk follows the delay line
+    const double drift = analog_.model().strobe_delay_ps(strobe_code_, true) - analog_.model().strobe_delay_ps(0, true);
+    return analog_.conditions().phase_ticks + static_cast<int>(std::lround(drift / kTickPs));
+  }
+
+  void after_clock_edge() {
+    // The delay line takes its code on load
+    if (top_->dqs_load) strobe_code_ = top_->code_dqs;
+
+    // The divider stops while its reset is high and restarts on a strobe edge
+    if (top_->divider_reset && !divider_held_) divider_held_ = true;
+    if (!top_->divider_reset && divider_held_) {
+      divider_held_ = false;
+      analog_.release_divider();
+    }
+
+    // The ZQ comparator decides on its clock's rising edge
+    if (top_->zq_clock && !zq_clock_seen_)
+      top_->zq_out = analog_.compare(top_->zq_select, top_->zq_swap, applied_codes());
+    zq_clock_seen_ = top_->zq_clock;
+  }
+
+  std::unique_ptr<VerilatedContext> context_;
+  std::unique_ptr<Vnewel_byte> top_;
+  Analog analog_;
+  std::mt19937_64 random_;
+  int64_t tick_ = 0;
+  bool word_level_ = false;
+  bool divider_held_ = false;
+  bool zq_clock_seen_ = false;
+  bool framing_ = false;
+  int strobe_code_ = 0;
+};
+
+// The model's own answer: the earliest whole run of codes at which an error in a dwell is unlikely
+struct ExpectedRun {
+  bool found = false;
+  int left = 0, right = 0, centre = 0;
+};
+
+ExpectedRun expected_run(Analog& analog, Codes codes, int step) {
+  std::vector<bool> pass;
+  std::vector<int> code_of;
+  for (int code = 0; code < 128; code += step) {
+    codes.dqs = code;
+    double expected_errors = 0;
+    for (int pin = 0; pin < kPins; ++pin)
+      for (bool rising : {true, false}) expected_errors += 16.0 * analog.error_probability(pin, rising, codes);
+    pass.push_back(expected_errors < std::log(2.0));
+    code_of.push_back(code);
+  }
+  ExpectedRun run;
+  bool seen_fail = false;
+  int first = -1;
+  for (size_t index = 0; index < pass.size(); ++index) {
+    if (!pass[index]) {
+      if (first >= 0 && seen_fail && code_of[index - 1] - code_of[first] + 1 >= 4) {
+        run.found = true;
+        run.left = code_of[first];
+        run.right = code_of[index - 1];
+        run.centre = (run.left + run.right) / 2;
+        return run;
+      }
+      first = -1;
+      seen_fail = true;
+    } else if (first < 0) {
+      first = static_cast<int>(index);
+    }
+  }
+  return run;
+}
+
+// Best trim code of a slicer: the one that leaves the least offset
+int best_trim(const newel::Model& model, double offset_mv) {
+  int best = 0;
+  for (int code = 1; code < 64; ++code)
+    if (std::abs(offset_mv + model.slicer_trim_mv(code)) < std::abs(offset_mv + model.slicer_trim_mv(best)))
+      best = code;
+  return best;
+}
+
+// The smallest code that the comparator no longer calls too weak, without offset
+int best_zq(const std::function<bool(int)>& too_weak) {
+  for (int code = 0; code < 64; ++code)
+    if (!too_weak(code)) return code;
+  return 63;
+}
+
+Conditions default_conditions(const newel::Parameters& parameters, uint64_t seed) {
+  Conditions conditions;
+  std::mt19937_64 random(seed);
+  std::normal_distribution<double> normal(0.0, 1.0);
+  for (auto& offset : conditions.slicer_offset_mv) offset = parameters.slicer_offset_sigma_mv * normal(random);
+  for (auto& skew : conditions.skew_ps) skew = 15.0 * normal(random);
+  conditions.zq_offset_mv = 2.0 * parameters.zq_offset_sigma_mv;
+  return conditions;
+}
+
+// Case bookkeeping: every check prints its figure, and a failed one is a listed miss
+class Cases {
+ public:
+  void check(const std::string& name, bool pass, const std::string& detail) {
+    std::printf("logic: %-34s %s  %s\n", name.c_str(), pass ? "pass" : "MISS", detail.c_str());
+    std::fflush(stdout);
+    if (!pass) {
+      ++failures_;
+      misses_.push_back(name);
+    }
+  }
+  int failures() const { return failures_; }
+  const std::vector<std::string>& misses() const { return misses_; }
+
+ private:
+  int failures_ = 0;
+  std::vector<std::string> misses_;
+};
+
+std::string format(const char* pattern, ...) __attribute__((format(printf, 1, 2)));
+std::string format(const char* pattern, ...) {
+  char text[512];
+  va_list arguments;
+  va_start(arguments, pattern);
+  std::vsnprintf(text, sizeof text, pattern, arguments);
+  va_end(arguments);
+  return text;
+}
+
+std::string codes_text(const Codes& codes) {
+  return format("pu %d pd %d odt %d vref %d dqs %d", codes.pullup, codes.pulldown, codes.odt, codes.vref, codes.dqs);
+}
+
+bool trained(const Training& training) { return training.done && training.valid && !training.error; }
+
+// Calibration codes against the model's own searches and trims
+bool codes_match_model(Analog& analog, const Codes& codes, std::string* detail) {
+  const auto& model = analog.model();
+  const int pullup = best_zq([&](int code) { return model.zq_pullup_too_weak(code, 0); });
+  const int pulldown = best_zq([&](int code) { return model.zq_pulldown_too_weak(code, codes.pullup, 0); });
+  const int odt = best_zq([&](int code) { return model.zq_odt_too_weak(code, 0); });
+  int worst_trim = 0;
+  for (int slicer = 0; slicer < kSlicers; ++slicer) {
+    const int best = best_trim(model, analog.conditions().slicer_offset_mv[slicer]);
+    worst_trim = std::max(worst_trim, std::abs(codes.trim[slicer] - best));
+  }
+  *detail = format("ZQ %d/%d/%d against %d/%d/%d, worst trim %d codes off", codes.pullup, codes.pulldown, codes.odt,
+                   pullup, pulldown, odt, worst_trim);
+  return std::abs(codes.pullup - pullup) <= 1 && std::abs(codes.pulldown - pulldown) <= 1 &&
+         std::abs(codes.odt - odt) <= 1 && worst_trim <= 1;
+}
+
+constexpr int kPrbsWords = 20000;
+constexpr int kDataWords = 2000;
+
+struct Run {
+  Training full, wake;
+};
+
+// Full training, PRBS and words; the figures of the set's own corner
+void case_full(const newel::Parameters& parameters, Cases& cases, Run* run) {
+  Conditions conditions = default_conditions(parameters, 1);
+  Bench bench(parameters, conditions, 11);
+  const Codes before = bench.read_codes();
+  run->full = bench.train(true);
+  cases.check("full training", trained(run->full) && run->full.clocks <= 2048,
+              format("%d clocks, %s", run->full.clocks, codes_text(run->full.codes).c_str()));
+  std::string detail;
+  cases.check("calibration codes", codes_match_model(bench.analog(), run->full.codes, &detail), detail);
+  Codes scan = run->full.codes;
+  scan.vref = before.vref;
+  const ExpectedRun centred = expected_run(bench.analog(), scan, 1);
+  cases.check("strobe centre", centred.found && std::abs(run->full.codes.dqs - centred.centre) <= 1,
+              format("code %d, model %d (run %d to %d)", run->full.codes.dqs, centred.centre, centred.left,
+                     centred.right));
+  const auto errors = bench.prbs(kPrbsWords);
+  int total = 0;
+  for (int count : errors) total += count;
+  cases.check("PRBS7 after full training", total == 0,
+              format("%d errors in %d words a pin", total, kPrbsWords));
+  int latency = 0;
+  const int mismatches = bench.word_mismatches(kDataWords, &latency);
+  cases.check("words after full training", mismatches == 0,
+              format("%d of %d words wrong, latency %d", mismatches, kDataWords * kPins, latency));
+  run->wake = bench.train(false);
+  cases.check("wake-up", trained(run->wake) && run->wake.clocks <= 256,
+              format("%d clocks, dqs %d", run->wake.clocks, run->wake.codes.dqs));
+  const auto wake_errors = bench.prbs(kPrbsWords);
+  total = 0;
+  for (int count : wake_errors) total += count;
+  cases.check("PRBS7 after wake-up", total == 0, format("%d errors", total));
+}
+
+// Train with a set and the case's changes; return the bench for more checks
+struct Trained {
+  std::unique_ptr<Bench> bench;
+  Training full;
+};
+
+Trained train_with(const newel::Parameters& parameters, const Conditions& conditions, uint64_t seed) {
+  Trained result;
+  result.bench = std::make_unique<Bench>(parameters, conditions, seed);
+  result.full = result.bench->train(true);
+  return result;
+}
+
+int prbs_total(Bench& bench) {
+  int total = 0;
+  for (int count : bench.prbs(kPrbsWords / 4)) total += count;
+  return total;
+}
+
+// DR8: without the resistor no calibration can succeed, and nothing hides it
+void case_missing_resistor(const newel::Parameters& parameters, Cases& cases) {
+  Conditions conditions = default_conditions(parameters, 2);
+  conditions.missing_resistor = true;
+  Bench bench(parameters, conditions, 12);
+  const Training full = bench.train(true);
+  cases.check("missing resistor: full training", full.error && !full.done && !full.valid &&
+                                                     full.failed_state == kStateZqPullup,
+              format("error %d done %d valid %d failed state %d", full.error, full.done, full.valid,
+                     full.failed_state));
+  const Codes before = bench.read_codes();
+  const Training wake = bench.train(false);
+  cases.check("missing resistor: wake-up", wake.error && !wake.done && !wake.valid &&
+                                               wake.failed_state == kStateWake && wake.codes.dqs == before.dqs &&
+                                               wake.codes.vref == before.vref,
+              format("error %d done %d failed state %d", wake.error, wake.done, wake.failed_state));
+  bench.reset();
+  const Codes reset_codes = bench.read_codes();
+  const Training after_reset = bench.train(false);
+  cases.check("missing resistor: wake-up after reset",
+              after_reset.error && !after_reset.done && !after_reset.valid &&
+                  after_reset.codes.dqs == reset_codes.dqs && after_reset.codes.vref == 21 &&
+                  after_reset.codes.pullup == 32,
+              format("error %d done %d vref %d pu %d", after_reset.error, after_reset.done,
+                     after_reset.codes.vref, after_reset.codes.pullup));
+}
+
+// DR3: the eye moved by -8, 0 and +8 codes; the trim top bit both ways
+void case_latency(const newel::Parameters& parameters, Cases& cases) {
+  Conditions conditions = default_conditions(parameters, 3);
+  Bench probe(parameters, conditions, 13);
+  const int measured = probe.measured_latency(0, 0);
+  (void)measured;
+  const newel::Model& model = probe.analog().model();
+  for (int move : {-8, 0, 8}) {
+    Conditions moved = conditions;
+    moved.zq_offset_mv = (move < 0 ? -2.0 : 2.0) * parameters.zq_offset_sigma_mv;
+    // Later data moves the eye to later codes
+    const double centre_code = 60;
+    moved.common_skew_ps = (model.strobe_delay_ps(static_cast<int>(centre_code) + move, true) -
+                             model.strobe_delay_ps(static_cast<int>(centre_code), true));
+    if (move == 0) {
+      moved.slicer_offset_mv[0] = -model.slicer_trim_mv(20) + 0.3;
+      moved.slicer_offset_mv[7] = -model.slicer_trim_mv(45) - 0.3;
+    }
+    Trained run = train_with(parameters, moved, 20 + static_cast<uint64_t>(move + 8));
+    Codes scan = run.full.codes;
+    scan.vref = 21;
+    const ExpectedRun expected = expected_run(run.bench->analog(), scan, 1);
+    cases.check(format("DR3 eye moved %+d codes", move),
+                trained(run.full) && expected.found && std::abs(run.full.codes.dqs - expected.centre) <= 1,
+                format("code %d, model %d", run.full.codes.dqs, expected.centre));
+    if (move == 0) {
+      const int rise = run.full.codes.trim[0];
+      const int fall = run.full.codes.trim[7];
+      const int best_rise = best_trim(model, moved.slicer_offset_mv[0]);
+      const int best_fall = best_trim(model, moved.slicer_offset_mv[7]);
+      cases.check("DR3 trim top bit cleared and kept",
+                  trained(run.full) && std::abs(rise - best_rise) <= 1 && std::abs(fall - best_fall) <= 1 &&
+                      rise < 32 && fall >= 32,
+                  format("codes %d and %d, model %d and %d", rise, fall, best_rise, best_fall));
+    }
+  }
+}
+
+// DR5: each pin its own rotation; words after full training and wake-up; a garbled framing word
+void case_framing(const newel::Parameters& parameters, Cases& cases) {
+  for (bool ascending : {true, false}) {
+    Conditions conditions = default_conditions(parameters, 4);
+    for (int pin = 0; pin < kPins; ++pin) conditions.rotation[pin] = ascending ? 2 * pin + 1 : 15 - 2 * pin;
+    Trained run = train_with(parameters, conditions, ascending ? 31 : 32);
+    int latency = 0;
+    const int full_mismatches = run.full.done ? run.bench->word_mismatches(kDataWords, &latency) : -1;
+    const Training wake = run.bench->train(false);
+    const int wake_mismatches = wake.done ? run.bench->word_mismatches(kDataWords, &latency) : -1;
+    cases.check(format("DR5 rotations %s", ascending ? "ascending" : "descending"),
+                trained(run.full) && trained(wake) && full_mismatches == 0 && wake_mismatches == 0,
+                format("%d and %d words wrong after full and wake-up", full_mismatches, wake_mismatches));
+  }
+  Conditions garbled = default_conditions(parameters, 5);
+  garbled.garble_pin = 3;
+  Trained run = train_with(parameters, garbled, 33);
+  cases.check("DR5 garbled framing word", run.full.error && !run.full.done && run.full.failed_state == kStateFraming,
+              format("error %d done %d failed state %d", run.full.error, run.full.done, run.full.failed_state));
+}
+
+// DR6: word_clk at 16 phases of the 250 MHz clock, drifting with the strobe code during centring
+void case_fifo(const newel::Parameters& parameters, Cases& cases) {
+  int worst = 0;
+  int failed_phases = 0;
+  for (int phase = 0; phase < 16; ++phase) {
+    Conditions conditions = default_conditions(parameters, 6);
+    conditions.phase_ticks = phase;
+    Trained run = train_with(parameters, conditions, 40 + static_cast<uint64_t>(phase));
+    int latency = 0;
+    const int mismatches = run.full.done ? run.bench->word_mismatches(kDataWords / 4, &latency) : -1;
+    const bool fifo_error = run.bench->fifo_error();
+    if (!trained(run.full) || mismatches != 0 || fifo_error) ++failed_phases;
+    worst = std::max(worst, mismatches);
+  }
+  cases.check("DR6 word_clk at 16 phases", failed_phases == 0,
+              format("%d phases failed, worst %d words wrong", failed_phases, worst));
+}
+
+// R1: the intrinsic strobe delay over 8 phases of one UI, full training and wake-up each
+void case_strobe_phase(const newel::Parameters& parameters, Cases& cases) {
+  int failed = 0;
+  int worst_wake = 0;
+  std::string failures;
+  for (int phase = 0; phase < 8; ++phase) {
+    Conditions conditions = default_conditions(parameters, 7);
+    conditions.common_skew_ps = phase * newel::kUnitIntervalPs / 8;
+    Trained run = train_with(parameters, conditions, 50 + static_cast<uint64_t>(phase));
+    const int full_errors = trained(run.full) ? prbs_total(*run.bench) : -1;
+    const Training wake = run.bench->train(false);
+    const int wake_errors = trained(wake) ? prbs_total(*run.bench) : -1;
+    worst_wake = std::max(worst_wake, wake.clocks);
+    if (!trained(run.full) || !trained(wake) || full_errors != 0 || wake_errors != 0 || wake.clocks > 256) {
+      ++failed;
+      failures += format(" %d", phase);
+    }
+  }
+  cases.check("R1 strobe delay over one UI", failed == 0,
+              format("%d of 8 phases failed%s, longest wake-up %d clocks", failed, failures.c_str(), worst_wake));
+}
+
+// R2: dividers released on different strobe edges, changing words across the byte
+void case_dividers(const newel::Parameters& parameters, Cases& cases) {
+  Conditions conditions = default_conditions(parameters, 8);
+  conditions.divider_spread = true;
+  for (int pin = 0; pin < kPins; ++pin) conditions.rotation[pin] = (5 * pin) % 16;
+  Trained run = train_with(parameters, conditions, 60);
+  int latency = 0;
+  const int full_mismatches = run.full.done ? run.bench->word_mismatches(kDataWords, &latency) : -1;
+  const Training wake = run.bench->train(false);
+  const int wake_mismatches = wake.done ? run.bench->word_mismatches(kDataWords, &latency) : -1;
+  cases.check("R2 dividers on different edges",
+              trained(run.full) && trained(wake) && full_mismatches == 0 && wake_mismatches == 0,
+              format("%d and %d words wrong after full and wake-up", full_mismatches, wake_mismatches));
+}
+
+// DR2 and DR15: codes trained on one set, wake-up and PRBS on another
+void case_move(const std::string& name, const std::string& trained_set, const std::string& wake_set, Cases& cases,
+               uint64_t seed) {
+  std::ifstream first(trained_set), second(wake_set);
+  if (!first || !second) {
+    cases.check(name, false, "parameter set missing: " + (!first ? trained_set : wake_set));
+    return;
+  }
+  const newel::Parameters before = newel::read_parameters(trained_set);
+  const newel::Parameters after = newel::read_parameters(wake_set);
+  Conditions conditions = default_conditions(before, seed);
+  Trained run = train_with(before, conditions, seed);
+  run.bench->analog().set_parameters(after);
+  const Training wake = run.bench->train(false);
+  const int errors = trained(wake) ? prbs_total(*run.bench) : -1;
+  Codes scan = wake.codes;
+  const ExpectedRun expected = expected_run(run.bench->analog(), scan, 1);
+  cases.check(name, trained(run.full) && trained(wake) && errors == 0 && wake.clocks <= 256,
+              format("wake-up %d clocks, dqs %d to %d (model %d), %d PRBS errors", wake.clocks,
+                     run.full.codes.dqs, wake.codes.dqs, expected.centre, errors));
+}
+
+void print_codes(const Run& run) {
+  const Codes& codes = run.full.codes;
+  std::printf("code_pullup = %d\n", codes.pullup);
+  std::printf("code_pulldown = %d\n", codes.pulldown);
+  std::printf("code_odt = %d\n", codes.odt);
+  std::printf("code_vref = %d\n", codes.vref);
+  std::printf("code_trim_rise = %d\n", codes.trim[0]);
+  std::printf("code_trim_fall = %d\n", codes.trim[1]);
+  std::printf("code_dqs = %d\n", run.wake.done ? run.wake.codes.dqs : codes.dqs);
+  std::printf("full_training_clocks = %d\n", run.full.clocks);
+  std::printf("wakeup_training_clocks = %d\n", run.wake.clocks);
+  std::printf("trainings_in_error = %d\n", static_cast<int>(!trained(run.full)) + static_cast<int>(!trained(run.wake)));
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  try {
+    std::string parameters_path;
+    std::string sets;
+    bool case_mode = false;
+    for (int index = 1; index < argc; ++index) {
+      const std::string argument = argv[index];
+      if (argument == "--cases") {
+        case_mode = true;
+      } else if (argument == "--sets" && index + 1 < argc) {
+        sets = argv[++index];
+      } else if (argument.rfind("--", 0) == 0 || !parameters_path.empty()) {
+        throw std::runtime_error("unknown argument " + argument);
+      } else {
+        parameters_path = argument;
+      }
+    }
+    if (parameters_path.empty())
+      throw std::runtime_error("usage: newel_byte_bench [--cases] [--sets FOLDER] MODEL_PARAMETERS");
+    const newel::Parameters parameters = newel::read_parameters(parameters_path);
+
+    Run run;
+    if (!case_mode) {
+      Conditions conditions = default_conditions(parameters, 1);
+      Bench bench(parameters, conditions, 11);
+      run.full = bench.train(true);
+      run.wake = bench.train(false);
+      print_codes(run);
+      return 0;
+    }
+
+    Cases cases;
+    std::printf("logic: cases on %s (%s, %.3g V, %.3g C)\n", parameters_path.c_str(), parameters.corner.c_str(),
+                parameters.vdd_v, parameters.temp_c);
+    std::fflush(stdout);
+    case_full(parameters, cases, &run);
+    case_missing_resistor(parameters, cases);
+    case_latency(parameters, cases);
+    case_framing(parameters, cases);
+    case_fifo(parameters, cases);
+    case_strobe_phase(parameters, cases);
+    case_dividers(parameters, cases);
+    const std::string folder = sets.empty() ? std::string("tests/cases/model") : sets;
+    case_move("DR2 wake-up at tt, 1.71 V", folder + "/tt.txt", folder + "/tt_1v71.txt", cases, 70);
+    case_move("DR2 wake-up at tt, 1.89 V", folder + "/tt.txt", folder + "/tt_1v89.txt", cases, 71);
+    case_move("DR2 wake-up at ss, 1.89 V", folder + "/ss.txt", folder + "/ss_1v89.txt", cases, 72);
+    case_move("DR2 wake-up at ff, 1.71 V", folder + "/ff.txt", folder + "/ff_1v71.txt", cases, 73);
+    case_move("DR15 trained at -40 C, woken at 125 C", folder + "/tt_m40c.txt", folder + "/tt_125c.txt", cases, 74);
+
+    print_codes(run);
+    for (const auto& miss : cases.misses()) std::printf("logic: listed miss: %s\n", miss.c_str());
+    std::printf("failures = %d\n", cases.failures());
+    return 0;
+  } catch (const std::exception& error) {
+    std::fprintf(stderr, "newel_byte_bench: %s\n", error.what());
+    return 1;
+  }
+}
