@@ -162,7 +162,8 @@ module newel_byte #(
       framing_phase <= '0;
       transmit_word <= '0;
     end else begin
-      framing_phase <= (transmit_source == 2'd2) ? framing_phase + 2'd1 : 2'd0;
+      // Start the framing sequence with zeros, so the first framing word follows a zero
+      framing_phase <= (transmit_source == 2'd2) ? framing_phase + 2'd1 : 2'd1;
       for (int pin = 0; pin < Pins; pin++) begin
         case (transmit_source)
           2'd1:    transmit_word[pin] <= prbs_word[pin];

@@ -98,7 +98,7 @@ module newel_sequencer #(
   localparam int TrimCountEnd   = TrimCountStart + TrimWait;
   localparam int TrimHalf       = 4 * TrimWait;
 
-  localparam int FramingObserve = Latency + 4;
+  localparam int FramingObserve = Latency + 8;
   localparam int FramingVerify  = FramingObserve + 12;
 
   // History of what each clock sampled, so that a count arriving Latency clocks later is
@@ -171,6 +171,12 @@ module newel_sequencer #(
       zq_synced <= zq_first;
     end
   end
+
+  function automatic logic [6:0] midpoint(input logic [6:0] low, input logic [6:0] high);
+    logic [7:0] sum;
+    sum = {1'b0, low} + {1'b0, high};
+    return sum[7:1];
+  endfunction
 
   function automatic logic [6:0] wake_sample_code(input logic [4:0] sample);
     return {sample[4:1], sample[0], 2'b00};
@@ -531,9 +537,9 @@ module newel_sequencer #(
           end
 
           // Act on the run once it is found
-          if (run_found) begin
+          if (run_found && state_clocks != '0) begin
             logic [6:0] centre;
-            centre = (run_first + run_last) >> 1;
+            centre = midpoint(run_first, run_last);
             case (current)
               DqsScan: begin
                 left_edge     <= run_first;
@@ -626,7 +632,7 @@ module newel_sequencer #(
           end
           bisect_started <= 1'b1;
           if (high - low > 7'd1) begin
-            move_target  <= (low + high) >> 1;
+            move_target  <= midpoint(low, high);
             move_measure <= 1'b1;
             return_state <= WakeBisect;
             next         = DqsMove;
@@ -640,7 +646,7 @@ module newel_sequencer #(
             logic [6:0] centre;
             left_edge   <= high;
             edges_write <= 1'b1;
-            centre = (high + right_edge) >> 1;
+            centre = midpoint(high, right_edge);
             if (centre == 7'd0 || centre == 7'd127) begin
               fail_now = 1'b1;
             end else begin
@@ -761,6 +767,7 @@ module newel_sequencer #(
       if (next != current) begin
         sample_failed <= 1'b0;
         phase         <= '0;
+        run_found     <= 1'b0;
       end
 
       state_clocks <= (next != current) ? '0 : state_clocks + 12'd1;

@@ -132,7 +132,9 @@ class Analog {
   // The 8 bits that each pin's deserializer gives at one word_clk edge
   std::array<uint8_t, kPins> receive(const Codes& codes, bool calibrate, bool driver_enable, bool framing) {
     std::array<uint8_t, kPins> beat{};
-    const int64_t first = sent_ - kBaseDelayBits;
+    if (received_ < 0) received_ = sent_ - kBaseDelayBits;
+    const int64_t first = received_;
+    received_ += 8;
     std::array<double, kSlicers> probability{};
     std::array<int64_t, kSlicers> slip{};
     if (!calibrate && driver_enable) {
@@ -194,6 +196,7 @@ class Analog {
   std::array<std::vector<uint8_t>, kPins> transmitted_;
   std::array<int, kPins> divider_edge_{};
   int64_t sent_ = 0;
+  int64_t received_ = -1;
   std::map<long, double> probability_cache_;
 };
 
@@ -341,9 +344,10 @@ class Bench {
     result.failed_state = (status >> 4) & 15;
     result.codes = read_codes();
     if (std::getenv("NEWEL_BENCH_TRACE"))
-      std::fprintf(stderr, "training %s: done %d valid %d error %d timeout %d failed %d clocks %d dqs %d\n",
+      std::fprintf(stderr, "training %s: done %d valid %d error %d timeout %d failed %d clocks %d dqs %d edges %d %d vref %d\n",
                    full ? "full" : "wake", result.done, result.valid, result.error, result.timed_out,
-                   result.failed_state, clocks, result.codes.dqs);
+                   result.failed_state, clocks, result.codes.dqs, (read_register(kDqsDelay) >> 8) & 127,
+                   (read_register(kDqsDelay) >> 16) & 127, result.codes.vref);
     const bool counted = result.done && result.valid && !result.error;
     result.clocks = counted ? clocks
                             : static_cast<int>(timeout()) * (full ? kFullTrainingStates : kWakeTrainingStates);
@@ -832,6 +836,21 @@ int main(int argc, char** argv) {
     Run run;
     if (!case_mode) {
       Conditions conditions = default_conditions(parameters, 1);
+      if (std::getenv("NEWEL_BENCH_SKEW")) {
+        conditions.common_skew_ps = std::atof(std::getenv("NEWEL_BENCH_SKEW"));
+        Bench bench(parameters, conditions, 11);
+        Codes codes = bench.read_codes();
+        codes.pullup = 27; codes.pulldown = 20; codes.odt = 27; codes.vref = 25;
+        for (int code = 30; code < 80; code += 2) {
+          codes.dqs = code;
+          std::fprintf(stderr, "code %d:", code);
+          for (int slicer = 0; slicer < kSlicers; ++slicer) {
+            const double t = bench.analog().sampling_ps(slicer / 2, slicer % 2 == 0, code);
+            std::fprintf(stderr, " %.0f/%.0e", t, bench.analog().error_probability(slicer / 2, slicer % 2 == 0, codes));
+          }
+          std::fprintf(stderr, "\n");
+        }
+      }
       Bench bench(parameters, conditions, 11);
       run.full = bench.train(true);
       run.wake = bench.train(false);
