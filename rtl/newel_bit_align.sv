@@ -27,7 +27,7 @@ module newel_bit_align (
     found          = 1'b0;
     found_rotation = '0;
     for (int offset = 0; offset < 16; offset++) begin
-      if (window[offset +: 17] == 17'b0_0000_0000_1111_1111_0) begin
+      if (window[offset +: 17] == 17'b0000_0000_1111_1111_0) begin
         found          = 1'b1;
         found_rotation = 4'(offset);
       end

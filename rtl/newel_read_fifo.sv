@@ -24,10 +24,6 @@ module newel_read_fifo #(
   logic       restart_seen;
   logic       armed;
 
-  function automatic logic [2:0] gray_to_binary(input logic [2:0] gray);
-    return {gray[2], gray[2] ^ gray[1], gray[2] ^ gray[1] ^ gray[0]};
-  endfunction
-
   // Write side, free running on word_clk
   always_ff @(posedge word_clk or negedge write_reset_n) begin
     if (!write_reset_n) begin
@@ -69,9 +65,7 @@ module newel_read_fifo #(
     end
   end
 
-  always_comb begin
-    write_seen = gray_to_binary(gray_synced);
-    distance   = write_seen - read_pointer + 3'd2;
-  end
+  assign write_seen = {gray_synced[2], ^gray_synced[2:1], ^gray_synced};
+  assign distance   = write_seen - read_pointer + 3'd2;
 
 endmodule

@@ -173,9 +173,7 @@ module newel_sequencer #(
   end
 
   function automatic logic [6:0] midpoint(input logic [6:0] low, input logic [6:0] high);
-    logic [7:0] sum;
-    sum = {1'b0, low} + {1'b0, high};
-    return sum[7:1];
+    return 7'(({1'b0, low} + {1'b0, high}) >> 1);
   endfunction
 
   function automatic logic [6:0] wake_sample_code(input logic [4:0] sample);
@@ -331,7 +329,10 @@ module newel_sequencer #(
           phase           <= phase + 6'd1;
           if (phase == 6'd9) begin
             phase <= '0;
-            next  = (current == Prepare) ? ZqPullup : Framing;
+            if (current == Prepare)
+              next = ZqPullup;
+            else
+              next = Framing;
           end
         end
 
@@ -380,8 +381,12 @@ module newel_sequencer #(
               odt_write      <= current == ZqOdt;
               if (kept == 6'd0 || kept >= 6'd62)
                 fail_now = 1'b1;
+              else if (current == ZqPullup)
+                next = ZqPulldown;
+              else if (current == ZqPulldown)
+                next = ZqOdt;
               else
-                next = (current == ZqPullup) ? ZqPulldown : (current == ZqPulldown) ? ZqOdt : Trim;
+                next = Trim;
             end else begin
               bit_index <= bit_index - 3'd1;
             end
@@ -409,13 +414,15 @@ module newel_sequencer #(
           // Count ones after the latency, even bits from the rising-edge slicer
           if (phase >= 6'(TrimCountStart) && phase < 6'(TrimCountEnd)) begin
             for (int pin = 0; pin < Pins; pin++) begin
-              logic [3:0] rising_ones;
-              logic [3:0] falling_ones;
+              logic [15:0] word;
+              logic [3:0]  rising_ones;
+              logic [3:0]  falling_ones;
+              word         = raw_word[pin];
               rising_ones  = '0;
               falling_ones = '0;
               for (int bit_number = 0; bit_number < 8; bit_number++) begin
-                rising_ones  += 4'(raw_word[pin][2*bit_number]);
-                falling_ones += 4'(raw_word[pin][2*bit_number+1]);
+                rising_ones  += 4'(word[2*bit_number]);
+                falling_ones += 4'(word[2*bit_number+1]);
               end
               ones[2*pin]   <= ones[2*pin] + 7'(rising_ones);
               ones[2*pin+1] <= ones[2*pin+1] + 7'(falling_ones);

@@ -22,15 +22,20 @@ module newel_serializer #(
       toggle <= ~toggle;
   end
 
+  always_ff @(posedge clock_fast or negedge fast_reset_n) begin
+    if (!fast_reset_n)
+      toggle_seen <= 1'b0;
+    else
+      toggle_seen <= toggle;
+  end
+
   // Send the low half between word edges and the high half on the word edge, when the word
   // register still holds the word that is leaving
-  always_ff @(posedge clock_fast or negedge fast_reset_n) begin
-    if (!fast_reset_n) begin
-      toggle_seen <= 1'b0;
-      serial      <= '0;
-    end else begin
-      toggle_seen <= toggle;
-      for (int lane = 0; lane < Lanes; lane++)
+  for (genvar lane = 0; lane < Lanes; lane++) begin : lanes
+    always_ff @(posedge clock_fast or negedge fast_reset_n) begin
+      if (!fast_reset_n)
+        serial[lane] <= '0;
+      else
         serial[lane] <= (toggle == toggle_seen) ? word[lane][15:8] : word[lane][7:0];
     end
   end

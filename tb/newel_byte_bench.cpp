@@ -406,20 +406,23 @@ class Bench {
     return mismatches;
   }
 
-  // Clocks from a bus write of the strobe code to the first error flag it causes
+  // Clocks from a bus write of the strobe code to the first error flag that it causes
   int measured_latency(int failing_code, int passing_code) {
-    write_register(kControl, 8u | 4u);
+    write_register(kControl, 8u);
     write_register(kDqsDelay, static_cast<uint32_t>(passing_code));
     run_clocks(40);
-    if (top_->word_error) return -1;
-    write_register(kDqsDelay, static_cast<uint32_t>(failing_code));
-    int clocks = 1;
-    for (; clocks < 40 && !top_->word_error; ++clocks) run_clock();
+    int clocks = -1;
+    if (!top_->word_error) {
+      write_register(kDqsDelay, static_cast<uint32_t>(failing_code));
+      for (clocks = 1; clocks < 40 && !top_->word_error; ++clocks) run_clock();
+    }
     write_register(kDqsDelay, static_cast<uint32_t>(passing_code));
     write_register(kControl, 0u);
     run_clocks(40);
     return clocks;
   }
+
+  int right_edge() { return (read_register(kDqsDelay) >> 16) & 127; }
 
  private:
   int word_phase_ticks() const {
@@ -596,6 +599,11 @@ void case_full(const newel::Parameters& parameters, Cases& cases, Run* run) {
   cases.check("strobe centre", centred.found && std::abs(run->full.codes.dqs - centred.centre) <= 1,
               format("code %d, model %d (run %d to %d)", run->full.codes.dqs, centred.centre, centred.left,
                      centred.right));
+  // The sequencer credits a count Latency clocks after its code write, which is one clock
+  // before the code register changes, and skips the first clock of a dwell
+  const int measured = bench.measured_latency(std::min(bench.right_edge() + 3, 127), run->full.codes.dqs);
+  cases.check("read latency", measured + 2 == kLatency,
+              format("first error %d clocks after the code register, sequencer latency %d", measured, kLatency));
   const auto errors = bench.prbs(kPrbsWords);
   int total = 0;
   for (int count : errors) total += count;
@@ -664,8 +672,6 @@ void case_missing_resistor(const newel::Parameters& parameters, Cases& cases) {
 void case_latency(const newel::Parameters& parameters, Cases& cases) {
   Conditions conditions = default_conditions(parameters, 3);
   Bench probe(parameters, conditions, 13);
-  const int measured = probe.measured_latency(0, 0);
-  (void)measured;
   const newel::Model& model = probe.analog().model();
   for (int move : {-8, 0, 8}) {
     Conditions moved = conditions;
