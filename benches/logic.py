@@ -1,0 +1,140 @@
+# Logic bench
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "logic"
+SETS = ROOT / "tests" / "cases" / "model"
+CASE_SET = SETS / "tt.txt"
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+FIGURE = re.compile(r"^([a-z_]+) = (-?[0-9]+)$")
+
+TRAINING_FIGURES = (
+    "code_pullup", "code_pulldown", "code_odt", "code_vref", "code_trim_rise", "code_trim_fall",
+    "code_dqs", "full_training_clocks", "wakeup_training_clocks", "trainings_in_error",
+)
+CASE_FIGURES = TRAINING_FIGURES + ("failures",)
+RESET_FIGURES = ("reset_unknowns", "reset_register_mismatches")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(f"logic: {text}", flush=True)
+
+
+def figures(text, names):
+    """The named `name = integer` lines of a run's output, each exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, value = match.group(1), int(match.group(2))
+        if name in found:
+            raise BenchError(f"{name} printed twice")
+        found[name] = value
+    for line in text.splitlines():
+        name = line.split("=", 1)[0].strip()
+        if "=" in line and name in names and name not in found:
+            raise BenchError(f"unreadable line: {line.strip()}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError("no figure for " + ", ".join(missing))
+    return {name: found[name] for name in names}
+
+
+def run(command, cwd=None):
+    say(" ".join(str(part) for part in command))
+    result = subprocess.run([str(part) for part in command], cwd=cwd, capture_output=True, text=True)
+    if result.returncode != 0:
+        sys.stdout.write(result.stdout)
+        sys.stderr.write(result.stderr)
+        raise BenchError(f"{Path(str(command[0])).name} exited with {result.returncode}")
+    return result.stdout
+
+
+def model_source():
+    source = Path(os.environ.get("NEWEL_MODEL_SOURCE", ROOT / "model"))
+    if not (source / "newel_model.h").is_file():
+        raise BenchError(f"no model sources in {source}")
+    return source
+
+
+def build():
+    """The model library and the verilated byte bench, under build/logic."""
+    jobs = os.environ.get("NEWEL_JOBS", "1")
+    source = model_source()
+    library = BUILD / "model"
+    run(["make", "-s", "-C", source, f"-j{jobs}", f"BUILD={library}", f"DECK={ROOT / 'benches' / 'channel.spice'}",
+         str(library / "libnewel_model.a")])
+    run(["verilator", "--cc", "--exe", "--build", "-j", jobs, "-O2", "--top-module", "newel_byte",
+         f"-I{ROOT / 'rtl'}", *RTL, ROOT / "tb" / "newel_byte_bench.cpp",
+         "-CFLAGS", f"-O2 -std=c++17 -I{source}", "-LDFLAGS", str(library / "libnewel_model.a"),
+         "--Mdir", BUILD / "obj", "-o", "newel_byte_bench"])
+    return BUILD / "obj" / "newel_byte_bench"
+
+
+def reset_test(rtl=RTL, folder=BUILD):
+    """Unknown output bits and register mismatches after reset, in Icarus."""
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "reset.vvp"
+    run(["iverilog", "-g2012", "-o", image, "-s", "newel_byte_reset", *rtl, ROOT / "tb" / "newel_byte_reset.sv"])
+    output = run(["vvp", "-n", image])
+    sys.stdout.write("".join(line + "\n" for line in output.splitlines() if line.startswith("reset:")))
+    return figures(output, RESET_FIGURES)
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Byte logic around the lane model, and its reset test")
+    parser.add_argument("--train", metavar="PARAMETERS",
+                        help="print the codes and clocks of one full training and one wake-up on this set")
+    parser.add_argument("--parameters", default=str(CASE_SET), help="the set that the cases run at")
+    parser.add_argument("--sets", default=str(SETS), help="folder of the supply and temperature sets")
+    options = parser.parse_args(arguments)
+
+    try:
+        bench = build()
+        if options.train:
+            if not Path(options.train).is_file():
+                raise BenchError(f"no parameter set {options.train}")
+            output = run([bench, options.train])
+            for name, value in figures(output, TRAINING_FIGURES).items():
+                print(f"{name} = {value}")
+            return 0
+
+        if not Path(options.parameters).is_file():
+            raise BenchError(f"no parameter set {options.parameters}")
+        say(f"byte cases on {options.parameters}")
+        output = run([bench, "--cases", "--sets", options.sets, options.parameters])
+        sys.stdout.write("".join(line + "\n" for line in output.splitlines() if line.startswith("logic:")))
+        cases = figures(output, CASE_FIGURES)
+        say("reset test in Icarus")
+        reset = reset_test()
+    except (BenchError, OSError) as error:
+        print(f"logic: {error}", file=sys.stderr, flush=True)
+        return 1
+
+    for name in TRAINING_FIGURES:
+        print(f"{name} = {cases[name]}")
+    print(f"failures = {cases['failures'] + reset['reset_register_mismatches']}")
+    print(f"reset_unknowns = {reset['reset_unknowns']}")
+    say(f"{child_cpu_seconds():.0f} CPU seconds in builds and runs")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
