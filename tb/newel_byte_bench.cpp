@@ -498,6 +498,28 @@ ExpectedRun expected_run(Analog& analog, Codes codes, int step) {
   return run;
 }
 
+// The model's Vref centre at a strobe code: midway between the failing codes around the first
+// passing run, with the range ends taken as failing
+int expected_vref(Analog& analog, Codes codes) {
+  int start = -1;
+  for (int vref = 0; vref <= 64; ++vref) {
+    bool pass = false;
+    if (vref < 64) {
+      codes.vref = vref;
+      double expected_errors = 0;
+      for (int pin = 0; pin < kPins; ++pin)
+        for (bool rising : {true, false}) expected_errors += 16.0 * analog.error_probability(pin, rising, codes);
+      pass = expected_errors < std::log(2.0);
+    }
+    if (pass && start < 0) start = vref;
+    if (!pass && start >= 0) {
+      if (vref - start >= 4) return (start + vref - 1) / 2;
+      start = -1;
+    }
+  }
+  return -1;
+}
+
 // Best trim code of a slicer: the one that leaves the least offset
 int best_trim(const newel::Model& model, double offset_mv) {
   int best = 0;
@@ -599,6 +621,10 @@ void case_full(const newel::Parameters& parameters, Cases& cases, Run* run) {
   cases.check("strobe centre", centred.found && std::abs(run->full.codes.dqs - centred.centre) <= 1,
               format("code %d, model %d (run %d to %d)", run->full.codes.dqs, centred.centre, centred.left,
                      centred.right));
+  const int vref = expected_vref(bench.analog(), run->full.codes);
+  cases.check("Vref centre", vref >= 0 && std::abs(run->full.codes.vref - vref) <= 1,
+              format("code %d, model %d", run->full.codes.vref, vref));
+
   // The sequencer credits a count Latency clocks after its code write, which is one clock
   // before the code register changes, and skips the first clock of a dwell
   const int measured = bench.measured_latency(std::min(bench.right_edge() + 3, 127), run->full.codes.dqs);
@@ -739,8 +765,11 @@ void case_fifo(const newel::Parameters& parameters, Cases& cases) {
     if (!trained(run.full) || mismatches != 0 || fifo_error) ++failed_phases;
     worst = std::max(worst, mismatches);
   }
+  const newel::Model model(parameters);
+  const double drift = model.strobe_delay_ps(127, true) - model.strobe_delay_ps(0, true);
   cases.check("DR6 word_clk at 16 phases", failed_phases == 0,
-              format("%d phases failed, worst %d words wrong", failed_phases, worst));
+              format("%d phases failed, worst %d words wrong, word_clk drifts %.0f ps over the scan",
+                     failed_phases, worst, drift));
 }
 
 // R1: the intrinsic strobe delay over 8 phases of one UI, full training and wake-up each
