@@ -717,6 +717,11 @@ void case_latency(const newel::Parameters& parameters, Cases& cases) {
     cases.check(format("DR3 eye moved %+d codes", move),
                 trained(run.full) && expected.found && std::abs(run.full.codes.dqs - expected.centre) <= 1,
                 format("code %d, model %d", run.full.codes.dqs, expected.centre));
+    if (move < 0) {
+      std::string detail;
+      cases.check("ZQ with the comparator offset negative",
+                  codes_match_model(run.bench->analog(), run.full.codes, &detail), detail);
+    }
     if (move == 0) {
       const int rise = run.full.codes.trim[0];
       const int fall = run.full.codes.trim[7];
