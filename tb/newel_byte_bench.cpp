@@ -326,9 +326,11 @@ class Bench {
     const int limit = static_cast<int>(timeout()) * (kFullTrainingStates + 4) + 64;
     int clocks = 1;
     uint32_t status = 0;
+    std::array<int, 16> state_clocks{};
     for (;; ++clocks) {
       status = read_register(kStatus);
       const int state = (status >> 8) & 15;
+      ++state_clocks[state];
       framing_ = state == kStateFraming;
       if (clocks > 3 && state == kStateIdle) break;
       if (clocks > limit) throw std::runtime_error("training never returned to idle");
@@ -348,6 +350,10 @@ class Bench {
                    full ? "full" : "wake", result.done, result.valid, result.error, result.timed_out,
                    result.failed_state, clocks, result.codes.dqs, (read_register(kDqsDelay) >> 8) & 127,
                    (read_register(kDqsDelay) >> 16) & 127, result.codes.vref);
+    if (std::getenv("NEWEL_BENCH_TRACE")) {
+      for (int state = 1; state < 16; ++state)
+        if (state_clocks[state]) std::fprintf(stderr, "  state %d: %d clocks\n", state, state_clocks[state]);
+    }
     const bool counted = result.done && result.valid && !result.error;
     result.clocks = counted ? clocks
                             : static_cast<int>(timeout()) * (full ? kFullTrainingStates : kWakeTrainingStates);

@@ -1,0 +1,137 @@
+# Byte logic
+
+The byte logic drives eight DQ serializers and the DQS serializer, takes eight deserialized DQ
+pins back through a FIFO, and trains the analog codes of the byte. It is synthesisable
+SystemVerilog under `rtl/`, one module a file, with `newel_byte` on top. Words are 16 bits a pin on
+the 125 MHz word clock (`clock`), bit 0 first. The last 2:1 and 1:2 stages run on the 250 MHz clock
+(`clock_fast`), which the bench supplies in phase with `clock`. Read data arrives on `word_clk`
+from the deserializer's divider, which runs from the delayed strobe, so its phase follows the
+delay code.
+
+| Module | Function |
+|---|---|
+| `newel_byte` | top: pins, codes to the analog, status |
+| `newel_sequencer` | full training and wake-up, with a time-out in every state |
+| `newel_registers` | register block |
+| `newel_serializer` | 2:1 from the word clock to 8 bits a 250 MHz clock, for the eight DQ and the DQS |
+| `newel_read_fifo` | 8-entry FIFO from `word_clk` to `clock_fast`, free-running Gray write pointer |
+| `newel_deserializer` | 1:2 from 8 bits a 250 MHz clock to a 16-bit word |
+| `newel_bit_align` | rotation and whole-word delay of one pin, and the framing-word detector |
+| `newel_prbs7_generator`, `newel_prbs7_checker` | PRBS7 (x^7 + x^6 + 1), 16 bits a clock; the checker locks by itself and counts errors |
+| `newel_reset_sync` | reset release for the `clock_fast` and `word_clk` domains |
+
+## Ports
+
+| Port | Direction | Width | Use |
+|---|---|---|---|
+| `clock`, `clock_fast`, `reset_n` | in | 1 | 125 MHz, 250 MHz in phase, reset (low, asynchronous) |
+| `register_write`, `register_address`, `register_write_data` | in | 1, 4, 32 | register writes on `clock` |
+| `register_read_data` | out | 32 | the addressed register |
+| `transmit_data` | in | 8 x 16 | controller words, sent when neither training nor PRBS is on |
+| `receive_data` | out | 8 x 16 | aligned words, every pin at one latency |
+| `dq_serial`, `dqs_serial` | out | 8 x 8, 8 | to `tx_serializer` d7..d0 on `clock_fast`, d0 first; DQS sends 1010 |
+| `driver_enable` | out | 1 | low during ZQ calibration |
+| `word_clk`, `dq_deserialized` | in | 1, 8 x 8 | from the deserializers, q0 earliest |
+| `divider_reset` | out | 1 | re-phases the deserializer divider, high for two clocks |
+| `calibrate` | out | 1 | shorts the slicer inputs to Vref (`rx_input_switch` cal) during trim |
+| `code_pullup`, `code_pulldown`, `code_odt`, `code_vref` | out | 6 each | driver, termination and Vref codes |
+| `code_trim_rise`, `code_trim_fall` | out | 8 x 6 each | one trim code a slicer |
+| `code_dqs`, `dqs_load` | out | 7, 1 | delay code; `dqs_load` is high for one whole word clock with each new code |
+| `zq_clock`, `zq_swap`, `zq_select` | out | 1, 1, 2 | comparator clock, input swap, and the comparison (0 pull-up against the resistor, 1 pull-down against the pull-up replica, 2 ODT against the resistor) |
+| `zq_out` | in | 1 | comparator output, high when the leg on test is too weak (with `zq_swap` low); synchronised inside |
+| `done`, `valid`, `error` | out | 1 each | as in STATUS |
+| `word_error` | out | 8 | a PRBS7 mismatch in this clock's word of each pin |
+
+## Registers
+
+| Address | Register | Bits |
+|---|---|---|
+| 0 | CONTROL | 0 start (full training), 1 wake, 2 prbs_enable, 3 override, 4 clear PRBS counts; start, wake and clear act once |
+| 1 | STATUS | 0 done, 1 valid, 2 error, 3 time-out, 7:4 failed state, 11:8 state, 12 FIFO distance left 2 to 6, 15:13 FIFO distance |
+| 2 | VREF | 5:0 code, reset 21 |
+| 3 | ZQ | 5:0 pull-up, 13:8 pull-down, 21:16 ODT, reset 32 each |
+| 4 | DQS_DELAY | 6:0 code, 14:8 left edge, 22:16 right edge |
+| 5 | FRAMING | 4 bits of rotation a pin, pin 0 lowest |
+| 6 | TRIM | 11:8 slicer index (2 x pin, plus 1 for the falling-edge slicer), 5:0 its code, reset 32 |
+| 7 | PRBS_ERRORS | 2:0 pin index, 31:16 its error count (saturating) |
+| 8 | TIMEOUT | 11:0 time-out of every state in word clocks, reset 1023 |
+| 9 | WORD_DELAY | 2 bits of whole-word delay a pin, pin 0 lowest |
+
+Code registers take bus writes only while override is set. A bus write of DQS_DELAY raises
+`dqs_load` with it.
+
+## Full training
+
+A full training starts with a write of CONTROL.start. The sequencer re-phases the divider and the
+FIFO, then runs the steps below. Every count that comes back through the receive path is credited
+to the code applied `Latency` clocks earlier (8 clocks, from the sequencer's write of a code to the
+first error flag that the code can cause), and the first clock of every dwell is not counted.
+
+| Step | Method | Clocks on the model's test set |
+|---|---|---|
+| ZQ pull-up, pull-down, ODT | 6-bit SAR each. Every decision is taken at both settings of `zq_swap`, and a bit is kept only when both find the leg too weak; the code is then one above the SAR result | 78 each |
+| Offset trim | 6-bit SAR on all 16 slicers at once with the inputs on Vref; the latency is waited out after every step, then ones are counted for 8 clocks | 120 |
+| DQS centring | codes from 0 up, 3 clocks a code; the earliest passing run of at least 4 codes with a failing code on both sides; the scan stops at its end | 150 |
+| Move to the centre | coarse tap one step at a time, a load every other clock | 7 |
+| Vref centring | codes from 0 up at that strobe code, 3 clocks a code, midway between the failing codes around the first passing run (a range end counts as failing) | 174 |
+| Re-phase | divider reset, then FIFO restart | 10 |
+| Framing | see below | 30 |
+
+A code that ends at either end of its range, a missing run or a framing fault ends the training
+in error. So does a state that outlasts TIMEOUT, which also sets STATUS.time-out. STATUS.valid is
+set only at the end of a full training without error, and reset, a start and every error clear it.
+Errors stay set until the next start.
+
+## Wake-up
+
+A write of CONTROL.wake keeps the ZQ, ODT, trim and Vref codes. If STATUS.valid is clear it ends at
+once in error and changes no code. Otherwise the sequencer walks the coarse tap down to code 0,
+samples fine codes 0 and 4 of every tap (3 clocks a sample), takes the earliest whole passing run
+no longer than one and a quarter times the run width of the last full training (about one UI),
+bisects the right and then the left edge within those four codes, moves to the midpoint one tap at
+a time, re-phases the divider and the FIFO and redoes framing. It took 162 clocks on the model's
+test set, and at most 193 over the eight strobe phases of one UI.
+
+## Framing
+
+The transmitter sends a framing word of 0x00FF every fourth word and zeros in between, starting
+with zeros. Each pin's detector looks for a zero, eight ones and eight zeros in its last 33 bits
+and gives the rotation that turns them into 0x00FF. Over one period the sequencer records in which
+clock each pin found the word, delays every pin by whole words to the latest of them, and then
+requires all eight aligned words to agree for four clocks with exactly one framing word among
+them. Any pin that misses its word, finds it twice or disagrees ends the training in error.
+Because the word delay is trained too, pins whose dividers start on different strobe edges still
+deliver the same word on the same clock.
+
+## Byte bench
+
+`python3 benches/logic.py` builds the model library and the verilated byte bench under
+`build/logic`, runs the cases below on `tests/cases/model/tt.txt` and the Icarus reset test, and
+prints `failures` and `reset_unknowns`. `python3 benches/logic.py --train PARAMETERS` prints the codes
+and training clocks of one full training and one wake-up on any set. The model is built from
+`model/`, or from the folder that `NEWEL_MODEL_SOURCE` names.
+
+The bench stands in for the analog between the 8-bit ports. Each received bit is a transmitted bit
+delayed by the pin's rotation, the divider's strobe edge and the whole bits by which the strobe
+samples late, and is flipped with the model's bit-error probability at the sampling instant of
+its slicer (rising edge for even bits), with the Vref code, the trim code and the slicer's seeded
+offset. In calibration each slicer gives the model's output with its offset, trim and a seeded
+noise draw. ZQ decisions come from the model with a comparator offset of twice its sigma, with the
+swap applied at the comparator's inputs. Every code that the bench uses is read from the
+verilated logic's ports and checked against its registers at the end of each training.
+
+| Case | Pass figure |
+|---|---|
+| Full training at the set's corner | done and valid in at most 2048 clocks; ZQ codes within one of the model's search, every trim code within one of the best code; strobe code within one of the model's centre; Vref within one of the model's Vref centre; 20,000 words a pin of PRBS7 without error; 2,000 changing words on every pin; wake-up in at most 256 clocks, then PRBS7 without error |
+| Read latency | the first error flag comes `Latency` - 2 clocks after a code register change |
+| Missing 240 ohm resistor | full training ends in error at ZQ pull-up with done and valid clear; a wake-up, and a wake-up straight after reset, end in error with done clear and no code changed |
+| DR3 eye moved by -8, 0 and +8 codes | strobe code within one of the model's centre; ZQ codes with the comparator offset negative; a trim code below 32 and one above |
+| DR5 rotations | each pin a different rotation, ascending and descending: every word of every pin after full training and wake-up; a garbled framing word ends in error in framing |
+| DR6 `word_clk` phases | 16 phases of the 250 MHz clock, drifting with the strobe code during centring: no word lost or repeated, FIFO distance within 2 to 6 |
+| R1 strobe delay over one UI | 8 phases: full training, wake-up and PRBS7 without error each, wake-up in at most 256 clocks |
+| R2 dividers | each pin's divider released on its own strobe edge: every word of every pin after full training and wake-up |
+| DR2 supply moves | trained at tt 1.8 V, woken at 1.71 V and 1.89 V; trained at ss 1.71 V and woken at 1.89 V; trained at ff 1.89 V and woken at 1.71 V: wake-up in at most 256 clocks, then PRBS7 without error |
+| DR15 | trained at -40 C, woken at 125 C (tt): as DR2 |
+
+A case whose parameter set is missing fails. A case that fails is printed as a listed miss and
+counted in `failures`.
