@@ -191,6 +191,72 @@ module newel_sequencer #(
   endfunction
 
   always_ff @(posedge clock or negedge reset_n) begin
+    // Values worked out within one clock
+    sample_t push;
+    sample_t arriving;
+    state_t  next;
+    logic    result_ready;
+    logic    result_pass;
+    logic [6:0] result_code;
+    logic    fail_now;
+    logic [5:0] trial;
+    logic    decision_b;
+    logic [5:0] kept;
+    logic [5:0] start_bit;
+    logic [15:0] pin_word;
+    logic [3:0] rising_ones;
+    logic [3:0] falling_ones;
+    logic [2*Pins-1:0][5:0] trim_kept;
+    logic    any_end;
+    logic [6:0] last_code;
+    logic [6:0] scan_index;
+    logic [1:0] position;
+    logic [6:0] applied;
+    logic    run_open;
+    logic [6:0] first;
+    logic [6:0] last;
+    logic    whole;
+    logic    closed;
+    logic [6:0] centre;
+    logic [6:0] step;
+    logic [6:0] low;
+    logic [6:0] high;
+    logic [3:0] occupied;
+    logic [1:0] latest;
+    logic [2:0] candidates;
+
+    push         = '0;
+    arriving     = history[Latency-1];
+    next         = current;
+    result_ready = 1'b0;
+    result_pass  = 1'b0;
+    result_code  = arriving.code;
+    fail_now     = 1'b0;
+    trial        = '0;
+    decision_b   = 1'b0;
+    kept         = '0;
+    start_bit    = '0;
+    pin_word     = '0;
+    rising_ones  = '0;
+    falling_ones = '0;
+    trim_kept    = '0;
+    any_end      = 1'b0;
+    last_code    = '0;
+    scan_index   = '0;
+    position     = '0;
+    applied      = '0;
+    run_open     = 1'b0;
+    first        = '0;
+    last         = '0;
+    whole        = 1'b0;
+    closed       = 1'b0;
+    centre       = '0;
+    step         = '0;
+    low          = '0;
+    high         = '0;
+    occupied     = '0;
+    latest       = '0;
+    candidates   = '0;
     if (!reset_n) begin
       current          <= Idle;
       return_state     <= Idle;
@@ -262,18 +328,7 @@ module newel_sequencer #(
       timed_out        <= 1'b0;
       failed_state     <= '0;
     end else begin
-      sample_t push;
-      sample_t arriving;
-      logic    result_ready;
-      logic    result_pass;
-      logic [6:0] result_code;
-      state_t  next;
-      logic    fail_now;
 
-      push     = '0;
-      arriving = history[Latency-1];
-      next     = current;
-      fail_now = 1'b0;
 
       pullup_write   <= 1'b0;
       pulldown_write <= 1'b0;
@@ -287,9 +342,6 @@ module newel_sequencer #(
       fifo_restart   <= 1'b0;
 
       // Credit the errors now arriving to the code applied Latency clocks ago
-      result_ready = 1'b0;
-      result_pass  = 1'b0;
-      result_code  = arriving.code;
       if (arriving.count) begin
         if (arriving.last) begin
           result_ready  = 1'b1;
@@ -338,8 +390,6 @@ module newel_sequencer #(
 
         // SAR on each code, each decision taken at both input orders of the comparator
         ZqPullup, ZqPulldown, ZqOdt: begin
-          logic [5:0] trial;
-          logic       decision_b;
           trial          = zq_code | (6'd1 << bit_index);
           decision_b     = !zq_synced;
           driver_enable  <= 1'b0;
@@ -365,7 +415,6 @@ module newel_sequencer #(
             zq_swap    <= 1'b1;
           end
           if (phase == 6'(ZqReadB)) begin
-            logic [5:0] kept;
             phase <= '0;
 
             // Keep the bit only when both input orders find the trial too weak
@@ -399,7 +448,6 @@ module newel_sequencer #(
           calibrate     <= 1'b1;
           phase         <= phase + 6'd1;
           if (phase == 6'd0) begin
-            logic [5:0] start_bit;
             start_bit = (state_clocks == '0) ? 6'd32 : (6'd1 << bit_index);
             if (state_clocks == '0) begin
               bit_index <= 3'd5;
@@ -414,15 +462,12 @@ module newel_sequencer #(
           // Count ones after the latency, even bits from the rising-edge slicer
           if (phase >= 6'(TrimCountStart) && phase < 6'(TrimCountEnd)) begin
             for (int pin = 0; pin < Pins; pin++) begin
-              logic [15:0] word;
-              logic [3:0]  rising_ones;
-              logic [3:0]  falling_ones;
-              word         = raw_word[pin];
+              pin_word     = raw_word[pin];
               rising_ones  = '0;
               falling_ones = '0;
               for (int bit_number = 0; bit_number < 8; bit_number++) begin
-                rising_ones  += 4'(word[2*bit_number]);
-                falling_ones += 4'(word[2*bit_number+1]);
+                rising_ones  += 4'(pin_word[2*bit_number]);
+                falling_ones += 4'(pin_word[2*bit_number+1]);
               end
               ones[2*pin]   <= ones[2*pin] + 7'(rising_ones);
               ones[2*pin+1] <= ones[2*pin+1] + 7'(falling_ones);
@@ -431,18 +476,16 @@ module newel_sequencer #(
 
           // A slicer that reads high has too much trim: drop the bit on trial
           if (phase == 6'(TrimCountEnd)) begin
-            logic [2*Pins-1:0][5:0] kept;
-            logic any_end;
             phase   <= '0;
             any_end = 1'b0;
             for (int slicer = 0; slicer < 2 * Pins; slicer++) begin
-              kept[slicer] = (ones[slicer] > 7'(TrimHalf)) ? (code_trim[slicer] & ~(6'd1 << bit_index))
-                                                            : code_trim[slicer];
-              any_end = any_end || kept[slicer] == 6'd0 || kept[slicer] == 6'd63;
+              trim_kept[slicer] = (ones[slicer] > 7'(TrimHalf)) ? (code_trim[slicer] & ~(6'd1 << bit_index))
+                                                                 : code_trim[slicer];
+              any_end = any_end || trim_kept[slicer] == 6'd0 || trim_kept[slicer] == 6'd63;
             end
-            trim_work <= kept;
+            trim_work <= trim_kept;
             if (bit_index == 3'd0) begin
-              trim_value <= kept;
+              trim_value <= trim_kept;
               trim_write <= '1;
               if (any_end)
                 fail_now = 1'b1;
@@ -456,16 +499,12 @@ module newel_sequencer #(
 
         // One pass over every code, up to the end of the earliest whole passing run
         DqsScan, WakeScan, VrefScan: begin
-          logic [6:0] last_code;
-          logic [6:0] index;
-          logic [1:0] position;
-          logic [6:0] applied;
           calibrate       <= 1'b0;
           transmit_source <= SourcePrbs;
           last_code = (current == DqsScan) ? 7'd127 : (current == WakeScan) ? 7'd31 : 7'd63;
-          index     = (state_clocks == '0) ? 7'd0 : scan_code;
+          scan_index = (state_clocks == '0) ? 7'd0 : scan_code;
           position  = (state_clocks == '0) ? 2'd0 : dwell_position;
-          applied   = (current == WakeScan) ? wake_sample_code(index[4:0]) : index;
+          applied   = (current == WakeScan) ? wake_sample_code(scan_index[4:0]) : scan_index;
 
           if (state_clocks == '0) begin
             seen_fail <= current == VrefScan;
@@ -490,23 +529,18 @@ module newel_sequencer #(
             issuing    <= 1'b1;
             if (position == 2'(Dwell - 1)) begin
               dwell_position <= '0;
-              scan_code      <= index + 7'd1;
-              if (index == last_code)
+              scan_code      <= scan_index + 7'd1;
+              if (scan_index == last_code)
                 issuing <= 1'b0;
             end else begin
               dwell_position <= position + 2'd1;
-              scan_code      <= index;
+              scan_code      <= scan_index;
             end
           end
 
           // Runs: every state needs failing codes on both sides of a run, except Vref,
           // whose range may end inside the eye
           if (result_ready && !run_found) begin
-            logic       run_open;
-            logic [6:0] first;
-            logic [6:0] last;
-            logic       whole;
-            logic       closed;
             run_open = in_run;
             first    = run_first;
             last     = run_last;
@@ -545,7 +579,6 @@ module newel_sequencer #(
 
           // Act on the run once it is found
           if (run_found && state_clocks != '0) begin
-            logic [6:0] centre;
             centre = midpoint(run_first, run_last);
             case (current)
               DqsScan: begin
@@ -588,7 +621,6 @@ module newel_sequencer #(
           if (!measuring) begin
             if (phase[0] == 1'b0) begin
               if (applied_dqs != move_target) begin
-                logic [6:0] step;
                 step = next_move_code(applied_dqs[6:3], move_target);
                 dqs_value   <= step;
                 dqs_write   <= 1'b1;
@@ -625,8 +657,6 @@ module newel_sequencer #(
 
         // Bisect the right edge, then the left edge, each within half a tap
         WakeBisect: begin
-          logic [6:0] low;
-          logic [6:0] high;
           low  = bisect_low;
           high = bisect_high;
           if (bisect_started) begin
@@ -650,7 +680,6 @@ module newel_sequencer #(
             bisect_low     <= fail_before;
             bisect_high    <= run_first;
           end else begin
-            logic [6:0] centre;
             left_edge   <= high;
             edges_write <= 1'b1;
             centre = midpoint(high, right_edge);
@@ -686,9 +715,6 @@ module newel_sequencer #(
             end
           end
           if (phase == 6'(FramingObserve + 4)) begin
-            logic [3:0] occupied;
-            logic [1:0] latest;
-            logic [2:0] candidates;
             occupied   = '0;
             latest     = '0;
             candidates = '0;
