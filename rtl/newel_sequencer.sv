@@ -7,7 +7,8 @@ module newel_sequencer #(
   parameter int Settle   = 2,
   parameter int Sync     = 3,
   parameter int TrimWait = 8,
-  parameter int MinRun   = 4
+  parameter int MinRun   = 4,
+  parameter bit TrimRaisesThreshold = 1'b1
 ) (
   input  logic        clock,
   input  logic        reset_n,
@@ -474,13 +475,14 @@ module newel_sequencer #(
             end
           end
 
-          // A slicer that reads high has too much trim: drop the bit on trial
+          // A slicer that reads high has its threshold below Vref, so the bit on trial stays when
+          // a higher code raises the threshold
           if (phase == 6'(TrimCountEnd)) begin
             phase   <= '0;
             any_end = 1'b0;
             for (int slicer = 0; slicer < 2 * Pins; slicer++) begin
-              trim_kept[slicer] = (ones[slicer] > 7'(TrimHalf)) ? (code_trim[slicer] & ~(6'd1 << bit_index))
-                                                                 : code_trim[slicer];
+              trim_kept[slicer] = ((ones[slicer] > 7'(TrimHalf)) == TrimRaisesThreshold)
+                                  ? code_trim[slicer] : (code_trim[slicer] & ~(6'd1 << bit_index));
               any_end = any_end || trim_kept[slicer] == 6'd0 || trim_kept[slicer] == 6'd63;
             end
             trim_work <= trim_kept;

@@ -108,11 +108,16 @@ class Analog {
     sent_ += 8;
   }
 
-  // Where a slicer samples, from the DQ bit start of the bit it belongs to (not wrapped)
+  // Where a slicer samples, from the DQ bit start of the bit it belongs to (not wrapped). The
+  // whole bits are needed to know which bit it takes, and the rest must be the model's instant.
   double sampling_ps(int pin, bool rising, int dqs_code) const {
     const double strobe = parameters_.dqs_receiver_ps + model_->strobe_delay_ps(dqs_code, rising) +
                           (rising ? parameters_.dqs_tree_ps : parameters_.dqs_tree_complement_ps);
-    return parameters_.tx_dqs_minus_dq_ps + strobe - conditions_.skew_ps[pin] - conditions_.common_skew_ps;
+    const double unwrapped = parameters_.tx_dqs_minus_dq_ps + strobe;
+    const double wrapped = unwrapped - newel::kUnitIntervalPs * std::floor(unwrapped / newel::kUnitIntervalPs);
+    if (std::abs(wrapped - model_->sampling_instant_ps(dqs_code, rising)) > 0.01)
+      throw std::runtime_error("the model's sampling instant is not the strobe path's");
+    return unwrapped - conditions_.skew_ps[pin] - conditions_.common_skew_ps;
   }
 
   double error_probability(int pin, bool rising, const Codes& codes) {
