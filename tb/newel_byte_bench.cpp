@@ -19,6 +19,7 @@
 #include <vector>
 
 #include "Vnewel_byte.h"
+#include "newel_byte_measure.h"
 #include "newel_model.h"
 #include "verilated.h"
 
@@ -403,18 +404,14 @@ class Bench {
     }
 
     // Latency of pin 0, then every word of every pin at that latency
-    *latency = -1;
-    for (int lag = 1; lag < 60 && *latency < 0; ++lag) {
-      bool match = true;
-      for (int index = 60; index < 76 && match; ++index) match = received[index][0] == sent[index - lag][0];
-      if (match) *latency = lag;
+    newel_bench::Words sent_words, received_words;
+    for (size_t index = 0; index < sent.size(); ++index) {
+      sent_words.emplace_back(sent[index].begin(), sent[index].end());
+      received_words.emplace_back(received[index].begin(), received[index].end());
     }
+    *latency = newel_bench::word_latency(sent_words, received_words, 0, 60, 16, 59);
     if (*latency < 0) return words * kPins;
-    int mismatches = 0;
-    for (int index = 64; index < words + 64; ++index)
-      for (int pin = 0; pin < kPins; ++pin)
-        if (received[index][pin] != sent[index - *latency][pin]) ++mismatches;
-    return mismatches;
+    return newel_bench::word_mismatches(sent_words, received_words, *latency, 64);
   }
 
   // Clocks from a bus write of the strobe code to the first error flag that it causes
@@ -471,81 +468,46 @@ class Bench {
   int strobe_code_ = 0;
 };
 
-// The model's own answer: the earliest whole run of codes at which an error in a dwell is unlikely
-struct ExpectedRun {
-  bool found = false;
-  int left = 0, right = 0, centre = 0;
-};
+// Whether a dwell of 16 samples a slicer is more likely than not to pass, from the model
+bool passes(Analog& analog, const Codes& codes) {
+  double expected_errors = 0;
+  for (int pin = 0; pin < kPins; ++pin)
+    for (bool rising : {true, false}) expected_errors += 16.0 * analog.error_probability(pin, rising, codes);
+  return expected_errors < std::log(2.0);
+}
 
-ExpectedRun expected_run(Analog& analog, Codes codes, int step) {
+// The model's own answer: the earliest whole run of codes at which an error in a dwell is unlikely
+newel_bench::Run expected_run(Analog& analog, Codes codes, int step) {
   std::vector<bool> pass;
   std::vector<int> code_of;
   for (int code = 0; code < 128; code += step) {
     codes.dqs = code;
-    double expected_errors = 0;
-    for (int pin = 0; pin < kPins; ++pin)
-      for (bool rising : {true, false}) expected_errors += 16.0 * analog.error_probability(pin, rising, codes);
-    pass.push_back(expected_errors < std::log(2.0));
+    pass.push_back(passes(analog, codes));
     code_of.push_back(code);
   }
-  ExpectedRun run;
-  bool seen_fail = false;
-  int first = -1;
-  for (size_t index = 0; index < pass.size(); ++index) {
-    if (!pass[index]) {
-      if (first >= 0 && seen_fail && code_of[index - 1] - code_of[first] + 1 >= 4) {
-        run.found = true;
-        run.left = code_of[first];
-        run.right = code_of[index - 1];
-        run.centre = (run.left + run.right) / 2;
-        return run;
-      }
-      first = -1;
-      seen_fail = true;
-    } else if (first < 0) {
-      first = static_cast<int>(index);
-    }
-  }
-  return run;
+  return newel_bench::earliest_whole_run(code_of, pass, 4);
 }
 
 // The model's Vref centre at a strobe code: midway between the failing codes around the first
 // passing run, with the range ends taken as failing
 int expected_vref(Analog& analog, Codes codes) {
-  int start = -1;
-  for (int vref = 0; vref <= 64; ++vref) {
-    bool pass = false;
-    if (vref < 64) {
-      codes.vref = vref;
-      double expected_errors = 0;
-      for (int pin = 0; pin < kPins; ++pin)
-        for (bool rising : {true, false}) expected_errors += 16.0 * analog.error_probability(pin, rising, codes);
-      pass = expected_errors < std::log(2.0);
-    }
-    if (pass && start < 0) start = vref;
-    if (!pass && start >= 0) {
-      if (vref - start >= 4) return (start + vref - 1) / 2;
-      start = -1;
-    }
+  std::vector<bool> pass;
+  for (int vref = 0; vref < 64; ++vref) {
+    codes.vref = vref;
+    pass.push_back(passes(analog, codes));
   }
-  return -1;
+  return newel_bench::midway_centre(pass, 4);
 }
 
 // Best trim code of a slicer: the one that leaves the least offset
 int best_trim(const newel::Model& model, double offset_mv) {
-  int best = 0;
-  for (int code = 1; code < 64; ++code)
-    if (std::abs(offset_mv + model.slicer_trim_mv(code)) < std::abs(offset_mv + model.slicer_trim_mv(best)))
-      best = code;
-  return best;
+  std::vector<double> residual;
+  for (int code = 0; code < 64; ++code) residual.push_back(offset_mv + model.slicer_trim_mv(code));
+  return newel_bench::smallest_magnitude(residual);
 }
 
 // The smallest code that the comparator no longer calls too weak, without offset
-int best_zq(const std::function<bool(int)>& too_weak) {
-  for (int code = 0; code < 64; ++code)
-    if (!too_weak(code)) return code;
-  return 63;
-}
+int best_zq(const std::function<bool(int)>& too_weak) { return newel_bench::first_false(64, too_weak); }
 
 Conditions default_conditions(const newel::Parameters& parameters, uint64_t seed) {
   Conditions conditions;
@@ -628,7 +590,7 @@ void case_full(const newel::Parameters& parameters, Cases& cases, Run* run) {
   cases.check("calibration codes", codes_match_model(bench.analog(), run->full.codes, &detail), detail);
   Codes scan = run->full.codes;
   scan.vref = before.vref;
-  const ExpectedRun centred = expected_run(bench.analog(), scan, 1);
+  const newel_bench::Run centred = expected_run(bench.analog(), scan, 1);
   cases.check("strobe centre", centred.found && std::abs(run->full.codes.dqs - centred.centre) <= 1,
               format("code %d, model %d (run %d to %d)", run->full.codes.dqs, centred.centre, centred.left,
                      centred.right));
@@ -724,7 +686,7 @@ void case_latency(const newel::Parameters& parameters, Cases& cases) {
     Trained run = train_with(parameters, moved, 20 + static_cast<uint64_t>(move + 8));
     Codes scan = run.full.codes;
     scan.vref = 21;
-    const ExpectedRun expected = expected_run(run.bench->analog(), scan, 1);
+    const newel_bench::Run expected = expected_run(run.bench->analog(), scan, 1);
     cases.check(format("DR3 eye moved %+d codes", move),
                 trained(run.full) && expected.found && std::abs(run.full.codes.dqs - expected.centre) <= 1,
                 format("code %d, model %d", run.full.codes.dqs, expected.centre));
@@ -841,7 +803,7 @@ void case_move(const std::string& name, const std::string& trained_set, const st
   const Training wake = run.bench->train(false);
   const int errors = trained(wake) ? prbs_total(*run.bench) : -1;
   Codes scan = wake.codes;
-  const ExpectedRun expected = expected_run(run.bench->analog(), scan, 1);
+  const newel_bench::Run expected = expected_run(run.bench->analog(), scan, 1);
   cases.check(name, trained(run.full) && trained(wake) && errors == 0 && wake.clocks <= 256,
               format("wake-up %d clocks, dqs %d to %d (model %d), %d PRBS errors", wake.clocks,
                      run.full.codes.dqs, wake.codes.dqs, expected.centre, errors));

@@ -1,6 +1,7 @@
 # Logic bench figures and reset test
 
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -73,3 +74,16 @@ def test_reset_test_finds_a_wrong_reset_code(tmp_path):
     found = logic.reset_test(rtl, tmp_path / "build")
     assert found["reset_register_mismatches"] == 2
     assert found["reset_unknowns"] == 0
+
+
+@pytest.mark.skipif(shutil.which("g++") is None, reason="needs g++")
+def test_byte_bench_measurements(tmp_path):
+    print("byte bench measurements on known patterns")
+    program = tmp_path / "measure_test"
+    subprocess.run(["g++", "-std=c++17", "-O0", "-o", str(program),
+                    str(logic.ROOT / "tb" / "newel_byte_measure_test.cpp")], check=True)
+    result = subprocess.run([str(program)], capture_output=True, text=True)
+    print(result.stdout)
+    assert result.returncode == 0
+    assert "measure: 0 failed" in result.stdout
+    assert result.stdout.count("measure: pass") == 25
