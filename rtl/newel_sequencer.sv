@@ -117,6 +117,8 @@ module newel_sequencer #(
   logic [5:0]  phase;
   logic [2:0]  bit_index;
   logic [5:0]  zq_code;
+  logic [5:0]  zq_low;
+  logic        zq_pass;
   logic        decision_a;
   logic        zq_first;
   logic        zq_synced;
@@ -203,6 +205,7 @@ module newel_sequencer #(
     logic [5:0] trial;
     logic    decision_b;
     logic [5:0] kept;
+    logic [6:0] zq_final;
     logic [5:0] start_bit;
     logic [15:0] pin_word;
     logic [3:0] rising_ones;
@@ -236,6 +239,7 @@ module newel_sequencer #(
     trial        = '0;
     decision_b   = 1'b0;
     kept         = '0;
+    zq_final     = '0;
     start_bit    = '0;
     pin_word     = '0;
     rising_ones  = '0;
@@ -267,6 +271,8 @@ module newel_sequencer #(
       phase            <= '0;
       bit_index        <= '0;
       zq_code          <= '0;
+      zq_low           <= '0;
+      zq_pass          <= 1'b0;
       decision_a       <= 1'b0;
       full_training    <= 1'b0;
       scan_code        <= '0;
@@ -401,6 +407,7 @@ module newel_sequencer #(
             if (state_clocks == '0) begin
               trial     = 6'd32;
               zq_code   <= '0;
+              zq_pass   <= 1'b0;
               bit_index <= 3'd5;
             end
             zq_value       <= trial;
@@ -416,20 +423,36 @@ module newel_sequencer #(
             zq_swap    <= 1'b1;
           end
           if (phase == 6'(ZqReadB)) begin
-            phase <= '0;
-
-            // Keep the bit only when both input orders find the trial too weak
-            kept = (decision_a && decision_b) ? trial : zq_code;
-            zq_code <= kept;
+            phase   <= '0;
             zq_swap <= 1'b0;
-            // The code is the weakest one that both orders find strong enough. No code too
-            // weak at all means no reference, and is an error like a code at the top.
-            if (bit_index == 3'd0) begin
-              zq_value       <= (kept == 6'd63) ? kept : kept + 6'd1;
+
+            // The first pass keeps a bit only when both input orders find the trial too weak,
+            // the second clears it only when both find it strong enough. The two results bound
+            // the codes inside the comparator's offset, and the code is their middle.
+            if (zq_pass)
+              kept = (!decision_a && !decision_b) ? zq_code : trial;
+            else
+              kept = (decision_a && decision_b) ? trial : zq_code;
+            zq_code <= kept;
+
+            if (bit_index != 3'd0) begin
+              bit_index <= bit_index - 3'd1;
+            end else if (!zq_pass) begin
+              zq_low    <= kept;
+              zq_pass   <= 1'b1;
+              zq_code   <= '0;
+              bit_index <= 3'd5;
+
+              // No code too weak at all means no reference
+              if (kept == 6'd0)
+                fail_now = 1'b1;
+            end else begin
+              zq_final = 7'(({1'b0, zq_low} + {1'b0, kept} + 7'd2) >> 1);
+              zq_value       <= zq_final[5:0];
               pullup_write   <= current == ZqPullup;
               pulldown_write <= current == ZqPulldown;
               odt_write      <= current == ZqOdt;
-              if (kept == 6'd0 || kept >= 6'd62)
+              if (zq_final >= 7'd63)
                 fail_now = 1'b1;
               else if (current == ZqPullup)
                 next = ZqPulldown;
@@ -437,8 +460,6 @@ module newel_sequencer #(
                 next = ZqOdt;
               else
                 next = Trim;
-            end else begin
-              bit_index <= bit_index - 3'd1;
             end
           end
         end

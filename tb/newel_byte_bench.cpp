@@ -848,7 +848,10 @@ int main(int argc, char** argv) {
 
     Run run;
     if (!case_mode) {
+      // Pin 0 stands for the lane, whose slicers carry no mismatch
       Conditions conditions = default_conditions(parameters, 1);
+      conditions.skew_ps[0] = 0;
+      conditions.slicer_offset_mv[0] = conditions.slicer_offset_mv[1] = 0;
       if (std::getenv("NEWEL_BENCH_SKEW")) {
         conditions.common_skew_ps = std::atof(std::getenv("NEWEL_BENCH_SKEW"));
         Bench bench(parameters, conditions, 11);

@@ -69,7 +69,7 @@ first error flag that the code can cause), and the first clock of every dwell is
 
 | Step | Method | Clocks on the model's test set |
 |---|---|---|
-| ZQ pull-up, pull-down, ODT | 6-bit SAR each. Every decision is taken at both settings of `zq_swap`, and a bit is kept only when both find the leg too weak; the code is then one above the SAR result | 78 each |
+| ZQ pull-up, pull-down, ODT | two 6-bit SARs each, every decision taken at both settings of `zq_swap`. The first keeps a bit only when both find the leg too weak, the second clears it only when both find it strong enough, and the code is the middle of the two results | 156 each |
 | Offset trim | 6-bit SAR on all 16 slicers at once with the inputs on Vref; the latency is waited out after every step, then ones are counted for 8 clocks | 120 |
 | DQS centring | codes from 0 up, 3 clocks a code; the earliest passing run of at least 4 codes with a failing code on both sides; the scan stops at its end | 150 |
 | Move to the centre | coarse tap one step at a time, a load every other clock | 7 |
