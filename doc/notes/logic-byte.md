@@ -67,13 +67,13 @@ FIFO, then runs the steps below. Every count that comes back through the receive
 to the code applied `Latency` clocks earlier (8 clocks, from the sequencer's write of a code to the
 first error flag that the code can cause), and the first clock of every dwell is not counted.
 
-| Step | Method | Clocks on the model's test set |
+| Step | Method | Clocks on the provisional tt set (model) |
 |---|---|---|
 | ZQ pull-up, pull-down, ODT | two 6-bit SARs each, every decision taken at both settings of `zq_swap`. The first keeps a bit only when both find the leg too weak, the second clears it only when both find it strong enough, and the code is the middle of the two results | 156 each |
 | Offset trim | 6-bit SAR on all 16 slicers at once with the inputs on Vref; the latency is waited out after every step, then ones are counted for 8 clocks | 120 |
-| DQS centring | codes from 0 up, 3 clocks a code; the earliest passing run of at least 4 codes with a failing code on both sides; the scan stops at its end | 150 |
+| DQS centring | codes from 0 up, 3 clocks a code; the earliest passing run of at least 4 codes with a failing code on both sides; the scan stops at its end | 153 |
 | Move to the centre | coarse tap one step at a time, a load every other clock | 7 |
-| Vref centring | codes from 0 up at that strobe code, 3 clocks a code, midway between the failing codes around the first passing run (a range end counts as failing) | 174 |
+| Vref centring | codes from 0 up at that strobe code, 3 clocks a code, midway between the failing codes around the first passing run (a range end counts as failing) | 177 |
 | Re-phase | divider reset, then FIFO restart | 10 |
 | Framing | see below | 30 |
 
@@ -89,8 +89,9 @@ once in error and changes no code. Otherwise the sequencer walks the coarse tap 
 samples fine codes 0 and 4 of every tap (3 clocks a sample), takes the earliest whole passing run
 no longer than one and a quarter times the run width of the last full training (about one UI),
 bisects the right and then the left edge within those four codes, moves to the midpoint one tap at
-a time, re-phases the divider and the FIFO and redoes framing. It took 162 clocks on the model's
-test set, and at most 193 over the eight strobe phases of one UI.
+a time, re-phases the divider and the FIFO and redoes framing. It took 162 clocks on the
+provisional tt set (model), and at most 193 over the eight strobe phases of one UI. The full
+training took 977 clocks on that set.
 
 ## Framing
 
