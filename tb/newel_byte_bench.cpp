@@ -667,6 +667,17 @@ void case_missing_resistor(const newel::Parameters& parameters, Cases& cases) {
                      after_reset.codes.vref, after_reset.codes.pullup));
 }
 
+// A state that outlasts its time-out ends the training, which then counts all its time-outs
+void case_timeout(const newel::Parameters& parameters, Cases& cases) {
+  Bench bench(parameters, default_conditions(parameters, 9), 14);
+  bench.write_register(kTimeout, 50);
+  const Training full = bench.train(true);
+  cases.check("time-out", full.error && full.timed_out && !full.done && full.failed_state == kStateZqPullup &&
+                              full.clocks == 50 * kFullTrainingStates,
+              format("error %d time-out %d failed state %d, %d clocks counted", full.error, full.timed_out,
+                     full.failed_state, full.clocks));
+}
+
 // DR3: the eye moved by -8, 0 and +8 codes; the trim top bit both ways
 void case_latency(const newel::Parameters& parameters, Cases& cases) {
   Conditions conditions = default_conditions(parameters, 3);
@@ -880,6 +891,7 @@ int main(int argc, char** argv) {
     std::fflush(stdout);
     case_full(parameters, cases, &run);
     case_missing_resistor(parameters, cases);
+    case_timeout(parameters, cases);
     case_latency(parameters, cases);
     case_framing(parameters, cases);
     case_fifo(parameters, cases);

@@ -126,6 +126,7 @@ verilated logic's ports and checked against its registers at the end of each tra
 | Full training at the set's corner | done and valid in at most 2048 clocks; ZQ codes within one of the model's search, every trim code within one of the best code; strobe code within one of the model's centre; Vref within one of the model's Vref centre; 20,000 words a pin of PRBS7 without error; 2,000 changing words on every pin; wake-up in at most 256 clocks, then PRBS7 without error |
 | Read latency | the first error flag comes `Latency` - 2 clocks after a code register change |
 | Missing 240 ohm resistor | full training ends in error at ZQ pull-up with done and valid clear; a wake-up, and a wake-up straight after reset, end in error with done clear and no code changed |
+| Time-out | with TIMEOUT at 50, the ZQ pull-up state times out: error and time-out set, done clear, and the training counts 10 x 50 clocks |
 | DR3 eye moved by -8, 0 and +8 codes | strobe code within one of the model's centre; ZQ codes with the comparator offset negative; a trim code below 32 and one above |
 | DR5 rotations | each pin a different rotation, ascending and descending: every word of every pin after full training and wake-up; a garbled framing word ends in error in framing |
 | DR6 `word_clk` phases | 16 phases of the 250 MHz clock, drifting with the strobe code during centring: no word lost or repeated, FIFO distance within 2 to 6 |
