@@ -335,8 +335,6 @@ module newel_sequencer #(
       timed_out        <= 1'b0;
       failed_state     <= '0;
     end else begin
-
-
       pullup_write   <= 1'b0;
       pulldown_write <= 1'b0;
       odt_write      <= 1'b0;

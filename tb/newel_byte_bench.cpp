@@ -351,12 +351,14 @@ class Bench {
     result.timed_out = (status >> 3) & 1;
     result.failed_state = (status >> 4) & 15;
     result.codes = read_codes();
-    if (std::getenv("NEWEL_BENCH_TRACE"))
-      std::fprintf(stderr, "training %s: done %d valid %d error %d timeout %d failed %d clocks %d dqs %d edges %d %d vref %d\n",
-                   full ? "full" : "wake", result.done, result.valid, result.error, result.timed_out,
-                   result.failed_state, clocks, result.codes.dqs, (read_register(kDqsDelay) >> 8) & 127,
-                   (read_register(kDqsDelay) >> 16) & 127, result.codes.vref);
+    // Trace each training and the clocks of each state when asked
     if (std::getenv("NEWEL_BENCH_TRACE")) {
+      const uint32_t edges = read_register(kDqsDelay);
+      std::fprintf(stderr, "training %s: done %d valid %d error %d time-out %d failed %d, %d clocks, dqs %d",
+                   full ? "full" : "wake", result.done, result.valid, result.error, result.timed_out,
+                   result.failed_state, clocks, result.codes.dqs);
+      std::fprintf(stderr, " (edges %u and %u), vref %d\n", (edges >> 8) & 127, (edges >> 16) & 127,
+                   result.codes.vref);
       for (int state = 1; state < 16; ++state)
         if (state_clocks[state]) std::fprintf(stderr, "  state %d: %d clocks\n", state, state_clocks[state]);
     }
@@ -863,21 +865,6 @@ int main(int argc, char** argv) {
       Conditions conditions = default_conditions(parameters, 1);
       conditions.skew_ps[0] = 0;
       conditions.slicer_offset_mv[0] = conditions.slicer_offset_mv[1] = 0;
-      if (std::getenv("NEWEL_BENCH_SKEW")) {
-        conditions.common_skew_ps = std::atof(std::getenv("NEWEL_BENCH_SKEW"));
-        Bench bench(parameters, conditions, 11);
-        Codes codes = bench.read_codes();
-        codes.pullup = 27; codes.pulldown = 20; codes.odt = 27; codes.vref = 25;
-        for (int code = 30; code < 80; code += 2) {
-          codes.dqs = code;
-          std::fprintf(stderr, "code %d:", code);
-          for (int slicer = 0; slicer < kSlicers; ++slicer) {
-            const double t = bench.analog().sampling_ps(slicer / 2, slicer % 2 == 0, code);
-            std::fprintf(stderr, " %.0f/%.0e", t, bench.analog().error_probability(slicer / 2, slicer % 2 == 0, codes));
-          }
-          std::fprintf(stderr, "\n");
-        }
-      }
       Bench bench(parameters, conditions, 11);
       run.full = bench.train(true);
       run.wake = bench.train(false);
