@@ -107,17 +107,16 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     try:
+        wanted = options.train or options.parameters
+        if not Path(wanted).is_file():
+            raise BenchError(f"no parameter set {wanted}")
         bench = build()
         if options.train:
-            if not Path(options.train).is_file():
-                raise BenchError(f"no parameter set {options.train}")
             output = run([bench, options.train])
             for name, value in figures(output, TRAINING_FIGURES).items():
                 print(f"{name} = {value}")
             return 0
 
-        if not Path(options.parameters).is_file():
-            raise BenchError(f"no parameter set {options.parameters}")
         say(f"byte cases on {options.parameters}")
         output = run([bench, "--cases", "--sets", options.sets, options.parameters])
         sys.stdout.write("".join(line + "\n" for line in output.splitlines() if line.startswith("logic:")))

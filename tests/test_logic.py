@@ -87,3 +87,10 @@ def test_byte_bench_measurements(tmp_path):
     assert result.returncode == 0
     assert "measure: 0 failed" in result.stdout
     assert result.stdout.count("measure: pass") == 25
+
+
+def test_missing_parameter_set_fails(tmp_path, capsys):
+    print("training on a set that does not exist")
+    assert logic.main(["--train", str(tmp_path / "nokit.txt")]) == 1
+    assert "no parameter set" in capsys.readouterr().err
+    assert logic.main(["--parameters", str(tmp_path / "nokit.txt")]) == 1
