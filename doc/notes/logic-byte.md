@@ -109,7 +109,10 @@ deliver the same word on the same clock.
 `python3 benches/logic.py` builds the model library and the verilated byte bench under
 `build/logic`, runs the cases below on `tests/cases/model/tt.txt` and the Icarus reset test, and
 prints `failures` and `reset_unknowns`. `python3 benches/logic.py --train PARAMETERS` prints the codes
-and training clocks of one full training and one wake-up on any set. The model is built from
+and training clocks of one full training and one wake-up on any set. In that run pin 0 stands for
+the lane, so its slicers carry no offset and it has no skew, and `code_dqs` is the code after the
+wake-up. Setting `NEWEL_BENCH_TRACE` makes the bench print every training and the clocks of each
+state. The model is built from
 `model/`, or from the folder that `NEWEL_MODEL_SOURCE` names.
 
 The bench stands in for the analog between the 8-bit ports. Each received bit is a transmitted bit
