@@ -135,7 +135,7 @@ module newel_byte #(
 
   newel_sequencer #(.Pins(Pins), .Latency(Latency)) sequencer (
     .clock, .reset_n, .start, .wake, .timeout,
-    .code_dqs, .code_trim,
+    .code_dqs, .code_vref, .code_trim,
     .raw_word, .word_error, .aligned(receive_data), .marker_found, .marker_rotation,
     .zq_out, .zq_clock, .zq_swap, .zq_select,
     .pullup_write, .pulldown_write, .odt_write, .vref_write, .dqs_write, .edges_write,

@@ -19,6 +19,7 @@ module newel_sequencer #(
 
   // Codes now applied
   input  logic [6:0]  code_dqs,
+  input  logic [5:0]  code_vref,
   input  logic [2*Pins-1:0][5:0] code_trim,
 
   // Receive path
@@ -139,6 +140,8 @@ module newel_sequencer #(
   logic [6:0]  last_fail;
   logic [6:0]  trained_width;
   logic [6:0]  applied_dqs;
+  logic [5:0]  vref_trained;
+  logic [5:0]  vref_margin;
 
   // Moves and bisection
   logic [6:0]  move_target;
@@ -212,6 +215,7 @@ module newel_sequencer #(
     logic [3:0] falling_ones;
     logic [2*Pins-1:0][5:0] trim_kept;
     logic    any_end;
+    logic [6:0] last_index;
     logic [6:0] last_code;
     logic [6:0] scan_index;
     logic [1:0] position;
@@ -246,6 +250,7 @@ module newel_sequencer #(
     falling_ones = '0;
     trim_kept    = '0;
     any_end      = 1'b0;
+    last_index   = '0;
     last_code    = '0;
     scan_index   = '0;
     position     = '0;
@@ -289,6 +294,8 @@ module newel_sequencer #(
       last_fail        <= '0;
       trained_width    <= '0;
       applied_dqs      <= '0;
+      vref_trained     <= '0;
+      vref_margin      <= '0;
       move_target      <= '0;
       move_measure     <= 1'b0;
       move_result      <= 1'b0;
@@ -522,7 +529,8 @@ module newel_sequencer #(
         DqsScan, WakeScan, VrefScan: begin
           calibrate       <= 1'b0;
           transmit_source <= SourcePrbs;
-          last_code = (current == DqsScan) ? 7'd127 : (current == WakeScan) ? 7'd31 : 7'd63;
+          last_index = (current == DqsScan) ? 7'd127 : (current == WakeScan) ? 7'd31 : 7'd63;
+          last_code  = (current == WakeScan) ? wake_sample_code(last_index[4:0]) : last_index;
           scan_index = (state_clocks == '0) ? 7'd0 : scan_code;
           position  = (state_clocks == '0) ? 2'd0 : dwell_position;
           applied   = (current == WakeScan) ? wake_sample_code(scan_index[4:0]) : scan_index;
@@ -551,7 +559,7 @@ module newel_sequencer #(
             if (position == 2'(Dwell - 1)) begin
               dwell_position <= '0;
               scan_code      <= scan_index + 7'd1;
-              if (scan_index == last_code)
+              if (scan_index == last_index)
                 issuing <= 1'b0;
             end else begin
               dwell_position <= position + 2'd1;
@@ -623,9 +631,11 @@ module newel_sequencer #(
                 bisect_high    <= fail_after;
                 next           = WakeBisect;
               end
+              // Keep a Vref halfway from the centre to the last passing code for wake-up
               default: begin
-                vref_value <= centre[5:0];
-                vref_write <= 1'b1;
+                vref_value  <= centre[5:0];
+                vref_write  <= 1'b1;
+                vref_margin <= 6'(centre + ((run_last - centre) >> 1));
                 if (centre == 7'd0 || centre == 7'd63)
                   fail_now = 1'b1;
                 else
@@ -711,6 +721,8 @@ module newel_sequencer #(
               move_measure <= 1'b0;
               return_state <= Rephase;
               next         = DqsMove;
+              vref_value   <= vref_trained;
+              vref_write   <= 1'b1;
             end
           end
         end
@@ -782,7 +794,12 @@ module newel_sequencer #(
           if (!valid) begin
             fail_now = 1'b1;
           end else begin
+            // Scan at a Vref with margin, where the failing gap between eyes is wide enough
+            // for samples half a tap apart; the trained Vref returns before re-phasing
             applied_dqs  <= code_dqs;
+            vref_trained <= code_vref;
+            vref_value   <= vref_margin;
+            vref_write   <= 1'b1;
             move_target  <= '0;
             move_measure <= 1'b0;
             return_state <= WakeScan;
@@ -797,6 +814,12 @@ module newel_sequencer #(
       if (current != Idle && state_clocks >= timeout) begin
         fail_now = 1'b1;
         timed_out <= 1'b1;
+      end
+
+      // A wake-up that fails after its start leaves the trained Vref
+      if (fail_now && !full_training && current != Wake) begin
+        vref_value <= vref_trained;
+        vref_write <= 1'b1;
       end
 
       if (fail_now) begin

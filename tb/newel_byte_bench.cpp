@@ -769,7 +769,9 @@ void case_strobe_phase(const newel::Parameters& parameters, Cases& cases) {
   int worst_wake = 0;
   std::string failures;
   for (int phase = 0; phase < 8; ++phase) {
+    // Pins without skew leave the narrowest failing gap between eyes
     Conditions conditions = default_conditions(parameters, 7);
+    conditions.skew_ps.fill(0);
     conditions.common_skew_ps = phase * newel::kUnitIntervalPs / 8;
     Trained run = train_with(parameters, conditions, 50 + static_cast<uint64_t>(phase));
     const int full_errors = trained(run.full) ? prbs_total(*run.bench) : -1;

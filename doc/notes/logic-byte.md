@@ -85,11 +85,13 @@ Errors stay set until the next start.
 ## Wake-up
 
 A write of CONTROL.wake keeps the ZQ, ODT, trim and Vref codes. If STATUS.valid is clear it ends at
-once in error and changes no code. Otherwise the sequencer walks the coarse tap down to code 0,
-samples fine codes 0 and 4 of every tap (3 clocks a sample), takes the earliest whole passing run
+once in error and changes no code. Otherwise the sequencer sets Vref halfway from its trained code
+to the last passing Vref code of the full training, where the failing gap between eyes is wide
+enough for samples half a tap apart. It walks the coarse tap down to code 0, samples fine codes 0
+and 4 of every tap (3 clocks a sample), takes the earliest whole passing run
 no longer than one and a quarter times the run width of the last full training (about one UI),
-bisects the right and then the left edge within those four codes, moves to the midpoint one tap at
-a time, re-phases the divider and the FIFO and redoes framing. It took 162 clocks on the
+bisects the right and then the left edge within those four codes, writes the trained Vref back,
+moves to the midpoint one tap at a time, re-phases the divider and the FIFO and redoes framing. It took 162 clocks on the
 provisional tt set (model), and at most 193 over the eight strobe phases of one UI. The full
 training took 977 clocks on that set.
 
@@ -133,7 +135,7 @@ verilated logic's ports and checked against its registers at the end of each tra
 | DR3 eye moved by -8, 0 and +8 codes | strobe code within one of the model's centre; ZQ codes with the comparator offset negative; a trim code below 32 and one above |
 | DR5 rotations | each pin a different rotation, ascending and descending: every word of every pin after full training and wake-up; a garbled framing word ends in error in framing |
 | DR6 `word_clk` phases | 16 phases of the 250 MHz clock, drifting with the strobe code during centring: no word lost or repeated, FIFO distance within 2 to 6 |
-| R1 strobe delay over one UI | 8 phases: full training, wake-up and PRBS7 without error each, wake-up in at most 256 clocks |
+| R1 strobe delay over one UI | 8 phases, no skew between pins: full training, wake-up and PRBS7 without error each, wake-up in at most 256 clocks |
 | R2 dividers | each pin's divider released on its own strobe edge: every word of every pin after full training and wake-up |
 | DR2 supply moves | trained at tt 1.8 V, woken at 1.71 V and 1.89 V; trained at ss 1.71 V and woken at 1.89 V; trained at ff 1.89 V and woken at 1.71 V: wake-up in at most 256 clocks, then PRBS7 without error |
 | DR15 | trained at -40 C, woken at 125 C (tt): as DR2 |
