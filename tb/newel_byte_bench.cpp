@@ -767,6 +767,7 @@ void case_fifo(const newel::Parameters& parameters, Cases& cases) {
 void case_strobe_phase(const newel::Parameters& parameters, Cases& cases) {
   int failed = 0;
   int worst_wake = 0;
+  double shortest_td = 1e9, longest_td = 0;
   std::string failures;
   for (int phase = 0; phase < 8; ++phase) {
     // Pins without skew leave the narrowest failing gap between eyes
@@ -778,13 +779,17 @@ void case_strobe_phase(const newel::Parameters& parameters, Cases& cases) {
     const Training wake = run.bench->train(false);
     const int wake_errors = trained(wake) ? prbs_total(*run.bench) : -1;
     worst_wake = std::max(worst_wake, wake.clocks);
+    const double td = run.bench->analog().model().td_ps(wake.codes.dqs);
+    shortest_td = std::min(shortest_td, td);
+    longest_td = std::max(longest_td, td);
     if (!trained(run.full) || !trained(wake) || full_errors != 0 || wake_errors != 0 || wake.clocks > 256) {
       ++failed;
       failures += format(" %d", phase);
     }
   }
   cases.check("R1 strobe delay over one UI", failed == 0,
-              format("%d of 8 phases failed%s, longest wake-up %d clocks", failed, failures.c_str(), worst_wake));
+              format("%d of 8 phases failed%s, longest wake-up %d clocks, Td %.0f to %.0f ps", failed,
+                     failures.c_str(), worst_wake, shortest_td, longest_td));
 }
 
 // R2: dividers released on different strobe edges, changing words across the byte
@@ -819,9 +824,10 @@ void case_move(const std::string& name, const std::string& trained_set, const st
   const int errors = trained(wake) ? prbs_total(*run.bench) : -1;
   Codes scan = wake.codes;
   const newel_bench::Run expected = expected_run(run.bench->analog(), scan, 1);
+  const newel::Model& model = run.bench->analog().model();
   cases.check(name, trained(run.full) && trained(wake) && errors == 0 && wake.clocks <= 256,
-              format("wake-up %d clocks, dqs %d to %d (model %d), %d PRBS errors", wake.clocks,
-                     run.full.codes.dqs, wake.codes.dqs, expected.centre, errors));
+              format("wake-up %d clocks, dqs %d to %d (model %d), Td %.0f ps, %d PRBS errors", wake.clocks,
+                     run.full.codes.dqs, wake.codes.dqs, expected.centre, model.td_ps(wake.codes.dqs), errors));
 }
 
 void print_codes(const Run& run) {
