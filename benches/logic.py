@@ -1,6 +1,7 @@
 # Logic bench
 
 import argparse
+import fcntl
 import os
 import re
 import resource
@@ -71,6 +72,14 @@ def model_source():
 
 def build():
     """The model library and the verilated byte bench, under build/logic."""
+    # Corners that train at once share one build, so only one of them makes it
+    BUILD.mkdir(parents=True, exist_ok=True)
+    with open(BUILD / "build.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return build_locked()
+
+
+def build_locked():
     jobs = os.environ.get("NEWEL_JOBS", "1")
     source = model_source()
     library = BUILD / "model"

@@ -57,7 +57,8 @@ delay code.
 | 8 | TIMEOUT | 11:0 time-out of every state in word clocks, reset 1023 |
 | 9 | WORD_DELAY | 2 bits of whole-word delay a pin, pin 0 lowest |
 
-Code registers take bus writes only while override is set. A bus write of DQS_DELAY raises
+Every write of CONTROL sets prbs_enable and override from its bits. Start and wake are ignored
+while a training runs. Code registers take bus writes only while override is set. A bus write of DQS_DELAY raises
 `dqs_load` with it.
 
 ## Full training
