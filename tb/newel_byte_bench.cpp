@@ -6,8 +6,6 @@
 #include <cstdint>
 #include <cstdio>
 #include <cstdlib>
-#include <cstring>
-#include <deque>
 #include <exception>
 #include <fstream>
 #include <functional>
@@ -47,7 +45,6 @@ constexpr int kTimeout = 8;
 // Sequencer states as STATUS reports them
 constexpr int kStateIdle = 0;
 constexpr int kStateZqPullup = 2;
-constexpr int kStateDqsScan = 6;
 constexpr int kStateFraming = 10;
 constexpr int kStateWake = 13;
 constexpr int kFullTrainingStates = 10;
