@@ -1,0 +1,166 @@
+// NEWEL behavioural model
+
+#ifndef NEWEL_MODEL_H
+#define NEWEL_MODEL_H
+
+#include <complex>
+#include <map>
+#include <memory>
+#include <string>
+#include <vector>
+
+namespace newel {
+
+// Per-metre constants of one channel segment, as in the channel deck
+struct Segment {
+  std::string name;
+  double length_m = 0;
+  double inductance_h = 0;
+  double capacitance_f = 0;
+  double rdc_ohm = 0;
+  double rs_ohm = 0;        // skin resistance at 1 Hz, grows as sqrt(f)
+  double tand = 0;
+  double coupling_dq = 0;
+  double coupling_dqs = 0;
+};
+
+struct Channel {
+  std::vector<Segment> segments;  // controller package, board, DRAM package
+};
+
+// Reads the .param constants of the channel deck that the SPICE ladder also uses
+Channel read_channel(const std::string& deck_path);
+
+// The deck found beside the model's build, or NEWEL_CHANNEL_DECK in the environment
+std::string default_channel_deck();
+
+struct Parameters {
+  std::string corner;
+  double vdd_v = 0;
+  double temp_c = 0;
+  std::vector<double> pullup_leg_ohm;      // 64
+  std::vector<double> pulldown_leg_ohm;    // 64
+  std::vector<double> odt_leg_ohm;         // 64
+  int driver_legs = 0;
+  int odt_legs = 0;
+  double zq_reference_ohm = 0;
+  double zq_offset_sigma_mv = 0;
+  double driver_rise_ps = 0;
+  double driver_fall_ps = 0;
+  double pad_capacitance_ff = 0;
+  std::vector<double> vref_v;              // 64
+  std::vector<double> slicer_trim_mv;      // 64
+  double slicer_offset_sigma_mv = 0;
+  double slicer_aperture_ps = 0;
+  double slicer_noise_mv = 0;
+  double slicer_decision_ps = 0;
+  double input_switch_ohm = 0;
+  std::vector<double> dqs_delay_rise_ps;   // 128
+  std::vector<double> dqs_delay_fall_ps;   // 128
+  double dqs_receiver_ps = 0;
+  double dqs_tree_ps = 0;
+  double dqs_tree_complement_ps = 0;
+  double tx_dqs_minus_dq_ps = 0;
+  Channel channel;
+};
+
+// Throw std::runtime_error on any fault in either file
+Parameters read_parameters(const std::string& path);
+Parameters read_parameters(const std::string& path, const std::string& channel_deck);
+
+constexpr double kUnitIntervalPs = 500.0;
+constexpr int kLaneWords = 24;
+constexpr int kLaneSeed = 0x7F;
+constexpr int kAggressorSeed = 0x35;
+
+// PRBS7 (x^7 + x^6 + 1), first bit first, as the lane sends it
+std::vector<int> prbs7(int count, int seed);
+
+// Far-end responses of the DQ line, for the channel test
+struct ChannelResponse {
+  std::complex<double> through;   // driven line to its own far end
+  std::complex<double> crosstalk; // driven line to the neighbour's far end
+};
+// Every end terminated in reference_ohm; pad capacitance on the driven line only unless both_pads
+ChannelResponse channel_response(const Channel& channel, double frequency_hz, double pad_capacitance_f,
+                                 double reference_ohm, bool strobe_pair, bool both_pads);
+// Far end of the driven line with a source and a load of any value, pads on both lines
+ChannelResponse terminated_response(const Channel& channel, double frequency_hz, double pad_capacitance_f,
+                                    double source_ohm, double neighbour_source_ohm, double load_ohm,
+                                    bool strobe_pair);
+
+class Model {
+ public:
+  explicit Model(const Parameters&);
+
+  double pullup_ohm(int code) const;      // whole driver, legs in parallel
+  double pulldown_ohm(int code) const;
+  double odt_ohm(int code) const;
+
+  // ZQ comparator decisions, offset in mV added at its input
+  bool zq_pullup_too_weak(int code, double offset_mv) const;
+  bool zq_pulldown_too_weak(int code, int pullup_code, double offset_mv) const;
+  bool zq_odt_too_weak(int code, double offset_mv) const;
+
+  double vref_v(int code) const;
+
+  // Slicer with its input shorted to Vref (cal): output for a slicer of given offset and trim
+  bool slicer_cal_output(double offset_mv, int trim_code, double noise_draw) const;
+  double slicer_trim_mv(int code) const;
+
+  double strobe_delay_ps(int code, bool rising) const;
+  double td_ps(int code) const;
+  // |1 - exp(-j 2 pi f Td)| with Td read from the strobe path at code
+  double strobe_jitter_transfer(int code, double frequency_hz) const;
+
+  struct Eye { double height_mv, width_ps, left_ps, right_ps, centre_ps; };
+  // The eye at the slicer input for the lane's pattern, at the middle of the settled levels
+  Eye eye(int pullup, int pulldown, int odt) const;
+  // The same at a given threshold (the lane measures at Vref)
+  Eye eye(int pullup, int pulldown, int odt, double threshold_v) const;
+
+  // Probability that one bit sampled at t_ps (0 = DQ bit start at the slicer input) with threshold
+  // vref_v is wrong, averaged over the bits of the lane's pattern
+  double bit_error_probability(double t_ps, double vref_v, double offset_mv, int pullup, int pulldown,
+                               int odt) const;
+
+  // Where the strobe samples in the DQ bit at code (ps from the DQ bit start at the slicer input)
+  double sampling_instant_ps(int code, bool rising) const;
+
+  // Timing margin at an estimated error rate, with correlated SJ through the tree and RJ
+  struct Margin {
+    double margin_ui;       // twice the nearer distance to the error-rate edge, worse of both slicers
+    double window_ps;       // width of the window where the rate is below the target
+    double rising_left_ps, rising_right_ps, falling_left_ps, falling_right_ps;
+    double jitter_transfer; // SJ gain at the code's Td
+    double offset_mv;       // residual offset assumed after trim
+  };
+  struct Jitter {
+    double sj_amplitude_ps = 4.0;
+    double sj_frequency_hz = 475e6;
+    double rj_rms_ps = 2.0;       // each of DQ and DQS, independent
+    double error_rate = 1e-12;
+  };
+  Margin margin(int pullup, int pulldown, int odt, int vref, int dqs_code, const Jitter& jitter) const;
+
+  // Waveform at the receive pad for the lane's pattern, sampled every step_ps from the first bit start
+  std::vector<double> pad_waveform(int pullup, int pulldown, int odt, double* step_ps) const;
+  // Settled high and low levels at the receive pad
+  double high_level_v(int pullup, int odt) const;
+  double low_level_v(int pulldown, int odt) const;
+
+  static double jitter_transfer(double frequency_hz, double td_s);  // |1 - exp(-j 2 pi f Td)|
+
+  const Parameters& parameters() const { return parameters_; }
+
+ private:
+  struct Responses;
+  const Responses& responses(int pullup, int pulldown, int odt) const;
+  Parameters parameters_;
+  double tree_ps_;
+  mutable std::map<long, std::shared_ptr<const Responses>> cache_;
+};
+
+}  // namespace newel
+
+#endif

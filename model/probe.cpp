@@ -1,0 +1,104 @@
+// Single equations of the model, for its tests
+
+#include <cstdio>
+#include <cstdlib>
+#include <exception>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "newel_model.h"
+
+namespace {
+
+double number(const char* text) {
+  char* end = nullptr;
+  const double value = std::strtod(text, &end);
+  if (*text == '\0' || *end != '\0') throw std::runtime_error(std::string("\"") + text + "\" is not a number");
+  return value;
+}
+
+int whole(const char* text) { return static_cast<int>(number(text)); }
+
+const char* kUsage =
+    "usage: newel_model_probe transfer FREQUENCY_HZ TD_S\n"
+    "       newel_model_probe s21 DECK PAD_F REFERENCE_OHM dq|dqs FREQUENCY_HZ...\n"
+    "       newel_model_probe read PARAMETERS DECK\n"
+    "       newel_model_probe strobe PARAMETERS DECK CODE FREQUENCY_HZ\n"
+    "       newel_model_probe eye PARAMETERS DECK PULLUP PULLDOWN ODT THRESHOLD_V\n"
+    "       newel_model_probe error PARAMETERS DECK PULLUP PULLDOWN ODT T_PS VREF_V OFFSET_MV\n"
+    "       newel_model_probe zq PARAMETERS DECK";
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  try {
+    if (argc < 2) throw std::runtime_error(kUsage);
+    const std::string what = argv[1];
+    std::vector<const char*> words(argv + 2, argv + argc);
+    auto need = [&](size_t count) {
+      if (words.size() < count) throw std::runtime_error(kUsage);
+    };
+
+    // Closed form and channel need no parameter file
+    if (what == "transfer") {
+      need(2);
+      std::printf("jitter_transfer = %.9f\n", newel::Model::jitter_transfer(number(words[0]), number(words[1])));
+      return 0;
+    }
+    if (what == "s21") {
+      need(5);
+      const auto channel = newel::read_channel(words[0]);
+      const std::string pair = words[3];
+      if (pair != "dq" && pair != "dqs") throw std::runtime_error("no pair " + pair);
+      for (size_t i = 4; i < words.size(); ++i) {
+        const double frequency = number(words[i]);
+        const auto response = newel::channel_response(channel, frequency, number(words[1]), number(words[2]),
+                                                      pair == "dqs", false);
+        std::printf("%.6e %.12e %.12e %.12e %.12e\n", frequency, response.through.real(), response.through.imag(),
+                    response.crosstalk.real(), response.crosstalk.imag());
+      }
+      return 0;
+    }
+
+    need(2);
+    const newel::Parameters parameters = newel::read_parameters(words[0], words[1]);
+    const newel::Model model(parameters);
+    if (what == "read") {
+      std::printf("corner = %s\n", parameters.corner.c_str());
+      std::printf("pullup_ohm_32 = %.6f\n", model.pullup_ohm(32));
+      std::printf("td_ps_0 = %.6f\n", model.td_ps(0));
+    } else if (what == "strobe") {
+      need(4);
+      const int code = whole(words[2]);
+      std::printf("td_ps = %.6f\n", model.td_ps(code));
+      std::printf("jitter_transfer = %.9f\n", model.strobe_jitter_transfer(code, number(words[3])));
+      std::printf("sampling_rise_ps = %.6f\n", model.sampling_instant_ps(code, true));
+      std::printf("sampling_fall_ps = %.6f\n", model.sampling_instant_ps(code, false));
+    } else if (what == "eye") {
+      need(6);
+      const int pullup = whole(words[2]), pulldown = whole(words[3]), odt = whole(words[4]);
+      const auto eye = model.eye(pullup, pulldown, odt, number(words[5]));
+      std::printf("height_mv = %.6f\nwidth_ps = %.6f\nleft_ps = %.6f\nright_ps = %.6f\ncentre_ps = %.6f\n",
+                  eye.height_mv, eye.width_ps, eye.left_ps, eye.right_ps, eye.centre_ps);
+      std::printf("high_v = %.6f\nlow_v = %.6f\n", model.high_level_v(pullup, odt), model.low_level_v(pulldown, odt));
+    } else if (what == "error") {
+      need(8);
+      std::printf("probability = %.9e\n",
+                  model.bit_error_probability(number(words[5]), number(words[6]), number(words[7]), whole(words[2]),
+                                              whole(words[3]), whole(words[4])));
+    } else if (what == "zq") {
+      int pullup = 0, pulldown = 0, odt = 0;
+      while (pullup < 63 && model.zq_pullup_too_weak(pullup, 0.0)) ++pullup;
+      while (pulldown < 63 && model.zq_pulldown_too_weak(pulldown, pullup, 0.0)) ++pulldown;
+      while (odt < 63 && model.zq_odt_too_weak(odt, 0.0)) ++odt;
+      std::printf("pullup = %d\npulldown = %d\nodt = %d\n", pullup, pulldown, odt);
+    } else {
+      throw std::runtime_error(kUsage);
+    }
+    return 0;
+  } catch (const std::exception& error) {
+    std::fprintf(stderr, "newel_model_probe: %s\n", error.what());
+    return 2;
+  }
+}
