@@ -142,8 +142,8 @@ ChannelResponse channel_response(const Channel& channel, double frequency_hz, do
 
 ChannelResponse terminated_response(const Channel& channel, double frequency_hz, double pad_capacitance_f,
                                     double source_ohm, double neighbour_source_ohm, double load_ohm,
-                                    bool strobe_pair) {
-  const Matrix4 chain = whole_chain(channel, frequency_hz, pad_capacitance_f, strobe_pair, true);
+                                    bool strobe_pair, bool both_pads) {
+  const Matrix4 chain = whole_chain(channel, frequency_hz, pad_capacitance_f, strobe_pair, both_pads);
   const Matrix2 source = {{{source_ohm, 0.0}, {0.0, neighbour_source_ohm}}};
   const Matrix2 load = {{{1.0 / load_ohm, 0.0}, {0.0, 1.0 / load_ohm}}};
   const Matrix2 transfer = far_end(chain, source, load);

@@ -84,10 +84,10 @@ struct ChannelResponse {
 // Every end terminated in reference_ohm; pad capacitance on the driven line only unless both_pads
 ChannelResponse channel_response(const Channel& channel, double frequency_hz, double pad_capacitance_f,
                                  double reference_ohm, bool strobe_pair, bool both_pads);
-// Far end of the driven line with a source and a load of any value, pads on both lines
+// Far end of the driven line per volt of its source, with a source and a load of any value
 ChannelResponse terminated_response(const Channel& channel, double frequency_hz, double pad_capacitance_f,
                                     double source_ohm, double neighbour_source_ohm, double load_ohm,
-                                    bool strobe_pair);
+                                    bool strobe_pair, bool both_pads = true);
 
 class Model {
  public:

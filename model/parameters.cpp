@@ -1,11 +1,11 @@
 // Model parameter and channel deck readers
 
+#include <cctype>
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
 #include <map>
-#include <regex>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -43,6 +43,31 @@ bool parse_number(const std::string& word, double* value) {
   const double number = std::strtod(word.c_str(), &end);
   if (errno != 0 || end != word.c_str() + word.size() || !std::isfinite(number)) return false;
   *value = number;
+  return true;
+}
+
+std::string lower(std::string text) {
+  for (auto& letter : text) letter = static_cast<char>(std::tolower(static_cast<unsigned char>(letter)));
+  return text;
+}
+
+// A number with an optional SPICE scale suffix and nothing after it (no units)
+bool parse_spice_number(const std::string& word, double* value) {
+  static const std::map<std::string, double> scales = {{"", 1.0},   {"t", 1e12}, {"g", 1e9},  {"meg", 1e6},
+                                                       {"k", 1e3},  {"m", 1e-3}, {"u", 1e-6}, {"n", 1e-9},
+                                                       {"p", 1e-12}, {"f", 1e-15}};
+  if (word.empty() || !(std::isdigit(static_cast<unsigned char>(word[0])) || word[0] == '.' || word[0] == '+' ||
+                        word[0] == '-') ||
+      word.find_first_of("xX") != std::string::npos) {
+    return false;
+  }
+  char* end = nullptr;
+  errno = 0;
+  const double number = std::strtod(word.c_str(), &end);
+  if (errno != 0 || end == word.c_str() || !std::isfinite(number)) return false;
+  const auto scale = scales.find(lower(end));
+  if (scale == scales.end()) return false;
+  *value = number * scale->second;
   return true;
 }
 
@@ -177,28 +202,22 @@ Channel read_channel(const std::string& deck_path) {
   std::ifstream file(deck_path);
   if (!file) throw fault(deck_path, 0, "cannot open the channel deck");
 
-  // Take every .param whose value is a plain SPICE number
-  static const std::regex parameter(R"(^\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$)", std::regex::icase);
-  static const std::regex spice_number(R"(^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$)",
-                                       std::regex::icase);
-  const std::map<std::string, double> scales = {{"t", 1e12}, {"g", 1e9},  {"meg", 1e6}, {"k", 1e3}, {"m", 1e-3},
-                                                {"u", 1e-6}, {"n", 1e-9}, {"p", 1e-12}, {"f", 1e-15}};
+  // Take every .param whose value is one plain word; expressions in braces are the deck's own
   std::map<std::string, double> values;
   std::string line;
   int number = 0;
   while (std::getline(file, line)) {
     ++number;
-    std::smatch match;
-    if (!std::regex_match(line, match, parameter)) continue;
-    const std::string text = match[2];
-    if (text[0] == '{') continue;
-    std::smatch parts;
-    if (!std::regex_match(text, parts, spice_number)) throw fault(deck_path, number, "not a number: " + text);
-    std::string suffix = parts[2];
-    for (auto& letter : suffix) letter = static_cast<char>(std::tolower(letter));
-    std::string name = match[1];
-    for (auto& letter : name) letter = static_cast<char>(std::tolower(letter));
-    values[name] = std::stod(parts[1]) * (suffix.empty() ? 1.0 : scales.at(suffix));
+    const std::string text = lower(trim(line));
+    if (text.rfind(".param", 0) != 0 || text.size() < 7 || (text[6] != ' ' && text[6] != '\t')) continue;
+    const auto equals = text.find('=');
+    if (equals == std::string::npos) continue;
+    const std::string name = trim(text.substr(6, equals - 6));
+    const std::string value = trim(text.substr(equals + 1));
+    if (name.empty() || value.empty() || value[0] == '{' || value.find_first_of(" \t") != std::string::npos) continue;
+    double parsed;
+    if (!parse_spice_number(value, &parsed)) throw fault(deck_path, number, "not a number: " + value);
+    values[name] = parsed;
   }
 
   // Collect the three segments, controller end first

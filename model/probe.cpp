@@ -7,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include "channel.h"
 #include "newel_model.h"
 
 namespace {
@@ -23,11 +24,13 @@ int whole(const char* text) { return static_cast<int>(number(text)); }
 const char* kUsage =
     "usage: newel_model_probe transfer FREQUENCY_HZ TD_S\n"
     "       newel_model_probe s21 DECK PAD_F REFERENCE_OHM dq|dqs FREQUENCY_HZ...\n"
+    "       newel_model_probe pulse DECK PAD_F REFERENCE_OHM RAMP_PS WIDTH_PS START_PS T_PS...\n"
     "       newel_model_probe read PARAMETERS DECK\n"
     "       newel_model_probe strobe PARAMETERS DECK CODE FREQUENCY_HZ\n"
     "       newel_model_probe eye PARAMETERS DECK PULLUP PULLDOWN ODT THRESHOLD_V\n"
     "       newel_model_probe error PARAMETERS DECK PULLUP PULLDOWN ODT T_PS VREF_V OFFSET_MV\n"
-    "       newel_model_probe zq PARAMETERS DECK";
+    "       newel_model_probe zq PARAMETERS DECK OFFSET_MV\n"
+    "       newel_model_probe margin PARAMETERS DECK PULLUP PULLDOWN ODT VREF DQS SJ_PS SJ_HZ RJ_PS";
 
 }  // namespace
 
@@ -61,6 +64,36 @@ int main(int argc, char** argv) {
       return 0;
     }
 
+    if (what == "pulse") {
+      need(7);
+      const auto channel = newel::read_channel(words[0]);
+      const double pad = number(words[1]), reference = number(words[2]);
+      const double ramp = number(words[3]), width = number(words[4]), start = number(words[5]);
+
+      // Same sweep as the model's own, then a pulse as the difference of two ramped steps
+      const double time_step_ps = 0.5;
+      const size_t length = 1 << 17;
+      const double frequency_step = 1.0 / (length * time_step_ps * 1e-12);
+      std::vector<std::complex<double>> response(static_cast<size_t>(100e9 / frequency_step) + 1);
+      for (size_t k = 0; k < response.size(); ++k) {
+        const double frequency = k == 0 ? 1e3 : k * frequency_step;
+        response[k] = 2.0 * newel::terminated_response(channel, frequency, pad, reference, reference, reference,
+                                                       false, false).through;
+      }
+      const auto step = newel::ramp_step_response(response, frequency_step, ramp * 1e-12, length);
+      auto at = [&](double t) {
+        if (t <= 0) return 0.0;
+        const size_t index = static_cast<size_t>(t / time_step_ps);
+        const double fraction = t / time_step_ps - static_cast<double>(index);
+        return step[index] + fraction * (step[index + 1] - step[index]);
+      };
+      for (size_t i = 6; i < words.size(); ++i) {
+        const double t = number(words[i]);
+        std::printf("%.3f %.12e\n", t, at(t - start) - at(t - start - width));
+      }
+      return 0;
+    }
+
     need(2);
     const newel::Parameters parameters = newel::read_parameters(words[0], words[1]);
     const newel::Model model(parameters);
@@ -88,11 +121,25 @@ int main(int argc, char** argv) {
                   model.bit_error_probability(number(words[5]), number(words[6]), number(words[7]), whole(words[2]),
                                               whole(words[3]), whole(words[4])));
     } else if (what == "zq") {
+      need(3);
+      const double offset = number(words[2]);
       int pullup = 0, pulldown = 0, odt = 0;
-      while (pullup < 63 && model.zq_pullup_too_weak(pullup, 0.0)) ++pullup;
-      while (pulldown < 63 && model.zq_pulldown_too_weak(pulldown, pullup, 0.0)) ++pulldown;
-      while (odt < 63 && model.zq_odt_too_weak(odt, 0.0)) ++odt;
+      while (pullup < 63 && model.zq_pullup_too_weak(pullup, offset)) ++pullup;
+      while (pulldown < 63 && model.zq_pulldown_too_weak(pulldown, pullup, offset)) ++pulldown;
+      while (odt < 63 && model.zq_odt_too_weak(odt, offset)) ++odt;
       std::printf("pullup = %d\npulldown = %d\nodt = %d\n", pullup, pulldown, odt);
+    } else if (what == "margin") {
+      need(10);
+      newel::Model::Jitter jitter;
+      jitter.sj_amplitude_ps = number(words[7]);
+      jitter.sj_frequency_hz = number(words[8]);
+      jitter.rj_rms_ps = number(words[9]);
+      const auto margin = model.margin(whole(words[2]), whole(words[3]), whole(words[4]), whole(words[5]),
+                                       whole(words[6]), jitter);
+      std::printf("margin_ui = %.6f\nwindow_ps = %.6f\njitter_transfer = %.6f\n", margin.margin_ui, margin.window_ps,
+                  margin.jitter_transfer);
+      std::printf("rising_left_ps = %.3f\nrising_right_ps = %.3f\n", margin.rising_left_ps, margin.rising_right_ps);
+      std::printf("falling_left_ps = %.3f\nfalling_right_ps = %.3f\n", margin.falling_left_ps, margin.falling_right_ps);
     } else {
       throw std::runtime_error(kUsage);
     }
