@@ -92,8 +92,13 @@ int main(int argc, char** argv) {
       }
     }
     const auto slicer_eye = model.eye(pullup, pulldown, odt, model.vref_v(vref));
+    // Both slicer clocks against the eye centre, folded into half a UI either side
+    auto edge_offset = [&](int c, bool rising) {
+      return std::remainder(model.sampling_instant_ps(c, rising) - slicer_eye.centre_ps, newel::kUnitIntervalPs);
+    };
     auto offset = [&](int c) {
-      return std::remainder(model.sampling_instant_ps(c, true) - slicer_eye.centre_ps, newel::kUnitIntervalPs);
+      const double rise = edge_offset(c, true);
+      return rise + 0.5 * std::remainder(edge_offset(c, false) - rise, newel::kUnitIntervalPs);
     };
     int dqs = 0;
     if (given("--code-dqs")) {
@@ -129,6 +134,8 @@ int main(int argc, char** argv) {
     std::printf("model_eye_width_ui = %.4f\n", pad_eye.width_ps / newel::kUnitIntervalPs);
     std::printf("model_td_ps = %.1f\n", model.td_ps(dqs));
     std::printf("model_sampling_offset_ps = %.1f\n", offset(dqs));
+    std::printf("model_sampling_offset_rise_ps = %.1f\nmodel_sampling_offset_fall_ps = %.1f\n", edge_offset(dqs, true),
+                edge_offset(dqs, false));
     std::printf("model_jitter_transfer = %.3f\n", margin.jitter_transfer);
     std::printf("model_margin_window_ps = %.1f\n", margin.window_ps);
     std::printf("model_margin_ui = %.4f\n", margin.margin_ui);

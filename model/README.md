@@ -1,0 +1,70 @@
+# Behavioural model
+
+The model describes one DQ pin and its strobe as equations: the driver, the channel, the termination, the Vref DAC, the slicers and the strobe path. Every figure that it uses comes from `model_parameters.txt`, which the `blocks` and `lane` benches write into the run folder from block simulations at the same corner, and from the line constants of `benches/channel.spice`, the deck that the SPICE ladder is built from. You build it with `make -C model`, which writes the static library `build/model/libnewel_model.a`, the command `build/model/newel_model` and a small probe `build/model/newel_model_probe` that the tests use. The library links against the header `model/newel_model.h` and needs nothing beyond the C++17 standard library.
+
+## Equations
+
+| Part | Model |
+|---|---|
+| Driver | Thevenin source of 0 V or VDDQ behind the whole driver, leg resistance at the code divided by `driver_legs`, linear edges whose 20 to 80% times are `driver_rise_ps` and `driver_fall_ps` |
+| ODT | leg resistance at the code divided by `odt_legs`, to VDDQ |
+| Channel | controller package, board and DRAM package as coupled lines with R = Rdc + Rs√f (1 + j), L, G = ωC tan δ and the coupling of each pair, cascaded as chain matrices of their even and odd modes, with `pad_capacitance_ff` on every pin at both ends |
+| Pad waveform | the lane's pattern by superposition of ramped step responses, each the inverse FFT of the terminated through response |
+| Crosstalk | the lane's aggressor (PRBS7 with seed 0x35, 34 Ω, 60 ps edges) on the neighbouring line through the same coupled chain |
+| Vref | `vref_v` at the code |
+| Slicer | decision on the input plus its offset and trim, averaged over `slicer_aperture_ps`, with Gaussian noise of `slicer_noise_mv` rms |
+| Strobe | Td = `dqs_receiver_ps` + `dqs_delay_rise_ps`[code] + `dqs_tree_ps`; the falling slicer uses `dqs_delay_fall_ps` and `dqs_tree_complement_ps` |
+| Jitter transfer | \|1 − e^(−j2πf·Td)\| = 2\|sin(πf·Td)\| |
+
+The high level is VDDQ, because the pull-up and the termination both go to VDDQ. The low level is VDDQ (Rpd + Rdc)/(Rpd + Rdc + Rodt), where Rdc is the line's series resistance. Reflections are computed with one source resistance, the mean of the pull-up and the pull-down, and the steps are scaled so that both levels are exact.
+
+The response is sampled every 0.5 ps on a 65.5 ns window (2^17 points, 15.3 MHz bins up to 100 GHz), and the step responses are kept for 40 ns. The pattern is the lane's: a word of zeros, then 24 words of PRBS7 from seed 0x7F, with the aggressor's bits aligned to the sent bits. Eyes and error rates are taken over sent words 1 to 23.
+
+A bit starts, at the pad and at the slicer input, when the strobe edge sent with it would cross at the receive pads if both left the transmitter together. The strobe then samples at `tx_dqs_minus_dq_ps` + Td (rising slicer) after the start of its bit, folded into one UI. The model takes the slicer input to be the receive pad: the input switch and the slicer's input load are not modelled.
+
+## Noise and jitter
+
+The slicer's noise is `slicer_noise_mv` as the parameter file states it, used as the rms of a Gaussian input-referred noise. The error probability of one bit is Q(d/σ), where d is the sampled voltage past the threshold on the side of the bit sent. The margin is an estimate from this statistical eye, never a count. It adds jitter between DQ and the strobe that is the sum of two parts:
+
+- sinusoidal jitter common to DQ and DQS (±4 ps at 475 MHz), which reaches the slicer multiplied by the transfer at the code's Td
+- random jitter of 2 ps rms on each of DQ and DQS, independent, so 2.83 ps rms between them
+
+The margin is twice the smaller distance from the strobe to the edge of the window where the error rate is below 1e-12, for the worse of the two slicers and the worse sign of a residual offset of half a trim step. The command prints every assumption beside the figure.
+
+## The command
+
+```
+build/model/newel_model PARAMETERS [--channel DECK] [--code-pullup N --code-pulldown N --code-odt N --code-vref N --code-dqs N]
+```
+
+It prints `name = number` lines and exits with status 2 on any fault in its input. A code that you leave out is found by the model itself: the ZQ codes as the comparators settle, Vref nearest the middle of the levels, and the earliest strobe code that passes the eye centre.
+
+| Figure | Meaning |
+|---|---|
+| `model_eye_height_mv`, `model_eye_width_ui` | eye at the receive pad at the Vref threshold, measured as the lane measures it |
+| `model_td_ps` | receive pad to slicer clock at the strobe code |
+| `model_sampling_offset_ps` | both slicer clocks against the middle of the DQ eye at the slicer input, mean, positive when late |
+| `model_margin_ui` | timing margin at an estimated 1e-12 |
+| `model_jitter_transfer`, `model_margin_window_ps` | SJ gain at Td, and the width of the 1e-12 window |
+
+## Library
+
+The byte bench links the library. Every function of `newel::Model` checks its codes and throws `std::out_of_range` outside them, and `read_parameters` throws `std::runtime_error` on a missing name, a wrong count, a duplicate or unknown name, or a word that is not a number.
+
+| Function | Returns |
+|---|---|
+| `pullup_ohm`, `pulldown_ohm`, `odt_ohm` | whole driver or termination at a code |
+| `zq_pullup_too_weak`, `zq_odt_too_weak` | one leg to VDDQ against `zq_reference_ohm` to ground, node against VDDQ/2 |
+| `zq_pulldown_too_weak` | pull-down leg stacked on the pull-up leg at its code, node against VDDQ/2 |
+| `slicer_cal_output` | sign of offset + trim + noise draw × `slicer_noise_mv`, input shorted to Vref |
+| `td_ps`, `strobe_delay_ps`, `strobe_jitter_transfer` | strobe path at a code |
+| `sampling_instant_ps` | where each slicer samples in its bit, 0 to 500 ps |
+| `eye` | height, width, left and right edges and centre at the slicer input, in ps from the bit start |
+| `bit_error_probability` | mean over the pattern's bits of the probability that a bit sampled at an instant is wrong |
+| `margin` | the window and margin above, for any SJ, RJ and error rate |
+
+The offset passed to `bit_error_probability` and `slicer_cal_output` is added at the slicer input, so a positive offset lowers the effective threshold. The responses for each set of driver and termination codes are computed once (about 0.2 s) and kept.
+
+## Tests
+
+`tests/test_model.py` builds the model and holds it to known answers: the jitter transfer against its closed form with Td set directly, the same through the strobe path, S21 and a pulse against `newel/channel.py`, the eye of a matched lossless line with unequal edges, the error probability with the threshold on a level, the ZQ codes, the window's loss to SJ and RJ, and the parameter reader on broken files. The planted bug `tests/faults/model_tree_delay_zero.patch` drops the tree from Td, and the strobe test fails on it.
