@@ -302,6 +302,25 @@ def test_margin_jitter(programs):
     assert 2 * 6.5 * 2.83 <= shrink <= 2 * 7.5 * 2.83
 
 
+def test_margin_takes_the_worse_slicer(programs, tmp_path):
+    print("model test: margin with either slicer 80 ps late", flush=True)
+    probe = programs["probe"]
+
+    # Code 20 puts both slicers at 250 ps, the middle of the eye; 80 ps more tree delays one of them
+    margins = {}
+    for label, tree, complement in (("centred", 450, 450), ("falling late", 450, 530), ("rising late", 530, 450)):
+        text = with_values(with_values(MATCHED_SET.read_text(), "dqs_tree_ps", tree), "dqs_tree_complement_ps",
+                           complement)
+        path = tmp_path / f"{label.replace(' ', '_')}.txt"
+        path.write_text(text)
+        margins[label] = run(probe, "margin", path, LOSSLESS, 32, 32, 32, 31, 20, 0, 475e6, 0)["margin_ui"]
+        print(f"model test:   {label}: {margins[label]:.3f} UI", flush=True)
+
+    # The late slicer loses 80 ps on its near side, so twice that from the margin
+    for label in ("falling late", "rising late"):
+        assert margins["centred"] - margins[label] == pytest.approx(2 * 80 / 500, abs=0.01)
+
+
 def test_command(programs, tmp_path):
     print("model test: the command's figures and its refusals", flush=True)
     command = programs["command"]
