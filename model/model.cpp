@@ -257,9 +257,7 @@ const Model::Responses& Model::responses(int pullup, int pulldown, int odt) cons
   result->low_v = low_level_v(pulldown, odt);
 
   // Lane pattern and its aggressor, aligned bit for bit from the first sent bit
-  result->bits.assign(kLeadBits, 0);
-  const auto sent = prbs7(8 * kLaneWords, kLaneSeed);
-  result->bits.insert(result->bits.end(), sent.begin(), sent.end());
+  result->bits = pattern();
   const auto aggressor = prbs7(8 * kLaneWords + 64, kAggressorSeed);
 
   // Superpose every edge at the pad
@@ -301,6 +299,21 @@ std::vector<double> Model::pad_waveform(int pullup, int pulldown, int odt, doubl
   if (step_ps) *step_ps = kStepPs;
   return responses(pullup, pulldown, odt).waveform;
 }
+
+double Model::bit_start_ps(int pullup, int pulldown, int odt) const {
+  return responses(pullup, pulldown, odt).bit_start_ps;
+}
+
+std::vector<int> Model::pattern() const {
+  std::vector<int> bits(kLeadBits, 0);
+  const auto sent = prbs7(8 * kLaneWords, kLaneSeed);
+  bits.insert(bits.end(), sent.begin(), sent.end());
+  return bits;
+}
+
+int Model::first_eye_bit() { return kFirstEyeBit; }
+
+int Model::last_eye_bit() { return kLastEyeBit; }
 
 Model::Eye Model::eye(int pullup, int pulldown, int odt) const {
   const auto& response = responses(pullup, pulldown, odt);

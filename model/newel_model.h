@@ -143,8 +143,14 @@ class Model {
   };
   Margin margin(int pullup, int pulldown, int odt, int vref, int dqs_code, const Jitter& jitter) const;
 
-  // Waveform at the receive pad for the lane's pattern, sampled every step_ps from the first bit start
+  // Waveform at the receive pad for the lane's pattern, sampled every step_ps from the centre of the
+  // first bit's transmit edge; bit k starts at the pad at k UI + bit_start_ps
   std::vector<double> pad_waveform(int pullup, int pulldown, int odt, double* step_ps) const;
+  double bit_start_ps(int pullup, int pulldown, int odt) const;
+  // The pattern's bits, and the first and last that eyes and error rates are taken over
+  std::vector<int> pattern() const;
+  static int first_eye_bit();
+  static int last_eye_bit();
   // Settled high and low levels at the receive pad
   double high_level_v(int pullup, int odt) const;
   double low_level_v(int pulldown, int odt) const;

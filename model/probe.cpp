@@ -30,6 +30,7 @@ const char* kUsage =
     "       newel_model_probe eye PARAMETERS DECK PULLUP PULLDOWN ODT THRESHOLD_V\n"
     "       newel_model_probe error PARAMETERS DECK PULLUP PULLDOWN ODT T_PS VREF_V OFFSET_MV\n"
     "       newel_model_probe zq PARAMETERS DECK OFFSET_MV\n"
+    "       newel_model_probe waveform PARAMETERS DECK PULLUP PULLDOWN ODT\n"
     "       newel_model_probe margin PARAMETERS DECK PULLUP PULLDOWN ODT VREF DQS SJ_PS SJ_HZ RJ_PS";
 
 }  // namespace
@@ -128,6 +129,15 @@ int main(int argc, char** argv) {
       while (pulldown < 63 && model.zq_pulldown_too_weak(pulldown, pullup, offset)) ++pulldown;
       while (odt < 63 && model.zq_odt_too_weak(odt, offset)) ++odt;
       std::printf("pullup = %d\npulldown = %d\nodt = %d\n", pullup, pulldown, odt);
+    } else if (what == "waveform") {
+      need(5);
+      const int pullup = whole(words[2]), pulldown = whole(words[3]), odt = whole(words[4]);
+      double step = 0;
+      const auto wave = model.pad_waveform(pullup, pulldown, odt, &step);
+      std::printf("bit_start_ps = %.6f\nstep_ps = %.6f\n", model.bit_start_ps(pullup, pulldown, odt), step);
+      std::printf("first_eye_bit = %d\nlast_eye_bit = %d\n", newel::Model::first_eye_bit(),
+                  newel::Model::last_eye_bit());
+      for (double value : wave) std::printf("%.9f\n", value);
     } else if (what == "margin") {
       need(10);
       newel::Model::Jitter jitter;

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from newel import channel  # noqa: E402
 from newel.bits import prbs7  # noqa: E402
+from newel.eye import eye as lane_eye  # noqa: E402
 
 MODEL = ROOT / "model"
 BUILD = ROOT / "build" / "model"
@@ -245,6 +246,34 @@ def test_eye_of_matched_lossless_line(programs, tmp_path):
     assert figures["width_ps"] == pytest.approx(462.5, abs=0.5)
     assert figures["left_ps"] == pytest.approx(12.5, abs=0.5)
     assert figures["right_ps"] == pytest.approx(475.0, abs=0.5)
+
+
+def test_eye_as_the_lane_measures_it(programs):
+    print("model test: model eye against newel/eye.py on the model's own pad waveform", flush=True)
+    probe = programs["probe"]
+    output = subprocess.run([str(probe), "waveform", str(TEST_SET), str(channel.DECK), "27", "20", "27"],
+                            capture_output=True, text=True)
+    assert output.returncode == 0, output.stderr
+    lines = output.stdout.splitlines()
+    header = dict(line.split(" = ") for line in lines[:4])
+    volts = numpy.array([float(line) for line in lines[4:]])
+    step, start_ps = float(header["step_ps"]), float(header["bit_start_ps"])
+    time = numpy.arange(len(volts)) * step * 1e-12
+
+    # The lane's window and threshold: whole bits from the first eye bit to the last, Vref code 21
+    threshold = 1.8 * (0.6 + 0.325 * 21 / 63)
+    start = (int(header["first_eye_bit"]) * 500 + start_ps) * 1e-12
+    stop = ((int(header["last_eye_bit"]) + 1) * 500 + start_ps) * 1e-12
+    reference = lane_eye(time, volts, threshold, 500e-12, start_ps * 1e-12, start, stop)
+    model = run(probe, "eye", TEST_SET, channel.DECK, 27, 20, 27, threshold)
+    print(f"model test:   width {model['width_ps']:.2f} ps, height {model['height_mv']:.1f} mV", flush=True)
+    assert model["width_ps"] == pytest.approx(reference["width_s"] * 1e12, abs=0.01)
+    assert model["height_mv"] == pytest.approx(reference["height_v"] * 1e3, abs=0.01)
+    assert model["centre_ps"] == pytest.approx(reference["centre_s"] * 1e12, abs=0.01)
+
+    # The lossy line closes the eye, but not by half
+    assert 0.8 * 500 < model["width_ps"] < 500
+    assert 0.5 * (1.8 - 0.76) * 1e3 < model["height_mv"] < (1.8 - 0.76) * 1e3
 
 
 def test_bit_error_probability(programs):
