@@ -186,6 +186,10 @@ double Model::strobe_delay_ps(int code, bool rising) const {
   return rising ? parameters_.dqs_delay_rise_ps[code] : parameters_.dqs_delay_fall_ps[code];
 }
 
+double Model::strobe_rise_less_fall_ps(int code) const {
+  return strobe_delay_ps(code, true) - strobe_delay_ps(code, false);
+}
+
 double Model::td_ps(int code) const { return parameters_.dqs_receiver_ps + strobe_delay_ps(code, true) + tree_ps_; }
 
 double Model::jitter_transfer(double frequency_hz, double td_s) {

@@ -109,6 +109,7 @@ class Model {
   double slicer_trim_mv(int code) const;
 
   double strobe_delay_ps(int code, bool rising) const;
+  double strobe_rise_less_fall_ps(int code) const;
   double td_ps(int code) const;
   // |1 - exp(-j 2 pi f Td)| with Td read from the strobe path at code
   double strobe_jitter_transfer(int code, double frequency_hz) const;

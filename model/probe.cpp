@@ -109,6 +109,7 @@ int main(int argc, char** argv) {
       std::printf("jitter_transfer = %.9f\n", model.strobe_jitter_transfer(code, number(words[3])));
       std::printf("sampling_rise_ps = %.6f\n", model.sampling_instant_ps(code, true));
       std::printf("sampling_fall_ps = %.6f\n", model.sampling_instant_ps(code, false));
+      std::printf("rise_less_fall_ps = %.6f\n", model.strobe_rise_less_fall_ps(code));
     } else if (what == "eye") {
       need(6);
       const int pullup = whole(words[2]), pulldown = whole(words[3]), odt = whole(words[4]);
