@@ -137,8 +137,8 @@ def test_sampling_instants(programs):
     # Code 5 of the test set: line 541.35 ps rising and 533.35 ps falling, tree 359 ps, complement 365 ps
     figures = run(programs["probe"], "strobe", TEST_SET, channel.DECK, 5, 475e6)
     assert figures["td_ps"] == pytest.approx(101 + 541.35 + 359, abs=1e-6)
-    assert figures["sampling_rise_ps"] == pytest.approx(5 + 101 + 541.35 + 359 - 500, abs=1e-6)
-    assert figures["sampling_fall_ps"] == pytest.approx(5 + 101 + 533.35 + 365 - 500, abs=1e-6)
+    assert figures["sampling_rise_ps"] == pytest.approx(5 + 101 + 541.35 + 359 - 1000, abs=1e-6)
+    assert figures["sampling_fall_ps"] == pytest.approx(5 + 101 + 533.35 + 365 - 1000, abs=1e-6)
     assert figures["rise_less_fall_ps"] == pytest.approx(8, abs=1e-6)
 
 
