@@ -178,7 +178,7 @@ double Model::slicer_trim_mv(int code) const {
 }
 
 bool Model::slicer_cal_output(double offset_mv, int trim_code, double noise_draw) const {
-  return offset_mv + slicer_trim_mv(trim_code) + noise_draw * parameters_.slicer_noise_mv > 0;
+  return 0.0 > offset_mv + slicer_trim_mv(trim_code) + noise_draw * parameters_.slicer_noise_mv;
 }
 
 double Model::strobe_delay_ps(int code, bool rising) const {
@@ -377,8 +377,8 @@ double Model::bit_error_probability(double t_ps, double vref_v, double offset_mv
   double sum = 0;
   for (int bit = kFirstEyeBit; bit <= kLastEyeBit; ++bit) {
     const double value = response.sampled(bit, phase, parameters_.slicer_aperture_ps);
-    // Distance past the threshold on the side of the bit sent; the offset is added at the input
-    const double distance = (value + offset_mv * 1e-3 - vref_v) * (response.bits[bit] ? 1.0 : -1.0);
+    // Distance past the threshold on the side of the bit sent
+    const double distance = (value - vref_v - offset_mv * 1e-3) * (response.bits[bit] ? 1.0 : -1.0);
     if (noise_v > 0) {
       sum += gaussian_tail(distance / noise_v);
     } else {
@@ -436,7 +436,7 @@ Model::Margin Model::margin(int pullup, int pulldown, int odt, int vref, int dqs
       ++count;
       for (int i = first; i <= last; ++i) {
         const double value = response.sampled(bit, i * kStepPs, parameters_.slicer_aperture_ps);
-        const double distance = (value + offset_mv * 1e-3 - threshold) * (response.bits[bit] ? 1.0 : -1.0);
+        const double distance = (value - threshold - offset_mv * 1e-3) * (response.bits[bit] ? 1.0 : -1.0);
         rate[i - first] += noise_v > 0 ? gaussian_tail(distance / noise_v) : (distance > 0 ? 0.0 : 1.0);
       }
     }

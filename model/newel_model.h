@@ -104,7 +104,9 @@ class Model {
 
   double vref_v(int code) const;
 
-  // Slicer with its input shorted to Vref (cal): output for a slicer of given offset and trim
+  // Slicer with its input shorted to Vref (cal): output for a slicer of given offset and trim.
+  // Offset and trim are input-referred thresholds: the slicer gives 1 when its input less Vref is
+  // above offset + trim + noise, and noise_draw is a unit normal draw scaled by slicer_noise_mv.
   bool slicer_cal_output(double offset_mv, int trim_code, double noise_draw) const;
   double slicer_trim_mv(int code) const;
 
@@ -121,7 +123,7 @@ class Model {
   Eye eye(int pullup, int pulldown, int odt, double threshold_v) const;
 
   // Probability that one bit sampled at t_ps (0 = DQ bit start at the slicer input) with threshold
-  // vref_v is wrong, averaged over the bits of the lane's pattern
+  // vref_v + offset_mv is wrong, averaged over the bits of the lane's pattern
   double bit_error_probability(double t_ps, double vref_v, double offset_mv, int pullup, int pulldown,
                                int odt) const;
 

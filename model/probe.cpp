@@ -30,6 +30,7 @@ const char* kUsage =
     "       newel_model_probe eye PARAMETERS DECK PULLUP PULLDOWN ODT THRESHOLD_V\n"
     "       newel_model_probe error PARAMETERS DECK PULLUP PULLDOWN ODT T_PS VREF_V OFFSET_MV\n"
     "       newel_model_probe zq PARAMETERS DECK OFFSET_MV\n"
+    "       newel_model_probe cal PARAMETERS DECK OFFSET_MV TRIM NOISE_DRAW\n"
     "       newel_model_probe waveform PARAMETERS DECK PULLUP PULLDOWN ODT\n"
     "       newel_model_probe margin PARAMETERS DECK PULLUP PULLDOWN ODT VREF DQS SJ_PS SJ_HZ RJ_PS";
 
@@ -130,6 +131,9 @@ int main(int argc, char** argv) {
       while (pulldown < 63 && model.zq_pulldown_too_weak(pulldown, pullup, offset)) ++pulldown;
       while (odt < 63 && model.zq_odt_too_weak(odt, offset)) ++odt;
       std::printf("pullup = %d\npulldown = %d\nodt = %d\n", pullup, pulldown, odt);
+    } else if (what == "cal") {
+      need(5);
+      std::printf("output = %d\n", model.slicer_cal_output(number(words[2]), whole(words[3]), number(words[4])) ? 1 : 0);
     } else if (what == "waveform") {
       need(5);
       const int pullup = whole(words[2]), pulldown = whole(words[3]), odt = whole(words[4]);

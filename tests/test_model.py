@@ -295,15 +295,32 @@ def test_bit_error_probability(programs):
     sent = prbs7(192, seed=0x7F)[8:]
     ones = sum(sent) / len(sent)
 
-    # With the threshold on the high level, ones sit on it: noise of 1 mV and an offset of +-2 mV
-    above = run(probe, "error", MATCHED_SET, LOSSLESS, 32, 32, 32, 250, 1.8, 2.0)["probability"]
-    below = run(probe, "error", MATCHED_SET, LOSSLESS, 32, 32, 32, 250, 1.8, -2.0)["probability"]
+    # With Vref on the high level, ones sit on it; an offset of +2 mV lifts the threshold above them
+    raised = run(probe, "error", MATCHED_SET, LOSSLESS, 32, 32, 32, 250, 1.8, 2.0)["probability"]
+    lowered = run(probe, "error", MATCHED_SET, LOSSLESS, 32, 32, 32, 250, 1.8, -2.0)["probability"]
     tail = 0.5 * math.erfc(2 / math.sqrt(2))
-    assert above == pytest.approx(ones * tail, rel=1e-3)
-    assert below == pytest.approx(ones * (1 - tail), rel=1e-3)
+    assert raised == pytest.approx(ones * (1 - tail), rel=1e-3)
+    assert lowered == pytest.approx(ones * tail, rel=1e-3)
 
     # In the middle of a wide eye nothing fails
     assert run(probe, "error", MATCHED_SET, LOSSLESS, 32, 32, 32, 250, 1.35, 0.0)["probability"] < 1e-30
+
+
+def test_slicer_calibration_output(programs):
+    print("model test: slicer output with its input on Vref", flush=True)
+    probe = programs["probe"]
+
+    # The test set's trim is 1.5 mV a code from code 32, so codes 35 and 36 bracket an offset of -5 mV
+    def output(offset_mv, code, noise_draw=0.0):
+        return run(probe, "cal", TEST_SET, channel.DECK, offset_mv, code, noise_draw)["output"]
+
+    assert output(5.0, 32) == 0
+    assert output(-5.0, 32) == 1
+    assert output(-5.0, 35) == 1
+    assert output(-5.0, 36) == 0
+    # A draw of 2 on 1 mV of noise adds 2 mV to the threshold
+    assert output(-1.0, 32, 2.0) == 0
+    assert output(-1.0, 32, 0.5) == 1
 
 
 def test_zq_codes(programs):

@@ -12,7 +12,7 @@ The model describes one DQ pin and its strobe as equations: the driver, the chan
 | Pad waveform | the lane's pattern by superposition of ramped step responses, each the inverse FFT of the terminated through response |
 | Crosstalk | the lane's aggressor (PRBS7 with seed 0x35, 34 Ω, 60 ps edges) on the neighbouring line through the same coupled chain |
 | Vref | `vref_v` at the code |
-| Slicer | decision on the input plus its offset and trim, averaged over `slicer_aperture_ps`, with Gaussian noise of `slicer_noise_mv` rms |
+| Slicer | decision on the input, averaged over `slicer_aperture_ps`, against Vref plus its offset and trim, with Gaussian noise of `slicer_noise_mv` rms |
 | Strobe | Td = `dqs_receiver_ps` + `dqs_delay_rise_ps`[code] + `dqs_tree_ps`; the falling slicer uses `dqs_delay_fall_ps` and `dqs_tree_complement_ps` |
 | Jitter transfer | \|1 − e^(−j2πf·Td)\| = 2\|sin(πf·Td)\| |
 
@@ -56,14 +56,14 @@ The byte bench links the library. Every function of `newel::Model` checks its co
 | `pullup_ohm`, `pulldown_ohm`, `odt_ohm` | whole driver or termination at a code |
 | `zq_pullup_too_weak`, `zq_odt_too_weak` | one leg to VDDQ against `zq_reference_ohm` to ground, node against VDDQ/2 |
 | `zq_pulldown_too_weak` | pull-down leg stacked on the pull-up leg at its code, node against VDDQ/2 |
-| `slicer_cal_output` | sign of offset + trim + noise draw × `slicer_noise_mv`, input shorted to Vref |
+| `slicer_cal_output` | 1 when offset + trim + noise draw × `slicer_noise_mv` is below zero, input shorted to Vref |
 | `td_ps`, `strobe_delay_ps`, `strobe_jitter_transfer` | strobe path at a code |
 | `sampling_instant_ps` | where each slicer samples in its bit, 0 to 500 ps |
 | `eye` | height, width, left and right edges and centre at the slicer input, in ps from the bit start |
 | `bit_error_probability` | mean over the pattern's bits of the probability that a bit sampled at an instant is wrong |
 | `margin` | the window and margin above, for any SJ, RJ and error rate |
 
-The offset passed to `bit_error_probability` and `slicer_cal_output` is added at the slicer input, so a positive offset lowers the effective threshold. The responses for each set of driver and termination codes are computed once (about 0.2 s) and kept.
+The slicer's offset and its trim (`slicer_trim_mv`) are input-referred thresholds: the slicer gives 1 when its input less Vref is above their sum, so a positive offset raises the effective threshold. The ZQ comparator's offset is the other way round, added to the replica node. The responses for each set of driver and termination codes are computed once (about 0.2 s) and kept.
 
 ## Tests
 
