@@ -67,4 +67,4 @@ The slicer's offset and its trim (`slicer_trim_mv`) are input-referred threshold
 
 ## Tests
 
-`tests/test_model.py` builds the model and holds it to known answers: the jitter transfer against its closed form with Td set directly, the same through the strobe path, S21 and a pulse against `newel/channel.py`, the eye of a matched lossless line with unequal edges, the error probability with the threshold on a level, the ZQ codes, the window's loss to SJ and RJ, and the parameter reader on broken files. The planted bug `tests/faults/model_tree_delay_zero.patch` drops the tree from Td, and the strobe test fails on it.
+`tests/test_model.py` builds the model and holds it to known answers: the jitter transfer against its closed form with Td set directly, the same through the strobe path, S21 and a pulse against `newel/channel.py`, the eye of a matched lossless line with unequal edges, the error probability with the threshold on a level, the ZQ codes, the window's loss to SJ and RJ, and the parameter reader on broken files. `tests/test_model_ladder.py` runs 64 bits of the lane's pattern and its aggressor through the SPICE channel ladder between the test set's driver and termination (about 12 s of ngspice) and holds the model's pad waveform and eye to it. The planted bug `tests/faults/model_tree_delay_zero.patch` drops the tree from Td, and the strobe test fails on it.
