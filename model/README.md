@@ -16,7 +16,7 @@ The model describes one DQ pin and its strobe as equations: the driver, the chan
 | Strobe | Td = `dqs_receiver_ps` + `dqs_delay_rise_ps`[code] + `dqs_tree_ps`; the falling slicer uses `dqs_delay_fall_ps` and `dqs_tree_complement_ps` |
 | Jitter transfer | \|1 − e^(−j2πf·Td)\| = 2\|sin(πf·Td)\| |
 
-The high level is VDDQ, because the pull-up and the termination both go to VDDQ. The low level is VDDQ (Rpd + Rdc)/(Rpd + Rdc + Rodt), where Rdc is the line's series resistance. Reflections are computed with one source resistance, the mean of the pull-up and the pull-down, and the steps are scaled so that both levels are exact. The edge times are measured at the transmit pad, and the model uses them as the ramps of the source behind the driver resistance, so the pad capacitance slows the edge a second time (about 5 ps of 20 to 80% time with 34 Ω and 200 fF).
+The high level is VDDQ, because the pull-up and the termination both go to VDDQ. The low level is VDDQ (Rpd + Rdc)/(Rpd + Rdc + Rodt), where Rdc is the line's series resistance. Reflections are computed with one source resistance, the mean of the pull-up and the pull-down, and the steps are scaled so that both levels are exact. The edge times are measured at the transmit pad, and the model uses them as the ramps of the source behind the driver resistance. The pad capacitance behind 34 Ω has a time constant of about 3.4 ps, which delays a 30 ps edge but changes its 20 to 80% time by less than 1 ps.
 
 The response is sampled every 0.5 ps on a 65.5 ns window (2^17 points, 15.3 MHz bins up to 100 GHz), and the step responses are kept for 40 ns. The pattern is the lane's: a word of zeros, then 24 words of PRBS7 from seed 0x7F, with the aggressor's bits aligned to the sent bits. Eyes and error rates are taken over sent words 1 to 23.
 
