@@ -52,6 +52,24 @@ xrtop vddq vref sky130_fd_pr__res_generic_po w=1 l=326.42
 xrbottom vref vss sky130_fd_pr__res_generic_po w=1 l=2804.22
 
 * decoupling
-* About 5 pF of gate holds the slicers' kickback under 5 mV.
-xmdecouple vss vref vss vss sky130_fd_pr__nfet_01v8 w=40 l=16 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* About 5 pF of gate holds the slicers' kickback under 5 mV. Fingers 1 um long keep the
+* channel's own RC near 3 ps, so the whole gate still works at 1 GHz.
+xmdecouple vss vref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=32
+
+* poly to substrate
+* The kit's resistor carries no capacitance. About 0.14 fF a micron of the 1 um strips, half
+* of each resistor at either end, gives about 1 pF over the ladder.
+cwire_poly_node0 node0 vss 69f
+cwire_poly_node1 node1 vss 55f
+cwire_poly_node2 node2 vss 55f
+cwire_poly_node3 node3 vss 55f
+cwire_poly_node4 node4 vss 55f
+cwire_poly_node5 node5 vss 69f
+cwire_poly_leg0 leg0 vss 27f
+cwire_poly_leg1 leg1 vss 27f
+cwire_poly_leg2 leg2 vss 27f
+cwire_poly_leg3 leg3 vss 27f
+cwire_poly_leg4 leg4 vss 27f
+cwire_poly_leg5 leg5 vss 27f
+cwire_poly_vref vref vss 247f
 .ends

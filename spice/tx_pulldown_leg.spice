@@ -18,4 +18,9 @@ xm0 mid gate0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1
 xr1 mid pad sky130_fd_pr__res_generic_po w=6 l=18.35 m=1
 
 cwire_mid mid vss 2f
+
+* poly to substrate
+* The kit's resistor carries no capacitance. About 15 fF for the 6 x 18.35 um strip, split between its ends.
+cwire_poly_mid mid vss 7.5f
+cwire_poly_pad pad vss 7.5f
 .ends

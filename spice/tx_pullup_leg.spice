@@ -18,4 +18,9 @@ xm0 mid gate0 vddq vddq sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ad=0.51 as=0.51 pd
 xr1 mid pad sky130_fd_pr__res_generic_po w=6 l=18.35 m=1
 
 cwire_mid mid vss 4f
+
+* poly to substrate
+* The kit's resistor carries no capacitance. About 15 fF for the 6 x 18.35 um strip, split between its ends.
+cwire_poly_mid mid vss 7.5f
+cwire_poly_pad pad vss 7.5f
 .ends
