@@ -8,6 +8,8 @@ ODT_LEG_TARGET_OHM = 240.0
 SLICER_LOAD_FF = 15
 
 _vref_tables = {}
+_leg_tables = {}
+ODT_LEGS = 5
 
 
 def report(text):
@@ -28,7 +30,10 @@ def code_sources(prefix, code, vdd):
 
 
 def leg_table():
-    """Resistance of tx_pullup_leg for every code at pad = VDDQ/2."""
+    """Resistance of one ODT leg (tx_pullup_leg) for every code at pad = VDDQ/2, kept for the corner."""
+    key = tuple(sorted(corner().items()))
+    if key in _leg_tables:
+        return dict(_leg_tables[key])
     vdd = corner()["vdd"]
     lines = ["vvddq vddq 0 {vdd}", "von on 0 0", "voff off 0 {vdd}"]
     for code in range(CODES):
@@ -36,14 +41,18 @@ def leg_table():
         lines.append(f"xleg{code} {gates} pad{code} vddq 0 tx_pullup_leg")
         lines.append(f"vpad{code} pad{code} 0 {{vdd/2}}")
     lines += [".control", "op"]
-    for code in range(1, CODES):
+    for code in range(CODES):
         lines.append(f"let ohm = {vdd / 2} / i(vpad{code})")
         lines.append(f'echo "leg_ohm_{code} = $&ohm"')
     lines += ["quit", ".endc"]
-    need = [f"leg_ohm_{code}" for code in range(1, CODES)]
+    need = [f"leg_ohm_{code}" for code in range(CODES)]
     report(f"ODT leg search at {corner()['name']}, {CODES} codes")
     figures = simulate("odt_leg_search", "* ODT leg search", "\n".join(lines), need=need)
-    return {code: figures[f"leg_ohm_{code}"] for code in range(1, CODES)}
+    table = {code: figures[f"leg_ohm_{code}"] for code in range(CODES)}
+    if any(not ohm > 0 for ohm in table.values()):
+        raise SimulationError("an ODT leg conducts the wrong way, see odt_leg_search")
+    _leg_tables[key] = table
+    return dict(table)
 
 
 def odt_calibration():
@@ -51,7 +60,7 @@ def odt_calibration():
     name = corner()["name"]
     vdd = corner()["vdd"]
     table = leg_table()
-    code = min(table, key=lambda key: abs(table[key] - ODT_LEG_TARGET_OHM))
+    code = min((key for key in table if key > 0), key=lambda key: abs(table[key] - ODT_LEG_TARGET_OHM))
     report(f"ODT leg code {code} at {name} gives {table[code]:.1f} ohm")
 
     # Hold the pad at VDDQ/2, then raise en and time the current
@@ -183,11 +192,11 @@ def vref_kickback():
     return {"vref_kickback_mv": figures["vref_ripple_mv"]}
 
 
-def input_switch():
-    """Worst pass-gate resistance over the pad swing, the cal short, and the step delay."""
+def input_switch_dc():
+    """Worst pass-gate resistance over the pad swing, and the cal short."""
     name = corner()["name"]
     vdd = corner()["vdd"]
-    points = [round(0.75 + 0.05 * index, 2) for index in range(22)]
+    points = [round(0.75 + 0.05 * index, 2) for index in range(int((vdd - 0.75) / 0.05 + 1e-9) + 1)]
 
     # Put 10 mV across the pass gate at each pad level
     lines = ["vvdd vdd 0 {vdd}", "vcal cal 0 0", "vvref vref 0 {0.708 * vdd}"]
@@ -211,7 +220,19 @@ def input_switch():
     report(f"input switch at {name}, {len(points)} pad levels")
     figures = simulate("input_switch_dc", "* Input switch resistance", "\n".join(lines), need=need)
     ohms = [figures[f"switch_ohm_{index}"] for index in range(len(points))]
+    if any(not ohm > 0 for ohm in ohms):
+        raise SimulationError("the input switch conducts the wrong way, see input_switch_dc")
     worst = max(range(len(points)), key=lambda index: ohms[index])
+    return {"input_switch_ohm": ohms[worst], "input_switch_worst_pad_v": points[worst],
+            "input_switch_cal_ohm": figures["input_switch_cal_ohm"],
+            "input_switch_off_leak_na": figures["input_switch_off_leak_na"]}
+
+
+def input_switch():
+    """The switch at DC, its step delay into the slicers, and the kick during the cal short."""
+    name = corner()["name"]
+    vdd = corner()["vdd"]
+    result = input_switch_dc()
 
     # Step the pad through 20 ohm into the slicer load
     lines = ["vvdd vdd 0 {vdd}", "vcal cal 0 0", "vvref vref 0 {0.708 * vdd}",
@@ -234,11 +255,9 @@ def input_switch():
     cal = slicer_pair_run("cal")
     level = slicer_pair_run("level")
     cal_error = max(abs(cal["rise_error"] - level["rise_error"]), abs(cal["fall_error"] - level["fall_error"]))
-    return {"input_switch_ohm": ohms[worst], "input_switch_worst_pad_v": points[worst],
-            "input_switch_cal_ohm": figures["input_switch_cal_ohm"],
-            "input_switch_off_leak_na": figures["input_switch_off_leak_na"],
-            "input_switch_delay_ps": step["input_switch_delay_ps"],
-            "input_switch_cal_error_mv": 1e3 * cal_error}
+    result.update({"input_switch_delay_ps": step["input_switch_delay_ps"],
+                   "input_switch_cal_error_mv": 1e3 * cal_error})
+    return result
 
 
 def pad_capacitance():
@@ -256,6 +275,16 @@ def pad_capacitance():
     report(f"pad capacitance at {name}, 1.3 V")
     figures = simulate("pad_capacitance", "* Pad capacitance", "\n".join(lines), need=["pad_esd_ff"])
     return {"pad_esd_ff": figures["pad_esd_ff"]}
+
+
+def parameters_rx():
+    """Model parameters of the receive front end at the corner."""
+    legs = leg_table()
+    return {"odt_leg_ohm": [legs[code] for code in range(CODES)],
+            "odt_legs": ODT_LEGS,
+            "vref_v": list(vref_table()),
+            "input_switch_ohm": input_switch_dc()["input_switch_ohm"],
+            "pad_capacitance_ff": pad_capacitance()["pad_esd_ff"]}
 
 
 def measure_all():

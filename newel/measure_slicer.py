@@ -1,22 +1,33 @@
 # Slicer and deserializer measurements
 
 import math
-import os
 import re
 
 import numpy
 
-from newel.spice import SPICE, SimulationError, corner, read_table, simulate, simulate_many
+from newel.spice import SPICE, SimulationError, corner, read_table, simulate
 
-VCM = 1.275
 CENTRE_CODE = 32
 CODES = 64
-SEARCH_MV = 80.0
-SEARCH_STEPS = 12
-STEP_CODES = (30, 31, 32, 33, 34)
-DECISION_MV = 20.0
 PRECONDITION_MV = 50.0
+WIDE_MV = 80.0
+WIDE_STEPS = 12
+NARROW_MV = 1.2
+NARROW_STEPS = 4
+SAR_BITS = 6
+DECISION_MV = 20.0
+APERTURE_SMALL_MV = 20.0
+APERTURE_LARGE_MV = 100.0
+APERTURE_STEPS = 9
 CLOCK_PIN = 2
+BOLTZMANN = 1.380649e-23
+
+# Transient step and length of one four-cycle test
+STEP = "10p"
+STOP = "3.6n"
+
+# Untrimmed offset, one sigma, over the 30 samples of the slicer bench at tt (schematic)
+OFFSET_SIGMA_MV = None
 
 WORDS = (0x01, 0x80, 0x69, 0xD6)
 RESET_RELEASE_NS = 4.0
@@ -25,16 +36,11 @@ BIT_NS = 0.5
 SLICER_DELAY_NS = 0.2
 
 
-# Mismatch lines and run-name prefix for the sample in hand
-_sample = {"lines": "", "prefix": ""}
+_tables = {}
 
 
 def report(text):
     print(f"slicer: {text}", flush=True)
-
-
-def workers():
-    return int(os.environ.get("NEWEL_JOBS", "2"))
 
 
 # Shared bench parts
@@ -60,170 +66,406 @@ def clock_lines(name, source, delay_ns, period_ns=1.0):
             f"x{name}2 {name}_mid {source} vdd 0 slicer_bench_inverter wn=4 wp=8"]
 
 
-def trim_lines(code):
+def trim_lines(code, vdd):
     lines = []
     for k in range(6):
-        level = "{vdd}" if (code >> k) & 1 else "0"
-        lines.append(f"vtrim{k} trim{k}_source 0 {level}")
+        lines.append(f"vtrim{k} trim{k}_source 0 {vdd if (code >> k) & 1 else 0}")
         lines.append(f"rtrim{k} trim{k}_source trim{k} 1k")
     return lines
 
 
-# Slicer decisions
+def set_code(code, vdd):
+    return [f"alter vtrim{k} dc = {vdd if (code >> k) & 1 else 0}" for k in range(6)]
 
-def slicer_deck(code, levels_mv, times_ns):
-    """Slicer at a trim code with inp stepped through levels_mv, one level per clock.
 
-    The bench clock rises 0.45 ns after each whole ns, and inp moves to its next level
-    0.45 ns before that. q is printed just before the following edge as decision_<n>.
-    """
+# Four clock cycles a test: a forced zero, the test level, a forced one, the test level.
+# Clock edges rise at 0.1, 1.1, 2.1 and 3.1 ns; q is read 0.45 ns after each test edge.
+PATTERN_NS = (0.0, 0.55, 0.65, 1.55, 1.65, 2.55, 2.65, 3.6)
+
+
+def threshold_bench(vcm, vdd):
+    """Slicer on a four-cycle input pattern around vcm, loaded by a gate and wire on each output."""
     points = []
-    for index, level in enumerate(levels_mv):
-        start = index + 0.0
-        points.append(f"{start}n {VCM + level / 1000:.6f}")
-        points.append(f"{start + 0.9}n {VCM + level / 1000:.6f}")
-    lines = clock_lines("clock", "clk", 0.45)
-    lines += [f"vinp inp_source 0 pwl({' '.join(points)})",
+    levels = (-PRECONDITION_MV, -PRECONDITION_MV, 0, 0, PRECONDITION_MV, PRECONDITION_MV, 0, 0)
+    for time, level in zip(PATTERN_NS, levels):
+        points.append(f"{time}n {level / 1000}")
+    lines = ["vvdd vdd 0 {vdd}"]
+    lines += clock_lines("clock", "clk", 0.1)
+    lines += [f"vbase base 0 {vcm:.6f}",
+              f"vpattern inp_source base pwl({' '.join(points)})",
               "rinp inp_source inp 100",
-              f"vinn inn_source 0 {VCM}",
-              "rinn inn_source inn 100",
-              "vvdd vdd 0 {vdd}"]
-    lines += trim_lines(code)
-    lines += [_sample["lines"],
-              "xslicer inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 q qb vdd 0 rx_slicer",
+              f"vinn inn_source 0 {vcm:.6f}",
+              "rinn inn_source inn 100"]
+    lines += trim_lines(CENTRE_CODE, vdd)
+    lines += ["xslicer inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 q qb vdd 0 rx_slicer",
               "xloadq q q_load vdd 0 slicer_bench_gate",
               "xloadqb qb qb_load vdd 0 slicer_bench_gate",
               "cwire_q q 0 5f",
               "cwire_qb qb 0 5f",
-              BENCH_CELLS,
-              ".control",
-              f"tran 2p {len(levels_mv) + 0.5}n"]
-    for time in times_ns:
-        lines.append(f"meas tran decision_{time} find v(q) at={time + 0.45 + 0.9}n")
-    lines += ["quit", ".endc"]
-    return "\n".join(lines)
+              BENCH_CELLS]
+    return lines
 
 
-def decisions(jobs):
-    """Run (name, code, levels_mv, times) jobs; q at each listed cycle, True for a one."""
-    vdd = corner()["vdd"]
-    batch = []
-    for name, code, levels, times in jobs:
-        need = [f"decision_{time}" for time in times]
-        batch.append((_sample["prefix"] + name, "* slicer decision", slicer_deck(code, levels, times), need))
-    results = simulate_many(batch, workers=workers())
-    answers = []
-    for (name, code, levels, times), figures in zip(jobs, results):
-        answers.append([figures[f"decision_{time}"] > vdd / 2 for time in times])
-    return answers
+def control_start():
+    """Supply read back from the circuit, and the pattern held as a vector to alter."""
+    lines = ["op", "let supply_op = v(vdd)", "setplot const", "let supply = op1.supply_op", "destroy all",
+             "let wave = vector(16)"]
+    levels = (-PRECONDITION_MV, -PRECONDITION_MV, 0, 0, PRECONDITION_MV, PRECONDITION_MV, 0, 0)
+    for index, (time, level) in enumerate(zip(PATTERN_NS, levels)):
+        lines += [f"let wave[{2 * index}] = {time}e-9", f"let wave[{2 * index + 1}] = {level / 1000}"]
+    return lines
 
 
-def thresholds(codes, label, bands=None):
-    """Input threshold (mV) at each code, by bisection on inp - inn.
+def test_lines():
+    """One four-cycle transient at the levels in test0 and test1; one0 and one1 are the decisions."""
+    return ["  let wave[5] = test0", "  let wave[7] = test0",
+            "  let wave[13] = test1", "  let wave[15] = test1",
+            "  alter @vpattern[pwl] = wave",
+            f"  tran {STEP} {STOP}",
+            "  meas tran decision0 find v(q) at=1.55n",
+            "  meas tran decision1 find v(q) at=3.55n",
+            "  setplot const",
+            "  let one0 = tran1.decision0 gt supply / 2",
+            "  let one1 = tran1.decision1 gt supply / 2",
+            "  destroy all"]
 
-    Every run holds two searches: one test cycle follows a forced zero and one a forced
-    one, so the answer is the middle of any hysteresis band.
+
+def search_lines(low, high, steps, low1=None, high1=None):
+    """Bisect the threshold after a zero and after a one, inside [low, high] volts.
+
+    The search after a one may have a bracket of its own. Leaves after_zero, after_one and
+    threshold (their mean) in volts, and edge = 1 when either result lies within one
+    resolution of its bracket.
     """
-    low = {code: [-SEARCH_MV, -SEARCH_MV] for code in codes}
-    high = {code: [SEARCH_MV, SEARCH_MV] for code in codes}
-    report(f"{label} at {corner()['name']}, codes {list(codes)}, {SEARCH_STEPS} steps each")
-
-    # Check that both ends bracket the threshold
-    jobs = []
-    for code in codes:
-        levels = [-PRECONDITION_MV, -SEARCH_MV, PRECONDITION_MV, SEARCH_MV]
-        jobs.append((f"threshold_ends_{code}", code, levels, [1, 3]))
-    for code, answer in zip(codes, decisions(jobs)):
-        if answer != [False, True]:
-            raise SimulationError(f"code {code}: threshold outside +-{SEARCH_MV} mV")
-
-    # Halve both brackets every step
-    for step in range(SEARCH_STEPS):
-        jobs = []
-        for code in codes:
-            middle = [(low[code][side] + high[code][side]) / 2 for side in (0, 1)]
-            levels = [-PRECONDITION_MV, middle[0], PRECONDITION_MV, middle[1]]
-            jobs.append((f"threshold_{code}_{step}", code, levels, [1, 3]))
-        for code, answer in zip(codes, decisions(jobs)):
-            for side in (0, 1):
-                middle = (low[code][side] + high[code][side]) / 2
-                if answer[side]:
-                    high[code][side] = middle
-                else:
-                    low[code][side] = middle
-    result = {}
-    for code in codes:
-        sides = [(low[code][side] + high[code][side]) / 2 for side in (0, 1)]
-        result[code] = (sides[0] + sides[1]) / 2
-        if bands is not None:
-            bands[code] = sides[1] - sides[0]
-        report(f"code {code} threshold {sides[0]:+.2f} mV after a zero, {sides[1]:+.2f} mV after a one")
-    return result
+    low1 = low if low1 is None else low1
+    high1 = high if high1 is None else high1
+    lines = [f"let low0 = {low}", f"let high0 = {high}", f"let low1 = {low1}", f"let high1 = {high1}",
+             "let bracket_low0 = low0", "let bracket_high0 = high0",
+             "let bracket_low1 = low1", "let bracket_high1 = high1",
+             "let step = 0", f"while step lt {steps}",
+             "  let test0 = (low0 + high0) / 2", "  let test1 = (low1 + high1) / 2"]
+    lines += test_lines()
+    lines += ["  if one0", "    let high0 = test0", "  else", "    let low0 = test0", "  end",
+              "  if one1", "    let high1 = test1", "  else", "    let low1 = test1", "  end",
+              "  let step = step + 1", "end",
+              "let after_zero = (low0 + high0) / 2", "let after_one = (low1 + high1) / 2",
+              "let threshold = (after_zero + after_one) / 2",
+              f"let resolution = 1.5 * (bracket_high0 - bracket_low0) / {2 ** steps}",
+              "let edge = 0",
+              "if after_zero - bracket_low0 lt resolution", "  let edge = 1", "end",
+              "if after_one - bracket_low1 lt resolution", "  let edge = 1", "end",
+              "if bracket_high0 - after_zero lt resolution", "  let edge = 1", "end",
+              "if bracket_high1 - after_one lt resolution", "  let edge = 1", "end"]
+    return lines
 
 
-def trim_code_search():
-    """Codes either side of zero offset, by bisection on the code.
+def wide_search_lines():
+    return search_lines(-WIDE_MV / 1000, WIDE_MV / 1000, WIDE_STEPS)
 
-    A code whose two test cycles disagree has zero inside its hysteresis band, so the
-    search stops there and its neighbours are kept as well.
+
+def sar_lines():
+    """Trim code by successive approximation with both inputs at vcm, as the logic trims.
+
+    A code whose two test cycles disagree has zero inside its hysteresis band and ends the
+    search there. Leaves the result in sar_code.
     """
-    report(f"trim code search at {corner()['name']}, 6 steps")
-    low, high = 0, CODES - 1
-    for step in range(6):
-        code = (low + high) // 2
-        levels = [-PRECONDITION_MV, 0.0, PRECONDITION_MV, 0.0]
-        [answer] = decisions([(f"code_search_{step}", code, levels, [1, 3])])
-        if answer[0] != answer[1]:
-            return [c for c in (code - 1, code, code + 1) if 0 <= c < CODES]
+    lines = ["let sar_code = 0", "let sar_weight = 32", "let test0 = 0", "let test1 = 0", "let sar_done = 0",
+             f"while sar_weight ge 1"]
+    # Bits of the trial code, highest first
+    lines += ["  let trial = sar_code + sar_weight", "  let rest = trial"]
+    for k in range(6):
+        lines += [f"  let level{k} = (rest - 2 * floor(rest / 2)) * supply", "  let rest = floor(rest / 2)"]
+    lines += [f"  alter vtrim{k} dc = level{k}" for k in range(6)]
+    lines += test_lines()
+    # Both low: the threshold sits above zero, so the trial code is too high
+    lines += ["  if one0 eq one1",
+              "    if one0 eq 0",
+              "      let sar_code = sar_code",
+              "    else",
+              "      let sar_code = trial",
+              "    end",
+              "  end",
+              "  if one0 ne one1",
+              "    let sar_code = trial",
+              "    let sar_weight = 0",
+              "  end",
+              "  let sar_weight = floor(sar_weight / 2)",
+              "end"]
+    return lines
 
-        # Both test cycles low means the threshold sits above zero
-        if not answer[0]:
-            high = code
+
+def table_lines(vdd):
+    """Threshold at every code, each side's search centred on its value at the code below
+    plus the last step.
+
+    A search that ends at an edge of its bracket is repeated over a bracket four times
+    wider, and then over the whole range.
+    """
+    half = NARROW_MV / 2000
+    lines = ["let last_step = 0.0015"]
+    for code in range(CODES):
+        lines += set_code(code, vdd)
+        if code == 0:
+            lines += wide_search_lines()
         else:
-            low = code + 1
-        if low >= high:
-            break
-    return [c for c in (low - 1, low) if 0 <= c < CODES]
+            lines += ["let predicted0 = previous0 + last_step", "let predicted1 = previous1 + last_step"]
+            lines += search_lines(f"predicted0 - {half}", f"predicted0 + {half}", NARROW_STEPS,
+                                  f"predicted1 - {half}", f"predicted1 + {half}")
+            wider = search_lines(f"predicted0 - {4 * half}", f"predicted0 + {4 * half}", NARROW_STEPS + 2,
+                                 f"predicted1 - {4 * half}", f"predicted1 + {4 * half}")
+            lines += ["if edge"] + ["  " + line for line in wider] + ["end"]
+            lines += ["if edge"] + ["  " + line for line in wide_search_lines()] + ["end"]
+            lines += ["let last_step = threshold - previous"]
+        lines += ["let previous = threshold", "let previous0 = after_zero", "let previous1 = after_one",
+                  "let millivolts = 1000 * threshold",
+                  f'echo "threshold_{code} = $&millivolts"', f'echo "edge_{code} = $&edge"']
+    return lines
 
 
-def decision_time(code):
-    """clk 50% to q 50% with inp stepping between -20 and +20 mV, worst of both edges."""
+def threshold_table(vcm):
+    """Input-referred threshold (mV) at every trim code, from one deck, kept for the corner."""
+    key = (tuple(sorted(corner().items())), round(vcm, 6))
+    if key in _tables:
+        return list(_tables[key])
+    name = corner()["name"]
     vdd = corner()["vdd"]
-    levels = [-DECISION_MV, DECISION_MV] * 3
-    lines = slicer_deck(code, levels, []).split("\n")
-    stop = lines.index("quit")
-    half = vdd / 2
-    lines[stop:stop] = [
-        f"meas tran rise_delay trig v(clk) val={half} rise=6 targ v(q) val={half} rise=1 td=5.3n",
-        f"meas tran fall_delay trig v(clk) val={half} rise=5 targ v(q) val={half} fall=1 td=4.3n"]
-    report(f"decision time at {corner()['name']}, code {code}, +-{DECISION_MV:.0f} mV")
-    figures = simulate(_sample["prefix"] + "decision_time", "* slicer decision time", "\n".join(lines),
-                       need=["rise_delay", "fall_delay"])
-    return max(figures["rise_delay"], figures["fall_delay"]) * 1e12
+    report(f"threshold at all {CODES} codes at {name}, {vcm:.3f} V common mode")
+    body = threshold_bench(vcm, vdd) + [".control"] + control_start() + table_lines(vdd) + ["quit", ".endc"]
+    need = [f"threshold_{code}" for code in range(CODES)] + [f"edge_{code}" for code in range(CODES)]
+    figures = simulate("slicer_trim_table", "* Slicer threshold at every trim code", "\n".join(body),
+                       need=need)
+    missed = [code for code in range(CODES) if figures[f"edge_{code}"]]
+    if missed:
+        raise SimulationError(f"threshold outside +-{WIDE_MV:.0f} mV at codes {missed}")
+    _tables[key] = [figures[f"threshold_{code}"] for code in range(CODES)]
+    return list(_tables[key])
+
+
+def trim_search_lines():
+    """Untrimmed threshold, the trim code by successive approximation, and the trimmed threshold."""
+    lines = wide_search_lines()
+    lines += ["let millivolts = 1000 * threshold", 'echo "untrimmed_mv = $&millivolts"',
+              "let band = 1000 * (after_zero - after_one)", 'echo "hysteresis_mv = $&band"',
+              'echo "untrimmed_edge = $&edge"']
+    lines += sar_lines()
+    lines += ["let rest = sar_code"]
+    for k in range(6):
+        lines += [f"let level{k} = (rest - 2 * floor(rest / 2)) * supply", "let rest = floor(rest / 2)",
+                  f"alter vtrim{k} dc = level{k}"]
+    lines += wide_search_lines()
+    lines += ["let millivolts = 1000 * threshold", 'echo "trimmed_mv = $&millivolts"',
+              'echo "trimmed_edge = $&edge"', 'echo "sar_code = $&sar_code"']
+
+    # Read the code back from the trim lines
+    lines += ["op", "let code_read = 0"]
+    for k in range(6):
+        lines.append(f"let code_read = code_read + {2 ** k} * (v(trim{k}) gt supply / 2)")
+    lines += ['echo "code_read = $&code_read"']
+    return lines
+
+
+def trimmed_offset(vcm):
+    """Offset before trim, the code the successive approximation finds, and the offset left."""
+    name = corner()["name"]
+    vdd = corner()["vdd"]
+    report(f"offset and trim search at {name}, {vcm:.3f} V common mode")
+    body = threshold_bench(vcm, vdd) + [".control"] + control_start() + trim_search_lines() + ["quit", ".endc"]
+    need = ["untrimmed_mv", "hysteresis_mv", "untrimmed_edge", "trimmed_mv", "trimmed_edge", "sar_code",
+            "code_read"]
+    figures = simulate("slicer_trim_search", "* Slicer offset and trim search", "\n".join(body),
+                       need=need)
+    if figures["untrimmed_edge"] or figures["trimmed_edge"]:
+        raise SimulationError(f"slicer threshold outside +-{WIDE_MV:.0f} mV at {name}")
+    if int(figures["code_read"]) != int(figures["sar_code"]):
+        raise SimulationError(f"trim code {figures['code_read']:.0f} read back, {figures['sar_code']:.0f} searched")
+    report(f"untrimmed {figures['untrimmed_mv']:+.2f} mV, code {figures['code_read']:.0f}, "
+           f"trimmed {figures['trimmed_mv']:+.2f} mV at {name}")
+    return {"slicer_offset_untrimmed_mv": figures["untrimmed_mv"],
+            "slicer_hysteresis_mv": figures["hysteresis_mv"],
+            "slicer_trim_code": float(figures["code_read"]),
+            "slicer_offset_trimmed_mv": abs(figures["trimmed_mv"])}
+
+
+# Timing figures
+
+def aperture_lines(vcm, vdd):
+    """Slicer whose input steps across the clock edge, the step times set by the control block.
+
+    Cycle 0 forces a zero. In cycle 1 the input steps from -100 mV to +20 mV and in cycle 3
+    from -20 mV to +100 mV (cycle 2 forces a zero again). A one in cycle 1 needs the step
+    before the set-up instant, and a one in cycle 3 a step before the hold instant.
+    """
+    small, large = APERTURE_SMALL_MV / 1000, APERTURE_LARGE_MV / 1000
+    pattern = (f"vpattern inp_source base pwl(0 {-large} 1.0n {-large} 1.02n {small} 2.55n {small} "
+               f"2.65n {-large} 3.0n {-large} 3.02n {large} 3.6n {large})")
+    return [pattern if line.startswith("vpattern") else line for line in threshold_bench(vcm, vdd)]
+
+
+def aperture_control(search_ps=300, steps=APERTURE_STEPS):
+    """Bisect the step times of cycles 1 and 3 against the clock edges, in seconds."""
+    small, large = APERTURE_SMALL_MV / 1000, APERTURE_LARGE_MV / 1000
+    lines = ["op", "let supply_op = v(vdd)", "setplot const", "let supply = op1.supply_op", "destroy all",
+             "let wave = vector(16)",
+             "let wave[0] = 0", f"let wave[1] = {-large}",
+             f"let wave[5] = {small}", "let wave[6] = 2.55e-9", f"let wave[7] = {small}",
+             "let wave[8] = 2.65e-9", f"let wave[9] = {-large}",
+             f"let wave[11] = {-large}", f"let wave[13] = {large}", "let wave[14] = 3.6e-9",
+             f"let wave[15] = {large}",
+             f"let early0 = 1.1e-9 - {search_ps / 2}e-12", f"let late0 = 1.1e-9 + {search_ps / 2}e-12",
+             f"let early1 = 3.1e-9 - {search_ps / 2}e-12", f"let late1 = 3.1e-9 + {search_ps / 2}e-12",
+             "let step = 0", f"while step lt {steps}",
+             "  let time0 = (early0 + late0) / 2", "  let time1 = (early1 + late1) / 2",
+             "  let wave[2] = time0", "  let wave[4] = time0 + 20e-12",
+             "  let wave[10] = time1", "  let wave[12] = time1 + 20e-12",
+             "  let wave[3] = wave[1]", "  let wave[11] = wave[9]",
+             "  alter @vpattern[pwl] = wave",
+             f"  tran {STEP} {STOP}",
+             "  meas tran decision0 find v(q) at=1.55n",
+             "  meas tran decision1 find v(q) at=3.55n",
+             "  meas tran edge0 when v(clk)=0.5 rise=2",
+             "  setplot const",
+             "  let one0 = tran1.decision0 gt supply / 2", "  let one1 = tran1.decision1 gt supply / 2",
+             "  destroy all",
+             "  if one0", "    let early0 = time0", "  else", "    let late0 = time0", "  end",
+             "  if one1", "    let early1 = time1", "  else", "    let late1 = time1", "  end",
+             "  let step = step + 1", "end",
+             "let setup = (early0 + late0) / 2 - 1.1e-9", "let hold = (early1 + late1) / 2 - 3.1e-9",
+             "let aperture = 1e12 * (hold - setup)",
+             'echo "aperture_ps = $&aperture"',
+             "let sampling = 1e12 * (setup + hold) / 2",
+             'echo "sampling_ps = $&sampling"',
+             f"let edge_room = {search_ps / 2}e-12 - 2e-12",
+             "let edge = 0",
+             "if abs(setup) gt edge_room", "  let edge = 1", "end",
+             "if abs(hold) gt edge_room", "  let edge = 1", "end",
+             'echo "aperture_edge = $&edge"']
+    return lines
+
+
+def aperture(vcm):
+    """Set-up to hold window of a 20 mV input against 100 mV before or after it (ps)."""
+    name = corner()["name"]
+    vdd = corner()["vdd"]
+    report(f"aperture at {name}, {APERTURE_SMALL_MV:.0f} mV against {APERTURE_LARGE_MV:.0f} mV")
+    body = aperture_lines(vcm, vdd) + [".control"] + aperture_control() + ["quit", ".endc"]
+    figures = simulate("slicer_aperture", "* Slicer aperture", "\n".join(body),
+                       need=["aperture_ps", "sampling_ps", "aperture_edge"])
+    if figures["aperture_edge"]:
+        raise SimulationError(f"aperture search ran out of its window at {name}")
+    if not figures["aperture_ps"] > 0:
+        raise SimulationError(f"hold instant before set-up instant at {name}")
+    return {"slicer_aperture_ps": figures["aperture_ps"], "slicer_sampling_ps": figures["sampling_ps"]}
+
+
+def slicer_devices(gates):
+    """Sizes (w, l, m) of the rx_slicer devices whose gate net is in gates."""
+    found = []
+    for line in (SPICE / "rx_slicer.spice").read_text().splitlines():
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("xm") or len(fields) < 6:
+            continue
+        if fields[CLOCK_PIN].lower() in gates:
+            values = dict(re.findall(r"(\w+)=([\d.]+)", line))
+            found.append((float(values["w"]), float(values["l"]), float(values.get("m", 1))))
+    if not found:
+        raise SimulationError(f"no slicer device on {', '.join(gates)}")
+    return found
 
 
 def clock_gate_area():
     """Gate area (um^2) of the rx_slicer devices whose gate is the clk port."""
-    text = (SPICE / "rx_slicer.spice").read_text()
-    area = 0.0
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields or not fields[0].lower().startswith("xm") or fields[CLOCK_PIN].lower() != "clk":
-            continue
-        values = dict(re.findall(r"(\w+)=([\d.]+)", line))
-        area += float(values["w"]) * float(values["l"]) * float(values.get("m", 1))
-    if area == 0:
-        raise SimulationError("no device on the slicer clock pin")
-    return area
+    return sum(w * l * m for w, l, m in slicer_devices(("clk",)))
+
+
+def decision_lines(vcm, vdd):
+    """Inputs of -20, +20, -20 and +20 mV on the four cycles, with a replica of the input pair.
+
+    The replica holds one input device at the start of integration (tail on, drain at vdd)
+    so that its transconductance can be read from the operating point.
+    """
+    (pair_w, pair_l, pair_m), = slicer_devices(("inp",))
+    tails = [size for size in slicer_devices(("clk",)) if size[0] >= pair_w / 2]
+    tail_w, tail_l, tail_m = max(tails)
+    lines = threshold_bench(vcm, vdd)
+    mv = DECISION_MV / 1000
+    lines = [line if not line.startswith("vpattern") else
+             f"vpattern inp_source base pwl(0 {-mv} 0.55n {-mv} 0.65n {mv} 1.55n {mv} 1.65n {-mv} "
+             f"2.55n {-mv} 2.65n {mv} 3.6n {mv})" for line in lines]
+
+    def device(name, drain, gate, source, w, l, m):
+        return (f"{name} {drain} {gate} {source} 0 sky130_fd_pr__nfet_01v8 w={w} l={l} ad={0.29 * w:.3f} "
+                f"as={0.29 * w:.3f} pd={2 * w + 0.58:.3f} ps={2 * w + 0.58:.3f} m={m:g}")
+    lines += ["* input pair replica",
+              device("xreplica1", "vdd", "base", "replica_tail", pair_w, pair_l, pair_m),
+              device("xreplica2", "vdd", "base", "replica_tail", pair_w, pair_l, pair_m),
+              device("xreplica0", "replica_tail", "vdd", "0", tail_w, tail_l, tail_m)]
+    return lines
+
+
+def decision_control(vdd):
+    half = vdd / 2
+    return ["op",
+            "let gm = @m.xreplica1.msky130_fd_pr__nfet_01v8[gm]",
+            'echo "pair_gm = $&gm"',
+            f"tran 2p {STOP}",
+            f"meas tran rise_delay trig v(clk) val={half:.4f} rise=2 targ v(q) val={half:.4f} rise=1",
+            f"meas tran fall_delay trig v(clk) val={half:.4f} rise=3 targ v(q) val={half:.4f} fall=1",
+            "let common = (v(xslicer.xp) + v(xslicer.xn)) / 2",
+            "let spread = v(xslicer.xn) - v(xslicer.xp)",
+            f"meas tran clock_edge1 when v(clk)={half:.4f} rise=2",
+            f"meas tran clock_edge2 when v(clk)={half:.4f} rise=3",
+            f"meas tran integrated1 when common={vdd - 0.45:.4f} fall=2",
+            f"meas tran integrated2 when common={vdd - 0.45:.4f} fall=3",
+            "meas tran spread1 find spread when common=" + f"{vdd - 0.45:.4f} fall=2",
+            "meas tran spread2 find spread when common=" + f"{vdd - 0.45:.4f} fall=3",
+            "let gain = (spread1 - spread2) / " + f"{2 * DECISION_MV / 1000}",
+            'echo "integration_gain = $&gain"',
+            "let window = ((integrated1 - clock_edge1) + (integrated2 - clock_edge2)) / 2",
+            'echo "integration_s = $&window"',
+            "let worst = max(rise_delay, fall_delay)",
+            'echo "decision_s = $&worst"']
+
+
+def decision_and_noise(vcm):
+    """Decision time at +-20 mV, and the input-referred noise of the integration.
+
+    The noise is the channel noise of the two input devices integrated on xp and xn over
+    the integration window, referred to the input through the same window:
+    sigma^2 = 4 k T gamma / (gm T_int), with gamma = 1 for the short channel. T_int runs
+    from the clock edge until the common mode of xp and xn has fallen 0.45 V, where the
+    cross-coupled devices take over.
+    """
+    name = corner()["name"]
+    vdd = corner()["vdd"]
+    kelvin = corner()["temp"] + 273.15
+    report(f"decision time and noise at {name}, +-{DECISION_MV:.0f} mV")
+    body = decision_lines(vcm, vdd) + [".control"] + decision_control(vdd) + ["quit", ".endc"]
+    figures = simulate("slicer_decision", "* Slicer decision time and integration",
+                       "\n".join(body), need=["pair_gm", "integration_gain", "integration_s", "decision_s"])
+    if not figures["integration_gain"] > 0:
+        raise SimulationError(f"xp and xn spread the wrong way at {name}")
+    noise = integration_noise_mv(figures["pair_gm"], figures["integration_s"], kelvin)
+    return {"slicer_decision_ps": figures["decision_s"] * 1e12,
+            "slicer_noise_mv": noise,
+            "slicer_integration_ps": figures["integration_s"] * 1e12,
+            "slicer_integration_gain": figures["integration_gain"]}
+
+
+def integration_noise_mv(gm_s, window_s, kelvin, gamma=1.0):
+    """Input-referred rms noise (mV) of an integrating input pair."""
+    if not (gm_s > 0 and window_s > 0 and kelvin > 0):
+        raise SimulationError("noise needs a positive gm, window and temperature")
+    return 1e3 * math.sqrt(4 * BOLTZMANN * kelvin * gamma / (gm_s * window_s))
 
 
 def clock_load():
     """Charge drawn by the clk pin over one rising edge, as an equivalent capacitance (fF)."""
     vdd = corner()["vdd"]
+    vcm = 0.7 * vdd
     lines = ["vvdd vdd 0 {vdd}",
              "vclk clk 0 pulse(0 {vdd} 1n 60p 60p 0.44n 1n)",
-             f"vinp inp 0 {VCM + 0.02}", f"vinn inn 0 {VCM}"]
-    lines += trim_lines(CENTRE_CODE)
+             f"vinp inp 0 {vcm + 0.02:.4f}", f"vinn inn 0 {vcm:.4f}"]
+    lines += trim_lines(CENTRE_CODE, vdd)
     lines += ["xslicer inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 q qb vdd 0 rx_slicer",
               ".control", "tran 1p 2.5n",
               "meas tran clock_charge integ i(vclk) from=1.95n to=2.4n",
@@ -235,58 +477,43 @@ def clock_load():
     return figures["clock_load_ff"]
 
 
-def slicer_trim(mismatch=False):
-    """Offset, trim code, step and decision time, with device mismatch if asked.
+# Figures for the model and the blocks bench
 
-    The mismatch draw follows the seed option of the corner header. A second seed option
-    in the deck is ignored by ngspice, so this function cannot choose the sample.
-    """
-    name = corner()["name"]
-    known = {}
-    bands = {}
-    if mismatch:
-        _sample.update(lines=".param MC_MM_SWITCH=1", prefix="mismatch_")
-        report(f"device mismatch on at {name}")
-    else:
-        _sample.update(lines="", prefix="")
+def parameters_slicer(vref_v):
+    """Model parameters of the slicer at the corner, measured at the lane's Vref."""
+    table = threshold_table(vref_v)
+    trim = [threshold - table[CENTRE_CODE] for threshold in table]
+    steps = [b - a for a, b in zip(table, table[1:])]
+    if min(steps) <= 0:
+        raise SimulationError(f"trim is not monotonic at {corner()['name']}: smallest step {min(steps):.3f} mV")
+    timing = decision_and_noise(vref_v)
+    result = {"slicer_trim_mv": trim,
+              "slicer_offset_sigma_mv": OFFSET_SIGMA_MV,
+              "slicer_aperture_ps": aperture(vref_v)["slicer_aperture_ps"],
+              "slicer_noise_mv": timing["slicer_noise_mv"],
+              "slicer_decision_ps": timing["slicer_decision_ps"]}
+    report(f"trim {trim[0]:+.1f} to {trim[-1]:+.1f} mV in steps of {min(steps):.2f} to {max(steps):.2f} mV, "
+           f"aperture {result['slicer_aperture_ps']:.1f} ps, noise {result['slicer_noise_mv']:.2f} mV, "
+           f"decision {result['slicer_decision_ps']:.0f} ps at {corner()['name']}")
+    return result
 
-    def measure(codes, label):
-        missing = [code for code in codes if code not in known]
-        if missing:
-            known.update(thresholds(missing, label, bands))
-        return {code: known[code] for code in codes}
 
-    # Offset with no net trim
-    untrimmed = measure([CENTRE_CODE], "offset search")[CENTRE_CODE]
-    report(f"untrimmed offset at {name} is {untrimmed:+.2f} mV")
-
-    # Code nearest zero offset
-    near = measure(trim_code_search(), "offset at the codes either side of zero")
-    code = min(near, key=lambda key: abs(near[key]))
-    report(f"trim code {code} at {name} leaves {near[code]:+.3f} mV")
-
-    # Steps around the centre
-    steps = measure(list(STEP_CODES), "steps near the centre")
-    ordered = [steps[c] for c in STEP_CODES]
-    differences = [b - a for a, b in zip(ordered, ordered[1:])]
-    if min(differences) <= 0:
-        raise SimulationError(f"trim is not monotonic near code {CENTRE_CODE}: {differences}")
-
-    return {
-        "slicer_offset_untrimmed_mv": untrimmed,
-        "slicer_trim_code": float(code),
-        "slicer_offset_trimmed_mv": near[code],
-        "slicer_trim_step_mv": max(differences),
-        "slicer_hysteresis_mv": bands[CENTRE_CODE],
-        "slicer_decision_ps": decision_time(code),
+def slicer_trim(vref_v):
+    """Figures of the blocks bench: the trim search, its steps and range, and the timing."""
+    figures = trimmed_offset(vref_v)
+    table = threshold_table(vref_v)
+    steps = [b - a for a, b in zip(table, table[1:])]
+    figures.update({
+        "slicer_trim_low_mv": table[0] - table[CENTRE_CODE],
+        "slicer_trim_high_mv": table[-1] - table[CENTRE_CODE],
+        "slicer_trim_step_mv": max(steps),
+        "slicer_trim_min_step_mv": min(steps),
         "slicer_clock_load_ff": clock_load(),
         "slicer_clock_gate_um2": clock_gate_area(),
-    }
-
-
-def trim_range(codes=(0, 8, 16, 24, 32, 40, 48, 56, 63)):
-    """Threshold (mV) at a spread of codes, for the design notes rather than sign-off."""
-    return thresholds(list(codes), "trim range")
+    })
+    figures.update(decision_and_noise(vref_v))
+    figures.update(aperture(vref_v))
+    return figures
 
 
 # Deserializer

@@ -23,6 +23,7 @@ PATTERN = [
 
 
 _calibrations = {}
+_legs = {}
 
 
 class TransmitError(RuntimeError):
@@ -106,8 +107,15 @@ def edge_time(time, value, low, high, rising, after):
 # Leg search and driver resistance
 
 def leg_tables():
-    """Resistance of tx_pullup_leg and tx_pulldown_leg at pad = VDDQ/2, every code."""
+    """Resistance of tx_pullup_leg and tx_pulldown_leg at pad = VDDQ/2, every code, kept for the corner.
+
+    Code 0 leaves only leakage, so its figure is large.
+    """
+    key = tuple(sorted(corner().items()))
+    if key in _legs:
+        return dict(_legs[key][0]), dict(_legs[key][1])
     name = corner()["name"]
+    vdd = corner()["vdd"]
     lines = ["vvddq vddq 0 {vdd}", "vhi hi 0 {vdd}", "vlo lo 0 0"]
     for code in range(CODES):
         pullup_gates = " ".join("lo" if bit else "hi" for bit in bits(code))
@@ -116,25 +124,31 @@ def leg_tables():
         lines.append(f"xdown{code} {code_nets(code)} down{code} vddq 0 tx_pulldown_leg")
         lines.append(f"vdown{code} vddq down{code} {{vdd/2}}")
     lines += [".control", "op"]
-    for code in range(1, CODES):
-        lines.append(f"let ohm = {corner()['vdd'] / 2} / i(vup{code})")
+    for code in range(CODES):
+        lines.append(f"let ohm = {vdd / 2} / i(vup{code})")
         lines.append(f'echo "pullup_leg_{code} = $&ohm"')
-        lines.append(f"let ohm = {corner()['vdd'] / 2} / i(vdown{code})")
+        lines.append(f"let ohm = {vdd / 2} / i(vdown{code})")
         lines.append(f'echo "pulldown_leg_{code} = $&ohm"')
     lines += ["quit", ".endc"]
-    need = [f"{kind}_leg_{code}" for code in range(1, CODES) for kind in ("pullup", "pulldown")]
+    need = [f"{kind}_leg_{code}" for code in range(CODES) for kind in ("pullup", "pulldown")]
     report(f"driver legs at {name}, {CODES} codes each way")
     figures = simulate("tx_leg_search", "* Driver leg search", "\n".join(lines), need=need)
-    pullup = {code: figures[f"pullup_leg_{code}"] for code in range(1, CODES)}
-    pulldown = {code: figures[f"pulldown_leg_{code}"] for code in range(1, CODES)}
+    pullup = {code: figures[f"pullup_leg_{code}"] for code in range(CODES)}
+    pulldown = {code: figures[f"pulldown_leg_{code}"] for code in range(CODES)}
     for table in (pullup, pulldown):
         if any(not ohm > 0 for ohm in table.values()):
             raise TransmitError("a leg conducts the wrong way, see tx_leg_search")
-    return pullup, pulldown
+    _legs[key] = (pullup, pulldown)
+    return dict(pullup), dict(pulldown)
 
 
 def pick_codes(pullup, pulldown, target=LEG_TARGET_OHM):
-    """Pull-up code nearest the target, then the pull-down code nearest that pull-up leg."""
+    """Pull-up code nearest the target, then the pull-down code nearest that pull-up leg.
+
+    Code 0 turns the leg off and is never chosen.
+    """
+    pullup = {code: ohm for code, ohm in pullup.items() if code > 0}
+    pulldown = {code: ohm for code, ohm in pulldown.items() if code > 0}
     if not pullup or not pulldown:
         raise TransmitError("empty leg table")
     code_pu = min(sorted(pullup), key=lambda code: abs(pullup[code] - target))
@@ -542,3 +556,255 @@ def main():
 
 if __name__ == "__main__":
     main()
+
+
+# ZQ comparator
+
+ZQ_REFERENCE_OHM = 240.0
+ZQ_SAMPLES = 30
+ZQ_PERIOD_NS = 8.0
+ZQ_SOURCE_OHM = 120
+ZQ_REFERENCE_SOURCE_OHM = 1000
+ZQ_CHECK_MV = 2.0
+ZQ_PRECONDITION_MV = 20.0
+ZQ_SEARCH_MV = 8.0
+ZQ_SEARCH_STEPS = 7
+ZQ_DECIDE_NS = 1.0
+
+
+def zq_clock(period_ns):
+    high = period_ns / 2 - EDGE_S * 1e9
+    return [f"vclk clk_source 0 pulse(0 {{vdd}} 0.5n {EDGE_S:g} {EDGE_S:g} {high:g}n {period_ns:g}n)",
+            f"rclk clk_source clk {SOURCE_OHM}"]
+
+
+def zq_comparator_check():
+    """Decisions at +-2 mV about half VDDQ, with the inputs straight and swapped.
+
+    Four word clocks: +2 mV and -2 mV straight, then +2 mV and -2 mV swapped. Each input
+    changes 1 ns after a clock edge and is decided on the next one, 7 ns later, and each
+    decision is read just before the edge after that.
+    """
+    name = corner()["name"]
+    vdd = corner()["vdd"]
+    period = ZQ_PERIOD_NS
+    change = [0.5 + period * k + 1.0 for k in range(1, 4)]
+    delta = ZQ_CHECK_MV / 1000
+    points = [f"0 {delta}"]
+    for index, time in enumerate(change):
+        old = delta if index % 2 == 0 else -delta
+        points += [f"{time:g}n {old}", f"{time + 0.1:g}n {-old}"]
+    swap_time = change[1]
+    lines = ["vvdd vdd 0 {vdd}", "vvddq vddq 0 {vdd}"]
+    lines += zq_clock(period)
+    lines += [f"vswap swap_source 0 pwl(0 0 {swap_time:g}n 0 {swap_time + 0.06:g}n {{vdd}})",
+              f"rswap swap_source swap {SOURCE_OHM}",
+              "* half VDDQ for both inputs, as the reference divider gives it",
+              "vhalf half 0 {vdd/2}",
+              f"vdelta inp_source half pwl({' '.join(points)})",
+              f"rinp inp_source inp {ZQ_SOURCE_OHM}",
+              f"rinn half inn {ZQ_REFERENCE_SOURCE_OHM}",
+              "xzq inp inn clk swap out vdd 0 zq_comparator",
+              "* flop input of the logic and its wire",
+              "cwire_out out 0 10f",
+              f".tran 10p {5 * period + 0.5:g}n",
+              ".control", "run"]
+    for cycle in range(4):
+        at = 0.5 + period * (cycle + 1) + period - 0.1
+        lines.append(f"meas tran decision_{cycle} find v(out) at={at:g}n")
+    lines += [f"meas tran swap_read find v(swap) at={5 * period + 0.4:g}n",
+              f"meas tran zq_decision_time trig v(clk) val={vdd / 2:.4f} rise=1 targ v(out) val={vdd / 2:.4f} cross=1",
+              "quit", ".endc"]
+    report(f"ZQ comparator at {name}, +-{ZQ_CHECK_MV:g} mV straight and swapped")
+    figures = simulate("zq_comparator_check", "* ZQ comparator decisions", "\n".join(lines),
+                       need=[f"decision_{cycle}" for cycle in range(4)] + ["swap_read"])
+    if figures["swap_read"] < vdd / 2:
+        raise TransmitError("swap did not reach the comparator, see zq_comparator_check")
+    got = [figures[f"decision_{cycle}"] > vdd / 2 for cycle in range(4)]
+    expected = [True, False, False, True]
+    wrong = sum(1 for a, b in zip(got, expected) if a != b)
+    report(f"ZQ comparator at {name}: decisions {[int(bit) for bit in got]}, expected {[int(bit) for bit in expected]}")
+    return {"zq_decisions_wrong": wrong}
+
+
+def zq_offset_lines(samples):
+    """Mismatch deck: samples comparators, each with its own test level, bisected together.
+
+    Each test is the first decision from the operating point, as the comparator sees its
+    inputs settle for a whole word clock before it decides. The latch outputs are read 0.95 ns
+    after the clock edge, where their sign is already the decision even for an input near the
+    threshold that takes longer to reach the output. A comparator's offset is where its
+    decision flips.
+    """
+    lines = ["vvdd vdd 0 {vdd}", ".param MC_MM_SWITCH=1",
+             f"vclk clk_source 0 pwl(0 0 0.5n 0 {0.5 + EDGE_S * 1e9:g}n {{vdd}})",
+             f"rclk clk_source clk {SOURCE_OHM}",
+             "vswap swap 0 0", "vhalf half 0 {vdd/2}"]
+    for k in range(samples):
+        lines += [f"vtest{k} inp_source{k} half 0",
+                  f"rinp{k} inp_source{k} inp{k} {ZQ_SOURCE_OHM}",
+                  f"rinn{k} half inn{k} {ZQ_REFERENCE_SOURCE_OHM}",
+                  f"xzq{k} inp{k} inn{k} clk swap out{k} vdd 0 zq_comparator",
+                  f"cwire_out{k} out{k} 0 10f"]
+    lines += [".control", "op", "let supply_op = v(vdd)", "setplot const", "let supply = op1.supply_op",
+              "destroy all",
+              f"let low = vector({samples}) * 0 - {ZQ_SEARCH_MV / 1000}",
+              f"let high = vector({samples}) * 0 + {ZQ_SEARCH_MV / 1000}",
+              "let step = 0", f"while step lt {ZQ_SEARCH_STEPS}", "  let test = (low + high) / 2"]
+    lines += [f"  alter vtest{k} dc = test[{k}]" for k in range(samples)]
+    lines.append(f"  tran 10p {ZQ_DECIDE_NS + 0.5:g}n")
+    for k in range(samples):
+        lines += [f"  let spread{k} = v(xzq{k}.outp) - v(xzq{k}.outm)",
+                  f"  meas tran decision{k} find spread{k} at={ZQ_DECIDE_NS + 0.45:g}n"]
+    lines.append("  setplot const")
+    for k in range(samples):
+        lines += [f"  if tran1.decision{k} gt 0", f"    let high[{k}] = test[{k}]",
+                  "  else", f"    let low[{k}] = test[{k}]", "  end"]
+    lines += ["  destroy all", "  let step = step + 1", "end",
+              "let offset = 1000 * (low + high) / 2"]
+    for k in range(samples):
+        lines += [f"let sample = offset[{k}]", f'echo "zq_offset_{k} = $&sample"']
+    lines += ["quit", ".endc"]
+    return lines
+
+
+def zq_offset_sigma(samples=ZQ_SAMPLES):
+    """Input offset of the ZQ comparator, one sigma, over fixed-seed mismatch instances.
+
+    Each instance in the one deck draws its own mismatch, and the corner header fixes the
+    seed, so the set is the same on every run at a corner.
+    """
+    name = corner()["name"]
+    report(f"ZQ comparator offset at {name}, {samples} mismatch instances")
+    body = zq_offset_lines(samples)
+    need = [f"zq_offset_{k}" for k in range(samples)]
+    figures = simulate("zq_offset", "* ZQ comparator offset", "\n".join(body), need=need)
+    offsets = numpy.array([figures[f"zq_offset_{k}"] for k in range(samples)])
+    return zq_offset_statistics(offsets)
+
+
+def zq_offset_statistics(offsets_mv, search_mv=ZQ_SEARCH_MV):
+    """Sigma and worst magnitude of the offsets; an offset at the search edge fails."""
+    offsets = numpy.asarray(offsets_mv, dtype=float)
+    if offsets.ndim != 1 or len(offsets) < 2 or not numpy.all(numpy.isfinite(offsets)):
+        raise TransmitError("need two or more finite offsets")
+    if numpy.any(numpy.abs(offsets) > 0.98 * search_mv):
+        raise TransmitError(f"an offset reached the +-{search_mv:g} mV search edge")
+    return {"zq_offset_sigma_mv": float(numpy.std(offsets, ddof=1)),
+            "zq_offset_mean_mv": float(numpy.mean(offsets)),
+            "zq_offset_worst_mv": float(numpy.max(numpy.abs(offsets)))}
+
+
+# Driver edges and strobe skew at the transmit pads
+
+CHANNEL_OHM = 40
+
+
+def edge_deck(code_pu, code_pd, complement_load="wire"):
+    """DQ and DQS sending 1010 from their last latch muxes through drivers into the channel.
+
+    Each pad sees the channel's 40 ohm to VDDQ, which holds until the far-end reflection
+    returns after about 2 ns. The DQ complement output carries a wire or a driver, as the
+    lane has it.
+    """
+    lines = ["vvdd vdd 0 {vdd}", "vvddq vddq 0 {vdd}", "vhi hi 0 {vdd}", "vlo lo 0 0"]
+    lines += clock_source("clk1g", "clk1g", 1e-9)
+    lines += ["xsplit clk1g c1g c1gb vdd 0 tx_phase_split",
+              "cwire_c1g c1g 0 12f", "cwire_c1gb c1gb 0 12f"]
+    for name in ("dq", "dqs"):
+        lines += [f"xmux_{name} hi lo c1g c1gb serial_{name} vdd 0 tx_latch_mux",
+                  f"cwire_serial_{name} serial_{name} 0 4f",
+                  f"xsplitq_{name} serial_{name} q_{name} qb_{name} vdd 0 tx_phase_split"]
+    lines += [driver_body(code_pu, code_pd, "q_dq", "pad_dq", "driver_dq"),
+              driver_body(code_pu, code_pd, "q_dqs", "pad_dqs_t", "driver_dqs_t"),
+              driver_body(code_pu, code_pd, "qb_dqs", "pad_dqs_c", "driver_dqs_c")]
+    if complement_load == "driver":
+        lines += [driver_body(code_pu, code_pd, "qb_dq", "pad_dq_spare", "driver_dq_spare"),
+                  "xpad_spare pad_dq_spare vddq 0 pad_esd", f"rchannel_spare pad_dq_spare vddq {CHANNEL_OHM}"]
+    elif complement_load == "wire":
+        lines.append("cwire_dq_qb qb_dq 0 2f")
+    else:
+        raise TransmitError(f"unknown complement load {complement_load}")
+    for pad in ("pad_dq", "pad_dqs_t", "pad_dqs_c"):
+        lines += [f"xpad_{pad} {pad} vddq 0 pad_esd", f"rchannel_{pad} {pad} vddq {CHANNEL_OHM}"]
+    lines += [".tran 2p 6n",
+              ".control", "run", "set wr_singlescale", "set wr_vecnames",
+              "wrdata edges.txt v(pad_dq) v(pad_dqs_t) v(pad_dqs_c)",
+              "quit", ".endc"]
+    return "\n".join(lines)
+
+
+def pad_levels(time, value, after_s):
+    """High and low pad levels: the upper and lower tenths of the trace after a time."""
+    value = numpy.asarray(value)[numpy.asarray(time) > after_s]
+    if len(value) < 10:
+        raise TransmitError("trace too short for its levels")
+    ordered = numpy.sort(value)
+    tenth = max(1, len(ordered) // 10)
+    low, high = float(numpy.median(ordered[:tenth])), float(numpy.median(ordered[-tenth:]))
+    if not high > low:
+        raise TransmitError("pad does not swing")
+    return low, high
+
+
+def edges_20_80(time, value, after_s):
+    """Mean 20-80% rise and fall times of every whole edge after a time."""
+    time = numpy.asarray(time, dtype=float)
+    value = numpy.asarray(value, dtype=float)
+    low, high = pad_levels(time, value, after_s)
+    first, second = low + 0.2 * (high - low), low + 0.8 * (high - low)
+    rises, falls = [], []
+    t20, d20 = crossings(time, value, first)
+    t80, d80 = crossings(time, value, second)
+    for start in t20[(d20 == 1) & (t20 > after_s)]:
+        later = t80[(d80 == 1) & (t80 > start)]
+        if len(later):
+            rises.append(later[0] - start)
+    for start in t80[(d80 == -1) & (t80 > after_s)]:
+        later = t20[(d20 == -1) & (t20 > start)]
+        if len(later):
+            falls.append(later[0] - start)
+    if not rises or not falls:
+        raise TransmitError("no whole rising and falling edge")
+    return float(numpy.mean(rises)), float(numpy.mean(falls))
+
+
+def strobe_skew(time, dq, dqs_t, dqs_c, after_s):
+    """Mean time from each DQ crossing at its mid level to the nearest DQS_t - DQS_c crossing."""
+    low, high = pad_levels(time, dq, after_s)
+    dq_times, _ = crossings(time, dq, (low + high) / 2)
+    strobe_times, _ = crossings(time, numpy.asarray(dqs_t) - numpy.asarray(dqs_c), 0.0)
+    dq_times = dq_times[dq_times > after_s]
+    if not len(dq_times) or not len(strobe_times):
+        raise TransmitError("no DQ or DQS crossing")
+    skews = [strobe_times[numpy.argmin(numpy.abs(strobe_times - moment))] - moment for moment in dq_times]
+    if max(abs(skew) for skew in skews) > UI_S / 2:
+        raise TransmitError("DQS and DQ crossings are more than half a UI apart")
+    return float(numpy.mean(skews))
+
+
+def driver_edges(code_pu, code_pd, complement_load="wire"):
+    name = corner()["name"]
+    report(f"driver edges and strobe skew at {name}, codes {code_pu}/{code_pd}")
+    figures = simulate("tx_edges", "* Driver edges into the channel", edge_deck(code_pu, code_pd, complement_load))
+    table = read_table(figures["_folder"] / "edges.txt")
+    time = table["time"]
+    rise, fall = edges_20_80(time, table["v(pad_dq)"], 2e-9)
+    skew = strobe_skew(time, table["v(pad_dq)"], table["v(pad_dqs_t)"], table["v(pad_dqs_c)"], 2e-9)
+    report(f"DQ pad edges {rise * 1e12:.1f}/{fall * 1e12:.1f} ps, DQS less DQ {skew * 1e12:+.1f} ps at {name}")
+    return {"driver_rise_ps": rise * 1e12, "driver_fall_ps": fall * 1e12, "tx_dqs_minus_dq_ps": skew * 1e12}
+
+
+# Figures for the model
+
+def parameters_tx():
+    """Model parameters of the transmitter and the ZQ comparator at the corner."""
+    pullup, pulldown = leg_tables()
+    calibration = driver_calibration()
+    figures = {"pullup_leg_ohm": [pullup[code] for code in range(CODES)],
+               "pulldown_leg_ohm": [pulldown[code] for code in range(CODES)],
+               "driver_legs": LEGS,
+               "zq_reference_ohm": ZQ_REFERENCE_OHM}
+    figures.update(driver_edges(calibration["driver_code_pu"], calibration["driver_code_pd"]))
+    figures["zq_offset_sigma_mv"] = zq_offset_sigma()["zq_offset_sigma_mv"]
+    return figures

@@ -1,0 +1,65 @@
+# Slicer measurement tests
+
+import re
+from pathlib import Path
+
+import pytest
+
+from newel import measure_slicer
+from newel.spice import SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def control_blocks():
+    """Every control block that the slicer decks and the mismatch bench carry."""
+    yield "search", measure_slicer.search_lines(-0.01, 0.01, 4)
+    yield "table", measure_slicer.table_lines(1.8)
+    yield "trim search", measure_slicer.trim_search_lines()
+    yield "aperture", measure_slicer.aperture_control()
+    yield "decision", measure_slicer.decision_control(1.8)
+    text = (ROOT / "benches" / "slicer.sp").read_text()
+    yield "slicer bench", text.split(".control", 1)[1].split(".endc", 1)[0].splitlines()
+
+
+def test_control_lines_hold_no_redirection():
+    print("slicer: no > or < in a control line, where ngspice reads them as redirection")
+    for name, lines in control_blocks():
+        for line in lines:
+            if line.strip().startswith(("*", "echo", "meas")):
+                continue
+            assert not re.search(r"[<>]", line), f"{name}: {line}"
+
+
+def test_noise_of_a_known_pair():
+    print("slicer: 1 mS over 100 ps at 300 K gives 0.407 mV, and four times the gm half that")
+    base = measure_slicer.integration_noise_mv(1e-3, 100e-12, 300.0)
+    assert base == pytest.approx(0.4070, abs=1e-3)
+    assert measure_slicer.integration_noise_mv(4e-3, 100e-12, 300.0) == pytest.approx(base / 2)
+    assert measure_slicer.integration_noise_mv(1e-3, 400e-12, 300.0) == pytest.approx(base / 2)
+
+
+def test_noise_needs_positive_inputs():
+    with pytest.raises(SimulationError):
+        measure_slicer.integration_noise_mv(-1e-3, 100e-12, 300.0)
+    with pytest.raises(SimulationError):
+        measure_slicer.integration_noise_mv(1e-3, 0.0, 300.0)
+
+
+def test_table_searches_every_code():
+    print("slicer: the table deck prints a threshold and an edge flag for each of 64 codes")
+    text = "\n".join(measure_slicer.table_lines(1.8))
+    for code in range(64):
+        assert f'echo "threshold_{code} = $&millivolts"' in text
+        assert f'echo "edge_{code} = $&edge"' in text
+
+
+def test_code_set_bits():
+    print("slicer: code 37 sets trim bits 0, 2 and 5")
+    lines = measure_slicer.set_code(37, 1.8)
+    high = [k for k, line in enumerate(lines) if line.endswith("= 1.8")]
+    assert high == [0, 2, 5]
+
+
+def test_clock_gate_area_is_read_from_the_slicer():
+    assert measure_slicer.clock_gate_area() > 1.0
