@@ -14,7 +14,6 @@ WIDE_MV = 80.0
 WIDE_STEPS = 12
 NARROW_MV = 1.2
 NARROW_STEPS = 4
-SAR_BITS = 6
 DECISION_MV = 20.0
 APERTURE_SMALL_MV = 20.0
 APERTURE_LARGE_MV = 100.0
@@ -26,8 +25,9 @@ BOLTZMANN = 1.380649e-23
 STEP = "10p"
 STOP = "3.6n"
 
-# Untrimmed offset, one sigma, over the 30 samples of the slicer bench at tt (schematic)
-OFFSET_SIGMA_MV = None
+# Untrimmed offset, one sigma, of the 30 mismatch samples of the slicer bench at tt (schematic).
+# The benches share no results, so the figure of that run is kept here for the model.
+OFFSET_SIGMA_MV = 5.16
 
 WORDS = (0x01, 0x80, 0x69, 0xD6)
 RESET_RELEASE_NS = 4.0
@@ -498,8 +498,18 @@ def parameters_slicer(vref_v):
     return result
 
 
-def slicer_trim(vref_v):
-    """Figures of the blocks bench: the trim search, its steps and range, and the timing."""
+def lane_vref(vdd):
+    """Vref midway between the POD levels of a 34 ohm driver into 48 ohm of ODT."""
+    return vdd * (1 + 34 / (34 + 48)) / 2
+
+
+def slicer_trim(vref_v=None):
+    """Figures of the blocks bench: the trim search, its steps and range, and the timing.
+
+    Without a Vref the slicer is measured at the middle of the nominal pad levels.
+    """
+    if vref_v is None:
+        vref_v = lane_vref(corner()["vdd"])
     figures = trimmed_offset(vref_v)
     table = threshold_table(vref_v)
     steps = [b - a for a, b in zip(table, table[1:])]

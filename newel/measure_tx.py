@@ -613,18 +613,19 @@ def zq_comparator_check():
         at = 0.5 + period * (cycle + 1) + period - 0.1
         lines.append(f"meas tran decision_{cycle} find v(out) at={at:g}n")
     lines += [f"meas tran swap_read find v(swap) at={5 * period + 0.4:g}n",
-              f"meas tran zq_decision_time trig v(clk) val={vdd / 2:.4f} rise=1 targ v(out) val={vdd / 2:.4f} cross=1",
+              f"meas tran zq_decision_time trig v(clk) val={vdd / 2:.4f} rise=3 "
+              f"targ v(out) val={vdd / 2:.4f} fall=1 td={0.5 + 2 * period:g}n",
               "quit", ".endc"]
     report(f"ZQ comparator at {name}, +-{ZQ_CHECK_MV:g} mV straight and swapped")
     figures = simulate("zq_comparator_check", "* ZQ comparator decisions", "\n".join(lines),
-                       need=[f"decision_{cycle}" for cycle in range(4)] + ["swap_read"])
+                       need=[f"decision_{cycle}" for cycle in range(4)] + ["swap_read", "zq_decision_time"])
     if figures["swap_read"] < vdd / 2:
         raise TransmitError("swap did not reach the comparator, see zq_comparator_check")
     got = [figures[f"decision_{cycle}"] > vdd / 2 for cycle in range(4)]
     expected = [True, False, False, True]
     wrong = sum(1 for a, b in zip(got, expected) if a != b)
     report(f"ZQ comparator at {name}: decisions {[int(bit) for bit in got]}, expected {[int(bit) for bit in expected]}")
-    return {"zq_decisions_wrong": wrong}
+    return {"zq_decisions_wrong": wrong, "zq_decision_ps": figures["zq_decision_time"] * 1e12}
 
 
 def zq_offset_lines(samples):
@@ -793,6 +794,13 @@ def driver_edges(code_pu, code_pd, complement_load="wire"):
     skew = strobe_skew(time, table["v(pad_dq)"], table["v(pad_dqs_t)"], table["v(pad_dqs_c)"], 2e-9)
     report(f"DQ pad edges {rise * 1e12:.1f}/{fall * 1e12:.1f} ps, DQS less DQ {skew * 1e12:+.1f} ps at {name}")
     return {"driver_rise_ps": rise * 1e12, "driver_fall_ps": fall * 1e12, "tx_dqs_minus_dq_ps": skew * 1e12}
+
+
+def zq_comparator():
+    """Figures of the blocks bench for the ZQ comparator."""
+    figures = zq_comparator_check()
+    figures.update(zq_offset_sigma())
+    return figures
 
 
 # Figures for the model
