@@ -301,30 +301,29 @@ def aperture_lines(vcm, vdd):
     return [pattern if line.startswith("vpattern") else line for line in threshold_bench(vcm, vdd)]
 
 
-def aperture_control(search_ps=300, steps=APERTURE_STEPS):
-    """Bisect the step times of cycles 1 and 3 against the clock edges, in seconds."""
+def aperture_control(vdd, early_ps=-50, late_ps=350, steps=APERTURE_STEPS):
+    """Bisect the step times of cycles 1 and 3 between early_ps and late_ps of the bench clock edges."""
     small, large = APERTURE_SMALL_MV / 1000, APERTURE_LARGE_MV / 1000
     lines = ["op", "let supply_op = v(vdd)", "setplot const", "let supply = op1.supply_op", "destroy all",
              "let wave = vector(16)",
              "let wave[0] = 0", f"let wave[1] = {-large}",
              f"let wave[5] = {small}", "let wave[6] = 2.55e-9", f"let wave[7] = {small}",
              "let wave[8] = 2.65e-9", f"let wave[9] = {-large}",
-             f"let wave[11] = {-large}", f"let wave[13] = {large}", "let wave[14] = 3.6e-9",
-             f"let wave[15] = {large}",
-             f"let early0 = 1.1e-9 - {search_ps / 2}e-12", f"let late0 = 1.1e-9 + {search_ps / 2}e-12",
-             f"let early1 = 3.1e-9 - {search_ps / 2}e-12", f"let late1 = 3.1e-9 + {search_ps / 2}e-12",
+             f"let wave[13] = {large}", "let wave[14] = 3.6e-9", f"let wave[15] = {large}",
+             f"let early0 = 1.1e-9 + {early_ps}e-12", f"let late0 = 1.1e-9 + {late_ps}e-12",
+             f"let early1 = 3.1e-9 + {early_ps}e-12", f"let late1 = 3.1e-9 + {late_ps}e-12",
              "let step = 0", f"while step lt {steps}",
              "  let time0 = (early0 + late0) / 2", "  let time1 = (early1 + late1) / 2",
-             "  let wave[2] = time0", "  let wave[4] = time0 + 20e-12",
-             "  let wave[10] = time1", "  let wave[12] = time1 + 20e-12",
-             "  let wave[3] = wave[1]", "  let wave[11] = wave[9]",
+             "  let wave[2] = time0", "  let wave[3] = wave[1]", "  let wave[4] = time0 + 20e-12",
+             "  let wave[10] = time1", "  let wave[11] = wave[9]", "  let wave[12] = time1 + 20e-12",
              "  alter @vpattern[pwl] = wave",
              f"  tran {STEP} {STOP}",
              "  meas tran decision0 find v(q) at=1.55n",
              "  meas tran decision1 find v(q) at=3.55n",
-             "  meas tran edge0 when v(clk)=0.5 rise=2",
+             f"  meas tran clock_pin when v(clk)={vdd / 2:.4f} rise=2",
              "  setplot const",
              "  let one0 = tran1.decision0 gt supply / 2", "  let one1 = tran1.decision1 gt supply / 2",
+             "  let clock_edge = tran1.clock_pin",
              "  destroy all",
              "  if one0", "    let early0 = time0", "  else", "    let late0 = time0", "  end",
              "  if one1", "    let early1 = time1", "  else", "    let late1 = time1", "  end",
@@ -332,12 +331,12 @@ def aperture_control(search_ps=300, steps=APERTURE_STEPS):
              "let setup = (early0 + late0) / 2 - 1.1e-9", "let hold = (early1 + late1) / 2 - 3.1e-9",
              "let aperture = 1e12 * (hold - setup)",
              'echo "aperture_ps = $&aperture"',
-             "let sampling = 1e12 * (setup + hold) / 2",
+             "let sampling = 1e12 * ((early0 + late0 + early1 + late1) / 4 - 1e-9 - clock_edge)",
              'echo "sampling_ps = $&sampling"',
-             f"let edge_room = {search_ps / 2}e-12 - 2e-12",
+             f"let margin = {(late_ps - early_ps) / 2 ** steps * 1.5}e-12",
              "let edge = 0",
-             "if abs(setup) gt edge_room", "  let edge = 1", "end",
-             "if abs(hold) gt edge_room", "  let edge = 1", "end",
+             f"if setup - {early_ps}e-12 lt margin", "  let edge = 1", "end",
+             f"if {late_ps}e-12 - hold lt margin", "  let edge = 1", "end",
              'echo "aperture_edge = $&edge"']
     return lines
 
@@ -347,13 +346,15 @@ def aperture(vcm):
     name = corner()["name"]
     vdd = corner()["vdd"]
     report(f"aperture at {name}, {APERTURE_SMALL_MV:.0f} mV against {APERTURE_LARGE_MV:.0f} mV")
-    body = aperture_lines(vcm, vdd) + [".control"] + aperture_control() + ["quit", ".endc"]
+    body = aperture_lines(vcm, vdd) + [".control"] + aperture_control(vdd) + ["quit", ".endc"]
     figures = simulate("slicer_aperture", "* Slicer aperture", "\n".join(body),
                        need=["aperture_ps", "sampling_ps", "aperture_edge"])
     if figures["aperture_edge"]:
         raise SimulationError(f"aperture search ran out of its window at {name}")
     if not figures["aperture_ps"] > 0:
         raise SimulationError(f"hold instant before set-up instant at {name}")
+    report(f"aperture {figures['aperture_ps']:.1f} ps, sampling {figures['sampling_ps']:.1f} ps after the clk pin "
+           f"crosses half supply at {name}")
     return {"slicer_aperture_ps": figures["aperture_ps"], "slicer_sampling_ps": figures["sampling_ps"]}
 
 

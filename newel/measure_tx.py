@@ -24,6 +24,7 @@ PATTERN = [
 
 _calibrations = {}
 _legs = {}
+_zq_offsets = {}
 
 
 class TransmitError(RuntimeError):
@@ -566,7 +567,6 @@ ZQ_PERIOD_NS = 8.0
 ZQ_SOURCE_OHM = 120
 ZQ_REFERENCE_SOURCE_OHM = 1000
 ZQ_CHECK_MV = 2.0
-ZQ_PRECONDITION_MV = 20.0
 ZQ_SEARCH_MV = 8.0
 ZQ_SEARCH_STEPS = 7
 ZQ_DECIDE_NS = 1.0
@@ -675,13 +675,18 @@ def zq_offset_sigma(samples=ZQ_SAMPLES):
     Each instance in the one deck draws its own mismatch, and the corner header fixes the
     seed, so the set is the same on every run at a corner.
     """
+    key = (tuple(sorted(corner().items())), samples)
+    if key in _zq_offsets:
+        return dict(_zq_offsets[key])
     name = corner()["name"]
     report(f"ZQ comparator offset at {name}, {samples} mismatch instances")
     body = zq_offset_lines(samples)
     need = [f"zq_offset_{k}" for k in range(samples)]
     figures = simulate("zq_offset", "* ZQ comparator offset", "\n".join(body), need=need)
     offsets = numpy.array([figures[f"zq_offset_{k}"] for k in range(samples)])
-    return zq_offset_statistics(offsets)
+    _zq_offsets[key] = zq_offset_statistics(offsets)
+    report(f"ZQ comparator offset at {name}: sigma {_zq_offsets[key]['zq_offset_sigma_mv']:.2f} mV")
+    return dict(_zq_offsets[key])
 
 
 def zq_offset_statistics(offsets_mv, search_mv=ZQ_SEARCH_MV):

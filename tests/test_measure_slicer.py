@@ -1,6 +1,7 @@
 # Slicer measurement tests
 
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -16,7 +17,7 @@ def control_blocks():
     yield "search", measure_slicer.search_lines(-0.01, 0.01, 4)
     yield "table", measure_slicer.table_lines(1.8)
     yield "trim search", measure_slicer.trim_search_lines()
-    yield "aperture", measure_slicer.aperture_control()
+    yield "aperture", measure_slicer.aperture_control(1.8)
     yield "decision", measure_slicer.decision_control(1.8)
     text = (ROOT / "benches" / "slicer.sp").read_text()
     yield "slicer bench", text.split(".control", 1)[1].split(".endc", 1)[0].splitlines()
@@ -63,3 +64,41 @@ def test_code_set_bits():
 
 def test_clock_gate_area_is_read_from_the_slicer():
     assert measure_slicer.clock_gate_area() > 1.0
+
+
+def run_search(threshold_mv, tmp_path):
+    """The bisection of the slicer decks around a behavioural decision with a known threshold."""
+    vdd = 1.8
+    lines = ["* search check", "vvdd vdd 0 1.8",
+             "vbase base 0 1.2",
+             "vpattern inp_source base pwl(0 -0.05 0.55n -0.05 0.65n 0 1.55n 0 1.65n 0.05 2.55n 0.05 "
+             "2.65n 0 3.6n 0)",
+             "rinp inp_source inp 100", "vinn inn 0 1.2", "cin inp 0 1f",
+             f"bdecide q 0 v = v(inp) - v(inn) > {threshold_mv / 1000} ? {vdd} : 0",
+             "rq q 0 1meg",
+             ".control"]
+    lines += [line for line in measure_slicer.control_start()]
+    lines += measure_slicer.search_lines(-0.02, 0.02, 10)
+    lines += ["let millivolts = 1000 * threshold", 'echo "found = $&millivolts"', 'echo "edge = $&edge"',
+              "quit", ".endc", ".end"]
+    deck = tmp_path / "search.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    found = re.search(r"^found = (\S+)", result.stdout, re.MULTILINE)
+    edge = re.search(r"^edge = (\S+)", result.stdout, re.MULTILINE)
+    assert found and edge, result.stdout[-2000:]
+    return float(found.group(1)), float(edge.group(1))
+
+
+def test_search_finds_a_known_threshold(tmp_path):
+    print("slicer: the search finds +3.7 mV and -3.7 mV within its 0.04 mV resolution")
+    for threshold in (3.7, -3.7):
+        found, edge = run_search(threshold, tmp_path)
+        assert found == pytest.approx(threshold, abs=0.05)
+        assert edge == 0
+
+
+def test_search_flags_a_threshold_outside_its_bracket(tmp_path):
+    print("slicer: a threshold of 30 mV outside a +-20 mV bracket sets the edge flag")
+    _, edge = run_search(30.0, tmp_path)
+    assert edge == 1
