@@ -780,7 +780,8 @@ def strobe_skew(time, dq, dqs_t, dqs_c, after_s):
     low, high = pad_levels(time, dq, after_s)
     dq_times, _ = crossings(time, dq, (low + high) / 2)
     strobe_times, _ = crossings(time, numpy.asarray(dqs_t) - numpy.asarray(dqs_c), 0.0)
-    dq_times = dq_times[dq_times > after_s]
+    # Keep DQ crossings whose strobe crossing, up to half a UI later, lies inside the record
+    dq_times = dq_times[(dq_times > after_s) & (dq_times < numpy.asarray(time)[-1] - UI_S / 2)]
     if not len(dq_times) or not len(strobe_times):
         raise TransmitError("no DQ or DQS crossing")
     skews = [strobe_times[numpy.argmin(numpy.abs(strobe_times - moment))] - moment for moment in dq_times]

@@ -9,18 +9,15 @@ UI = 500e-12
 
 
 def square(rise_s, fall_s, low=0.8, high=1.8, step=1e-12, bits=8, delay=0.0):
-    """1010 at 2 Gb/s with linear edges of the given 0-100% times."""
+    """1010 at 2 Gb/s with linear edges of the given 0-100% times, starting low."""
     time = numpy.arange(0, bits * UI, step)
-    value = numpy.full_like(time, low)
-    for bit in range(bits):
-        start = bit * UI + delay
-        if bit % 2 == 0:
-            ramp = numpy.clip((time - start) / rise_s, 0, 1)
-            value = numpy.where((time >= start) & (time < start + UI), low + (high - low) * ramp, value)
-        else:
-            ramp = numpy.clip((time - start) / fall_s, 0, 1)
-            value = numpy.where((time >= start) & (time < start + UI), high - (high - low) * ramp, value)
-    return time, value
+    into = time - delay
+    bit = numpy.floor(into / UI)
+    since = into - bit * UI
+    rising = numpy.clip(since / rise_s, 0, 1)
+    falling = numpy.clip(since / fall_s, 0, 1)
+    value = numpy.where(bit % 2 == 0, low + (high - low) * rising, high - (high - low) * falling)
+    return time, numpy.where(bit < 0, low, value)
 
 
 def test_edges_of_a_known_ramp():
@@ -44,7 +41,7 @@ def test_strobe_skew_sign():
     time, dq = square(60e-12, 60e-12)
     for delay in (20e-12, -20e-12):
         _, strobe = square(60e-12, 60e-12, delay=delay)
-        _, complement = square(60e-12, 60e-12, low=1.8, high=0.8, delay=delay)
+        complement = 2.6 - strobe
         assert strobe_skew(time, dq, strobe, complement, 0.6e-9) == pytest.approx(delay, abs=1e-12)
 
 
@@ -84,3 +81,12 @@ def test_offset_at_search_edge_or_garbled_fails():
         zq_offset_statistics([1.0, float("nan")])
     with pytest.raises(TransmitError):
         zq_offset_statistics([1.0])
+
+
+def test_strobe_skew_ignores_a_dq_edge_at_the_end():
+    print("tx: a DQ edge too close to the end of the record to find its strobe is left out")
+    time, dq = square(60e-12, 60e-12)
+    _, strobe = square(60e-12, 60e-12, delay=30e-12)
+    complement = 2.6 - strobe
+    keep = time < 3.55e-9
+    assert strobe_skew(time[keep], dq[keep], strobe[keep], complement[keep], 0.6e-9) == pytest.approx(30e-12, abs=1e-12)
