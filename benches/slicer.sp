@@ -15,8 +15,9 @@ xclockn2 clk clock_mid 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 xclockp2 clk clock_mid vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * inputs through the input switch's resistance
-* Four cycles a test: a forced zero, the test level, a forced one, the test level. The
-* control block rewrites the pattern, so these levels only start it.
+* Four cycles a test: a forced zero 50 mV below the test level, the test level, a forced one
+* 50 mV above it, the test level. The control block rewrites the pattern, so these levels
+* only start it.
 vbase base 0 {vcm}
 vpattern inp_source base pwl(0 -0.05 0.55n -0.05 0.65n 0 1.55n 0 1.65n 0.05 2.55n 0.05 2.65n 0 3.6n 0)
 rinp inp_source inp 100
@@ -78,8 +79,12 @@ let step = 0
 while step lt 12
   let wave[5] = (low0 + high0) / 2
   let wave[7] = wave[5]
+  let wave[1] = wave[5] - 0.05
+  let wave[3] = wave[1]
   let wave[13] = (low1 + high1) / 2
   let wave[15] = wave[13]
+  let wave[9] = wave[13] + 0.05
+  let wave[11] = wave[9]
   alter @vpattern[pwl] = wave
   tran 10p 3.6n
   meas tran decision0 find v(q) at=1.55n
@@ -104,8 +109,12 @@ let untrimmed = 1000 * (low0 + high0 + low1 + high1) / 4
 
 * trim by successive approximation with both inputs at vcm, as the logic trims
 * A code whose two test cycles disagree holds zero in its hysteresis band, and ends the search.
+let wave[1] = -0.05
+let wave[3] = -0.05
 let wave[5] = 0
 let wave[7] = 0
+let wave[9] = 0.05
+let wave[11] = 0.05
 let wave[13] = 0
 let wave[15] = 0
 alter @vpattern[pwl] = wave
@@ -178,8 +187,12 @@ let step = 0
 while step lt 12
   let wave[5] = (low0 + high0) / 2
   let wave[7] = wave[5]
+  let wave[1] = wave[5] - 0.05
+  let wave[3] = wave[1]
   let wave[13] = (low1 + high1) / 2
   let wave[15] = wave[13]
+  let wave[9] = wave[13] + 0.05
+  let wave[11] = wave[9]
   alter @vpattern[pwl] = wave
   tran 10p 3.6n
   meas tran decision0 find v(q) at=1.55n

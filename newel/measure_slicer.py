@@ -78,8 +78,9 @@ def set_code(code, vdd):
     return [f"alter vtrim{k} dc = {vdd if (code >> k) & 1 else 0}" for k in range(6)]
 
 
-# Four clock cycles a test: a forced zero, the test level, a forced one, the test level.
-# Clock edges rise at 0.1, 1.1, 2.1 and 3.1 ns; q is read 0.45 ns after each test edge.
+# Four clock cycles a test: a forced zero 50 mV below the test level, the test level, a forced
+# one 50 mV above it, the test level. Clock edges rise at 0.1, 1.1, 2.1 and 3.1 ns; q is read
+# 0.45 ns after each test edge.
 PATTERN_NS = (0.0, 0.55, 0.65, 1.55, 1.65, 2.55, 2.65, 3.6)
 
 
@@ -118,7 +119,9 @@ def control_start():
 
 def test_lines():
     """One four-cycle transient at the levels in test0 and test1; one0 and one1 are the decisions."""
-    return ["  let wave[5] = test0", "  let wave[7] = test0",
+    return [f"  let wave[1] = test0 - {PRECONDITION_MV / 1000}", "  let wave[3] = wave[1]",
+            "  let wave[5] = test0", "  let wave[7] = test0",
+            f"  let wave[9] = test1 + {PRECONDITION_MV / 1000}", "  let wave[11] = wave[9]",
             "  let wave[13] = test1", "  let wave[15] = test1",
             "  alter @vpattern[pwl] = wave",
             f"  tran {STEP} {STOP}",
