@@ -567,8 +567,8 @@ ZQ_PERIOD_NS = 8.0
 ZQ_SOURCE_OHM = 120
 ZQ_REFERENCE_SOURCE_OHM = 1000
 ZQ_CHECK_MV = 2.0
-ZQ_SEARCH_MV = 8.0
-ZQ_SEARCH_STEPS = 7
+ZQ_SEARCH_MV = 6.0
+ZQ_SEARCH_STEPS = 6
 ZQ_DECIDE_NS = 1.0
 
 
@@ -653,7 +653,7 @@ def zq_offset_lines(samples):
               f"let high = vector({samples}) * 0 + {ZQ_SEARCH_MV / 1000}",
               "let step = 0", f"while step lt {ZQ_SEARCH_STEPS}", "  let test = (low + high) / 2"]
     lines += [f"  alter vtest{k} dc = test[{k}]" for k in range(samples)]
-    lines.append(f"  tran 10p {ZQ_DECIDE_NS + 0.5:g}n")
+    lines.append(f"  tran 20p {ZQ_DECIDE_NS + 0.5:g}n")
     for k in range(samples):
         lines += [f"  let spread{k} = v(xzq{k}.outp) - v(xzq{k}.outm)",
                   f"  meas tran decision{k} find spread{k} at={ZQ_DECIDE_NS + 0.45:g}n"]
