@@ -102,3 +102,9 @@ def test_search_flags_a_threshold_outside_its_bracket(tmp_path):
     print("slicer: a threshold of 30 mV outside a +-20 mV bracket sets the edge flag")
     _, edge = run_search(30.0, tmp_path)
     assert edge == 1
+
+
+def test_lane_vref_is_the_middle_of_the_pod_levels():
+    print("slicer: 34 ohm into 48 ohm at 1.8 V puts the low level at 0.746 V and Vref at 1.273 V")
+    assert measure_slicer.lane_vref(1.8) == pytest.approx(1.2732, abs=1e-4)
+    assert measure_slicer.lane_vref(1.71) == pytest.approx(1.2732 * 1.71 / 1.8, abs=1e-4)
