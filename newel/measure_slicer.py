@@ -13,7 +13,7 @@ PRECONDITION_MV = 50.0
 WIDE_MV = 80.0
 WIDE_STEPS = 12
 NARROW_MV = 1.2
-NARROW_STEPS = 4
+NARROW_STEPS = 3
 DECISION_MV = 20.0
 APERTURE_SMALL_MV = 20.0
 APERTURE_LARGE_MV = 100.0
@@ -118,19 +118,24 @@ def control_start():
 
 
 def test_lines():
-    """One four-cycle transient at the levels in test0 and test1; one0 and one1 are the decisions."""
-    return [f"  let wave[1] = test0 - {PRECONDITION_MV / 1000}", "  let wave[3] = wave[1]",
-            "  let wave[5] = test0", "  let wave[7] = test0",
-            f"  let wave[9] = test1 + {PRECONDITION_MV / 1000}", "  let wave[11] = wave[9]",
-            "  let wave[13] = test1", "  let wave[15] = test1",
-            "  alter @vpattern[pwl] = wave",
-            f"  tran {STEP} {STOP}",
-            "  meas tran decision0 find v(q) at=1.55n",
-            "  meas tran decision1 find v(q) at=3.55n",
-            "  setplot const",
-            "  let one0 = tran1.decision0 gt supply / 2",
-            "  let one1 = tran1.decision1 gt supply / 2",
-            "  destroy all"]
+    """One four-cycle transient at the levels in test0 and test1; one0 and one1 are the decisions,
+    and code_read the trim code read back from the trim lines."""
+    lines = [f"  let wave[1] = test0 - {PRECONDITION_MV / 1000}", "  let wave[3] = wave[1]",
+             "  let wave[5] = test0", "  let wave[7] = test0",
+             f"  let wave[9] = test1 + {PRECONDITION_MV / 1000}", "  let wave[11] = wave[9]",
+             "  let wave[13] = test1", "  let wave[15] = test1",
+             "  alter @vpattern[pwl] = wave",
+             f"  tran {STEP} {STOP}",
+             "  meas tran decision0 find v(q) at=1.55n",
+             "  meas tran decision1 find v(q) at=3.55n"]
+    lines += [f"  meas tran trim{k}_level find v(trim{k}) at=3.5n" for k in range(6)]
+    lines += ["  setplot const",
+              "  let one0 = tran1.decision0 gt supply / 2",
+              "  let one1 = tran1.decision1 gt supply / 2",
+              "  let code_read = 0"]
+    lines += [f"  let code_read = code_read + {2 ** k} * (tran1.trim{k}_level gt supply / 2)" for k in range(6)]
+    lines += ["  destroy all"]
+    return lines
 
 
 def search_lines(low, high, steps, low1=None, high1=None):
@@ -221,7 +226,8 @@ def table_lines(vdd):
             lines += ["let last_step = threshold - previous"]
         lines += ["let previous = threshold", "let previous0 = after_zero", "let previous1 = after_one",
                   "let millivolts = 1000 * threshold",
-                  f'echo "threshold_{code} = $&millivolts"', f'echo "edge_{code} = $&edge"']
+                  f'echo "threshold_{code} = $&millivolts"', f'echo "edge_{code} = $&edge"',
+                  f'echo "code_read_{code} = $&code_read"']
     return lines
 
 
@@ -234,9 +240,12 @@ def threshold_table(vcm):
     vdd = corner()["vdd"]
     report(f"threshold at all {CODES} codes at {name}, {vcm:.3f} V common mode")
     body = threshold_bench(vcm, vdd) + [".control"] + control_start() + table_lines(vdd) + ["quit", ".endc"]
-    need = [f"threshold_{code}" for code in range(CODES)] + [f"edge_{code}" for code in range(CODES)]
+    need = [f"{name}_{code}" for code in range(CODES) for name in ("threshold", "edge", "code_read")]
     figures = simulate("slicer_trim_table", "* Slicer threshold at every trim code", "\n".join(body),
                        need=need)
+    misread = [code for code in range(CODES) if int(figures[f"code_read_{code}"]) != code]
+    if misread:
+        raise SimulationError(f"trim lines read back another code at codes {misread}")
     missed = [code for code in range(CODES) if figures[f"edge_{code}"]]
     if missed:
         raise SimulationError(f"threshold outside +-{WIDE_MV:.0f} mV at codes {missed}")

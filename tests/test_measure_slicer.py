@@ -67,7 +67,8 @@ def test_clock_gate_area_is_read_from_the_slicer():
 
 
 def run_search(threshold_mv, tmp_path):
-    """The bisection of the slicer decks around a behavioural decision with a known threshold."""
+    """The bisection of the slicer decks around a behavioural decision with a known threshold,
+    with the trim lines tied to code 37 for the read-back."""
     vdd = 1.8
     lines = ["* search check", "vvdd vdd 0 1.8",
              "vbase base 0 1.2",
@@ -75,18 +76,22 @@ def run_search(threshold_mv, tmp_path):
              "2.65n 0 3.6n 0)",
              "rinp inp_source inp 100", "vinn inn 0 1.2", "cin inp 0 1f",
              f"bdecide q 0 v = v(inp) - v(inn) > {threshold_mv / 1000} ? {vdd} : 0",
-             "rq q 0 1meg",
-             ".control"]
+             "rq q 0 1meg"]
+    lines += [f"vtrim{k} trim{k} 0 {vdd if (37 >> k) & 1 else 0}" for k in range(6)]
+    lines += [".control"]
     lines += [line for line in measure_slicer.control_start()]
     lines += measure_slicer.search_lines(-0.02, 0.02, 10)
     lines += ["let millivolts = 1000 * threshold", 'echo "found = $&millivolts"', 'echo "edge = $&edge"',
-              "quit", ".endc", ".end"]
+              'echo "code = $&code_read"', "quit", ".endc", ".end"]
     deck = tmp_path / "search.sp"
     deck.write_text("\n".join(lines) + "\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
     found = re.search(r"^found = (\S+)", result.stdout, re.MULTILINE)
     edge = re.search(r"^edge = (\S+)", result.stdout, re.MULTILINE)
-    assert found and edge, result.stdout[-2000:]
+    code = re.search(r"^code = (\S+)", result.stdout, re.MULTILINE)
+    assert found and edge and code, result.stdout[-2000:]
+    assert "rror" not in result.stdout + result.stderr, result.stdout[-2000:]
+    assert float(code.group(1)) == 37
     return float(found.group(1)), float(edge.group(1))
 
 
