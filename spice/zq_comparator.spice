@@ -19,26 +19,26 @@ xmbnn inn swap sidep vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 xmbnp inn swapb sidep vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * preamplifier bias
-* About 40 uA from a poly resistor into a long diode, mirrored to the tail. The preamplifier
+* About 30 uA at tt from a poly resistor into a long diode, mirrored to the tail. The preamplifier
 * pole then sits near 2 ns, so the latch kick dies out within the 8 ns word clock.
 xrbias vdd bias sky130_fd_pr__res_generic_po w=1 l=630
 xmbias bias bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmtail ptail bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * preamplifier pair
-* 80 um^2 a side sets the offset of the comparator, and the gain of about 9 divides the
-* latch offset behind it. The static pair also keeps the latch kick off the ZQ divider.
+* 80 um^2 a side sets the offset of the comparator, and the gain of 5.5 to 8 over the
+* corners divides the latch offset behind it. The static pair also keeps the latch kick off the ZQ divider.
 xmpre1 prem sidep ptail vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmpre2 prep siden ptail vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * preamplifier loads
-* Poly loads match better than PMOS loads and set the outputs near 1.3 V, where the latch pair works.
+* Poly loads match better than PMOS loads and set the outputs near 1.4 V, where the latch pair works.
 xrloadm vdd prem sky130_fd_pr__res_generic_po w=1 l=500
 xrloadp vdd prep sky130_fd_pr__res_generic_po w=1 l=500
 
 * latch input pair
-* Long devices here and in the cross-coupled pairs keep the latch offset near 4 mV, a ninth of
-* which reaches the input. The word clock leaves time for the slower decision.
+* Long devices here and in the cross-coupled pairs keep the latch offset small against the
+* preamplifier gain. The word clock leaves time for the slower decision.
 xm1 xp prep tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm2 xn prem tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
