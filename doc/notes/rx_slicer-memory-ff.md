@@ -1,3 +1,3 @@
 # Slicer memory at ff
 
-The threshold of the slicer depends on its previous decision. The searches force a zero or a one in the cycle before each test and report the middle of the two thresholds as the offset, with the difference as the hysteresis band. The band is 2.6 mV at tt and 2.4 mV at ss, but 6.6 mV at ff (blocks measurement at the lane's Vref, code 32, schematic), so at ff the threshold moves by about 3.3 mV either way with the last bit. The trim search stops as soon as zero falls inside the band, which at ff leaves up to half the band in place. This is not fixed yet: the cause at ff has not been isolated, and the model takes the middle of the band as the threshold.
+The threshold of the slicer depended on its previous decision. The searches force a zero or a one in the cycle before each test, and the two thresholds differed by 2.6 mV at tt, 2.4 mV at ss and 6.6 mV at ff (blocks measurement at the lane's Vref, code 32, schematic), so at ff the threshold moved by about 3.3 mV either way with the last bit. The StrongARM outputs drove the set PMOS of the NAND latch directly, and the drain of that PMOS sits on q or qb, so its gate load on outm and outp followed the bit that the latch held. The outputs now drive one inverter each, and a second inverter drives the latch. The band is 0.04 mV at tt and 0.00 mV at ff (code 32, wide search of 0.04 mV resolution, schematic).
