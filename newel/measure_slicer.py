@@ -27,7 +27,7 @@ STOP = "3.6n"
 
 # Untrimmed offset, one sigma, of the 30 mismatch samples of the slicer bench at tt (schematic).
 # The benches share no results, so the figure of that run is kept here for the model.
-OFFSET_SIGMA_MV = 5.09
+OFFSET_SIGMA_MV = 5.10
 
 WORDS = (0x01, 0x80, 0x69, 0xD6)
 RESET_RELEASE_NS = 4.0
