@@ -1,6 +1,7 @@
 # DQS strobe path measurements
 
 import math
+import os
 
 from newel import spice
 
@@ -8,17 +9,28 @@ PERIOD_PS = 1000.0
 CODES = 128
 FINE_CODES = 8
 COARSE_TAPS = 16
+FINE_BITS = 3
 
-# Load timing, in ns
+# Strobe-domain code register, bit 0 first: cb2..cb0 fine in binary, cb6..cb3 coarse in Gray
+REGISTER_NETS = [f"cb{bit}" for bit in range(7)]
+
+# Load timing, in ns. The first load of a deck leaves the power-up code, which may be any
+# distance away, so it is held high long enough for the strobe phase to jump.
 FIRST_LOAD_NS = 2.3
-LOAD_SLOT_NS = 3.5
-WALK_SLOT_NS = 3.5
-LOAD_HIGH_NS = 2.0
-CODE_LEAD_NS = 0.9
-SETTLE_NS = 3.5
+FIRST_SLOT_NS = 5.0
+FIRST_LOAD_HIGH_NS = 3.0
+SLOT_NS = 2.5
+LOAD_HIGH_NS = 1.2
+CODE_LEAD_NS = 0.2
 
-# An output edge this long after the synchronizer has fired carries the new code
-APPLIED_NS = 2.3
+# An output rise this long after the register has taken a code carries that code
+APPLIED_NS = 1.0
+
+# The register is read this long after it has taken a code, before the next code can arrive
+READ_NS = 0.8
+
+# Codes measured in one deck of the full table
+CODES_PER_DECK = 32
 
 # Thevenin source of the POD driver against the ODT (34 ohm and 48 ohm)
 POD_LOW_FRACTION = 34.0 / (34.0 + 48.0)
@@ -38,8 +50,14 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.5
 .subckt bench_tap_input a vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
-xn2 z y vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-xp2 z y vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
+.ends
+
+* Tree seen from the delay line: the root buffer, then the eight split inputs and the tree wires
+.subckt bench_tree_root a vdd vss
+xroot a root vdd vss dqs_tree_buffer
+xsplit_n vss root vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsplit_p vdd root vdd vdd sky130_fd_pr__pfet_01v8 w=28.8 l=0.15 ad=8.352 as=8.352 pd=58.18 ps=58.18
+cwire_tree root vss 90f
 .ends
 """
 
@@ -52,32 +70,68 @@ def say(text):
     print(f"dqs: {text}", flush=True)
 
 
+def workers_default(workers):
+    return workers or int(os.environ.get("NEWEL_JOBS", "2"))
+
+
+# Code read-back
+
+def gray_to_binary(gray, width):
+    value = 0
+    bit = 0
+    for position in reversed(range(width)):
+        bit ^= (gray >> position) & 1
+        value |= bit << position
+    return value
+
+
+def register_code(volts, vdd):
+    """The code held in cb0..cb6 (volts, bit 0 first); a level between the rails is an error."""
+    if len(volts) != len(REGISTER_NETS):
+        raise ValueError(f"expected {len(REGISTER_NETS)} register levels, got {len(volts)}")
+    bits = 0
+    for position, level in enumerate(volts):
+        if level is None or math.isnan(level):
+            raise ValueError(f"cb{position} was not read")
+        if level > 0.8 * vdd:
+            bits |= 1 << position
+        elif level >= 0.2 * vdd:
+            raise ValueError(f"cb{position} at {level:.3f} V is neither low nor high")
+    fine = bits & (FINE_CODES - 1)
+    return (gray_to_binary(bits >> FINE_BITS, 7 - FINE_BITS) << FINE_BITS) | fine
+
+
+# Decks
+
 def strobe_source(node, vdd):
     """A 1 GHz strobe with 60 ps edges, restored by two inverters as the receiver would."""
     return "\n".join([
         f"vstrobe strobe_source 0 pulse(0 {vdd} 0 60p 60p 440p 1n)",
         "xstrobe1 strobe_source strobe_inverted vdd 0 bench_inverter",
         f"xstrobe2 strobe_inverted {node} vdd 0 bench_inverter",
+        f"cwire_receiver {node} 0 5f",
     ])
 
 
-def tree_with_loads(node):
-    clocks = " ".join(f"clk{k}" for k in range(8))
-    complements = " ".join(f"clkb{k}" for k in range(8))
-    lines = [f"xtree {node} {clocks} {complements} vdd 0 dqs_tree"]
-    lines += [f"xdummy{k} clk{k} clkb{k} vdd 0 dqs_dummy_load" for k in range(8)]
-    return "\n".join(lines)
+def slot_starts(count):
+    return [FIRST_LOAD_NS + (FIRST_SLOT_NS + (index - 1) * SLOT_NS if index else 0.0) for index in range(count)]
+
+
+def load_high_ns(index):
+    return FIRST_LOAD_HIGH_NS if index == 0 else LOAD_HIGH_NS
 
 
 def code_sources(codes, starts_ns, vdd):
-    """Code pins through 500 ohm, each code set shortly before its load pulse."""
+    """Code pins through 500 ohm, each code set 0.2 ns before its load and held until the next."""
     lines = []
     for bit in range(7):
         points = ["0 0"]
+        level = 0.0
         for code, start in zip(codes, starts_ns):
-            level = vdd if (code >> bit) & 1 else 0.0
-            points += [f"{start - CODE_LEAD_NS:.4f}n {points[-1].split()[1]}",
-                       f"{start - CODE_LEAD_NS + 0.06:.4f}n {level}"]
+            change = start - CODE_LEAD_NS
+            new = vdd if (code >> bit) & 1 else 0.0
+            points += [f"{change:.4f}n {level}", f"{change + 0.06:.4f}n {new}"]
+            level = new
         lines.append(f"vcode{bit} code_source{bit} 0 pwl({' '.join(points)})")
         lines.append(f"rcode{bit} code_source{bit} code{bit} 500")
     return "\n".join(lines)
@@ -86,9 +140,10 @@ def code_sources(codes, starts_ns, vdd):
 def load_source(starts_ns, vdd):
     """Load pulses, 60 ps edges, restored by two inverters like a logic output."""
     points = ["0 0"]
-    for start in starts_ns:
+    for index, start in enumerate(starts_ns):
+        high = load_high_ns(index)
         points += [f"{start:.4f}n 0", f"{start + 0.06:.4f}n {vdd}",
-                   f"{start + LOAD_HIGH_NS:.4f}n {vdd}", f"{start + LOAD_HIGH_NS + 0.06:.4f}n 0"]
+                   f"{start + high:.4f}n {vdd}", f"{start + high + 0.06:.4f}n 0"]
     return "\n".join([
         f"vload load_source 0 pwl({' '.join(points)})",
         "xload1 load_source load_inverted vdd 0 bench_inverter",
@@ -96,7 +151,7 @@ def load_source(starts_ns, vdd):
     ])
 
 
-def line_deck(codes, starts_ns, stop_ns, control):
+def line_deck(codes, starts_ns, stop_ns, control, load="xtree out vdd 0 bench_tree_root"):
     vdd = supply()
     return "\n".join([
         BENCH_CELLS,
@@ -105,7 +160,7 @@ def line_deck(codes, starts_ns, stop_ns, control):
         load_source(starts_ns, vdd),
         code_sources(codes, starts_ns, vdd),
         "xline in code6 code5 code4 code3 code2 code1 code0 load out vdd 0 dqs_delay_line",
-        tree_with_loads("out"),
+        load,
         ".options klu",
         f".tran 10p {stop_ns:.3f}n",
         ".control",
@@ -116,29 +171,36 @@ def line_deck(codes, starts_ns, stop_ns, control):
     ])
 
 
-def tap_job(tap):
-    """One deck for a coarse tap that steps its fine codes through load."""
+def codes_job(name, title, codes):
+    """One deck that loads each code in turn and times one output rise and fall with it.
+
+    The first code is loaded twice, so the power-up state of the register is gone before
+    the first measurement. Every measured code is read back from the register at its edge.
+    """
     vdd = supply()
-    codes = [tap * FINE_CODES + fine for fine in range(FINE_CODES)]
-    starts = [FIRST_LOAD_NS + index * LOAD_SLOT_NS for index in range(FINE_CODES)]
     threshold = vdd / 2
+    sequence = [codes[0]] + list(codes)
+    starts = slot_starts(len(sequence))
     control = [
         f"meas tran in_rise when v(in)={threshold} rise=3",
         f"meas tran in_fall when v(in)={threshold} fall=3",
     ]
     need = ["in_rise", "in_fall"]
-    for index, start in enumerate(starts):
-        # Take the first output pulse after the code has reached the taps
+    for index, start in enumerate(starts[1:]):
         control += [
-            f"meas tran sync{index} when v(xline.sync2)={threshold} rise=1 td={start:.4f}n",
-            f"let applied{index} = sync{index} + {APPLIED_NS}e-9",
-            f"meas tran out_rise{index} when v(out)={threshold} rise=1 td=$&applied{index}",
-            f"meas tran out_fall{index} when v(out)={threshold} fall=1 td=$&applied{index}",
+            f"meas tran taken{index} when v(xline.sync2)={threshold} rise=1 td={start:.4f}n",
+            f"let applied{index} = taken{index} + {APPLIED_NS}e-9",
+            f"let settled{index} = taken{index} + {READ_NS}e-9",
+            f"meas tran rise{index} when v(out)={threshold} rise=1 td=$&applied{index}",
+            f"let after{index} = rise{index}",
+            f"meas tran fall{index} when v(out)={threshold} fall=1 td=$&after{index}",
         ]
-        need += [f"sync{index}", f"out_rise{index}", f"out_fall{index}"]
-    stop = starts[-1] + SETTLE_NS + APPLIED_NS + 1.0
-    body = line_deck(codes, starts, stop, "\n".join(control))
-    return (f"dqs_line_tap{tap:02d}", f"DQS delay line, coarse tap {tap}", body, need)
+        control += [f"meas tran read{index}_{bit} find v(xline.{net}) at=$&settled{index}"
+                    for bit, net in enumerate(REGISTER_NETS)]
+        need += [f"taken{index}", f"rise{index}", f"fall{index}"]
+        need += [f"read{index}_{bit}" for bit in range(len(REGISTER_NETS))]
+    stop = starts[-1] + 1.0 + APPLIED_NS + 2.5
+    return (name, title, line_deck(sequence, starts, stop, "\n".join(control)), need), list(codes)
 
 
 def phase_ps(seconds, reference):
@@ -150,50 +212,275 @@ def unwrap_near(value, target):
     return value + PERIOD_PS * round((target - value) / PERIOD_PS)
 
 
-def assemble_table(results):
-    """Delays and rise-fall differences from the per-tap runs, in code order."""
+def deck_delays(figures, codes, vdd, previous=None):
+    """Rise and fall delays of the codes of one deck, each proved by its read-back.
+
+    previous is the rise delay that the first code lies within half a period of; without it
+    the first rise delay is taken as less than one period.
+    """
     rise = []
-    difference = []
-    for tap, figures in enumerate(results):
-        for index in range(FINE_CODES):
-            delay = phase_ps(figures[f"out_rise{index}"], figures["in_rise"])
-            if rise:
-                delay = unwrap_near(delay, rise[-1])
-            rise.append(delay)
-            fall = unwrap_near(phase_ps(figures[f"out_fall{index}"], figures["in_fall"]), delay)
-            difference.append(delay - fall)
-    return rise, difference
+    fall = []
+    for index, code in enumerate(codes):
+        read = register_code([figures.get(f"read{index}_{bit}") for bit in range(len(REGISTER_NETS))], vdd)
+        if read != code:
+            raise ValueError(f"code {code} was asked for, the register holds {read}")
+        taken = figures[f"taken{index}"]
+        if figures[f"rise{index}"] - taken < APPLIED_NS * 1e-9:
+            raise ValueError(f"code {code}: output edge before the code was applied")
+        delay = phase_ps(figures[f"rise{index}"], figures["in_rise"])
+        reference = rise[-1] if rise else previous
+        if reference is not None:
+            delay = unwrap_near(delay, reference)
+        rise.append(delay)
+        fall.append(unwrap_near(phase_ps(figures[f"fall{index}"], figures["in_fall"]), delay))
+    return rise, fall
 
 
-def table_figures(rise, difference):
-    if len(rise) != CODES or len(difference) != CODES:
-        raise ValueError(f"expected {CODES} codes, got {len(rise)} delays and {len(difference)} differences")
-    if any(math.isnan(value) for value in rise + difference):
+def run_code_decks(groups, workers, label):
+    jobs = []
+    code_lists = []
+    for index, codes in enumerate(groups):
+        job, codes = codes_job(f"dqs_{label}{index}", f"DQS delay line, {label} {index}", codes)
+        jobs.append(job)
+        code_lists.append(codes)
+    results = spice.simulate_many(jobs, workers=workers_default(workers))
+    return results, code_lists
+
+
+# Table figures
+
+def table_figures(rise, fall):
+    """Row figures of a whole table; steps and range are taken on both edges."""
+    if len(rise) != CODES or len(fall) != CODES:
+        raise ValueError(f"expected {CODES} codes, got {len(rise)} rising and {len(fall)} falling delays")
+    if any(value is None or math.isnan(value) for value in list(rise) + list(fall)):
         raise ValueError("a delay is missing")
-    steps = [later - earlier for earlier, later in zip(rise, rise[1:])]
-    fine_steps = [steps[code] for code in range(CODES - 1) if (code + 1) % FINE_CODES]
+    steps = []
+    for table in (rise, fall):
+        steps += [later - earlier for earlier, later in zip(table, table[1:])]
+    difference = [r - f for r, f in zip(rise, fall)]
     return {
-        "dqs_delay_ps": rise,
+        "dqs_delay_rise_ps": list(rise),
+        "dqs_delay_fall_ps": list(fall),
+        "dqs_delay_ps": list(rise),
         "dqs_rise_minus_fall_ps": difference,
         "dqs_delay_step_ps": max(steps),
         "dqs_delay_min_step_ps": min(steps),
-        "dqs_delay_range_ps": rise[-1] - rise[0],
-        "dqs_fine_step_ps": max(fine_steps),
+        "dqs_delay_range_ps": min(rise[-1] - rise[0], fall[-1] - fall[0]),
         "dqs_rise_minus_fall_worst_ps": max(difference, key=abs),
     }
 
 
-def delay_line_table(workers=4):
-    """Delay at every code through load, loaded by the tree and its dummy loads."""
+def tap_ratio_figures(rise, fall):
+    """Coarse tap against fine range, each tap on each edge: tap step / (fine code 7 - fine code 0)."""
+    ratios = []
+    for table in (rise, fall):
+        for tap in range(COARSE_TAPS - 1):
+            base = tap * FINE_CODES
+            fine_range = table[base + FINE_CODES - 1] - table[base]
+            tap_step = table[base + FINE_CODES] - table[base]
+            if fine_range <= 0:
+                raise ValueError(f"fine range of tap {tap} is not positive")
+            ratios.append(tap_step / fine_range)
+    return {"dqs_tap_ratio_min": min(ratios), "dqs_tap_ratio_max": max(ratios)}
+
+
+def delay_line_table(workers=None):
+    """All 128 codes on both edges, each code loaded through load and read back."""
     name = spice.corner()["name"]
-    say(f"delay line at {name}, {COARSE_TAPS} coarse taps of {FINE_CODES} fine codes")
-    jobs = [tap_job(tap) for tap in range(COARSE_TAPS)]
-    results = spice.simulate_many(jobs, workers=workers)
-    rise, difference = assemble_table(results)
-    figures = table_figures(rise, difference)
-    say(f"delay line at {name} done, range {figures['dqs_delay_range_ps']:.1f} ps")
+    groups = [list(range(start, start + CODES_PER_DECK)) for start in range(0, CODES, CODES_PER_DECK)]
+    say(f"delay line at {name}, {CODES} codes in {len(groups)} decks")
+    results, code_lists = run_code_decks(groups, workers, "table")
+    vdd = supply()
+    rise = []
+    fall = []
+    for figures, codes in zip(results, code_lists):
+        deck_rise, deck_fall = deck_delays(figures, codes, vdd, rise[-1] if rise else None)
+        rise += deck_rise
+        fall += deck_fall
+    figures = table_figures(rise, fall)
+    figures.update(tap_ratio_figures(rise, fall))
+    say(f"delay line at {name} done, range {figures['dqs_delay_range_ps']:.1f} ps, "
+        f"steps {figures['dqs_delay_min_step_ps']:.1f} to {figures['dqs_delay_step_ps']:.1f} ps")
     return figures
 
+
+# Reduced description
+
+REDUCED_FINE_TAP = 0
+
+
+def delay_line_reduced(workers=None):
+    """The 16 taps at fine code 0 and the 8 fine codes of one tap, both edges, in 3 decks."""
+    name = spice.corner()["name"]
+    say(f"delay line at {name}, 16 taps and the fine codes of tap {REDUCED_FINE_TAP}")
+    taps = [tap * FINE_CODES for tap in range(COARSE_TAPS)]
+    fine = [REDUCED_FINE_TAP * FINE_CODES + code for code in range(FINE_CODES)]
+    groups = [taps[:8], taps[8:], fine]
+    results, code_lists = run_code_decks(groups, workers, "reduced")
+    vdd = supply()
+    low_rise, low_fall = deck_delays(results[0], code_lists[0], vdd)
+    high_rise, high_fall = deck_delays(results[1], code_lists[1], vdd, low_rise[-1])
+    fine_rise, fine_fall = deck_delays(results[2], code_lists[2], vdd, low_rise[REDUCED_FINE_TAP])
+    say(f"delay line at {name}, reduced description done")
+    return {
+        "tap_rise_ps": low_rise + high_rise,
+        "tap_fall_ps": low_fall + high_fall,
+        "fine_rise_ps": fine_rise,
+        "fine_fall_ps": fine_fall,
+    }
+
+
+def expand_reduced(reduced):
+    """The 128-code tables from the reduced description: tap delay plus the fine offset."""
+    for key, count in (("tap_rise_ps", COARSE_TAPS), ("tap_fall_ps", COARSE_TAPS),
+                       ("fine_rise_ps", FINE_CODES), ("fine_fall_ps", FINE_CODES)):
+        values = reduced.get(key)
+        if values is None or len(values) != count:
+            raise ValueError(f"{key}: expected {count} values")
+    tables = {}
+    for edge in ("rise", "fall"):
+        taps = reduced[f"tap_{edge}_ps"]
+        fine = reduced[f"fine_{edge}_ps"]
+        tables[edge] = [taps[code // FINE_CODES] + fine[code % FINE_CODES] - fine[0] for code in range(CODES)]
+    return table_figures(tables["rise"], tables["fall"])
+
+
+def reduced_error_ps(full, reduced):
+    """Worst difference, both edges, between the expanded reduced description and the full table."""
+    expanded = expand_reduced(reduced)
+    worst = 0.0
+    for key in ("dqs_delay_rise_ps", "dqs_delay_fall_ps"):
+        if len(full.get(key, [])) != CODES:
+            raise ValueError(f"{key}: the full table needs {CODES} values")
+        worst = max(worst, max(abs(a - b) for a, b in zip(full[key], expanded[key])))
+    return worst
+
+
+# Receiver and tree
+
+def receiver_job():
+    vdd = supply()
+    low = vdd * POD_LOW_FRACTION
+    threshold = vdd / 2
+    body = "\n".join([
+        BENCH_CELLS,
+        f"vdd vdd 0 {vdd}",
+        "* strobe pads, POD driver against the ODT as its Thevenin source",
+        f"vtrue true_source 0 pulse({low} {vdd} 0 60p 60p 440p 1n)",
+        f"vcomp comp_source 0 pulse({vdd} {low} 0 60p 60p 440p 1n)",
+        f"rtrue true_source dqs_t {POD_SOURCE_OHM:.2f}",
+        f"rcomp comp_source dqs_c {POD_SOURCE_OHM:.2f}",
+        "cpad_t dqs_t 0 200f",
+        "cpad_c dqs_c 0 200f",
+        "xreceiver dqs_t dqs_c out vdd 0 dqs_receiver",
+        "xnext out vdd 0 bench_tap_input",
+        "xmultiplexer_input out vdd 0 bench_tap_input",
+        ".tran 2p 6n",
+        ".control",
+        "run",
+        "let differential = v(dqs_t) - v(dqs_c)",
+        f"meas tran receiver_rise trig differential val=0 rise=3 targ v(out) val={threshold} rise=3",
+        f"meas tran receiver_fall trig differential val=0 fall=3 targ v(out) val={threshold} fall=3",
+        "quit",
+        ".endc",
+    ])
+    return ("dqs_receiver", "DQS receiver delay", body, ["receiver_rise", "receiver_fall"])
+
+
+def tree_job():
+    vdd = supply()
+    threshold = vdd / 2
+    control = []
+    need = []
+    for pair in range(8):
+        control += [
+            f"meas tran clk_rise{pair} trig v(in) val={threshold} rise=3 targ v(clk{pair}) val={threshold} rise=3",
+            f"meas tran clk_fall{pair} trig v(in) val={threshold} fall=3 targ v(clk{pair}) val={threshold} fall=3",
+            f"meas tran clkb_fall{pair} trig v(in) val={threshold} rise=3 targ v(clkb{pair}) val={threshold} fall=3",
+            f"meas tran clkb_rise{pair} trig v(in) val={threshold} fall=3 targ v(clkb{pair}) val={threshold} rise=3",
+        ]
+        need += [f"clk_rise{pair}", f"clk_fall{pair}", f"clkb_fall{pair}", f"clkb_rise{pair}"]
+    clocks = " ".join(f"clk{k}" for k in range(8))
+    complements = " ".join(f"clkb{k}" for k in range(8))
+    body = "\n".join([
+        BENCH_CELLS,
+        f"vdd vdd 0 {vdd}",
+        f"vstrobe strobe_source 0 pulse(0 {vdd} 0 60p 60p 440p 1n)",
+        "xstrobe1 strobe_source strobe_inverted vdd 0 bench_inverter",
+        "* delay line output stage as the driver",
+        "xstrobe2 strobe_inverted in vdd 0 bench_driver",
+        f"xtree in {clocks} {complements} vdd 0 dqs_tree",
+        "\n".join(f"xdummy{k} clk{k} clkb{k} vdd 0 dqs_dummy_load" for k in range(8)),
+        ".tran 2p 5n",
+        ".control",
+        "run",
+        "\n".join(control),
+        "quit",
+        ".endc",
+    ])
+    return ("dqs_tree", "DQS tree delay and skew", body, need)
+
+
+def receiver_figures(figures):
+    rise = figures["receiver_rise"] * 1e12
+    fall = figures["receiver_fall"] * 1e12
+    return {
+        "dqs_receiver_ps": rise,
+        "dqs_receiver_fall_ps": fall,
+        "dqs_receiver_delay_ps": max(rise, fall),
+        "dqs_receiver_duty_error_ps": abs(rise - fall),
+    }
+
+
+def tree_figures(figures):
+    pairs = range(8)
+    clk_rise = [figures[f"clk_rise{pair}"] * 1e12 for pair in pairs]
+    clk_fall = [figures[f"clk_fall{pair}"] * 1e12 for pair in pairs]
+    clkb_fall = [figures[f"clkb_fall{pair}"] * 1e12 for pair in pairs]
+    clkb_rise = [figures[f"clkb_rise{pair}"] * 1e12 for pair in pairs]
+    rise_fall = [abs(clk_rise[pair] - clk_fall[pair]) for pair in pairs]
+    rise_fall += [abs(clkb_rise[pair] - clkb_fall[pair]) for pair in pairs]
+    true_complement = [abs(clk_rise[pair] - clkb_fall[pair]) for pair in pairs]
+    true_complement += [abs(clk_fall[pair] - clkb_rise[pair]) for pair in pairs]
+    return {
+        "dqs_tree_ps": clk_rise[0],
+        "dqs_tree_complement_ps": clkb_rise[0],
+        "dqs_tree_delay_ps": max(clk_rise + clk_fall + clkb_rise + clkb_fall),
+        "dqs_tree_skew_ps": max(rise_fall + true_complement),
+        "dqs_tree_rise_fall_skew_ps": max(rise_fall),
+        "dqs_tree_true_complement_skew_ps": max(true_complement),
+        "dqs_tree_pair_spread_ps": max(clk_rise) - min(clk_rise),
+    }
+
+
+def strobe_path_delays(workers=None):
+    """Receiver delay and duty error, tree delay and skew, from two short decks."""
+    name = spice.corner()["name"]
+    say(f"receiver and tree at {name}")
+    receiver, tree = spice.simulate_many([receiver_job(), tree_job()], workers=workers_default(workers))
+    figures = receiver_figures(receiver)
+    figures.update(tree_figures(tree))
+    say(f"receiver and tree at {name} done")
+    return figures
+
+
+def strobe_path_delay(workers=None):
+    return strobe_path_delays(workers)
+
+
+def duty_stack_ps(line, path):
+    """Worst line rise less fall, tree true against complement and receiver duty error, added."""
+    return (abs(line["dqs_rise_minus_fall_worst_ps"]) + path["dqs_tree_true_complement_skew_ps"]
+            + path["dqs_receiver_duty_error_ps"])
+
+
+def code_zero_path_ps(line, path):
+    """Receive pad to clk0 at code 0 on rising edges: receiver, line at code 0, tree."""
+    return path["dqs_receiver_ps"] + line["dqs_delay_rise_ps"][0] + path["dqs_tree_ps"]
+
+
+# Code walk
 
 def crossings(time, values, threshold):
     """Rising and falling crossing times, interpolated between samples."""
@@ -253,101 +540,3 @@ def walk_counts(time, strobe, output, threshold, window):
         "shortest_high_ps": min(highs) * 1e12,
         "shortest_low_ps": min(lows) * 1e12,
     }
-
-
-def receiver_job():
-    vdd = supply()
-    low = vdd * POD_LOW_FRACTION
-    threshold = vdd / 2
-    body = "\n".join([
-        BENCH_CELLS,
-        f"vdd vdd 0 {vdd}",
-        "* strobe pads, POD driver against the ODT as its Thevenin source",
-        f"vtrue true_source 0 pulse({low} {vdd} 0 60p 60p 440p 1n)",
-        f"vcomp comp_source 0 pulse({vdd} {low} 0 60p 60p 440p 1n)",
-        f"rtrue true_source dqs_t {POD_SOURCE_OHM:.2f}",
-        f"rcomp comp_source dqs_c {POD_SOURCE_OHM:.2f}",
-        "cpad_t dqs_t 0 200f",
-        "cpad_c dqs_c 0 200f",
-        "xreceiver dqs_t dqs_c out vdd 0 dqs_receiver",
-        "xnext out vdd 0 bench_tap_input",
-        ".tran 2p 6n",
-        ".control",
-        "run",
-        "let differential = v(dqs_t) - v(dqs_c)",
-        f"meas tran receiver_rise trig differential val=0 rise=3 targ v(out) val={threshold} rise=3",
-        f"meas tran receiver_fall trig differential val=0 fall=3 targ v(out) val={threshold} fall=3",
-        "quit",
-        ".endc",
-    ])
-    return ("dqs_receiver", "DQS receiver delay", body, ["receiver_rise", "receiver_fall"])
-
-
-def tree_job():
-    vdd = supply()
-    threshold = vdd / 2
-    control = []
-    need = []
-    for pair in range(8):
-        control += [
-            f"meas tran clk_rise{pair} trig v(in) val={threshold} rise=3 targ v(clk{pair}) val={threshold} rise=3",
-            f"meas tran clk_fall{pair} trig v(in) val={threshold} fall=3 targ v(clk{pair}) val={threshold} fall=3",
-            f"meas tran clkb_fall{pair} trig v(in) val={threshold} rise=3 targ v(clkb{pair}) val={threshold} fall=3",
-            f"meas tran clkb_rise{pair} trig v(in) val={threshold} fall=3 targ v(clkb{pair}) val={threshold} rise=3",
-        ]
-        need += [f"clk_rise{pair}", f"clk_fall{pair}", f"clkb_fall{pair}", f"clkb_rise{pair}"]
-    body = "\n".join([
-        BENCH_CELLS,
-        f"vdd vdd 0 {vdd}",
-        f"vstrobe strobe_source 0 pulse(0 {vdd} 0 60p 60p 440p 1n)",
-        "xstrobe1 strobe_source strobe_inverted vdd 0 bench_inverter",
-        "* delay line output stage as the driver",
-        "xstrobe2 strobe_inverted in vdd 0 bench_driver",
-        tree_with_loads("in"),
-        ".tran 2p 5n",
-        ".control",
-        "run",
-        "\n".join(control),
-        "quit",
-        ".endc",
-    ])
-    return ("dqs_tree", "DQS tree delay and skew", body, need)
-
-
-def receiver_figures(figures):
-    rise = figures["receiver_rise"] * 1e12
-    fall = figures["receiver_fall"] * 1e12
-    return {
-        "dqs_receiver_delay_ps": max(rise, fall),
-        "dqs_receiver_duty_error_ps": abs(rise - fall),
-    }
-
-
-def tree_figures(figures):
-    pairs = range(8)
-    clk_rise = [figures[f"clk_rise{pair}"] * 1e12 for pair in pairs]
-    clk_fall = [figures[f"clk_fall{pair}"] * 1e12 for pair in pairs]
-    clkb_fall = [figures[f"clkb_fall{pair}"] * 1e12 for pair in pairs]
-    clkb_rise = [figures[f"clkb_rise{pair}"] * 1e12 for pair in pairs]
-    rise_fall = [abs(clk_rise[pair] - clk_fall[pair]) for pair in pairs]
-    rise_fall += [abs(clkb_rise[pair] - clkb_fall[pair]) for pair in pairs]
-    true_complement = [abs(clk_rise[pair] - clkb_fall[pair]) for pair in pairs]
-    true_complement += [abs(clk_fall[pair] - clkb_rise[pair]) for pair in pairs]
-    return {
-        "dqs_tree_delay_ps": max(clk_rise + clk_fall + clkb_rise + clkb_fall),
-        "dqs_tree_skew_ps": max(rise_fall + true_complement),
-        "dqs_tree_rise_fall_skew_ps": max(rise_fall),
-        "dqs_tree_true_complement_skew_ps": max(true_complement),
-        "dqs_tree_pair_spread_ps": max(clk_rise) - min(clk_rise),
-    }
-
-
-def strobe_path_delay(workers=2):
-    """Receiver delay and duty error, tree delay and skew."""
-    name = spice.corner()["name"]
-    say(f"receiver and tree at {name}")
-    receiver, tree = spice.simulate_many([receiver_job(), tree_job()], workers=workers)
-    figures = receiver_figures(receiver)
-    figures.update(tree_figures(tree))
-    say(f"receiver and tree at {name} done")
-    return figures
