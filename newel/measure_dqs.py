@@ -55,7 +55,7 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82
 * Tree seen from the delay line: the root buffer, then the eight split inputs and the tree wires
 .subckt bench_tree_root a vdd vss
 xroot a root vdd vss dqs_tree_buffer
-xsplit_n vss root vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsplit_n vss root vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsplit_p vdd root vdd vdd sky130_fd_pr__pfet_01v8 w=28.8 l=0.15 ad=8.352 as=8.352 pd=58.18 ps=58.18
 cwire_tree root vss 90f
 .ends

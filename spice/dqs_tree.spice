@@ -14,23 +14,19 @@ cwire_trunk_right_near root vss 7.5f
 rwire_trunk_right root trunk_right 3.75
 cwire_trunk_right_far trunk_right vss 7.5f
 
-* quarter buffers
-xquarter_left trunk_left quarter_left vdd vss dqs_tree_buffer
-xquarter_right trunk_right quarter_right vdd vss dqs_tree_buffer
-
 * branches
-* 37.5 um each way from every quarter buffer
-cwire_branch_0_near quarter_left vss 3.75f
-rwire_branch_0 quarter_left branch_0 1.9
+* 37.5 um each way from every trunk end. The root drives the whole tree, because a buffer at each quarter point added 100 ps to the strobe path at ss.
+cwire_branch_0_near trunk_left vss 3.75f
+rwire_branch_0 trunk_left branch_0 1.9
 cwire_branch_0_far branch_0 vss 3.75f
-cwire_branch_1_near quarter_left vss 3.75f
-rwire_branch_1 quarter_left branch_1 1.9
+cwire_branch_1_near trunk_left vss 3.75f
+rwire_branch_1 trunk_left branch_1 1.9
 cwire_branch_1_far branch_1 vss 3.75f
-cwire_branch_2_near quarter_right vss 3.75f
-rwire_branch_2 quarter_right branch_2 1.9
+cwire_branch_2_near trunk_right vss 3.75f
+rwire_branch_2 trunk_right branch_2 1.9
 cwire_branch_2_far branch_2 vss 3.75f
-cwire_branch_3_near quarter_right vss 3.75f
-rwire_branch_3 quarter_right branch_3 1.9
+cwire_branch_3_near trunk_right vss 3.75f
+rwire_branch_3 trunk_right branch_3 1.9
 cwire_branch_3_far branch_3 vss 3.75f
 
 * twigs to the splits

@@ -4,7 +4,7 @@
 
 * true path
 * A narrow NMOS slows the falling true node to the pace of the complement node behind the pass gate.
-xm1 true in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm1 true in vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xm2 true in vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
 
 * complement path
