@@ -20,7 +20,7 @@ FIRST_LOAD_NS = 2.3
 FIRST_SLOT_NS = 5.0
 FIRST_LOAD_HIGH_NS = 3.0
 SLOT_NS = 2.5
-LOAD_HIGH_NS = 1.2
+LOAD_HIGH_NS = 1.4
 CODE_LEAD_NS = 0.2
 
 # An output rise this long after the register has taken a code carries that code
@@ -450,6 +450,7 @@ def tree_figures(figures):
         "dqs_tree_skew_ps": max(rise_fall + true_complement),
         "dqs_tree_rise_fall_skew_ps": max(rise_fall),
         "dqs_tree_true_complement_skew_ps": max(true_complement),
+        "dqs_tree_duty_error_ps": max(abs(clkb_rise[pair] - clk_rise[pair]) for pair in pairs),
         "dqs_tree_pair_spread_ps": max(clk_rise) - min(clk_rise),
     }
 
@@ -470,9 +471,13 @@ def strobe_path_delay(workers=None):
 
 
 def duty_stack_ps(line, path):
-    """Worst line rise less fall, tree true against complement and receiver duty error, added."""
-    return (abs(line["dqs_rise_minus_fall_worst_ps"]) + path["dqs_tree_true_complement_skew_ps"]
-            + path["dqs_receiver_duty_error_ps"])
+    """Worst line rise less fall, tree skew and receiver duty error, added.
+
+    The tree enters with the larger of its true-complement skew and the gap between the
+    rising edges of clk and clkb, which is what the two slicers see.
+    """
+    tree = max(path["dqs_tree_true_complement_skew_ps"], path["dqs_tree_duty_error_ps"])
+    return abs(line["dqs_rise_minus_fall_worst_ps"]) + tree + path["dqs_receiver_duty_error_ps"]
 
 
 def code_zero_path_ps(line, path):

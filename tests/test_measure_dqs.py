@@ -1,0 +1,247 @@
+# Strobe path measurement tests
+
+import math
+
+import pytest
+
+from newel import measure_dqs as dqs
+
+VDD = 1.8
+
+
+def register_volts(code):
+    """cb0..cb6 levels for a code: fine bits in binary, coarse bits in Gray."""
+    coarse = code >> 3
+    gray = coarse ^ (coarse >> 1)
+    bits = (code & 7) | (gray << 3)
+    return [VDD if (bits >> bit) & 1 else 0.0 for bit in range(7)]
+
+
+def test_register_reads_every_code():
+    print("read-back: all 128 codes through the Gray coarse bits")
+    for code in range(128):
+        assert dqs.register_code(register_volts(code), VDD) == code
+
+
+def test_register_gray_is_not_binary():
+    # Coarse 2 is Gray 011: binary reading of cb3..cb6 would give 3
+    volts = [0.0, 0.0, 0.0, VDD, VDD, 0.0, 0.0]
+    assert dqs.register_code(volts, VDD) == 16
+
+
+def test_register_level_between_rails_fails():
+    volts = register_volts(45)
+    volts[4] = 0.9
+    with pytest.raises(ValueError):
+        dqs.register_code(volts, VDD)
+
+
+def test_register_missing_or_short_fails():
+    with pytest.raises(ValueError):
+        dqs.register_code(register_volts(3)[:6], VDD)
+    volts = register_volts(3)
+    volts[0] = None
+    with pytest.raises(ValueError):
+        dqs.register_code(volts, VDD)
+
+
+def deck_figures(codes, rise_ps, fall_ps, read=None):
+    """What one codes deck would print for the given delays, input rise at 2.0 ns."""
+    figures = {"in_rise": 2.0e-9, "in_fall": 2.5e-9}
+    for index, code in enumerate(codes):
+        taken = (8.0 + 2.5 * index) * 1e-9
+        figures[f"taken{index}"] = taken
+        # The output rise of the edge that starts 1.5 ns after the register took the code
+        start = 2.0e-9 + math.ceil((taken + 1.0e-9 - 2.0e-9) / 1e-9) * 1e-9
+        while start + rise_ps[index] * 1e-12 < taken + 1.0e-9:
+            start += 1e-9
+        figures[f"rise{index}"] = start + rise_ps[index] * 1e-12
+        figures[f"fall{index}"] = start + 0.5e-9 + fall_ps[index] * 1e-12
+        volts = register_volts(code if read is None else read[index])
+        for bit, level in enumerate(volts):
+            figures[f"read{index}_{bit}"] = level
+    return figures
+
+
+def test_deck_delays_known_answer():
+    print("deck delays: 400 ps and up, falls 10 ps faster")
+    codes = [0, 1, 2]
+    rise = [400.0, 412.0, 425.0]
+    fall = [390.0, 402.0, 415.0]
+    got_rise, got_fall = dqs.deck_delays(deck_figures(codes, rise, fall), codes, VDD)
+    assert got_rise == pytest.approx(rise, abs=1e-6)
+    assert got_fall == pytest.approx(fall, abs=1e-6)
+
+
+def test_deck_delays_past_a_period_unwrap_from_the_previous_deck():
+    codes = [120, 121]
+    rise = [1580.0, 1592.0]
+    fall = [1570.0, 1585.0]
+    got_rise, got_fall = dqs.deck_delays(deck_figures(codes, rise, fall), codes, VDD, previous=1570.0)
+    assert got_rise == pytest.approx(rise, abs=1e-6)
+    assert got_fall == pytest.approx(fall, abs=1e-6)
+
+
+def test_deck_delays_wrong_read_back_fails():
+    codes = [8, 9]
+    figures = deck_figures(codes, [500.0, 510.0], [500.0, 510.0], read=[8, 17])
+    with pytest.raises(ValueError, match="register holds 17"):
+        dqs.deck_delays(figures, codes, VDD)
+
+
+def test_deck_delays_edge_before_the_code_fails():
+    codes = [8]
+    figures = deck_figures(codes, [500.0], [500.0])
+    figures["rise0"] = figures["taken0"] + 0.4e-9
+    with pytest.raises(ValueError):
+        dqs.deck_delays(figures, codes, VDD)
+
+
+def ramp(step, count=128, start=400.0):
+    return [start + step * code for code in range(count)]
+
+
+def test_table_figures_known_answer():
+    rise = ramp(10.0)
+    fall = ramp(10.0, start=395.0)
+    figures = dqs.table_figures(rise, fall)
+    assert figures["dqs_delay_step_ps"] == pytest.approx(10.0)
+    assert figures["dqs_delay_min_step_ps"] == pytest.approx(10.0)
+    assert figures["dqs_delay_range_ps"] == pytest.approx(1270.0)
+    assert figures["dqs_rise_minus_fall_worst_ps"] == pytest.approx(5.0)
+
+
+def test_table_steps_come_from_both_edges_in_either_order():
+    print("table: a bad step on one edge is found whichever edge holds it")
+    even = ramp(10.0)
+    bad = list(even)
+    bad[64] -= 12.0
+    for rise, fall in ((bad, even), (even, bad)):
+        figures = dqs.table_figures(rise, fall)
+        assert figures["dqs_delay_min_step_ps"] == pytest.approx(-2.0)
+        assert figures["dqs_delay_step_ps"] == pytest.approx(22.0)
+        assert abs(figures["dqs_rise_minus_fall_worst_ps"]) == pytest.approx(12.0)
+    assert dqs.table_figures(bad, even)["dqs_rise_minus_fall_worst_ps"] == pytest.approx(-12.0)
+    assert dqs.table_figures(even, bad)["dqs_rise_minus_fall_worst_ps"] == pytest.approx(12.0)
+
+
+def test_table_range_takes_the_shorter_edge():
+    assert dqs.table_figures(ramp(10.0), ramp(8.0))["dqs_delay_range_ps"] == pytest.approx(1016.0)
+    assert dqs.table_figures(ramp(8.0), ramp(10.0))["dqs_delay_range_ps"] == pytest.approx(1016.0)
+
+
+def test_table_short_or_missing_fails():
+    with pytest.raises(ValueError):
+        dqs.table_figures(ramp(10.0, 127), ramp(10.0))
+    holed = ramp(10.0)
+    holed[5] = float("nan")
+    with pytest.raises(ValueError):
+        dqs.table_figures(ramp(10.0), holed)
+
+
+def line_table(tap_ps, fine_ps):
+    return [tap_ps * (code // 8) + fine_ps * (code % 8) for code in range(128)]
+
+
+def test_tap_ratio_known_answer():
+    table = line_table(100.0, 12.5)
+    figures = dqs.tap_ratio_figures(table, table)
+    assert figures["dqs_tap_ratio_min"] == pytest.approx(100.0 / 87.5)
+    assert figures["dqs_tap_ratio_max"] == pytest.approx(100.0 / 87.5)
+
+
+def test_tap_ratio_worst_tap_on_either_edge():
+    wide = line_table(100.0, 12.5)
+    narrow = line_table(100.0, 14.0)
+    for rise, fall in ((wide, narrow), (narrow, wide)):
+        figures = dqs.tap_ratio_figures(rise, fall)
+        assert figures["dqs_tap_ratio_min"] == pytest.approx(100.0 / 98.0)
+        assert figures["dqs_tap_ratio_max"] == pytest.approx(100.0 / 87.5)
+
+
+def reduced_of(rise, fall, tap=0):
+    return {
+        "tap_rise_ps": [rise[8 * k] for k in range(16)],
+        "tap_fall_ps": [fall[8 * k] for k in range(16)],
+        "fine_rise_ps": rise[8 * tap:8 * tap + 8],
+        "fine_fall_ps": fall[8 * tap:8 * tap + 8],
+    }
+
+
+def test_expand_reduced_rebuilds_a_separable_table():
+    rise = [400.0 + value for value in line_table(100.0, 12.0)]
+    fall = [390.0 + value for value in line_table(98.0, 11.5)]
+    figures = dqs.expand_reduced(reduced_of(rise, fall))
+    assert figures["dqs_delay_rise_ps"] == pytest.approx(rise)
+    assert figures["dqs_delay_fall_ps"] == pytest.approx(fall)
+    assert dqs.reduced_error_ps({"dqs_delay_rise_ps": rise, "dqs_delay_fall_ps": fall},
+                                reduced_of(rise, fall)) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_reduced_error_on_either_edge():
+    print("reduced error: a 3 ps bump in tap 9 is found on whichever edge holds it")
+    even = [400.0 + value for value in line_table(100.0, 12.0)]
+    bumped = list(even)
+    bumped[75] += 3.0
+    for rise, fall in ((bumped, even), (even, bumped)):
+        full = {"dqs_delay_rise_ps": rise, "dqs_delay_fall_ps": fall}
+        assert dqs.reduced_error_ps(full, reduced_of(even, even)) == pytest.approx(3.0)
+
+
+def test_reduced_wrong_counts_fail():
+    even = [400.0 + value for value in line_table(100.0, 12.0)]
+    reduced = reduced_of(even, even)
+    reduced["fine_fall_ps"] = reduced["fine_fall_ps"][:7]
+    with pytest.raises(ValueError):
+        dqs.expand_reduced(reduced)
+    with pytest.raises(ValueError):
+        dqs.reduced_error_ps({"dqs_delay_rise_ps": even[:100], "dqs_delay_fall_ps": even}, reduced_of(even, even))
+
+
+def tree_raw(clk_rise, clk_fall, clkb_rise, clkb_fall):
+    figures = {}
+    for pair in range(8):
+        figures[f"clk_rise{pair}"] = clk_rise * 1e-12
+        figures[f"clk_fall{pair}"] = clk_fall * 1e-12
+        figures[f"clkb_rise{pair}"] = clkb_rise * 1e-12
+        figures[f"clkb_fall{pair}"] = clkb_fall * 1e-12
+    return figures
+
+
+def test_tree_figures_known_answer():
+    figures = dqs.tree_figures(tree_raw(300.0, 290.0, 310.0, 295.0))
+    assert figures["dqs_tree_ps"] == pytest.approx(300.0)
+    assert figures["dqs_tree_complement_ps"] == pytest.approx(310.0)
+    assert figures["dqs_tree_rise_fall_skew_ps"] == pytest.approx(15.0)
+    assert figures["dqs_tree_true_complement_skew_ps"] == pytest.approx(20.0)
+    assert figures["dqs_tree_duty_error_ps"] == pytest.approx(10.0)
+
+
+def test_tree_true_and_complement_not_swapped():
+    figures = dqs.tree_figures(tree_raw(300.0, 300.0, 340.0, 300.0))
+    assert figures["dqs_tree_ps"] == pytest.approx(300.0)
+    assert figures["dqs_tree_complement_ps"] == pytest.approx(340.0)
+
+
+def test_tree_missing_pair_fails():
+    raw = tree_raw(300.0, 300.0, 300.0, 300.0)
+    del raw["clkb_fall5"]
+    with pytest.raises(KeyError):
+        dqs.tree_figures(raw)
+
+
+def test_receiver_rise_is_the_path_delay():
+    figures = dqs.receiver_figures({"receiver_rise": 110e-12, "receiver_fall": 104e-12})
+    assert figures["dqs_receiver_ps"] == pytest.approx(110.0)
+    assert figures["dqs_receiver_fall_ps"] == pytest.approx(104.0)
+    assert figures["dqs_receiver_duty_error_ps"] == pytest.approx(6.0)
+
+
+def test_duty_stack_and_code_zero_path():
+    line = {"dqs_rise_minus_fall_worst_ps": -12.0, "dqs_delay_rise_ps": [500.0] + [600.0] * 127}
+    path = {"dqs_tree_true_complement_skew_ps": 5.0, "dqs_tree_duty_error_ps": 9.0,
+            "dqs_receiver_duty_error_ps": 6.0, "dqs_receiver_ps": 140.0, "dqs_tree_ps": 350.0}
+    assert dqs.duty_stack_ps(line, path) == pytest.approx(27.0)
+    path["dqs_tree_duty_error_ps"] = 1.0
+    assert dqs.duty_stack_ps(line, path) == pytest.approx(23.0)
+    assert dqs.code_zero_path_ps(line, path) == pytest.approx(990.0)
