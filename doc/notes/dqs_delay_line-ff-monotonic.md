@@ -1,3 +1,21 @@
-# Delay line step across the first tap at ff
+# Delay line monotonic over corners
 
-The blocks bench at ff measured a step of -0.84 ps from code 7 to code 8, so the line is not monotonic at the fast corner, while the smallest step is 9.4 ps at ss. The seven fine steps add 0.137 of a tap at ff against 0.117 at ss, so the fine range nearly fills a tap at ff and every coarse boundary there steps by only 0.7 to 2.4 ps. Shrinking the fine unit would push the ss boundary step from 18.9 ps towards the 25 ps limit, so the fix has to make the fine load track the tap over corners. This is the first recorded attempt on the row, and the row stands in the pending list.
+## Attempt one
+
+The blocks bench at ff measured a step of -0.84 ps from code 7 to code 8, so the line is not monotonic at the fast corner, while the smallest step is 9.4 ps at ss. The seven fine steps add 0.137 of a tap at ff against 0.117 at ss, so the fine range nearly fills a tap at ff and every coarse boundary there steps by only 0.7 to 2.4 ps. Shrinking the fine unit would push the ss boundary step from 18.9 ps towards the 25 ps limit, so the fix has to make the fine load track the tap over corners.
+
+## Attempt two
+
+The line was rebuilt so that the fine load is of the tap's own kind. Each unit is the gate of an NMOS and a PMOS, like the inputs that load a tap node, with its channel on a code line instead of behind a pass gate, so no switch resistance shields it at ss. The units sit on the last multiplexer node (`bus`) and on `fine_a`, which switch in opposite directions. Estimated wire loads were added at 0.1 fF/um: 10 um on every tap node, 4 um on every mid node, 5, 10 and 20 um on the three multiplexer levels, 10 um on each fine node and 30 um on each unit line. Tap 0 is now the line input and the multiplexer is one level shorter, so code 0 takes 532 ps at ss against 679 ps before.
+
+The ratio below is the tap step over the fine range of that tap (code 8k+8 less 8k, over code 8k+7 less 8k). The line is monotonic while it stays above 1, and the step at ss stays within 25 ps while it stays below T/(T - 25 ps), about 1.30.
+
+| Corner | Ratio, rising | Ratio, falling | Smallest step | Largest step |
+|---|---|---|---|---|
+| tt | 1.015 to 1.091 | 1.117 to 1.221 | 1.2 ps | 14.9 ps |
+| ss | 1.078 to 1.144 | 1.086 to 1.200 | 6.9 ps | 20.1 ps |
+| ff | 1.020 to 1.074 | 1.094 to 1.220 | 1.2 ps | 11.8 ps |
+
+Figures are from the full 128-code table on the schematic, both edges, each code read back from the register. The line is monotonic at every corner and the largest step at ss is 20.1 ps, so the rows pass on the schematic. The margin on the ratio falls short of 10%: 7.8% below and 8.6% above at ss, and 2.0% below at ff. The lowest ratios belong to tap 0, whose rising step is about 3 ps shorter than the others probably because the receiver output stage (1 and 2 um) drives the line input more weakly than a chain cell (1.2 and 2.4 um) drives its tap. Away from tap 0 the rising ratio is at least 1.05 at ff. Three spreads use up the window: the fine range is 6 to 9% larger on rising edges than on falling ones at every corner, falling tap steps vary by about 6% from tap to tap, and the ratio moves about 4% between ss and ff.
+
+A third attempt would drive the line input from a receiver output stage as strong as a chain cell, and find why the units slow a rising edge more than a falling one.
