@@ -11,7 +11,7 @@ from newel import blocks, lane  # noqa: E402
 
 def main():
     try:
-        figures, codes = blocks.measure()
+        figures, codes, path = blocks.prepare(reduced=True)
         blocks.report(figures)
         blocks.say(f"lane with codes {codes}, {lane.WORDS} words of PRBS7")
         result = lane.run(codes, figures["tx_latency_ps"])
@@ -19,6 +19,21 @@ def main():
         print(f"lane: failed: {error}", file=sys.stderr, flush=True)
         return 1
     for name, value in result.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+    # Model at the same codes, beside the transistors
+    try:
+        model = blocks.model_figures(path, codes)
+    except blocks.ModelMissing as missing:
+        print(f"lane: {missing}, so the model's rows have no figure", flush=True)
+        return 0
+    except Exception as error:
+        print(f"lane: no model figures: {error}", file=sys.stderr, flush=True)
+        return 1
+    model["model_eye_error_pct"] = 100 * abs(model["model_eye_width_ui"] - result["eye_width_ui"]) / result["eye_width_ui"]
+    model["sampling_offset_error_ps"] = model["model_sampling_offset_ps"] - result["sampling_offset_ps"]
+    model["td_error_ps"] = model["model_td_ps"] - result["td_ps"]
+    for name, value in model.items():
         print(f"{name} = {value:.6g}", flush=True)
     return 0
 

@@ -2,7 +2,7 @@
 
 import numpy
 
-from . import spice
+from . import readback, spice
 from .bits import compare, prbs7, sample_words, words_of
 from .energy import energy_per_bit_pj
 from .eye import eye
@@ -14,9 +14,14 @@ SOURCE_OHM = 100
 LAUNCH_PS = 200
 DATA_SEED = 0x7F
 AGGRESSOR_SEED = 0x35
-LOAD_PS = 1000
-RESET_RELEASE_PS = 8000
-FIRST_WORD_PS = 10000
+
+# The code is loaded once the strobe runs, with load high for one 125 MHz word clock, and the
+# deserializer leaves reset after that. The strobe first reaches the delay line at about 5.5 ns
+# at tt and later at ss.
+LOAD_START_PS = 12000
+LOAD_HIGH_PS = 8000
+RESET_RELEASE_PS = 22000
+FIRST_WORD_PS = 24000
 WORDS = 24
 TAIL_WORDS = 3
 
@@ -61,6 +66,18 @@ def source(name, bits, start_ps, bit_ps, source_ohm=SOURCE_OHM):
     return [f"vsrc_{name} src_{name} 0 pwl({' '.join(points)})", f"rsrc_{name} src_{name} {name} {source_ohm}"]
 
 
+# Instances whose code ports are read back: (instance, cell, port prefix, width, code name)
+READBACK = [
+    ("xdrv_dq", "tx_driver", "cpu", 6, "driver_code_pu"),
+    ("xdrv_dq", "tx_driver", "cpd", 6, "driver_code_pd"),
+    ("xodt_rx_dq", "rx_odt", "code", 6, "odt_code"),
+    ("xvref", "rx_vref_dac", "code", 6, "vref_code"),
+    ("xslicer_rise", "rx_slicer", "trim", 6, "trim_rise_code"),
+    ("xslicer_fall", "rx_slicer", "trim", 6, "trim_fall_code"),
+]
+REGISTER_PROBES = [f"v(xdelay.{net})" for net in readback.REGISTER_NETS]
+
+
 def front_end(codes, ramp=False):
     """Supplies, clocks, codes, both transmitters, pads, channel, termination and strobe path."""
     lines = [f".include {spice.ROOT / 'benches' / 'channel.spice'}"]
@@ -79,14 +96,17 @@ def front_end(codes, ramp=False):
     lines += tie("cpd", codes["driver_code_pd"], 6, "vdd_dq_tx")
     lines += tie("odt", codes["odt_code"], 6, "vdd_dq_rx")
     lines += tie("dly", codes["dqs_code"], 7, "vdd_dqs_rx")
-    lines += ["rtie_en en vdd_dq_tx 1", "rtie_en_rx en_rx vdd_dq_rx 1"]
+    lines += ["rtie_en en vdd_dq_tx 1", "rtie_en_rx en_rx vdd_dq_rx 1", "rtie_off off 0 1"]
 
     # DQ transmitter
+    # A disabled driver loads qb as the strobe's complement driver does, so both serializers
+    # see the same loads and leave with the same delay.
     data = " ".join(f"dq_d{bit}" for bit in reversed(range(8)))
     lines += [f"xser_dq {data} clk250 clk500 clk1g dq_q dq_qb vdd_dq_tx 0 tx_serializer",
-              f"cwire_dq_qb dq_qb 0 2f",
               f"xdrv_dq dq_q en {bus('cpu')} {bus('cpd')} tx_dq vdd_dq_tx vddq_dq_tx 0 tx_driver",
-              "xpad_tx_dq tx_dq vddq_dq_tx 0 pad_esd"]
+              "xpad_tx_dq tx_dq vddq_dq_tx 0 pad_esd",
+              f"xdrv_dq_qb dq_qb off {bus('cpu')} {bus('cpd')} tx_dq_qb vdd_dq_tx vddq_dq_tx 0 tx_driver",
+              "xpad_tx_dq_qb tx_dq_qb vddq_dq_tx 0 pad_esd"]
 
     # DQS transmitter sending 1010
     lines += [f"rtie_dqs_d{bit} dqs_d{bit} {'vdd_dqs_tx' if bit % 2 == 0 else 0} 1" for bit in range(8)]
@@ -118,39 +138,63 @@ def front_end(codes, ramp=False):
               + " ".join(f"clkb{k}" for k in range(8)) + " vdd_dqs_rx 0 dqs_tree"]
     lines += [f"xdummy{pair} clk{pair} clkb{pair} vdd_dqs_rx 0 dqs_dummy_load" for pair in range(1, 8)]
 
-    # Code load, as the logic gives it
-    lines += source("load", [0, 1, 0], LOAD_PS, 1000)
+    # Code load from a logic output, high for one word clock
+    lines += source("load", [0, 1, 0], LOAD_START_PS - LOAD_HIGH_PS, LOAD_HIGH_PS)
     return lines
 
 
 def receiver(codes):
-    """Vref, input switch, both slicers and the deserializer."""
-    lines = tie("vref", codes["vref_code"], 6, "vdd_dq_rx") + tie("trim", codes["trim_code"], 6, "vdd_dq_rx")
+    """Vref, input switch, both slicers with their own trims, and the deserializer."""
+    lines = tie("vref", codes["vref_code"], 6, "vdd_dq_rx")
+    lines += tie("trim_rise", codes["trim_rise_code"], 6, "vdd_dq_rx")
+    lines += tie("trim_fall", codes["trim_fall_code"], 6, "vdd_dq_rx")
     lines += ["rtie_cal cal 0 1",
               f"xvref {bus('vref')} vref vdd_dq_rx vddq_dq_rx 0 rx_vref_dac",
               "xswitch rx_dq vref cal slicer_in vdd_dq_rx 0 rx_input_switch",
-              f"xslicer_rise slicer_in vref clk0 {bus('trim')} d_rise d_rise_b vdd_dq_rx 0 rx_slicer",
-              f"xslicer_fall slicer_in vref clkb0 {bus('trim')} d_fall d_fall_b vdd_dq_rx 0 rx_slicer",
+              f"xslicer_rise slicer_in vref clk0 {bus('trim_rise')} d_rise d_rise_b vdd_dq_rx 0 rx_slicer",
+              f"xslicer_fall slicer_in vref clkb0 {bus('trim_fall')} d_fall d_fall_b vdd_dq_rx 0 rx_slicer",
               "xdeser d_rise d_fall clk0 clkb0 rst " + " ".join(f"q{bit}" for bit in range(8))
               + " word_clk vdd_dq_rx 0 rx_deserializer"]
     lines += source("rst", [1, 0], 0, RESET_RELEASE_PS)
     return lines
 
 
+def readback_buses(lines, codes):
+    """The code asked for and the probes of every code bus, bit 0 first, from the deck's own lines."""
+    instances = {line.split()[0]: line for line in lines if line.startswith("x")}
+    buses = {"dqs_code": (codes["dqs_code"], REGISTER_PROBES, True)}
+    for instance, cell, prefix, width, name in READBACK:
+        if instance not in instances:
+            raise spice.SimulationError(f"no instance {instance} in the lane deck")
+        ports = readback.subcircuit_ports((spice.SPICE / f"{cell}.spice").read_text(), cell)
+        nets = readback.bus_nets(instances[instance], ports, prefix, width)
+        buses[name] = (codes[name], [f"v({net})" for net in nets], False)
+    return buses
+
+
 def transient(name, title, codes, lines, probes, stop_ps):
-    """Run a lane deck and return its table of probes.
+    """Run a lane deck and return its table of probes and the final level of every code bus.
 
     Where ngspice finds no operating point, the deck is run again from power-up: the operating
     point is taken with only the DQ receiver's supplies on, so Vref is settled, and the other
     supplies ramp up from 0 V at the start of the transient.
     """
+    def deck(ramp):
+        return front_end(codes, ramp) + receiver(codes) + lines
+
+    buses = readback_buses(deck(False), codes)
+    finals = [probe for _, bus_probes, _ in buses.values() for probe in bus_probes]
+    final_at = f"{stop_ps - 1}p"
+
     def body(ramp):
-        deck = front_end(codes, ramp) + receiver(codes) + lines
-        return "\n".join(deck) + f"""
+        measures = "\n".join(f"meas tran final{index} find {probe} at={final_at}"
+                             for index, probe in enumerate(finals))
+        return "\n".join(deck(ramp)) + f"""
 .options klu
 .control
-save {' '.join(probes)}
+save {' '.join(probes + finals)}
 tran {STEP_PS}p {stop_ps}p
+{measures}
 set wr_singlescale
 set wr_vecnames
 wrdata table.txt {' '.join(probes)}
@@ -158,19 +202,24 @@ echo run_done = 1
 quit
 .endc
 """
+    need = ["run_done"] + [f"final{index}" for index in range(len(finals))]
     try:
-        result = spice.simulate(name, title, body(False), need=["run_done"])
+        result = spice.simulate(name, title, body(False), need=need)
     except spice.SimulationError:
         log = spice.run_folder() / name / "run.log"
         if not log.exists() or "operating point could not be simulated" not in log.read_text():
             raise
         print(f"lane: no operating point for {name}, so it is run again from power-up", flush=True)
-        result = spice.simulate(f"{name}_power_up", title + ", from power-up", body(True), need=["run_done"])
-    return spice.read_table(result["_folder"] / "table.txt")
+        result = spice.simulate(f"{name}_power_up", title + ", from power-up", body(True), need=need)
+    final = {probe: result[f"final{index}"] for index, probe in enumerate(finals)}
+    return spice.read_table(result["_folder"] / "table.txt"), buses, final
+
+
+STROBE_PROBES = ["v(rx_dqs_t)", "v(rx_dqs_c)", "v(strobe)", "v(clk0)", "v(clkb0)", "v(slicer_in)"]
 
 
 def run(codes, tx_latency_ps, name="lane"):
-    """Simulate the lane with PRBS7 and return its errors, eye and energy."""
+    """Simulate the lane with PRBS7 and return its errors, eye, energy, strobe timing and read-back."""
     sent_bits = prbs7(WORDS * 8, seed=DATA_SEED)
     words = [[0] * 8] + words_of(sent_bits)
     first_ps = FIRST_WORD_PS - WORD_PS
@@ -179,10 +228,18 @@ def run(codes, tx_latency_ps, name="lane"):
     lines = []
     for bit in range(8):
         lines += source(f"dq_d{bit}", [word[bit] for word in words], first_ps + LAUNCH_PS, WORD_PS)
-    probes = ["v(rx_dq)", "v(vref)", "v(word_clk)"] + [f"v(q{bit})" for bit in range(8)]
+    probes = ["v(rx_dq)", "v(vref)", "v(word_clk)"] + [f"v(q{bit})" for bit in range(8)] + STROBE_PROBES
     probes += [f"i(v{supply})" for supply in SUPPLIES]
-    table = transient(name, "NEWEL lane, PRBS7 at 2 Gb/s", codes, lines, probes, stop_ps)
-    return analyse(table, sent_bits, tx_latency_ps)
+    table, buses, final = transient(name, "NEWEL lane, PRBS7 at 2 Gb/s", codes, lines, probes, stop_ps)
+    result = analyse(table, sent_bits, tx_latency_ps)
+
+    # Codes held by the circuit at the end of the run
+    vdd = spice.corner()["vdd"]
+    read, errors = readback.compare_buses(buses, final, vdd)
+    for code_name, code in read.items():
+        result[f"{code_name}_read"] = -1 if code is None else code
+    result["dqs_code_error"] = errors
+    return result
 
 
 def analyse(table, sent_bits, tx_latency_ps):
@@ -201,6 +258,12 @@ def analyse(table, sent_bits, tx_latency_ps):
     threshold = float(numpy.mean(table["v(vref)"][window]))
     opening = eye(time, table["v(rx_dq)"], threshold, UI_PS * 1e-12, 0.0, start, stop)
 
+    # Strobe against the pads and the DQ eye at the slicer input, with the code applied
+    td = strobe_delay(time, table["v(rx_dqs_t)"] - table["v(rx_dqs_c)"], table["v(strobe)"],
+                      table["v(clk0)"], vdd, start, stop)
+    offset = sampling_offset(time, table["v(slicer_in)"] - table["v(vref)"], table["v(clk0)"],
+                             table["v(clkb0)"], vdd, start, stop)
+
     # Energy over the 24 words, shifted by the transmit latency
     begin = (FIRST_WORD_PS + tx_latency_ps) * 1e-12
     end = begin + WORDS * WORD_PS * 1e-12
@@ -210,68 +273,135 @@ def analyse(table, sent_bits, tx_latency_ps):
     return {"bit_errors": result["bit_errors"], "bits_compared": result["bits_compared"],
             "latency_bits": result["latency_bits"], "words_received": len(received),
             "eye_height_mv": opening["height_v"] * 1e3, "eye_width_ui": opening["width_s"] / (UI_PS * 1e-12),
-            "eye_threshold_v": threshold, "energy_pj_per_bit": energy}
+            "eye_threshold_v": threshold, "energy_pj_per_bit": energy,
+            "td_ps": td["mean_s"] * 1e12, "td_spread_ps": td["spread_s"] * 1e12,
+            "sampling_offset_ps": offset["mean_s"] * 1e12,
+            "sampling_offset_rise_ps": offset["rise_s"] * 1e12,
+            "sampling_offset_fall_ps": offset["fall_s"] * 1e12}
 
 
-def first_rise(time, volts, threshold, after_s):
-    """The first rising crossing of threshold after after_s."""
-    above = volts >= threshold
-    index = numpy.nonzero(~above[:-1] & above[1:] & (time[1:] > after_s))[0]
-    if len(index) == 0:
-        raise spice.SimulationError(f"no rising crossing of {threshold:.3f} V after {after_s * 1e9:.3f} ns")
-    i = index[0]
-    return float(time[i] + (threshold - volts[i]) * (time[i + 1] - time[i]) / (volts[i + 1] - volts[i]))
+# Strobe timing
+
+class TimingError(ValueError):
+    pass
 
 
-def path_delays(codes, name="path_delays"):
-    """DQ and DQS path delays through the lane at delay code 0, and their skew at the slicers.
+def check_trace(time, *traces):
+    time = numpy.asarray(time, dtype=float)
+    if time.ndim != 1 or len(time) < 2:
+        raise TimingError("time must be a one-dimensional trace of two points or more")
+    if not numpy.all(numpy.isfinite(time)) or numpy.any(numpy.diff(time) <= 0):
+        raise TimingError("time must rise through finite values")
+    checked = []
+    for trace in traces:
+        trace = numpy.asarray(trace, dtype=float)
+        if trace.shape != time.shape:
+            raise TimingError("every trace must have one value for each time point")
+        if not numpy.all(numpy.isfinite(trace)):
+            raise TimingError("a trace holds a value that is not a number")
+        checked.append(trace)
+    return time, checked
 
-    DQ sends a word of zeros, then 1010 like DQS, so the first DQ rising edge marks one
-    transmit instant on both. Each stage is read as the first rising edge after the last.
+
+def rising_edges(time, volts, threshold):
+    """Rising crossings of threshold, interpolated between samples."""
+    below, above = volts[:-1] < threshold, volts[1:] >= threshold
+    index = numpy.nonzero(below & above)[0]
+    return time[index] + (threshold - volts[index]) * (time[index + 1] - time[index]) / (volts[index + 1] - volts[index])
+
+
+def clean_edges(edges, name):
+    """Rising edges that are evenly spaced, without a runt pulse that would break the count."""
+    if len(edges) < 4:
+        raise TimingError(f"{name}: {len(edges)} rising edges, too few to time")
+    spacing = numpy.diff(edges)
+    period = numpy.median(spacing)
+    if spacing.min() < 0.5 * period:
+        raise TimingError(f"{name}: a rising edge {spacing.min() * 1e12:.0f} ps after the one before, "
+                          f"against a {period * 1e12:.0f} ps period")
+    return edges
+
+
+def strobe_delay(time, pad_differential, strobe, clock, vdd, start_s, stop_s):
+    """Receive-pad strobe crossing to the slicer clock edge that it makes, over a window.
+
+    Every rising crossing of the pad difference makes one rising edge of the receiver output
+    less than half a period later, and every receiver edge makes one clock edge through the
+    delay line and the tree. The delay line may hold more than a period, so receiver and
+    clock edges are paired by their count from the start of the trace, where both sit at the
+    same level.
     """
-    probe_codes = dict(codes, dqs_code=0)
-    words = [[0] * 8] + [[1, 0] * 4] * 4
-    first_ps = FIRST_WORD_PS - WORD_PS
-    stop_ps = FIRST_WORD_PS + 4 * WORD_PS
-    lines = []
-    for bit in range(8):
-        lines += source(f"dq_d{bit}", [word[bit] for word in words], first_ps + LAUNCH_PS, WORD_PS)
-    probes = ["v(tx_dq)", "v(tx_dqs_t)", "v(rx_dqs_t)", "v(rx_dqs_c)", "v(slicer_in)", "v(vref)",
-              "v(strobe)", "v(strobe_delayed)", "v(clk0)"]
-    table = transient(name, "NEWEL lane path delays at delay code 0", probe_codes, lines, probes, stop_ps)
-    time = table["time"]
-    vdd = spice.corner()["vdd"]
+    time, (pad_differential, strobe, clock) = check_trace(time, pad_differential, strobe, clock)
+    pads = rising_edges(time, pad_differential, 0.0)
+    strobes = clean_edges(rising_edges(time, strobe, vdd / 2), "receiver output")
+    clocks = clean_edges(rising_edges(time, clock, vdd / 2), "slicer clock")
+    period = numpy.median(numpy.diff(strobes))
+    if len(clocks) > len(strobes) or numpy.any(clocks <= strobes[:len(clocks)]):
+        raise TimingError("a slicer clock edge comes before the receiver edge that makes it")
 
-    # DQ: transmit pad to slicer input at Vref
-    after = FIRST_WORD_PS * 1e-12 - 100e-12
-    pad_mid = (table["v(tx_dq)"].max() + table["v(tx_dq)"].min()) / 2
-    dq_tx = first_rise(time, table["v(tx_dq)"], pad_mid, after)
-    vref = float(numpy.mean(table["v(vref)"][time > after]))
-    dq_in = first_rise(time, table["v(slicer_in)"], vref, dq_tx)
-
-    # DQS: transmit pad, receive pads, receiver, delay line, tree
-    dqs_tx = first_rise(time, table["v(tx_dqs_t)"], pad_mid, dq_tx - 100e-12)
-    # The strobe toggles from the start, so its receive edge is looked for one DQ flight later
-    dqs_rx = first_rise(time, table["v(rx_dqs_t)"] - table["v(rx_dqs_c)"], 0.0, dqs_tx + (dq_in - dq_tx) - 250e-12)
-    strobe = first_rise(time, table["v(strobe)"], vdd / 2, dqs_rx)
-    delayed = first_rise(time, table["v(strobe_delayed)"], vdd / 2, strobe)
-    clock = first_rise(time, table["v(clk0)"], vdd / 2, delayed)
-    return {"dq_path_delay_ps": (dq_in - dq_tx) * 1e12, "dqs_path_delay_ps": (clock - dqs_tx) * 1e12,
-            "dqs_pad_to_pad_ps": (dqs_rx - dqs_tx) * 1e12, "strobe_skew_ps": (clock - dq_in) * 1e12}
+    delays = []
+    for pad in pads[(pads >= start_s) & (pads <= stop_s)]:
+        index = int(numpy.searchsorted(strobes, pad))
+        if index >= len(strobes) or strobes[index] - pad > period / 2:
+            raise TimingError(f"no receiver edge within half a period of the pad crossing at {pad * 1e9:.3f} ns")
+        if index < len(clocks):
+            delays.append(clocks[index] - pad)
+    if len(delays) < 4:
+        raise TimingError(f"{len(delays)} timed strobe edges in the window, too few")
+    delays = numpy.asarray(delays)
+    return {"mean_s": float(delays.mean()), "spread_s": float(delays.max() - delays.min()), "edges": len(delays)}
 
 
-def dqs_code(delays_ps, strobe_skew_ps):
-    """The delay code that puts the strobe in the middle of the DQ bit at the slicers.
+def sampling_offset(time, difference, clock, clock_b, vdd, start_s, stop_s, ui_s=UI_PS * 1e-12):
+    """Slicer clock edges against the middle of the DQ eye at the slicer input, positive when late.
 
-    The added delay must be UI/2 less the skew, plus any whole UI; of the choices inside
-    the line's range the one nearest mid-range is taken.
+    difference is the slicer input less Vref. Both clocks' rising edges in the window are
+    folded on the UI and measured from the eye centre; the result is their mean.
+    """
+    time, (difference, clock, clock_b) = check_trace(time, difference, clock, clock_b)
+    try:
+        centre = eye(time, difference, 0.0, ui_s, 0.0, start_s, stop_s)["centre_s"]
+    except ValueError as error:
+        raise TimingError(f"no DQ eye at the slicer input: {error}") from None
+
+    def offsets(trace, name):
+        edges = rising_edges(time, trace, vdd / 2)
+        edges = edges[(edges >= start_s) & (edges <= stop_s)]
+        if len(edges) < 4:
+            raise TimingError(f"{name}: {len(edges)} rising edges in the window, too few")
+        folded = numpy.mod(edges - centre, ui_s)
+        return numpy.where(folded >= ui_s / 2, folded - ui_s, folded)
+
+    rise, fall = offsets(clock, "clk0"), offsets(clock_b, "clkb0")
+    both = numpy.concatenate([rise, fall])
+    if both.max() - both.min() > ui_s / 2:
+        raise TimingError("the clock edges spread over more than half a UI around the eye centre")
+    return {"mean_s": float(both.mean()), "rise_s": float(rise.mean()), "fall_s": float(fall.mean())}
+
+
+def strobe_skew_ps(parameters, code=0):
+    """Slicer clock edge less the DQ bit start at the slicer input, at a code, from block delays.
+
+    DQ and DQS leave the transmitter edge aligned and cross equal channels, so the strobe's
+    place in the DQ bit follows from its own path and the transmit skew.
+    """
+    return (parameters["dqs_receiver_ps"] + parameters["dqs_delay_rise_ps"][code]
+            + parameters["dqs_tree_ps"] + parameters["tx_dqs_minus_dq_ps"])
+
+
+def dqs_code(delays_ps, strobe_skew_ps, half_window_ps=0.4 * UI_PS):
+    """The delay code that centres the strobe on the earliest whole passing run.
+
+    The added delay must be UI/2 less the skew at code 0, plus any whole UI. The earliest
+    choice that leaves about half an eye of failing codes below it is taken, as centring
+    on the earliest run with failing codes on both sides would find it.
     """
     added = [delay - delays_ps[0] for delay in delays_ps]
     span = added[-1]
     base = (UI_PS / 2 - strobe_skew_ps) % UI_PS
-    choices = [base + k * UI_PS for k in range(8) if base + k * UI_PS <= span]
+    choices = [base + k * UI_PS for k in range(8) if half_window_ps <= base + k * UI_PS <= span]
     if not choices:
         raise ValueError(f"the delay line's range of {span:.0f} ps holds no centre")
-    target = min(choices, key=lambda choice: abs(choice - span / 2))
+    target = choices[0]
     code = min(range(len(added)), key=lambda index: abs(added[index] - target))
     return code, target

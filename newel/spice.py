@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -21,6 +22,31 @@ FAILURE = re.compile(r"(simulation\(s\) aborted|^Error|error:|timestep too small
 
 class SimulationError(RuntimeError):
     pass
+
+
+def jobs():
+    """ngspice runs allowed at once: NEWEL_JOBS, never more than the machine's cores."""
+    cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1
+    asked = os.environ.get("NEWEL_JOBS", "").strip()
+    if not asked:
+        return cores
+    if not asked.isdigit() or int(asked) < 1:
+        raise SimulationError(f"NEWEL_JOBS={asked!r} is not a positive count")
+    return min(int(asked), cores)
+
+
+# Every thread of a bench takes a slot before it starts ngspice, so nested pools never run
+# more simulations at once than jobs() allows.
+_slots = {}
+_slots_lock = threading.Lock()
+
+
+def slot():
+    count = jobs()
+    with _slots_lock:
+        if count not in _slots:
+            _slots[count] = threading.BoundedSemaphore(count)
+        return _slots[count]
 
 
 def corner():
@@ -76,7 +102,8 @@ def simulate(name, title, body, folder=None, need=(), models=True):
     (folder / "deck.sp").write_text(deck)
 
     # Run with one thread, in the run's own folder
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    with slot():
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     if result.returncode != 0:
@@ -97,11 +124,10 @@ def simulate(name, title, body, folder=None, need=(), models=True):
     return figures
 
 
-def simulate_many(jobs, workers=None):
-    """Run (name, title, body, need) jobs side by side, one ngspice thread each, results in order."""
-    workers = workers or int(os.environ.get("NEWEL_JOBS", "4"))
-    with ThreadPoolExecutor(workers) as pool:
-        futures = [pool.submit(simulate, name, title, body, None, need) for name, title, body, need in jobs]
+def simulate_many(batch, workers=None):
+    """Run (name, title, body, need) decks side by side, one ngspice thread each, results in order."""
+    with ThreadPoolExecutor(min(workers or jobs(), jobs())) as pool:
+        futures = [pool.submit(simulate, name, title, body, None, need) for name, title, body, need in batch]
         return [future.result() for future in futures]
 
 

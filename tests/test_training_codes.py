@@ -1,0 +1,72 @@
+# Tests of the call to the logic's byte bench
+
+import pytest
+
+from newel import blocks
+from newel.spice import SimulationError
+
+LINES = {"code_pullup": 27, "code_pulldown": 20, "code_odt": 28, "code_vref": 22, "code_trim_rise": 31,
+         "code_trim_fall": 35, "code_dqs": 73, "full_training_clocks": 1012, "wakeup_training_clocks": 190,
+         "trainings_in_error": 0}
+
+
+def fake_bench(folder, lines, status=0, extra=""):
+    """A stand-in byte bench that prints the given lines for --train FILE."""
+    path = folder / "logic.py"
+    printed = "\n".join(f"print('{name} = {value}')" for name, value in lines.items())
+    path.write_text(f"import sys\nassert sys.argv[1] == '--train'\nprint('logic: training')\n{printed}\n{extra}\n"
+                    f"sys.exit({status})\n")
+    return path
+
+
+def test_codes_from_the_byte_bench(tmp_path):
+    print("training codes: the byte bench's lines mapped to the lane's names")
+    codes, training = blocks.training_codes(tmp_path / "model_parameters.txt", fake_bench(tmp_path, LINES))
+    assert codes == {"driver_code_pu": 27, "driver_code_pd": 20, "odt_code": 28, "vref_code": 22,
+                     "trim_rise_code": 31, "trim_fall_code": 35, "dqs_code": 73}
+    assert training == {"full_training_clocks": 1012, "wakeup_training_clocks": 190, "trainings_in_error": 0}
+
+
+def test_trims_are_not_swapped(tmp_path):
+    lines = dict(LINES, code_trim_rise=5, code_trim_fall=60)
+    codes, _ = blocks.training_codes(tmp_path / "p.txt", fake_bench(tmp_path, lines))
+    assert (codes["trim_rise_code"], codes["trim_fall_code"]) == (5, 60)
+
+
+def test_missing_bench_is_told_apart(tmp_path):
+    with pytest.raises(blocks.LogicBenchMissing):
+        blocks.training_codes(tmp_path / "p.txt", tmp_path / "absent.py")
+
+
+def test_bench_without_codes_fails(tmp_path):
+    lines = {name: value for name, value in LINES.items() if name != "code_dqs"}
+    with pytest.raises(SimulationError, match="code_dqs"):
+        blocks.training_codes(tmp_path / "p.txt", fake_bench(tmp_path, lines))
+
+
+def test_failing_bench_fails(tmp_path):
+    with pytest.raises(SimulationError, match="exited"):
+        blocks.training_codes(tmp_path / "p.txt", fake_bench(tmp_path, LINES, status=3))
+
+
+def test_garbled_or_out_of_range_codes_fail(tmp_path):
+    for bad in ({"code_dqs": 128}, {"code_vref": 21.5}, {"code_odt": -1}):
+        with pytest.raises(SimulationError):
+            blocks.training_codes(tmp_path / "p.txt", fake_bench(tmp_path, dict(LINES, **bad)))
+    with pytest.raises(SimulationError, match="not a number"):
+        blocks.training_codes(tmp_path / "p.txt", fake_bench(tmp_path, dict(LINES, code_odt="x1")))
+
+
+def test_fallback_only_where_the_bench_is_absent(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "LOGIC_BENCH", tmp_path / "absent.py")
+    monkeypatch.setattr(blocks, "own_codes", lambda figures: {"dqs_code": 5})
+    codes, extra = blocks.codes_for({}, tmp_path / "p.txt")
+    assert codes == {"dqs_code": 5} and extra == {"codes_from_logic": 0}
+
+    monkeypatch.setattr(blocks, "LOGIC_BENCH", fake_bench(tmp_path, LINES))
+    codes, extra = blocks.codes_for({}, tmp_path / "p.txt")
+    assert codes["dqs_code"] == 73 and extra["codes_from_logic"] == 1
+
+    monkeypatch.setattr(blocks, "LOGIC_BENCH", fake_bench(tmp_path, {"code_dqs": 1}))
+    with pytest.raises(SimulationError):
+        blocks.codes_for({}, tmp_path / "p.txt")
