@@ -5,6 +5,7 @@ import numpy
 from . import readback, spice
 from .bits import compare, prbs7, sample_words, words_of
 from .energy import energy_per_bit_pj
+from .eye import crossings as eye_crossings
 from .eye import eye
 
 UI_PS = 500
@@ -215,7 +216,8 @@ quit
     return spice.read_table(result["_folder"] / "table.txt"), buses, final
 
 
-STROBE_PROBES = ["v(rx_dqs_t)", "v(rx_dqs_c)", "v(strobe)", "v(clk0)", "v(clkb0)", "v(slicer_in)"]
+STROBE_PROBES = ["v(tx_dq)", "v(tx_dqs_t)", "v(rx_dqs_t)", "v(rx_dqs_c)", "v(strobe)", "v(clk0)", "v(clkb0)",
+                 "v(slicer_in)"]
 
 
 def run(codes, tx_latency_ps, name="lane"):
@@ -263,6 +265,7 @@ def analyse(table, sent_bits, tx_latency_ps):
                       table["v(clk0)"], vdd, start, stop)
     offset = sampling_offset(time, table["v(slicer_in)"] - table["v(vref)"], table["v(clk0)"],
                              table["v(clkb0)"], vdd, start, stop)
+    skew = transmit_skew(time, table["v(tx_dq)"], table["v(tx_dqs_t)"], start, stop)
 
     # Energy over the 24 words, shifted by the transmit latency
     begin = (FIRST_WORD_PS + tx_latency_ps) * 1e-12
@@ -277,7 +280,8 @@ def analyse(table, sent_bits, tx_latency_ps):
             "td_ps": td["mean_s"] * 1e12, "td_spread_ps": td["spread_s"] * 1e12,
             "sampling_offset_ps": offset["mean_s"] * 1e12,
             "sampling_offset_rise_ps": offset["rise_s"] * 1e12,
-            "sampling_offset_fall_ps": offset["fall_s"] * 1e12}
+            "sampling_offset_fall_ps": offset["fall_s"] * 1e12,
+            "tx_dqs_minus_dq_ps": skew * 1e12}
 
 
 # Strobe timing
@@ -350,6 +354,29 @@ def strobe_delay(time, pad_differential, strobe, clock, vdd, start_s, stop_s):
         raise TimingError(f"{len(delays)} timed strobe edges in the window, too few")
     delays = numpy.asarray(delays)
     return {"mean_s": float(delays.mean()), "spread_s": float(delays.max() - delays.min()), "edges": len(delays)}
+
+
+def transmit_skew(time, dq, dqs, start_s, stop_s, ui_s=UI_PS * 1e-12):
+    """Mean time from each DQ pad crossing to the nearest DQS_t crossing, at the middle of the DQ swing.
+
+    DQS toggles every UI, so each DQ crossing has exactly one DQS crossing within half a UI.
+    """
+    time, (dq, dqs) = check_trace(time, dq, dqs)
+    window = (time >= start_s) & (time <= stop_s)
+    if not window.any():
+        raise TimingError("the window holds no sample")
+    level = (dq[window].max() + dq[window].min()) / 2
+    data = eye_crossings(time, dq, level)
+    strobe = eye_crossings(time, dqs, level)
+    data = data[(data >= start_s) & (data <= stop_s)]
+    if len(data) < 4 or len(strobe) < 4:
+        raise TimingError(f"{len(data)} DQ and {len(strobe)} DQS crossings, too few to time")
+    nearest = strobe[numpy.clip(numpy.searchsorted(strobe, data), 1, len(strobe) - 1) - 1]
+    later = strobe[numpy.clip(numpy.searchsorted(strobe, data), 0, len(strobe) - 1)]
+    skews = numpy.where(numpy.abs(later - data) < numpy.abs(nearest - data), later - data, nearest - data)
+    if numpy.abs(skews).max() > ui_s / 2:
+        raise TimingError("a DQ crossing has no DQS crossing within half a UI")
+    return float(skews.mean())
 
 
 def sampling_offset(time, difference, clock, clock_b, vdd, start_s, stop_s, ui_s=UI_PS * 1e-12):

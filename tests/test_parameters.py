@@ -77,3 +77,13 @@ def test_header_loads_the_corner(tmp_path):
         parameters.header_text("ss", 1.8, 25, "medium", kit_root=tmp_path)
     with pytest.raises(ParameterError):
         parameters.header_text("tt", 1.8, 25, kit_root=tmp_path)
+
+
+def test_numpy_values_are_numbers(tmp_path):
+    import numpy
+
+    figures = full_set()
+    figures["vdd_v"] = numpy.float64(1.71)
+    figures["vref_v"] = numpy.linspace(1.0, 1.6, 64)
+    back = parameters.read(parameters.write(tmp_path / "p.txt", figures))
+    assert back["vdd_v"] == pytest.approx(1.71) and back["vref_v"][63] == pytest.approx(1.6)

@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 from newel.bits import prbs7
-from newel.lane import TimingError, sampling_offset, strobe_delay
+from newel.lane import TimingError, sampling_offset, strobe_delay, transmit_skew
 
 VDD = 1.8
 NS = 1e-9
@@ -126,3 +126,20 @@ def test_sampling_offset_without_data_fails():
     with pytest.raises(TimingError):
         sampling_offset(TIME, data_difference(), numpy.zeros_like(TIME), square(0.98 * NS, 400 * PS),
                         VDD, 5 * NS, 35 * NS)
+
+
+def test_transmit_skew_sign_and_size():
+    print("transmit skew: DQS_t 22 ps after DQ, then 15 ps before it")
+    data = data_difference() + 1.0
+    strobe_late = square(0.222 * NS, 500 * PS, low=0.8, high=1.2, period_s=1 * NS)
+    assert transmit_skew(TIME, data, strobe_late, 5 * NS, 35 * NS) == pytest.approx(22 * PS, abs=1 * PS)
+    strobe_early = square(0.185 * NS, 500 * PS, low=0.8, high=1.2, period_s=1 * NS)
+    assert transmit_skew(TIME, data, strobe_early, 5 * NS, 35 * NS) == pytest.approx(-15 * PS, abs=1 * PS)
+
+
+def test_transmit_skew_without_strobe_fails():
+    data = data_difference() + 1.0
+    with pytest.raises(TimingError):
+        transmit_skew(TIME, data, numpy.full_like(TIME, 1.0), 5 * NS, 35 * NS)
+    with pytest.raises(TimingError):
+        transmit_skew(TIME, data, square(0.45 * NS, 500 * PS, low=0.8, high=1.2, period_s=2 * NS), 5 * NS, 35 * NS)
