@@ -21,8 +21,14 @@ AGGRESSOR_SEED = 0x35
 # at tt and later at ss.
 LOAD_START_PS = 12000
 LOAD_HIGH_PS = 8000
-RESET_RELEASE_PS = 22000
-FIRST_WORD_PS = 24000
+RESET_RELEASE_PS = 24000
+FIRST_WORD_PS = 26000
+
+# One strobe word holds a low of three UI, like a read preamble, after the code is applied and
+# before the deserializer leaves reset. It marks one edge at the pads and at the slicer clock,
+# so the strobe delay is counted in whole periods although the delay line may hold more than one.
+MARKER_WORD = 3
+MARKER_BITS = [1, 0, 0, 0, 1, 0, 1, 0]
 WORDS = 24
 TAIL_WORDS = 3
 
@@ -110,7 +116,13 @@ def front_end(codes, ramp=False):
               "xpad_tx_dq_qb tx_dq_qb vddq_dq_tx 0 pad_esd"]
 
     # DQS transmitter sending 1010
-    lines += [f"rtie_dqs_d{bit} dqs_d{bit} {'vdd_dqs_tx' if bit % 2 == 0 else 0} 1" for bit in range(8)]
+    for bit in range(8):
+        normal = 1 - bit % 2
+        if MARKER_BITS[bit] == normal:
+            lines.append(f"rtie_dqs_d{bit} dqs_d{bit} {'vdd_dqs_tx' if normal else 0} 1")
+        else:
+            levels = [normal] * MARKER_WORD + [MARKER_BITS[bit], normal]
+            lines += source(f"dqs_d{bit}", levels, LAUNCH_PS, WORD_PS)
     strobe = " ".join(f"dqs_d{bit}" for bit in reversed(range(8)))
     lines += [f"xser_dqs {strobe} clk250 clk500 clk1g dqs_q dqs_qb vdd_dqs_tx 0 tx_serializer",
               f"xdrv_dqs_t dqs_q en {bus('cpu')} {bus('cpd')} tx_dqs_t vdd_dqs_tx vddq_dqs_tx 0 tx_driver",
@@ -216,8 +228,7 @@ quit
     return spice.read_table(result["_folder"] / "table.txt"), buses, final
 
 
-STROBE_PROBES = ["v(tx_dq)", "v(tx_dqs_t)", "v(rx_dqs_t)", "v(rx_dqs_c)", "v(strobe)", "v(clk0)", "v(clkb0)",
-                 "v(slicer_in)"]
+STROBE_PROBES = ["v(tx_dq)", "v(tx_dqs_t)", "v(rx_dqs_t)", "v(rx_dqs_c)", "v(clk0)", "v(clkb0)", "v(slicer_in)"]
 
 
 def run(codes, tx_latency_ps, name="lane"):
@@ -261,8 +272,8 @@ def analyse(table, sent_bits, tx_latency_ps):
     opening = eye(time, table["v(rx_dq)"], threshold, UI_PS * 1e-12, 0.0, start, stop)
 
     # Strobe against the pads and the DQ eye at the slicer input, with the code applied
-    td = strobe_delay(time, table["v(rx_dqs_t)"] - table["v(rx_dqs_c)"], table["v(strobe)"],
-                      table["v(clk0)"], vdd, start, stop)
+    td = strobe_delay(time, table["v(rx_dqs_t)"] - table["v(rx_dqs_c)"], table["v(clk0)"], vdd,
+                      (LAUNCH_PS + MARKER_WORD * WORD_PS) * 1e-12, start, stop)
     offset = sampling_offset(time, table["v(slicer_in)"] - table["v(vref)"], table["v(clk0)"],
                              table["v(clkb0)"], vdd, start, stop)
     skew = transmit_skew(time, table["v(tx_dq)"], table["v(tx_dqs_t)"], start, stop)
@@ -314,46 +325,51 @@ def rising_edges(time, volts, threshold):
     return time[index] + (threshold - volts[index]) * (time[index + 1] - time[index]) / (volts[index + 1] - volts[index])
 
 
-def clean_edges(edges, name):
-    """Rising edges that are evenly spaced, without a runt pulse that would break the count."""
+def marked_edge(edges, after_s, name):
+    """Index of the first rising edge after a gap of more than 1.5 periods, the gap starting after after_s."""
     if len(edges) < 4:
         raise TimingError(f"{name}: {len(edges)} rising edges, too few to time")
     spacing = numpy.diff(edges)
     period = numpy.median(spacing)
-    if spacing.min() < 0.5 * period:
-        raise TimingError(f"{name}: a rising edge {spacing.min() * 1e12:.0f} ps after the one before, "
+    found = numpy.nonzero((spacing > 1.5 * period) & (edges[:-1] >= after_s))[0]
+    if not len(found):
+        raise TimingError(f"{name}: no marked edge after {after_s * 1e9:.3f} ns")
+    return int(found[0]) + 1, period
+
+
+def steady(edges, period, name):
+    """Check that edges follow one a period, with no runt and no lost edge."""
+    spacing = numpy.diff(edges)
+    if len(spacing) and (spacing.min() < 0.5 * period or spacing.max() > 1.5 * period):
+        raise TimingError(f"{name}: edges {spacing.min() * 1e12:.0f} to {spacing.max() * 1e12:.0f} ps apart "
                           f"against a {period * 1e12:.0f} ps period")
-    return edges
 
 
-def strobe_delay(time, pad_differential, strobe, clock, vdd, start_s, stop_s):
-    """Receive-pad strobe crossing to the slicer clock edge that it makes, over a window.
+def strobe_delay(time, pad_differential, clock, vdd, marker_after_s, start_s, stop_s):
+    """Receive-pad strobe crossing to the slicer clock edge that it makes, averaged over a window.
 
-    Every rising crossing of the pad difference makes one rising edge of the receiver output
-    less than half a period later, and every receiver edge makes one clock edge through the
-    delay line and the tree. The delay line may hold more than a period, so receiver and
-    clock edges are paired by their count from the start of the trace, where both sit at the
-    same level.
+    The delay line may hold more than a period, so the strobe carries one marked edge, the
+    first after a long low. The marked edges at the pads and at the clock pair up, and so do
+    the edges that follow them one for one.
     """
-    time, (pad_differential, strobe, clock) = check_trace(time, pad_differential, strobe, clock)
+    time, (pad_differential, clock) = check_trace(time, pad_differential, clock)
     pads = rising_edges(time, pad_differential, 0.0)
-    strobes = clean_edges(rising_edges(time, strobe, vdd / 2), "receiver output")
-    clocks = clean_edges(rising_edges(time, clock, vdd / 2), "slicer clock")
-    period = numpy.median(numpy.diff(strobes))
-    if len(clocks) > len(strobes) or numpy.any(clocks <= strobes[:len(clocks)]):
-        raise TimingError("a slicer clock edge comes before the receiver edge that makes it")
+    clocks = rising_edges(time, clock, vdd / 2)
+    first_pad, period = marked_edge(pads, marker_after_s, "receive pads")
+    first_clock, _ = marked_edge(clocks, pads[first_pad - 1], "slicer clock")
+    if clocks[first_clock] <= pads[first_pad]:
+        raise TimingError("the marked clock edge comes before the marked pad edge")
 
-    delays = []
-    for pad in pads[(pads >= start_s) & (pads <= stop_s)]:
-        index = int(numpy.searchsorted(strobes, pad))
-        if index >= len(strobes) or strobes[index] - pad > period / 2:
-            raise TimingError(f"no receiver edge within half a period of the pad crossing at {pad * 1e9:.3f} ns")
-        if index < len(clocks):
-            delays.append(clocks[index] - pad)
-    if len(delays) < 4:
-        raise TimingError(f"{len(delays)} timed strobe edges in the window, too few")
-    delays = numpy.asarray(delays)
-    return {"mean_s": float(delays.mean()), "spread_s": float(delays.max() - delays.min()), "edges": len(delays)}
+    count = min(len(pads) - first_pad, len(clocks) - first_clock)
+    pads = pads[first_pad:first_pad + count]
+    clocks = clocks[first_clock:first_clock + count]
+    steady(pads, period, "receive pads")
+    steady(clocks, period, "slicer clock")
+    window = (pads >= start_s) & (pads <= stop_s)
+    if window.sum() < 4:
+        raise TimingError(f"{int(window.sum())} timed strobe edges in the window, too few")
+    delays = clocks[window] - pads[window]
+    return {"mean_s": float(delays.mean()), "spread_s": float(delays.max() - delays.min()), "edges": int(window.sum())}
 
 
 def transmit_skew(time, dq, dqs, start_s, stop_s, ui_s=UI_PS * 1e-12):

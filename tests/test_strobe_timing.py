@@ -12,13 +12,18 @@ PS = 1e-12
 TIME = numpy.arange(0.0, 40 * NS, 5 * PS)
 
 
-def square(first_rise_s, high_s, low=0.0, high=VDD, period_s=1 * NS, edge_s=40 * PS, extra=()):
-    """A clock of rising edges at first_rise_s + k periods, its crossings at the edge centres."""
+def square(first_rise_s, high_s, low=0.0, high=VDD, period_s=1 * NS, edge_s=40 * PS, extra=(), skip=None,
+           skip_also=None):
+    """A clock of rising edges at first_rise_s + k periods, its crossings at the edge centres.
+
+    The pulses that would rise at skip or skip_also are left out.
+    """
     points = [(0.0, low)]
     moment = first_rise_s
     while moment + period_s < TIME[-1]:
-        for centre, before, after in ((moment, low, high), (moment + high_s, high, low)):
-            points += [(centre - edge_s / 2, before), (centre + edge_s / 2, after)]
+        if not any(mark is not None and abs(moment - mark) < period_s / 4 for mark in (skip, skip_also)):
+            for centre, before, after in ((moment, low, high), (moment + high_s, high, low)):
+                points += [(centre - edge_s / 2, before), (centre + edge_s / 2, after)]
         moment += period_s
     for centre, width in extra:
         points += [(centre - edge_s / 2, low), (centre, high), (centre + width, high), (centre + width + edge_s / 2, low)]
@@ -27,50 +32,64 @@ def square(first_rise_s, high_s, low=0.0, high=VDD, period_s=1 * NS, edge_s=40 *
     return numpy.interp(TIME, times, values)
 
 
-def pads(first_rise_s=0.3 * NS):
-    return square(first_rise_s, 500 * PS, low=-0.5, high=0.5)
+def pads(first_rise_s=0.3 * NS, marker_s=20.3 * NS):
+    """Receive-pad difference with one rising edge left out at marker_s, as the strobe's marker does."""
+    return square(first_rise_s, 500 * PS, low=-0.5, high=0.5, skip=marker_s)
+
+
+def clock(delay_s, high_s=400 * PS, extra=(), start_s=0.3 * NS):
+    """The slicer clock that the pads make after delay_s, with its own marker."""
+    return square(start_s + delay_s, high_s, extra=extra, skip=20.3 * NS + delay_s)
 
 
 def test_known_delay_with_a_short_duty_clock():
-    print("strobe delay: 100 ps receiver and 1150 ps to clk0 give 1250 ps")
-    result = strobe_delay(TIME, pads(), square(0.4 * NS, 500 * PS), square(1.55 * NS, 400 * PS), VDD, 10 * NS, 30 * NS)
+    print("strobe delay: 1250 ps from the pads to clk0, with a 40% duty clock")
+    result = strobe_delay(TIME, pads(), clock(1.25 * NS), VDD, 12 * NS, 22 * NS, 35 * NS)
     assert result["mean_s"] == pytest.approx(1250 * PS, abs=1 * PS)
     assert result["spread_s"] < 1 * PS
-    assert result["edges"] >= 19
+    assert result["edges"] >= 12
 
 
 def test_delay_beyond_two_periods_is_counted_whole():
-    result = strobe_delay(TIME, pads(), square(0.4 * NS, 500 * PS), square(2.75 * NS, 400 * PS), VDD, 10 * NS, 30 * NS)
+    result = strobe_delay(TIME, pads(), clock(2.45 * NS), VDD, 12 * NS, 25 * NS, 35 * NS)
     assert result["mean_s"] == pytest.approx(2450 * PS, abs=1 * PS)
 
 
 def test_delay_below_a_period():
-    result = strobe_delay(TIME, pads(), square(0.4 * NS, 500 * PS), square(0.85 * NS, 400 * PS), VDD, 10 * NS, 30 * NS)
+    result = strobe_delay(TIME, pads(), clock(0.55 * NS), VDD, 12 * NS, 22 * NS, 35 * NS)
     assert result["mean_s"] == pytest.approx(550 * PS, abs=1 * PS)
 
 
-def test_runt_on_the_clock_fails():
-    clock = square(1.55 * NS, 400 * PS, extra=[(6.2 * NS, 60 * PS)])
-    with pytest.raises(TimingError):
-        strobe_delay(TIME, pads(), square(0.4 * NS, 500 * PS), clock, VDD, 10 * NS, 30 * NS)
+def test_lost_edges_before_the_marker_do_not_count():
+    print("strobe delay: a clock that starts with two edges lost still pairs from the marker")
+    late_start = clock(1.25 * NS, start_s=2.3 * NS)
+    assert strobe_delay(TIME, pads(), late_start, VDD, 12 * NS, 22 * NS, 35 * NS)["mean_s"] == pytest.approx(1250 * PS, abs=1 * PS)
 
 
-def test_clock_edge_before_its_strobe_fails():
-    # A clock that starts a period early cannot be paired with the receiver's edges
+def test_runt_or_lost_edge_after_the_marker_fails():
     with pytest.raises(TimingError):
-        strobe_delay(TIME, pads(), square(1.4 * NS, 500 * PS), square(0.55 * NS, 400 * PS), VDD, 10 * NS, 30 * NS)
+        strobe_delay(TIME, pads(), clock(1.25 * NS, extra=[(26.2 * NS, 60 * PS)]), VDD, 12 * NS, 22 * NS, 35 * NS)
+    lost = square(1.55 * NS, 400 * PS, skip=21.55 * NS, skip_also=27.55 * NS)
+    with pytest.raises(TimingError):
+        strobe_delay(TIME, pads(), lost, VDD, 12 * NS, 22 * NS, 35 * NS)
+
+
+def test_clock_without_its_marker_fails():
+    with pytest.raises(TimingError):
+        strobe_delay(TIME, pads(), square(1.55 * NS, 400 * PS), VDD, 12 * NS, 22 * NS, 35 * NS)
+    with pytest.raises(TimingError):
+        strobe_delay(TIME, pads(marker_s=50 * NS), clock(1.25 * NS), VDD, 12 * NS, 22 * NS, 35 * NS)
 
 
 def test_garbled_traces_fail():
-    clock = square(1.55 * NS, 400 * PS)
-    broken = clock.copy()
+    broken = clock(1.25 * NS)
     broken[100] = numpy.nan
     with pytest.raises(TimingError):
-        strobe_delay(TIME, pads(), square(0.4 * NS, 500 * PS), broken, VDD, 10 * NS, 30 * NS)
+        strobe_delay(TIME, pads(), broken, VDD, 12 * NS, 22 * NS, 35 * NS)
     with pytest.raises(TimingError):
-        strobe_delay(TIME, pads(), square(0.4 * NS, 500 * PS), clock[:-5], VDD, 10 * NS, 30 * NS)
+        strobe_delay(TIME, pads(), clock(1.25 * NS)[:-5], VDD, 12 * NS, 22 * NS, 35 * NS)
     with pytest.raises(TimingError):
-        strobe_delay(TIME, pads(), numpy.zeros_like(TIME), clock, VDD, 10 * NS, 30 * NS)
+        strobe_delay(TIME, numpy.zeros_like(TIME), clock(1.25 * NS), VDD, 12 * NS, 22 * NS, 35 * NS)
 
 
 def data_difference(boundary_phase_s=200 * PS, jitter_s=0.0):
