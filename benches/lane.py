@@ -14,7 +14,7 @@ def main():
         figures, codes, path = blocks.prepare(reduced=True)
         blocks.report(figures)
         blocks.say(f"lane with codes {codes}, {lane.WORDS} words of PRBS7")
-        result = lane.run(codes, figures["tx_latency_ps"])
+        result = lane.run(codes)
     except Exception as error:
         print(f"lane: failed: {error}", file=sys.stderr, flush=True)
         return 1

@@ -41,7 +41,8 @@ def group_channel(reduced):
 def group_transmitter(reduced):
     from . import measure_tx
     figures = measure_tx.driver_calibration()
-    figures.update(measure_tx.serializer_check(figures))
+    if not reduced:
+        figures.update(measure_tx.serializer_check(figures))
     figures.update(measure_tx.parameters_tx())
     return figures
 

@@ -231,7 +231,7 @@ quit
 STROBE_PROBES = ["v(tx_dq)", "v(tx_dqs_t)", "v(rx_dqs_t)", "v(rx_dqs_c)", "v(clk0)", "v(clkb0)", "v(slicer_in)"]
 
 
-def run(codes, tx_latency_ps, name="lane"):
+def run(codes, name="lane"):
     """Simulate the lane with PRBS7 and return its errors, eye, energy, strobe timing and read-back."""
     sent_bits = prbs7(WORDS * 8, seed=DATA_SEED)
     words = [[0] * 8] + words_of(sent_bits)
@@ -244,7 +244,7 @@ def run(codes, tx_latency_ps, name="lane"):
     probes = ["v(rx_dq)", "v(vref)", "v(word_clk)"] + [f"v(q{bit})" for bit in range(8)] + STROBE_PROBES
     probes += [f"i(v{supply})" for supply in SUPPLIES]
     table, buses, final = transient(name, "NEWEL lane, PRBS7 at 2 Gb/s", codes, lines, probes, stop_ps)
-    result = analyse(table, sent_bits, tx_latency_ps)
+    result = analyse(table, sent_bits)
 
     # Codes held by the circuit at the end of the run
     vdd = spice.corner()["vdd"]
@@ -255,7 +255,7 @@ def run(codes, tx_latency_ps, name="lane"):
     return result
 
 
-def analyse(table, sent_bits, tx_latency_ps):
+def analyse(table, sent_bits):
     time = table["time"]
     vdd = spice.corner()["vdd"]
 
@@ -278,8 +278,10 @@ def analyse(table, sent_bits, tx_latency_ps):
                              table["v(clkb0)"], vdd, start, stop)
     skew = transmit_skew(time, table["v(tx_dq)"], table["v(tx_dqs_t)"], start, stop)
 
-    # Energy over the 24 words, shifted by the transmit latency
-    begin = (FIRST_WORD_PS + tx_latency_ps) * 1e-12
+    # Energy over the 24 words as they leave the transmit pad, from the rising edge into the
+    # first word, whose first bit is a one after a word of zeros
+    pad = table["v(tx_dq)"]
+    begin = first_edge_after(time, pad, (pad[window].max() + pad[window].min()) / 2, FIRST_WORD_PS * 1e-12)
     end = begin + WORDS * WORD_PS * 1e-12
     supplies = [(time, vdd, -table[f"i(v{name})"], share) for name, share in SUPPLIES.items()]
     energy = energy_per_bit_pj(supplies, begin, end, WORDS * 8)
@@ -288,6 +290,7 @@ def analyse(table, sent_bits, tx_latency_ps):
             "latency_bits": result["latency_bits"], "words_received": len(received),
             "eye_height_mv": opening["height_v"] * 1e3, "eye_width_ui": opening["width_s"] / (UI_PS * 1e-12),
             "eye_threshold_v": threshold, "energy_pj_per_bit": energy,
+            "tx_latency_ps": (begin - FIRST_WORD_PS * 1e-12) * 1e12,
             "td_ps": td["mean_s"] * 1e12, "td_spread_ps": td["spread_s"] * 1e12,
             "sampling_offset_ps": offset["mean_s"] * 1e12,
             "sampling_offset_rise_ps": offset["rise_s"] * 1e12,
@@ -370,6 +373,14 @@ def strobe_delay(time, pad_differential, clock, vdd, marker_after_s, start_s, st
         raise TimingError(f"{int(window.sum())} timed strobe edges in the window, too few")
     delays = clocks[window] - pads[window]
     return {"mean_s": float(delays.mean()), "spread_s": float(delays.max() - delays.min()), "edges": int(window.sum())}
+
+
+def first_edge_after(time, volts, threshold, after_s):
+    edges = rising_edges(time, volts, threshold)
+    edges = edges[edges > after_s]
+    if not len(edges):
+        raise TimingError(f"no rising crossing of {threshold:.3f} V after {after_s * 1e9:.3f} ns")
+    return float(edges[0])
 
 
 def transmit_skew(time, dq, dqs, start_s, stop_s, ui_s=UI_PS * 1e-12):

@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 from newel.bits import prbs7
-from newel.lane import TimingError, sampling_offset, strobe_delay, transmit_skew
+from newel.lane import TimingError, first_edge_after, sampling_offset, strobe_delay, transmit_skew
 
 VDD = 1.8
 NS = 1e-9
@@ -162,3 +162,11 @@ def test_transmit_skew_without_strobe_fails():
         transmit_skew(TIME, data, numpy.full_like(TIME, 1.0), 5 * NS, 35 * NS)
     with pytest.raises(TimingError):
         transmit_skew(TIME, data, square(0.45 * NS, 500 * PS, low=0.8, high=1.2, period_s=2 * NS), 5 * NS, 35 * NS)
+
+
+def test_first_edge_after_a_time():
+    trace = square(0.3 * NS, 500 * PS)
+    assert first_edge_after(TIME, trace, VDD / 2, 10 * NS) == pytest.approx(10.3 * NS, abs=1 * PS)
+    assert first_edge_after(TIME, trace, VDD / 2, 10.31 * NS) == pytest.approx(11.3 * NS, abs=1 * PS)
+    with pytest.raises(TimingError):
+        first_edge_after(TIME, trace, 2 * VDD, 0.0)
