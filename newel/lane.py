@@ -30,10 +30,13 @@ FIRST_WORD_PS = 26000
 MARKER_WORD = 3
 MARKER_BITS = [1, 0, 0, 0, 1, 0, 1, 0]
 WORDS = 24
-TAIL_WORDS = 3
 
-# Largest time step; edges are resolved by the truncation-error control below it
-STEP_PS = 20
+# One word after the last lets at least 22 whole words through the deserializer, 176 bits
+TAIL_WORDS = 1
+
+# Largest time step; edges are resolved by the truncation-error control below it. A 50 ps cap
+# cost 4% less than 20 ps at tt and moved no figure by more than 0.1%.
+STEP_PS = 50
 
 # Supply ramp of the power-up start, and the supplies already on
 RAMP_PS = 500
