@@ -44,6 +44,10 @@ def group_transmitter(reduced):
     if not reduced:
         figures.update(measure_tx.serializer_check(figures))
     figures.update(measure_tx.parameters_tx())
+
+    # The lane loads the DQ serializer's complement output with a driver, as on the strobe
+    edges = measure_tx.driver_edges(figures["driver_code_pu"], figures["driver_code_pd"], complement_load="driver")
+    figures["tx_dqs_minus_dq_ps"] = edges["tx_dqs_minus_dq_ps"]
     return figures
 
 
