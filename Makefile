@@ -17,9 +17,11 @@ all: test
 setup:
 	bash .ci/setup
 
-# The C++ model, which the blocks and lane benches run
+# The C++ model and the byte bench, which the blocks and lane benches run
+# The byte bench is built here once, so the benches' corners never build it side by side.
 build:
 	$(MAKE) -C model
+	$(PYTHON) benches/logic.py --train tests/cases/model/tt.txt > /dev/null
 
 # Lane at one corner, through the sign-off tool's corner set-up
 lane:
