@@ -53,8 +53,9 @@ def group_transmitter(reduced):
 
 def group_receiver(reduced):
     from . import measure_rx
-    figures = measure_rx.odt_calibration()
+    figures = {}
     if not reduced:
+        figures.update(measure_rx.odt_calibration())
         figures.update({key: value for key, value in measure_rx.vref_dac().items() if not callable(value)})
         figures.update(measure_rx.input_switch())
     figures.update(measure_rx.parameters_rx())
@@ -63,8 +64,9 @@ def group_receiver(reduced):
 
 def group_slicer(reduced):
     from . import measure_slicer
-    figures = measure_slicer.slicer_trim()
+    figures = {}
     if not reduced:
+        figures.update(measure_slicer.slicer_trim())
         figures.update(measure_slicer.deserializer_check())
 
     # Slicer parameters at the lane's Vref, the middle of the POD levels of a 34 ohm driver into 48 ohm
@@ -159,6 +161,11 @@ def training_codes(parameters_path, bench=None):
 
 def own_codes(figures):
     """The bench's own searches on the transistor blocks, where no byte bench exists."""
+    from . import measure_rx, measure_slicer
+    if "odt_ohm" not in figures:
+        figures.update(measure_rx.odt_calibration())
+    if "slicer_trim_code" not in figures:
+        figures.update(measure_slicer.slicer_trim())
     vdd = figures["vdd_v"]
     low = vdd * figures["driver_pulldown_ohm"] / (figures["driver_pulldown_ohm"] + figures["odt_ohm"])
     middle = (low + vdd) / 2
