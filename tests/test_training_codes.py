@@ -70,3 +70,16 @@ def test_fallback_only_where_the_bench_is_absent(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "LOGIC_BENCH", fake_bench(tmp_path, {"code_dqs": 1}))
     with pytest.raises(SimulationError):
         blocks.codes_for({}, tmp_path / "p.txt")
+
+
+def test_own_codes_from_block_figures():
+    print("own codes: Vref nearest the middle of the POD levels, strobe on the earliest run")
+    figures = {"vdd_v": 1.8, "driver_pulldown_ohm": 34.0, "odt_ohm": 48.0, "driver_code_pu": 27,
+               "driver_code_pd": 20, "odt_code": 27, "slicer_trim_code": 33,
+               "vref_v": [1.08 + 0.0093 * code for code in range(64)],
+               "dqs_receiver_ps": 100.0, "dqs_tree_ps": 350.0, "tx_dqs_minus_dq_ps": 0.0,
+               "dqs_delay_rise_ps": [500.0 + 10.0 * code for code in range(128)]}
+    codes = blocks.own_codes(figures)
+    # Middle of 0.746 V and 1.8 V is 1.273 V, code 21; skew 950 ps wants 300 ps added, code 30
+    assert codes == {"driver_code_pu": 27, "driver_code_pd": 20, "odt_code": 27, "vref_code": 21,
+                     "trim_rise_code": 33, "trim_fall_code": 33, "dqs_code": 30}
