@@ -10,6 +10,6 @@ The plan gives the lane bench 60 CPU-minutes for its three corners, about 17 of 
 | tt, code 28, strobe marker, three tail words | 134 ns | 20 ps | 22.8 min |
 | ss, code 62, strobe marker, three tail words | 134 ns | 50 ps | 20.1 min |
 
-The code load and the strobe marker put 16 ns in front of the data, because the strobe must run before `load` rises and the deserializer must stay in reset until the marker has passed the slicer clock. The 50 ps step cap moved no figure by more than 0.1% and saved 4%. One tail word instead of three saves about 6% and still passes 22 whole words (176 bits) to the comparison. The delay line is the largest part of the deck (688 of about 2,700 transistors), and all sixteen taps switch on every strobe edge whatever the code, so the time step stays near 6 ps on average through the whole run.
+The code load and the strobe marker put 16 ns in front of the data, because the strobe must run before `load` rises and the deserializer must stay in reset until the marker has passed the slicer clock. The 50 ps step cap moved no figure by more than 0.1% and saved 4%. One tail word instead of three saves about 6% and still passes 22 whole words (176 bits) to the comparison. The delay line is the largest part of the deck (728 of about 2,070 transistors), and all sixteen taps switch on every strobe edge whatever the code, so the time step stays near 6 ps on average through the whole run.
 
 With those savings a transient still takes about 21 CPU-minutes a corner, so the lane bench needs about 80 CPU-minutes for three corners with its reduced block measurements, against 60. This stays open.
