@@ -209,7 +209,7 @@ def model_figures(parameters_path, codes, command=None):
     missing = [name for name in names if name not in figures]
     if missing:
         raise spice.SimulationError("the model printed no " + ", ".join(missing))
-    return {name: figures[name] for name in names}
+    return {name: value for name, value in figures.items() if name.startswith("model_")}
 
 
 def report(figures):

@@ -83,3 +83,20 @@ def test_own_codes_from_block_figures():
     # Middle of 0.746 V and 1.8 V is 1.273 V, code 21; skew 950 ps wants 300 ps added, code 30
     assert codes == {"driver_code_pu": 27, "driver_code_pd": 20, "odt_code": 27, "vref_code": 21,
                      "trim_rise_code": 33, "trim_fall_code": 33, "dqs_code": 30}
+
+
+def test_model_figures_need_every_listed_line(tmp_path):
+    command = tmp_path / "newel_model"
+    lines = {"model_eye_height_mv": 600, "model_eye_width_ui": 0.9, "model_td_ps": 1200,
+             "model_sampling_offset_ps": -10, "model_margin_ui": 0.7, "model_sampling_offset_fall_ps": -20}
+    printed = "".join(f"echo '{name} = {value}'\n" for name, value in lines.items())
+    command.write_text("#!/bin/sh\necho 'model: assumptions'\n" + printed)
+    command.chmod(0o755)
+    codes = {"driver_code_pu": 27, "driver_code_pd": 20, "odt_code": 27, "vref_code": 21, "dqs_code": 30}
+    figures = blocks.model_figures(tmp_path / "p.txt", codes, command)
+    assert figures["model_td_ps"] == 1200 and figures["model_sampling_offset_fall_ps"] == -20
+    command.write_text("#!/bin/sh\necho 'model_td_ps = 1200'\n")
+    with pytest.raises(SimulationError, match="model_eye_width_ui"):
+        blocks.model_figures(tmp_path / "p.txt", codes, command)
+    with pytest.raises(blocks.ModelMissing):
+        blocks.model_figures(tmp_path / "p.txt", codes, tmp_path / "absent")
