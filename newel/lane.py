@@ -31,8 +31,9 @@ MARKER_WORD = 3
 MARKER_BITS = [1, 0, 0, 0, 1, 0, 1, 0]
 WORDS = 24
 
-# One word after the last lets at least 22 whole words through the deserializer, 176 bits
-TAIL_WORDS = 1
+# Two words after the last cover the transmit latency (up to 6.3 ns at ss) for the energy window,
+# and let at least 22 whole words through the deserializer, 176 bits
+TAIL_WORDS = 2
 
 # Largest time step; edges are resolved by the truncation-error control below it. A 50 ps cap
 # cost 4% less than 20 ps at tt and moved no figure by more than 0.1%.
