@@ -31,12 +31,16 @@ def scan_walk():
 
 
 def bisection_walk():
-    """Bisection inside a tap, then the coarse code one tap at a time with the fine code kept."""
+    """Bisection inside a tap, the coarse code one tap at a time between taps, then down and up."""
     codes = []
+    previous = None
     for tap in (2, 9, 15):
         base = tap * 8
+        if previous is not None:
+            codes += list(range(previous + 8, base, 8))
         codes += [base, base + 4, base + 2, base + 3, base + 1, base + 5, base + 7, base + 6, base]
-    codes += [base + 3 - 8 * step for step in range(16)]
+        previous = base
+    codes += [previous + 3 - 8 * step for step in range(16)]
     codes += [3 + 8 * step for step in range(1, 16)]
     return codes
 

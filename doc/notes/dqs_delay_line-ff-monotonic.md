@@ -18,4 +18,8 @@ The ratio below is the tap step over the fine range of that tap (code 8k+8 less 
 
 Figures are from the full 128-code table on the schematic, both edges, each code read back from the register. The line is monotonic at every corner and the largest step at ss is 20.1 ps, so the rows pass on the schematic. The margin on the ratio falls short of 10%: 7.8% below and 8.6% above at ss, and 2.0% below at ff. The lowest ratios belong to tap 0, whose rising step is about 3 ps shorter than the others probably because the receiver output stage (1 and 2 um) drives the line input more weakly than a chain cell (1.2 and 2.4 um) drives its tap. Away from tap 0 the rising ratio is at least 1.05 at ff. Three spreads use up the window: the fine range is 6 to 9% larger on rising edges than on falling ones at every corner, falling tap steps vary by about 6% from tap to tap, and the ratio moves about 4% between ss and ff.
 
-A third attempt would drive the line input from a receiver output stage as strong as a chain cell, and find why the units slow a rising edge more than a falling one.
+## Attempt three
+
+The receiver output stage was widened from 1 and 2 um to 1.6 and 3.2 um, with the bench source of the line tables changed to match, to test whether a weak drive on the line input shortens the first tap. It does not: the first rising tap step went from 62.4 to 61.8 ps at ff and from 79.7 to 78.0 ps at tt, against a fine range of 61.7 and 78.1 ps, so code 7 to 8 stepped by -0.1 ps at tt. The receiver was left as it was. These figures come from the reduced description (16 taps and the fine codes of tap 0) on the schematic.
+
+The rows pass on the schematic with attempt two, and the ratio margin stays below 10%. The next things to try are a first tap whose multiplexer input is loaded like the others and a split of the unit between `bus` and `fine_a` that evens the fine range of the two edges.
