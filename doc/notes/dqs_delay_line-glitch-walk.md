@@ -9,7 +9,9 @@ The walk (`benches/dqs_glitch_walk.py`, outside CI) loads codes into the line wi
 | ss | bisection, first version | 205 | 203 | 477 ps | 396 ps |
 | ff | scan | 223 | 223 | 486 ps | 474 ps |
 | ff | bisection | 244 | 244 | 480 ps | 442 ps |
+| tt | scan | 223 | 223 | 494 ps | 456 ps |
+| tt | bisection | 243 | 243 | 491 ps | 417 ps |
 
-The walks ran on the final line, schematic. At ss the single-step walk was stopped after four of its six decks (codes 78 down to 0 were not walked) to leave time for the other corners, and at ff only the scan and the bisection were run. The ff walk passes, and every deck read back the code it loaded last.
+The walks ran on the final line, schematic. At ss the single-step walk was stopped after four of its six decks (codes 78 down to 0 were not walked) to leave time for the other corners, and at ff and tt only the scan and the bisection were run. The ff and tt walks pass, and every deck read back the code it loaded last. The bisection at ss was not run again after the fix.
 
 The first version of the bisection jumped 7 and 6 taps between the bisected taps, which the sequencer never does, and lost one edge at each jump. The coarse code must move one tap at a time, and the sequence now does so. The downward walk one tap at a time gave low pulses of 395.6 ps at ss: a one-tap step shortens one pulse by a tap, and the longest tap at ss is 108.6 ps, so 400 ps can only be met with taps under 100 ps at ss. The short pulse is still a whole pulse, and the deserializer counts it, but the walk criterion fails at ss.
