@@ -10,7 +10,7 @@ NAME ?= $(CORNER)
 PYTHON ?= python3
 CONFIG = signoff/newel.toml
 
-.PHONY: all setup build lane blocks test walk parameters model-sets plots signoff clean
+.PHONY: all setup build lane blocks test walk parameters model-sets training-check crossed plots signoff clean
 
 all: test
 
@@ -56,6 +56,18 @@ model-sets:
 	  $(MAKE) --no-print-directory parameters CORNER=$$process VDD=$$vdd TEMP=$$temp NAME=$$name \
 	    OUTPUT=tests/cases/model/$$name.txt || exit 1; \
 	done
+
+# One full training on the model with parameters made at one corner; fails when it ends in error
+CHECK = build/params/check_$(CORNER)
+training-check:
+	$(MAKE) --no-print-directory parameters NAME=check_$(CORNER)
+	$(PYTHON) benches/logic.py --train $(CHECK)/model_parameters.txt > $(CHECK)/training.txt
+	cat $(CHECK)/training.txt
+	grep -q '^trainings_in_error = 0$$' $(CHECK)/training.txt || { echo "training ended in error at $(CORNER)"; exit 1; }
+
+# Blocks bench at ss cold, ff hot at low supply and the passives crossed, logs under build/crossed
+crossed:
+	$(PYTHON) benches/crossed.py
 
 plots:
 	$(PYTHON) benches/plot_channel.py

@@ -43,6 +43,7 @@ def group_transmitter(reduced):
     figures = measure_tx.driver_calibration()
     if not reduced:
         figures.update(measure_tx.serializer_check(figures))
+        figures.update(measure_tx.zq_comparator())
     figures.update(measure_tx.parameters_tx())
 
     # The lane loads the DQ serializer's complement output with a driver, as on the strobe
@@ -86,6 +87,8 @@ def group_strobe(reduced):
         full = measure_dqs.delay_line_table(spice.jobs())
         figures.update(full)
         figures["dqs_reduced_error_ps"] = measure_dqs.reduced_error_ps(full, short)
+        figures["dqs_duty_stack_ps"] = measure_dqs.duty_stack_ps(full, figures)
+        figures["dqs_code_zero_path_ps"] = measure_dqs.code_zero_path_ps(full, figures)
     return figures
 
 
