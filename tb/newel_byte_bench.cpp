@@ -125,9 +125,14 @@ class Analog {
     const auto found = probability_cache_.find(key);
     if (found != probability_cache_.end()) return found->second;
     const double offset = conditions_.slicer_offset_mv[slicer] + model_->slicer_trim_mv(codes.trim[slicer]);
-    const double probability = model_->bit_error_probability(sampling_ps(pin, rising, codes.dqs),
-                                                             model_->vref_v(codes.vref), offset, codes.pullup,
-                                                             codes.pulldown, codes.odt);
+
+    // A driver code whose pad waveform the model cannot place (a leg with no finger on, say) gives random bits
+    double probability = 0.5;
+    try {
+      probability = model_->bit_error_probability(sampling_ps(pin, rising, codes.dqs), model_->vref_v(codes.vref),
+                                                  offset, codes.pullup, codes.pulldown, codes.odt);
+    } catch (const std::out_of_range&) {
+    }
     probability_cache_[key] = probability;
     return probability;
   }
