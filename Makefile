@@ -72,6 +72,7 @@ crossed:
 plots:
 	$(PYTHON) benches/plot_channel.py
 	$(PYTHON) benches/plot_eye.py
+	$(PYTHON) benches/plot_training.py
 
 signoff:
 	signoff run $(CONFIG)

@@ -113,7 +113,11 @@ def main(arguments=None):
                         help="print the codes and clocks of one full training and one wake-up on this set")
     parser.add_argument("--parameters", default=str(CASE_SET), help="the set that the cases run at")
     parser.add_argument("--sets", default=str(SETS), help="folder of the supply and temperature sets")
+    parser.add_argument("--scan", metavar="FILE",
+                        help="with --train, write the errors counted on each strobe code of the scans here")
     options = parser.parse_args(arguments)
+    if options.scan and not options.train:
+        parser.error("--scan needs --train")
 
     try:
         wanted = options.train or options.parameters
@@ -121,7 +125,8 @@ def main(arguments=None):
             raise BenchError(f"no parameter set {wanted}")
         bench = build()
         if options.train:
-            output = run([bench, options.train])
+            scan = ["--scan", Path(options.scan).resolve()] if options.scan else []
+            output = run([bench, *scan, options.train])
             for name, value in figures(output, TRAINING_FIGURES).items():
                 print(f"{name} = {value}")
             return 0

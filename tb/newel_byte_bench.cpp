@@ -31,6 +31,7 @@ constexpr double kTickPs = 250.0;
 constexpr int kHistoryBits = 1 << 13;
 constexpr int kBaseDelayBits = 48;     // serializer, channel and deserializer
 constexpr int kLatency = 8;            // the sequencer's read latency in word clocks
+constexpr int kDwell = 3;              // clocks on each scanned code, the first not counted
 
 // Register map
 constexpr int kControl = 0;
@@ -45,6 +46,8 @@ constexpr int kTimeout = 8;
 // Sequencer states as STATUS reports them
 constexpr int kStateIdle = 0;
 constexpr int kStateZqPullup = 2;
+constexpr int kStateDqsScan = 6;
+constexpr int kStateWakeScan = 11;
 constexpr int kStateFraming = 10;
 constexpr int kStateWake = 13;
 constexpr int kFullTrainingStates = 10;
@@ -328,6 +331,8 @@ class Bench {
 
   uint32_t timeout() { return read_register(kTimeout) & 0xfff; }
 
+  void trace_scans(std::FILE* file) { scan_file_ = file; }
+
   Training train(bool full) {
     Training result;
     write_register(kControl, full ? 1u : 2u);
@@ -335,10 +340,14 @@ class Bench {
     int clocks = 1;
     uint32_t status = 0;
     std::array<int, 16> state_clocks{};
+    std::vector<ScanSample> samples;
     for (;; ++clocks) {
       status = read_register(kStatus);
       const int state = (status >> 8) & 15;
       ++state_clocks[state];
+      if (scan_file_)
+        samples.push_back({state, static_cast<int>(top_->code_dqs), static_cast<bool>(top_->dqs_load),
+                           __builtin_popcount(top_->word_error)});
       framing_ = state == kStateFraming;
       if (clocks > 3 && state == kStateIdle) break;
       if (clocks > limit) throw std::runtime_error("training never returned to idle");
@@ -353,6 +362,7 @@ class Bench {
     result.timed_out = (status >> 3) & 1;
     result.failed_state = (status >> 4) & 15;
     result.codes = read_codes();
+    if (scan_file_) write_scan(full, samples);
     // Trace each training and the clocks of each state when asked
     if (std::getenv("NEWEL_BENCH_TRACE")) {
       const uint32_t edges = read_register(kDqsDelay);
@@ -437,6 +447,37 @@ class Bench {
   int right_edge() { return (read_register(kDqsDelay) >> 16) & 127; }
 
  private:
+  struct ScanSample {
+    int state;
+    int code;
+    bool load;
+    int flagged_pins;
+  };
+
+  // Errors of each scanned code: the pins whose checker flagged a word, over the clocks of its
+  // dwell that the sequencer counts. A flag reaches the port Latency - 2 clocks after the code
+  // and its load, because the sequencer's write and the code register each take a clock.
+  void write_scan(bool full, const std::vector<ScanSample>& samples) {
+    const int scan_state = full ? kStateDqsScan : kStateWakeScan;
+    const size_t delay = kLatency - 2;
+    for (size_t start = 0; start < samples.size(); ++start) {
+      if (!samples[start].load || samples[start].state != scan_state) continue;
+      int errors = 0;
+      for (size_t index = start + 1; index < start + kDwell; ++index) {
+        if (index + delay >= samples.size()) throw std::runtime_error("scan trace ends inside a dwell");
+        errors += samples[index + delay].flagged_pins;
+      }
+      std::fprintf(scan_file_, "%s %d %d\n", full ? "full" : "wake", samples[start].code, errors);
+    }
+
+    // Add the sequencer's own result
+    const uint32_t delay_register = read_register(kDqsDelay);
+    std::fprintf(scan_file_, "%s chosen %u left %u right %u\n", full ? "full" : "wake", delay_register & 127,
+                 (delay_register >> 8) & 127, (delay_register >> 16) & 127);
+    std::fflush(scan_file_);
+    if (std::ferror(scan_file_)) throw std::runtime_error("cannot write the scan trace");
+  }
+
   int word_phase_ticks() const {
     // The divider runs from the delayed strobe, so word_clk follows the delay line
     const double drift = analog_.model().strobe_delay_ps(strobe_code_, true) - analog_.model().strobe_delay_ps(0, true);
@@ -470,6 +511,7 @@ class Bench {
   bool zq_clock_seen_ = false;
   bool framing_ = false;
   int strobe_code_ = 0;
+  std::FILE* scan_file_ = nullptr;
 };
 
 // Whether a dwell of 16 samples a slicer is more likely than not to pass, from the model
@@ -852,6 +894,7 @@ int main(int argc, char** argv) {
   try {
     std::string parameters_path;
     std::string sets;
+    std::string scan_path;
     bool case_mode = false;
     for (int index = 1; index < argc; ++index) {
       const std::string argument = argv[index];
@@ -859,6 +902,8 @@ int main(int argc, char** argv) {
         case_mode = true;
       } else if (argument == "--sets" && index + 1 < argc) {
         sets = argv[++index];
+      } else if (argument == "--scan" && index + 1 < argc) {
+        scan_path = argv[++index];
       } else if (argument.rfind("--", 0) == 0 || !parameters_path.empty()) {
         throw std::runtime_error("unknown argument " + argument);
       } else {
@@ -866,7 +911,8 @@ int main(int argc, char** argv) {
       }
     }
     if (parameters_path.empty())
-      throw std::runtime_error("usage: newel_byte_bench [--cases] [--sets FOLDER] MODEL_PARAMETERS");
+      throw std::runtime_error("usage: newel_byte_bench [--cases] [--sets FOLDER] [--scan FILE] MODEL_PARAMETERS");
+    if (case_mode && !scan_path.empty()) throw std::runtime_error("--scan traces the training mode only");
     const newel::Parameters parameters = newel::read_parameters(parameters_path);
 
     Run run;
@@ -876,8 +922,19 @@ int main(int argc, char** argv) {
       conditions.skew_ps[0] = 0;
       conditions.slicer_offset_mv[0] = conditions.slicer_offset_mv[1] = 0;
       Bench bench(parameters, conditions, 11);
+
+      // Open the scan trace
+      std::unique_ptr<std::FILE, int (*)(std::FILE*)> scan(nullptr, std::fclose);
+      if (!scan_path.empty()) {
+        scan.reset(std::fopen(scan_path.c_str(), "w"));
+        if (!scan) throw std::runtime_error("cannot open " + scan_path);
+        std::fprintf(scan.get(), "parameters %s\n", parameters_path.c_str());
+        bench.trace_scans(scan.get());
+      }
+
       run.full = bench.train(true);
       run.wake = bench.train(false);
+      if (scan && std::fclose(scan.release()) != 0) throw std::runtime_error("cannot write " + scan_path);
       print_codes(run);
       return 0;
     }
