@@ -119,20 +119,25 @@ def front_end(codes, ramp=False):
               f"xdrv_dq_qb dq_qb off {bus('cpu')} {bus('cpd')} tx_dq_qb vdd_dq_tx vddq_dq_tx 0 tx_driver",
               "xpad_tx_dq_qb tx_dq_qb vddq_dq_tx 0 pad_esd"]
 
-    # DQS transmitter sending 1010
-    for bit in range(8):
-        normal = 1 - bit % 2
-        if MARKER_BITS[bit] == normal:
-            lines.append(f"rtie_dqs_d{bit} dqs_d{bit} {'vdd_dqs_tx' if normal else 0} 1")
-        else:
-            levels = [normal] * MARKER_WORD + [MARKER_BITS[bit], normal]
-            lines += source(f"dqs_d{bit}", levels, LAUNCH_PS, WORD_PS)
-    strobe = " ".join(f"dqs_d{bit}" for bit in reversed(range(8)))
-    lines += [f"xser_dqs {strobe} clk250 clk500 clk1g dqs_q dqs_qb vdd_dqs_tx 0 tx_serializer",
-              f"xdrv_dqs_t dqs_q en {bus('cpu')} {bus('cpd')} tx_dqs_t vdd_dqs_tx vddq_dqs_tx 0 tx_driver",
-              f"xdrv_dqs_c dqs_qb en {bus('cpu')} {bus('cpd')} tx_dqs_c vdd_dqs_tx vddq_dqs_tx 0 tx_driver",
-              "xpad_tx_dqs_t tx_dqs_t vddq_dqs_tx 0 pad_esd",
-              "xpad_tx_dqs_c tx_dqs_c vddq_dqs_tx 0 pad_esd"]
+    # DQS transmitter, true and complement from their own serializers
+    # DQS_c is the true output of a serializer sending 0101, so both pads leave through the same
+    # path. The serializer's complement output switches about 30 ps later after a rising edge
+    # than after a falling one, which would shorten the differential strobe's high time.
+    for pad, sign in (("t", 0), ("c", 1)):
+        for bit in range(8):
+            normal = (1 - bit % 2) ^ sign
+            marked = MARKER_BITS[bit] ^ sign
+            if marked == normal:
+                lines.append(f"rtie_dqs_{pad}_d{bit} dqs_{pad}_d{bit} {'vdd_dqs_tx' if normal else 0} 1")
+            else:
+                levels = [normal] * MARKER_WORD + [marked, normal]
+                lines += source(f"dqs_{pad}_d{bit}", levels, LAUNCH_PS, WORD_PS)
+        strobe = " ".join(f"dqs_{pad}_d{bit}" for bit in reversed(range(8)))
+        lines += [f"xser_dqs_{pad} {strobe} clk250 clk500 clk1g dqs_{pad}_q dqs_{pad}_qb vdd_dqs_tx 0 tx_serializer",
+                  f"xdrv_dqs_{pad} dqs_{pad}_q en {bus('cpu')} {bus('cpd')} tx_dqs_{pad} vdd_dqs_tx vddq_dqs_tx 0 tx_driver",
+                  f"xpad_tx_dqs_{pad} tx_dqs_{pad} vddq_dqs_tx 0 pad_esd",
+                  f"xdrv_dqs_{pad}_qb dqs_{pad}_qb off {bus('cpu')} {bus('cpd')} tx_dqs_{pad}_qb vdd_dqs_tx vddq_dqs_tx 0 tx_driver",
+                  f"xpad_tx_dqs_{pad}_qb tx_dqs_{pad}_qb vddq_dqs_tx 0 pad_esd"]
 
     # Aggressor: a 34 ohm POD source with its own seed, ODT at its far end
     aggressor = prbs7(WORDS * 8 + 64, seed=AGGRESSOR_SEED)
@@ -232,7 +237,8 @@ quit
     return spice.read_table(result["_folder"] / "table.txt"), buses, final
 
 
-STROBE_PROBES = ["v(tx_dq)", "v(tx_dqs_t)", "v(rx_dqs_t)", "v(rx_dqs_c)", "v(clk0)", "v(clkb0)", "v(slicer_in)"]
+STROBE_PROBES = ["v(tx_dq)", "v(tx_dqs_t)", "v(tx_dqs_c)", "v(rx_dqs_t)", "v(rx_dqs_c)", "v(strobe)",
+                 "v(strobe_delayed)", "v(clk0)", "v(clkb0)", "v(slicer_in)"]
 
 
 def run(codes, name="lane"):

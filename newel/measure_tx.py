@@ -707,32 +707,29 @@ CHANNEL_OHM = 40
 
 
 def edge_deck(code_pu, code_pd, complement_load="wire"):
-    """DQ and DQS sending 1010 from their last latch muxes through drivers into the channel.
+    """DQ sending 1010 and DQS_t and DQS_c sending 1010 and 0101, each from its own last latch mux.
 
     Each pad sees the channel's 40 ohm to VDDQ, which holds until the far-end reflection
-    returns after about 2 ns. The DQ complement output carries a wire or a driver, as the
-    lane has it.
+    returns after about 2 ns. As in the lane, the strobe's complement outputs drive disabled
+    drivers, and the DQ complement output carries a wire or a disabled driver.
     """
     lines = ["vvdd vdd 0 {vdd}", "vvddq vddq 0 {vdd}", "vhi hi 0 {vdd}", "vlo lo 0 0"]
     lines += clock_source("clk1g", "clk1g", 1e-9)
     lines += ["xsplit clk1g c1g c1gb vdd 0 tx_phase_split",
               "cwire_c1g c1g 0 12f", "cwire_c1gb c1gb 0 12f"]
-    for name in ("dq", "dqs"):
-        lines += [f"xmux_{name} hi lo c1g c1gb serial_{name} vdd 0 tx_latch_mux",
+    for name, first, second in (("dq", "hi", "lo"), ("dqs_t", "hi", "lo"), ("dqs_c", "lo", "hi")):
+        lines += [f"xmux_{name} {first} {second} c1g c1gb serial_{name} vdd 0 tx_latch_mux",
                   f"cwire_serial_{name} serial_{name} 0 4f",
-                  f"xsplitq_{name} serial_{name} q_{name} qb_{name} vdd 0 tx_phase_split"]
-    lines += [driver_body(code_pu, code_pd, "q_dq", "pad_dq", "driver_dq"),
-              driver_body(code_pu, code_pd, "q_dqs", "pad_dqs_t", "driver_dqs_t"),
-              driver_body(code_pu, code_pd, "qb_dqs", "pad_dqs_c", "driver_dqs_c")]
-    if complement_load == "driver":
-        lines += [driver_body(code_pu, code_pd, "qb_dq", "pad_dq_spare", "driver_dq_spare"),
-                  "xpad_spare pad_dq_spare vddq 0 pad_esd", f"rchannel_spare pad_dq_spare vddq {CHANNEL_OHM}"]
-    elif complement_load == "wire":
-        lines.append("cwire_dq_qb qb_dq 0 2f")
-    else:
-        raise TransmitError(f"unknown complement load {complement_load}")
-    for pad in ("pad_dq", "pad_dqs_t", "pad_dqs_c"):
-        lines += [f"xpad_{pad} {pad} vddq 0 pad_esd", f"rchannel_{pad} {pad} vddq {CHANNEL_OHM}"]
+                  f"xsplitq_{name} serial_{name} q_{name} qb_{name} vdd 0 tx_phase_split",
+                  driver_body(code_pu, code_pd, f"q_{name}", f"pad_{name}", f"driver_{name}"),
+                  f"xpad_{name} pad_{name} vddq 0 pad_esd", f"rchannel_{name} pad_{name} vddq {CHANNEL_OHM}"]
+        if name != "dq" or complement_load == "driver":
+            lines += [driver_body(code_pu, code_pd, f"qb_{name}", f"spare_{name}", f"driver_{name}_spare", "lo"),
+                      f"xpad_spare_{name} spare_{name} vddq 0 pad_esd"]
+        elif complement_load == "wire":
+            lines.append(f"cwire_qb_{name} qb_{name} 0 2f")
+        else:
+            raise TransmitError(f"unknown complement load {complement_load}")
     lines += [".tran 2p 6n",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
               "wrdata edges.txt v(pad_dq) v(pad_dqs_t) v(pad_dqs_c)",
@@ -790,6 +787,23 @@ def strobe_skew(time, dq, dqs_t, dqs_c, after_s):
     return float(numpy.mean(skews))
 
 
+def strobe_high_minus_low(time, dqs_t, dqs_c, after_s):
+    """Mean high time less mean low time of DQS_t - DQS_c, from whole periods after a time."""
+    times, directions = crossings(time, numpy.asarray(dqs_t) - numpy.asarray(dqs_c), 0.0)
+    keep = times > after_s
+    times, directions = times[keep], directions[keep]
+    if len(times) < 5:
+        raise TransmitError(f"{len(times)} strobe crossings, too few for its duty")
+    if numpy.any(directions[1:] == directions[:-1]):
+        raise TransmitError("the strobe crosses twice in one direction")
+    widths = numpy.diff(times)
+    if widths.max() > 1.5 * UI_S or widths.min() < 0.5 * UI_S:
+        raise TransmitError(f"strobe widths of {widths.min() * 1e12:.0f} to {widths.max() * 1e12:.0f} ps")
+    high = widths[directions[:-1] == 1]
+    low = widths[directions[:-1] == -1]
+    return float(high.mean() - low.mean())
+
+
 def driver_edges(code_pu, code_pd, complement_load="wire"):
     name = corner()["name"]
     report(f"driver edges and strobe skew at {name}, codes {code_pu}/{code_pd}")
@@ -798,8 +812,11 @@ def driver_edges(code_pu, code_pd, complement_load="wire"):
     time = table["time"]
     rise, fall = edges_20_80(time, table["v(pad_dq)"], 2e-9)
     skew = strobe_skew(time, table["v(pad_dq)"], table["v(pad_dqs_t)"], table["v(pad_dqs_c)"], 2e-9)
-    report(f"DQ pad edges {rise * 1e12:.1f}/{fall * 1e12:.1f} ps, DQS less DQ {skew * 1e12:+.1f} ps at {name}")
-    return {"driver_rise_ps": rise * 1e12, "driver_fall_ps": fall * 1e12, "tx_dqs_minus_dq_ps": skew * 1e12}
+    duty = strobe_high_minus_low(time, table["v(pad_dqs_t)"], table["v(pad_dqs_c)"], 2e-9)
+    report(f"DQ pad edges {rise * 1e12:.1f}/{fall * 1e12:.1f} ps, DQS less DQ {skew * 1e12:+.1f} ps, "
+           f"DQS high less low {duty * 1e12:+.1f} ps at {name}")
+    return {"driver_rise_ps": rise * 1e12, "driver_fall_ps": fall * 1e12, "tx_dqs_minus_dq_ps": skew * 1e12,
+            "tx_dqs_high_minus_low_ps": duty * 1e12}
 
 
 def zq_comparator():
