@@ -388,9 +388,13 @@ double Model::bit_error_probability(double t_ps, double vref_v, double offset_mv
   return sum / (kLastEyeBit - kFirstEyeBit + 1);
 }
 
+// The falling pad crossing comes a UI after the rising one, plus half of the strobe's high
+// time less its low time
 double Model::sampling_instant_ps(int code, bool rising) const {
-  const double strobe = parameters_.dqs_receiver_ps + strobe_delay_ps(code, rising) +
-                        (rising ? tree_ps_ : parameters_.dqs_tree_complement_ps);
+  const double pad_ps = rising ? 0.0 : 0.5 * parameters_.tx_dqs_high_minus_low_ps;
+  const double receiver_ps = rising ? parameters_.dqs_receiver_ps : parameters_.dqs_receiver_fall_ps;
+  const double tree_ps = rising ? tree_ps_ : parameters_.dqs_tree_complement_ps;
+  const double strobe = pad_ps + receiver_ps + strobe_delay_ps(code, rising) + tree_ps;
   return wrap(parameters_.tx_dqs_minus_dq_ps + strobe, kUnitIntervalPs);
 }
 

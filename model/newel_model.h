@@ -58,9 +58,11 @@ struct Parameters {
   std::vector<double> dqs_delay_rise_ps;   // 128
   std::vector<double> dqs_delay_fall_ps;   // 128
   double dqs_receiver_ps = 0;
+  double dqs_receiver_fall_ps = 0;
   double dqs_tree_ps = 0;
   double dqs_tree_complement_ps = 0;
   double tx_dqs_minus_dq_ps = 0;
+  double tx_dqs_high_minus_low_ps = 0;
   Channel channel;
 };
 

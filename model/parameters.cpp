@@ -107,9 +107,11 @@ Parameters read_parameters(const std::string& path, const std::string& channel_d
       {"dqs_delay_rise_ps", {128, &parameters.dqs_delay_rise_ps, nullptr, nullptr}},
       {"dqs_delay_fall_ps", {128, &parameters.dqs_delay_fall_ps, nullptr, nullptr}},
       {"dqs_receiver_ps", {1, nullptr, &parameters.dqs_receiver_ps, nullptr}},
+      {"dqs_receiver_fall_ps", {1, nullptr, &parameters.dqs_receiver_fall_ps, nullptr}},
       {"dqs_tree_ps", {1, nullptr, &parameters.dqs_tree_ps, nullptr}},
       {"dqs_tree_complement_ps", {1, nullptr, &parameters.dqs_tree_complement_ps, nullptr}},
       {"tx_dqs_minus_dq_ps", {1, nullptr, &parameters.tx_dqs_minus_dq_ps, nullptr}},
+      {"tx_dqs_high_minus_low_ps", {1, nullptr, &parameters.tx_dqs_high_minus_low_ps, nullptr}},
   };
 
   std::ifstream file(path);

@@ -33,8 +33,8 @@ READ_NS = 0.8
 CODES_PER_DECK = 32
 
 # Thevenin source of the POD driver against the ODT (34 ohm and 48 ohm)
-POD_LOW_FRACTION = 34.0 / (34.0 + 48.0)
-POD_SOURCE_OHM = 34.0 * 48.0 / (34.0 + 48.0)
+TRANSMIT_OHM = 34.0
+ODT_OHM = 48.0
 
 BENCH_CELLS = """
 .subckt bench_inverter a y vdd vss
@@ -360,32 +360,42 @@ def reduced_error_ps(full, reduced):
 # Receiver and tree
 
 def receiver_job():
+    """Receiver delay from the receive pads' crossing, with the strobe sent through the channel.
+
+    The channel's loss slows the edges and shrinks the swing that the receiver sees, which
+    adds about 15 ps at tt against a 60 ps ramp at the pads. Each transmitter is a 34 ohm
+    source, and each receive pad is terminated by 48 ohm to VDDQ.
+    """
     vdd = supply()
-    low = vdd * POD_LOW_FRACTION
     threshold = vdd / 2
     body = "\n".join([
         BENCH_CELLS,
+        f".include {spice.ROOT / 'benches' / 'channel.spice'}",
         f"vdd vdd 0 {vdd}",
-        "* strobe pads, POD driver against the ODT as its Thevenin source",
-        f"vtrue true_source 0 pulse({low} {vdd} 0 60p 60p 440p 1n)",
-        f"vcomp comp_source 0 pulse({vdd} {low} 0 60p 60p 440p 1n)",
-        f"rtrue true_source dqs_t {POD_SOURCE_OHM:.2f}",
-        f"rcomp comp_source dqs_c {POD_SOURCE_OHM:.2f}",
-        "cpad_t dqs_t 0 200f",
-        "cpad_c dqs_c 0 200f",
+        "* strobe pair and the idle DQ pair from the transmitter",
+        f"vtrue true_source 0 pulse(0 {vdd} 0 60p 60p 440p 1n)",
+        f"vcomp comp_source 0 pulse({vdd} 0 0 60p 60p 440p 1n)",
+        f"rtrue true_source tx_dqs_t {TRANSMIT_OHM:g}",
+        f"rcomp comp_source tx_dqs_c {TRANSMIT_OHM:g}",
+        f"rdq tx_dq vdd {TRANSMIT_OHM:g}",
+        f"raggressor tx_aggr vdd {TRANSMIT_OHM:g}",
+        "xchannel tx_dq tx_aggr tx_dqs_t tx_dqs_c dq aggr dqs_t dqs_c 0 channel",
+        "* pads and termination",
+        *[f"xpad_{pad} {pad} vdd 0 pad_esd" for pad in ("tx_dqs_t", "tx_dqs_c", "dqs_t", "dqs_c")],
+        *[f"rodt_{pad} {pad} vdd {ODT_OHM:g}" for pad in ("dq", "aggr", "dqs_t", "dqs_c")],
         "xreceiver dqs_t dqs_c out vdd 0 dqs_receiver",
         "xnext out vdd 0 bench_tap_input",
         "xmultiplexer_input out vdd 0 bench_tap_input",
-        ".tran 2p 6n",
+        ".tran 2p 9n",
         ".control",
         "run",
         "let differential = v(dqs_t) - v(dqs_c)",
-        f"meas tran receiver_rise trig differential val=0 rise=3 targ v(out) val={threshold} rise=3",
-        f"meas tran receiver_fall trig differential val=0 fall=3 targ v(out) val={threshold} fall=3",
+        f"meas tran receiver_rise trig differential val=0 rise=6 targ v(out) val={threshold} rise=6",
+        f"meas tran receiver_fall trig differential val=0 fall=6 targ v(out) val={threshold} fall=6",
         "quit",
         ".endc",
     ])
-    return ("dqs_receiver", "DQS receiver delay", body, ["receiver_rise", "receiver_fall"])
+    return ("dqs_receiver", "DQS receiver delay through the channel", body, ["receiver_rise", "receiver_fall"])
 
 
 def tree_job():

@@ -29,9 +29,11 @@ COUNTS = {
     "dqs_delay_rise_ps": 128,
     "dqs_delay_fall_ps": 128,
     "dqs_receiver_ps": 1,
+    "dqs_receiver_fall_ps": 1,
     "dqs_tree_ps": 1,
     "dqs_tree_complement_ps": 1,
     "tx_dqs_minus_dq_ps": 1,
+    "tx_dqs_high_minus_low_ps": 1,
 }
 
 FILE_NAME = "model_parameters.txt"

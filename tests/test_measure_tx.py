@@ -3,7 +3,8 @@
 import numpy
 import pytest
 
-from newel.measure_tx import (TransmitError, edges_20_80, pick_codes, strobe_skew, zq_offset_statistics)
+from newel.measure_tx import (TransmitError, edges_20_80, pick_codes, strobe_high_minus_low, strobe_skew,
+                              zq_offset_statistics)
 
 UI = 500e-12
 
@@ -90,3 +91,28 @@ def test_strobe_skew_ignores_a_dq_edge_at_the_end():
     complement = 2.6 - strobe
     keep = time < 3.55e-9
     assert strobe_skew(time[keep], dq[keep], strobe[keep], complement[keep], 0.6e-9) == pytest.approx(30e-12, abs=1e-12)
+
+
+def strobe_pair(high_s, periods=8, edge_s=60e-12, step=1e-12):
+    """A 1 GHz strobe pair whose difference is high for high_s from each rising crossing."""
+    time = numpy.arange(0, periods * 2 * UI, step)
+    since = numpy.mod(time, 2 * UI)
+    rising = numpy.clip((since - edge_s / 2) / edge_s, 0, 1)
+    falling = numpy.clip((since - high_s - edge_s / 2) / edge_s, 0, 1)
+    true = 0.8 + 1.0 * numpy.minimum(rising, 1 - falling)
+    return time, true, 2.6 - true
+
+
+def test_strobe_high_minus_low_both_signs():
+    print("tx: a strobe high for 520 ps reads +40 ps, high for 480 ps reads -40 ps")
+    for high, expected in ((520e-12, 40e-12), (480e-12, -40e-12)):
+        time, true, complement = strobe_pair(high)
+        assert strobe_high_minus_low(time, true, complement, 0.3e-9) == pytest.approx(expected, abs=1e-12)
+
+
+def test_strobe_high_minus_low_refuses_a_flat_or_short_strobe():
+    time, true, complement = strobe_pair(500e-12)
+    with pytest.raises(TransmitError):
+        strobe_high_minus_low(time, numpy.full_like(time, 1.3), numpy.full_like(time, 1.3), 0.3e-9)
+    with pytest.raises(TransmitError):
+        strobe_high_minus_low(time[:1500], true[:1500], complement[:1500], 0.3e-9)

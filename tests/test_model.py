@@ -134,12 +134,25 @@ def test_strobe_transfer_at_set_td(programs, tmp_path):
 def test_sampling_instants(programs):
     print("model test: where each slicer samples in its bit", flush=True)
 
-    # Code 5 of the test set: line 541.35 ps rising and 533.35 ps falling, tree 359 ps, complement 365 ps
+    # Code 5 of the test set: receiver 101 ps rising and 104 ps falling, line 541.35 and 533.35 ps,
+    # tree 359 ps, complement 365 ps, strobe high 16 ps longer than low
     figures = run(programs["probe"], "strobe", TEST_SET, channel.DECK, 5, 475e6)
     assert figures["td_ps"] == pytest.approx(101 + 541.35 + 359, abs=1e-6)
     assert figures["sampling_rise_ps"] == pytest.approx(5 + 101 + 541.35 + 359 - 1000, abs=1e-6)
-    assert figures["sampling_fall_ps"] == pytest.approx(5 + 101 + 533.35 + 365 - 1000, abs=1e-6)
+    assert figures["sampling_fall_ps"] == pytest.approx(5 + 8 + 104 + 533.35 + 365 - 1000, abs=1e-6)
     assert figures["rise_less_fall_ps"] == pytest.approx(8, abs=1e-6)
+
+
+def test_strobe_duty_moves_the_falling_slicer_only(programs, tmp_path):
+    print("model test: strobe high less low time, both signs", flush=True)
+    text = TEST_SET.read_text()
+    instants = {}
+    for duty in (-16, 16):
+        path = tmp_path / f"duty_{duty}.txt"
+        path.write_text(with_values(text, "tx_dqs_high_minus_low_ps", duty))
+        instants[duty] = run(programs["probe"], "strobe", path, channel.DECK, 5, 475e6)
+    assert instants[16]["sampling_rise_ps"] == pytest.approx(instants[-16]["sampling_rise_ps"], abs=1e-9)
+    assert instants[16]["sampling_fall_ps"] - instants[-16]["sampling_fall_ps"] == pytest.approx(16, abs=1e-6)
 
 
 def test_tree_delay_fault_is_caught(tmp_path):

@@ -44,14 +44,16 @@ def common(vdd):
     ]
 
 
-def strobe(receiver, line_code0, step, rise_less_fall, tree, complement, skew):
+def strobe(receiver, receiver_fall, line_code0, step, rise_less_fall, tree, complement, skew, high_minus_low):
     return [
         ("dqs_delay_rise_ps", values(line_code0 + step * code for code in range(128))),
         ("dqs_delay_fall_ps", values(line_code0 + step * code - rise_less_fall for code in range(128))),
         ("dqs_receiver_ps", f"{receiver}"),
+        ("dqs_receiver_fall_ps", f"{receiver_fall}"),
         ("dqs_tree_ps", f"{tree}"),
         ("dqs_tree_complement_ps", f"{complement}"),
         ("tx_dqs_minus_dq_ps", f"{skew}"),
+        ("tx_dqs_high_minus_low_ps", f"{high_minus_low}"),
     ]
 
 
@@ -64,7 +66,7 @@ write("model_parameters.txt", "Model test set near tt",
           ("driver_rise_ps", "45"),
           ("driver_fall_ps", "50"),
           ("pad_capacitance_ff", "200"),
-      ] + strobe(101, 488, 10.67, 8, 359, 365, 5))
+      ] + strobe(101, 104, 488, 10.67, 8, 359, 365, 5, 16))
 
 # 50 ohm at code 32 everywhere, no pad, unequal edges of 30 and 60 ps (50 and 100 ps ramps)
 write("model_matched.txt", "Matched 50 ohm ends for the lossless line",
@@ -75,4 +77,4 @@ write("model_matched.txt", "Matched 50 ohm ends for the lossless line",
           ("driver_rise_ps", "30"),
           ("driver_fall_ps", "60"),
           ("pad_capacitance_ff", "0"),
-      ] + strobe(100, 500, 10, 0, 450, 450, 0))
+      ] + strobe(100, 100, 500, 10, 0, 450, 450, 0, 0))

@@ -13,14 +13,14 @@ The model describes one DQ pin and its strobe as equations: the driver, the chan
 | Crosstalk | the lane's aggressor (PRBS7 with seed 0x35, 34 Ω, 60 ps edges) on the neighbouring line through the same coupled chain |
 | Vref | `vref_v` at the code |
 | Slicer | decision on the input, averaged over `slicer_aperture_ps`, against Vref plus its offset and trim, with Gaussian noise of `slicer_noise_mv` rms |
-| Strobe | Td = `dqs_receiver_ps` + `dqs_delay_rise_ps`[code] + `dqs_tree_ps`; the falling slicer uses `dqs_delay_fall_ps` and `dqs_tree_complement_ps` |
+| Strobe | Td = `dqs_receiver_ps` + `dqs_delay_rise_ps`[code] + `dqs_tree_ps`; the falling slicer uses `dqs_receiver_fall_ps`, `dqs_delay_fall_ps` and `dqs_tree_complement_ps`, and its pad crossing comes `tx_dqs_high_minus_low_ps`/2 after the middle of the strobe period |
 | Jitter transfer | \|1 − e^(−j2πf·Td)\| = 2\|sin(πf·Td)\| |
 
 The high level is VDDQ, because the pull-up and the termination both go to VDDQ. The low level is VDDQ (Rpd + Rdc)/(Rpd + Rdc + Rodt), where Rdc is the line's series resistance. Reflections are computed with one source resistance, the mean of the pull-up and the pull-down, and the steps are scaled so that both levels are exact. The edge times are measured at the transmit pad, and the model uses them as the ramps of the source behind the driver resistance. The pad capacitance behind 34 Ω has a time constant of about 3.4 ps, which delays a 30 ps edge but changes its 20 to 80% time by less than 1 ps.
 
 The response is sampled every 0.5 ps on a 65.5 ns window (2^17 points, 15.3 MHz bins up to 100 GHz), and the step responses are kept for 40 ns. The pattern is the lane's: a word of zeros, then 24 words of PRBS7 from seed 0x7F, with the aggressor's bits aligned to the sent bits. Eyes and error rates are taken over sent words 1 to 23.
 
-A bit starts, at the pad and at the slicer input, when the strobe edge sent with it would cross at the receive pads if both left the transmitter together. The strobe then samples at `tx_dqs_minus_dq_ps` + Td (rising slicer) after the start of its bit, folded into one UI. The model takes the slicer input to be the receive pad: the input switch and the slicer's input load are not modelled.
+A bit starts, at the pad and at the slicer input, when the strobe edge sent with it would cross at the receive pads if both left the transmitter together. The strobe then samples at `tx_dqs_minus_dq_ps` + Td (rising slicer) after the start of its bit, folded into one UI. The falling slicer samples at `tx_dqs_minus_dq_ps` + `tx_dqs_high_minus_low_ps`/2 + `dqs_receiver_fall_ps` + `dqs_delay_fall_ps`[code] + `dqs_tree_complement_ps`, folded the same way, because a strobe that is high for longer than it is low crosses late on its falling edge by half the difference. The model takes the slicer input to be the receive pad: the input switch and the slicer's input load are not modelled.
 
 ## Noise and jitter
 
