@@ -107,14 +107,16 @@ class Analog {
   }
 
   // Where a slicer samples, from the DQ bit start of the bit it belongs to (not wrapped). The
-  // whole bits are needed to know which bit it takes, and the rest must be the model's instant.
+  // whole bits come from the strobe path's delay, and the rest is the model's instant, which
+  // also holds the strobe's duty error and the receiver's falling delay.
   double sampling_ps(int pin, bool rising, int dqs_code) const {
     const double strobe = parameters_.dqs_receiver_ps + model_->strobe_delay_ps(dqs_code, rising) +
                           (rising ? parameters_.dqs_tree_ps : parameters_.dqs_tree_complement_ps);
-    const double unwrapped = parameters_.tx_dqs_minus_dq_ps + strobe;
-    const double wrapped = unwrapped - newel::kUnitIntervalPs * std::floor(unwrapped / newel::kUnitIntervalPs);
-    if (std::abs(wrapped - model_->sampling_instant_ps(dqs_code, rising)) > 0.01)
-      throw std::runtime_error("the model's sampling instant is not the strobe path's");
+    const double path = parameters_.tx_dqs_minus_dq_ps + strobe;
+    const double instant = model_->sampling_instant_ps(dqs_code, rising);
+    const double unwrapped = instant + newel::kUnitIntervalPs * std::round((path - instant) / newel::kUnitIntervalPs);
+    if (std::abs(unwrapped - path) > 0.25 * newel::kUnitIntervalPs)
+      throw std::runtime_error("the model's sampling instant is more than a quarter UI from the strobe path's");
     return unwrapped - conditions_.skew_ps[pin] - conditions_.common_skew_ps;
   }
 
