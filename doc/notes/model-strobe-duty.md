@@ -1,7 +1,32 @@
-# Model: falling slicer clock 52 ps early in the lane
+# Model: where the strobe samples
 
-At tt, with the driver, ODT, Vref and strobe codes 27, 20, 27, 21 and 73, the model puts the rising slicer clock 6.8 ps and the falling one 4.1 ps before the middle of the DQ eye. A schematic lane run at tt with the same codes (192 bits) measured 7.4 ps and 56.4 ps before it. The means, 5.5 and 31.9 ps, are 26 ps apart, against the 25 ps that the sampling-offset row allows. The model's eye width in that run was within 2.5% of the lane's (0.953 and 0.929 UI).
+The lane prints pin 0's slicer clock edges against the middle of the DQ eye at the slicer input, and the model predicts the same figure from the block parameters. The two must agree within 25 ps at every corner.
 
-The lane's waveforms show the cause. At the receive pads the strobe is high for 464 ps and low for 536 ps, so its falling crossing comes 36 ps early, while the DQ bit boundaries lie within 5 ps of the 500 ps grid. The strobe receiver also rises in 115.6 ps and falls in 107.8 ps in the lane, against the 101.4 ps of the receiver's block bench. From the pads to the slicer clocks the model's strobe path is within 21 ps of the lane's on the rising edge and 5 ps on the falling edge.
+## Strobe duty
 
-The parameter file has no figure for either effect, so the model places the falling strobe edge exactly one UI after the rising one. The fix is two more parameters, measured by the transmitter and receiver benches: the strobe's high time less its low time at the transmit pad, and the receiver's delay from a falling pad crossing. Until they exist, the falling slicer's offset in the model misses the transmitter's duty error.
+In the first runs the falling slicer clock came about 50 ps earlier than the rising one in the lane, while the model placed both edges alike. The strobe at the receive pads was high for 465 ps and low for 535 ps at tt, because DQS_c left the serializer's complement output (see the transmitter note on the strobe's duty). DQS_c now has a serializer of its own. The model takes the remaining duty error from the transmit edge bench (`tx_dqs_high_minus_low_ps`) and the receiver's delay from a falling pad crossing (`dqs_receiver_fall_ps`), and the receiver bench now drives the receiver through the channel, so its edges and swing are those of the lane.
+
+| Schematic lane, 192 bits, sampling offset (ps) | tt | ss |
+|---|---|---|
+| before, rising and falling clock | −29.7 and −86.0 (code 39) | not run |
+| after, rising and falling clock | −46.1 and −42.0 (code 42) | −54.0 and −40.3 (code 14) |
+| after, mean | −44.1 | −47.2 |
+| model, mean | −0.3 | −7.6 |
+| model less lane | 43.8 | 39.6 |
+
+The duty error is gone from the lane, but the row is still missed by about 15 to 20 ps.
+
+## What the model still misses
+
+These figures come from the same tt and ss lane runs (schematic, every strobe node probed), with the DQ and strobe crossings averaged over 23 words.
+
+| Effect | tt | ss | Model |
+|---|---|---|---|
+| DQS crossing at the receive pads less the DQ bit start (ps) | −25 | −30 | 0, because it takes DQ and DQS to cross equal channels |
+| DQ delay of the input switch, pad to slicer input (ps) | 16.7 | 19.9 | 0, because it takes the slicer input to be the pad |
+| receiver, rising, lane less block bench (ps) | 11.7 | 17.6 | `dqs_receiver_ps` |
+| delay line and tree, rising, lane less block bench (ps) | 0.3 | 6.4 | `dqs_delay_rise_ps`, `dqs_tree_ps` |
+
+The strobe leaves the transmit pads within 2 ps of DQ but crosses the receive pads 25 to 30 ps ahead of it. The differential crossing of the coupled DQS pair travels in the odd mode and sees the termination and pad capacitance differently from the single-ended DQ line, so the two channels are not equal for timing. The model's channel already holds both modes, so it can give this skew itself. The input switch delays the DQ at the slicer input by about 140 Ω times the slicers' input capacitance, which the model leaves out. At tt these two put the lane's strobe about 42 ps earlier in the DQ bit than the model predicts, and the slower receiver below puts it 12 ps later. The remaining 14 ps lie between the model's DQ eye centre and the lane's, which were not compared.
+
+The receiver is slower in the lane than in its bench, by 12 ps at tt and 18 ps at ss, although the bench now drives it through the channel. The bench's receive pads have 48 Ω resistors where the lane has the ODT legs, and the receiver drives two tap inputs instead of the delay line, so the remaining difference is likely the load.
