@@ -152,7 +152,9 @@ def test_strobe_duty_moves_the_falling_slicer_only(programs, tmp_path):
         path.write_text(with_values(text, "tx_dqs_high_minus_low_ps", duty))
         instants[duty] = run(programs["probe"], "strobe", path, channel.DECK, 5, 475e6)
     assert instants[16]["sampling_rise_ps"] == pytest.approx(instants[-16]["sampling_rise_ps"], abs=1e-9)
-    assert instants[16]["sampling_fall_ps"] - instants[-16]["sampling_fall_ps"] == pytest.approx(16, abs=1e-6)
+    # Instants are folded into one UI, so compare the shift folded the same way
+    shift = instants[16]["sampling_fall_ps"] - instants[-16]["sampling_fall_ps"]
+    assert math.remainder(shift, 500) == pytest.approx(16, abs=1e-6)
 
 
 def test_tree_delay_fault_is_caught(tmp_path):

@@ -6,27 +6,28 @@ The lane prints pin 0's slicer clock edges against the middle of the DQ eye at t
 
 In the first runs the falling slicer clock came about 50 ps earlier than the rising one in the lane, while the model placed both edges alike. The strobe at the receive pads was high for 465 ps and low for 535 ps at tt, because DQS_c left the serializer's complement output (see the transmitter note on the strobe's duty). DQS_c now has a serializer of its own. The model takes the remaining duty error from the transmit edge bench (`tx_dqs_high_minus_low_ps`) and the receiver's delay from a falling pad crossing (`dqs_receiver_fall_ps`), and the receiver bench now drives the receiver through the channel, so its edges and swing are those of the lane.
 
-| Schematic lane, 192 bits, sampling offset (ps) | tt | ss |
-|---|---|---|
-| before, rising and falling clock | −29.7 and −86.0 (code 39) | not run |
-| after, rising and falling clock | −46.1 and −42.0 (code 42) | −54.0 and −40.3 (code 14) |
-| after, mean | −44.1 | −47.2 |
-| model, mean | −0.3 | −7.6 |
-| model less lane | 43.8 | 39.6 |
+| Schematic lane, 184 bits compared, sampling offset (ps) | tt | ss | ff |
+|---|---|---|---|
+| before, rising and falling clock (tt only, code 39) | −29.7 and −86.0 | not run | not run |
+| after, rising and falling clock | −46.1 and −42.0 (code 42) | −54.0 and −40.3 (code 14) | −29.5 and −46.4 (code 74) |
+| after, mean | −44.1 | −47.2 | −38.0 |
+| model, mean | −0.3 | −7.6 | 0.3 |
+| model less lane | 43.8 | 39.6 | 38.3 |
+| Td, lane and model | 1245.8 and 1233.8 | 1245.6 and 1221.5 | 1256.3 and 1244.1 |
 
-The duty error is gone from the lane, but the row is still missed by about 15 to 20 ps.
+The duty error is gone from the lane, and every run counted 0 bit errors, but the row is still missed by 13 to 19 ps.
 
 ## What the model still misses
 
-These figures come from the same tt and ss lane runs (schematic, every strobe node probed), with the DQ and strobe crossings averaged over 23 words.
+These figures come from the same lane runs (schematic, every strobe node probed), with the DQ and strobe crossings averaged over 23 words.
 
-| Effect | tt | ss | Model |
-|---|---|---|---|
-| DQS crossing at the receive pads less the DQ bit start (ps) | −25 | −30 | 0, because it takes DQ and DQS to cross equal channels |
-| DQ delay of the input switch, pad to slicer input (ps) | 16.7 | 19.9 | 0, because it takes the slicer input to be the pad |
-| receiver, rising, lane less block bench (ps) | 11.7 | 17.6 | `dqs_receiver_ps` |
-| delay line and tree, rising, lane less block bench (ps) | 0.3 | 6.4 | `dqs_delay_rise_ps`, `dqs_tree_ps` |
+| Effect | tt | ss | ff | Model |
+|---|---|---|---|---|
+| DQS crossing at the receive pads less the DQ bit start (ps) | −25 | −30 | −23 | 0, because it takes DQ and DQS to cross equal channels |
+| DQ delay of the input switch, pad to slicer input (ps) | 16.7 | 19.9 | 12.9 | 0, because it takes the slicer input to be the pad |
+| receiver, rising, lane less block bench (ps) | 11.7 | 17.6 | 12.5 | `dqs_receiver_ps` |
+| delay line and tree, rising, lane less block bench (ps) | 0.3 | 6.5 | −0.4 | `dqs_delay_rise_ps`, `dqs_tree_ps` |
 
-The strobe leaves the transmit pads within 2 ps of DQ but crosses the receive pads 25 to 30 ps ahead of it. The differential crossing of the coupled DQS pair travels in the odd mode and sees the termination and pad capacitance differently from the single-ended DQ line, so the two channels are not equal for timing. The model's channel already holds both modes, so it can give this skew itself. The input switch delays the DQ at the slicer input by about 140 Ω times the slicers' input capacitance, which the model leaves out. At tt these two put the lane's strobe about 42 ps earlier in the DQ bit than the model predicts, and the slower receiver below puts it 12 ps later. The remaining 14 ps lie between the model's DQ eye centre and the lane's, which were not compared.
+The strobe leaves the transmit pads within 3 ps of DQ but crosses the receive pads 23 to 30 ps ahead of it. The likely reason is that the differential crossing of the coupled DQS pair travels in the odd mode and sees the termination and pad capacitance differently from the single-ended DQ line, so the two channels are not equal for timing. The model's channel already holds both modes, so this skew can be taken from it rather than from a new bench. The input switch delays the DQ at the slicer input by about 140 Ω times the slicers' input capacitance, which the model leaves out. At tt these two put the lane's strobe about 42 ps earlier in the DQ bit than the model predicts, and the slower receiver below puts it 12 ps later. The remaining 14 ps lie between the model's DQ eye centre and the lane's, which were not compared.
 
-The receiver is slower in the lane than in its bench, by 12 ps at tt and 18 ps at ss, although the bench now drives it through the channel. The bench's receive pads have 48 Ω resistors where the lane has the ODT legs, and the receiver drives two tap inputs instead of the delay line, so the remaining difference is likely the load.
+The receiver is slower in the lane than in its bench, by 12 to 18 ps, although the bench now drives it through the channel. The bench's receive pads have 48 Ω resistors where the lane has the ODT legs, and the receiver drives two tap inputs instead of the delay line, so the remaining difference is likely the load.

@@ -11,4 +11,4 @@ DQS_c is now the true output of a second serializer that sends 0101, and the com
 | one serializer, high less low at the pads (ps) | −59 | −80 | −48 |
 | two serializers, high less low at the pads (ps) | +17 | +34 | +10 |
 
-The serial node itself now differs between the two serializers: a one sent in the even slot of the last latch mux lasts longer than one sent in the odd slot (497 against 481 ps at tt, 503 against 472 ps at ss). DQS_t sends its ones in the even slot and DQS_c in the odd slot. The 1 GHz clock passes through the same kind of splitter, so its high time is the likely cause, but the clock's duty was not probed. The model takes the remainder from `tx_dqs_high_minus_low_ps`. Balancing the splitter's rising and falling delays would probably remove both parts at the source, but it also moves the DQ pad's duty and the serializer's internal timing, so it needs its own lane runs at every corner.
+The serial node itself now differs between the two serializers: a one sent in the even slot of the last latch mux lasts longer than one sent in the odd slot (497 against 481 ps at tt, 503 against 472 ps at ss). DQS_t sends its ones in the even slot and DQS_c in the odd slot. The 1 GHz clock passes through the same kind of splitter, so its high time is the likely cause, but the clock's duty was not probed. In the lane runs with two serializers (schematic, codes found by the byte bench on the model) the strobe was high for 509, 519 and 505 ps at the transmit pads and 510, 520 and 505 ps at the receive pads, at tt, ss and ff. The model takes the remainder from `tx_dqs_high_minus_low_ps`. Balancing the splitter's rising and falling delays would probably remove both parts at the source, but it also moves the DQ pad's duty and the serializer's internal timing, so it needs its own lane runs at every corner.
