@@ -21,13 +21,14 @@ The duty error is gone from the lane, and every run counted 0 bit errors, but th
 
 These figures come from the same lane runs (schematic, every strobe node probed), with the DQ and strobe crossings averaged over 23 words.
 
-| Effect | tt | ss | ff | Model |
-|---|---|---|---|---|
-| DQS crossing at the receive pads less the DQ bit start (ps) | −25 | −30 | −23 | 0, because it takes DQ and DQS to cross equal channels |
-| DQ delay of the input switch, pad to slicer input (ps) | 16.7 | 19.9 | 12.9 | 0, because it takes the slicer input to be the pad |
-| receiver, rising, lane less block bench (ps) | 11.7 | 17.6 | 12.5 | `dqs_receiver_ps` |
-| delay line and tree, rising, lane less block bench (ps) | 0.3 | 6.5 | −0.4 | `dqs_delay_rise_ps`, `dqs_tree_ps` |
+| Effect | tt | ss | ff |
+|---|---|---|---|
+| DQ eye centre at the receive pad after the DQS crossing, lane (ps) | 275 | 280 | 273 |
+| the same, model (ps) | 234 | 234 | 234 |
+| DQ delay of the input switch, pad to slicer input, lane (ps) | 16.7 | 19.9 | 12.9 |
+| receiver, rising, lane less block bench (ps) | 11.7 | 17.6 | 12.5 |
+| delay line and tree, rising, lane less block bench (ps) | 0.3 | 6.5 | −0.4 |
 
-The strobe leaves the transmit pads within 3 ps of DQ but crosses the receive pads 23 to 30 ps ahead of it. The likely reason is that the differential crossing of the coupled DQS pair travels in the odd mode and sees the termination and pad capacitance differently from the single-ended DQ line, so the two channels are not equal for timing. The model's channel already holds both modes, so this skew can be taken from it rather than from a new bench. The input switch delays the DQ at the slicer input by about 140 Ω times the slicers' input capacitance, which the model leaves out. At tt these two put the lane's strobe about 42 ps earlier in the DQ bit than the model predicts, and the slower receiver below puts it 12 ps later. The remaining 14 ps lie between the model's DQ eye centre and the lane's, which were not compared.
+The largest part is the channel. The strobe leaves the transmit pads within 3 ps of DQ, and the lane's DQS pair crosses the receive pads 23 to 30 ps before the DQ bit starts there, while the model, which times the bit from its own strobe step response through the coupled pair, puts the DQ eye centre 16 ps before the middle of the bit. The SPICE ladder and the model split the coupling the same way, and the model takes the strobe's differential response, so the 41 to 46 ps lie elsewhere in how the model times the strobe's arrival against the DQ edges. The cause was not found. One candidate is the strobe step's single ramp, the mean of the driver's rise and fall ramps, where the lane's pads have edges of their own. The input switch delays the DQ at the slicer input by about 140 Ω times the slicers' input capacitance, which the model leaves out because it takes the slicer input to be the pad. Both put the lane's strobe earlier in the DQ bit than the model predicts, and the slower receiver below puts it 12 to 18 ps later, which leaves the 38 to 44 ps of the table above.
 
 The receiver is slower in the lane than in its bench, by 12 to 18 ps, although the bench now drives it through the channel. The bench's receive pads have 48 Ω resistors where the lane has the ODT legs, and the receiver drives two tap inputs instead of the delay line, so the remaining difference is likely the load.
