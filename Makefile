@@ -58,12 +58,13 @@ model-sets:
 	done
 
 # One full training on the model with parameters made at one corner; fails when it ends in error
+# The check's own line is not echoed, so its message appears only when the training failed.
 CHECK = build/params/check_$(CORNER)
 training-check:
 	$(MAKE) --no-print-directory parameters NAME=check_$(CORNER)
 	$(PYTHON) benches/logic.py --train $(CHECK)/model_parameters.txt > $(CHECK)/training.txt
 	cat $(CHECK)/training.txt
-	grep -q '^trainings_in_error = 0$$' $(CHECK)/training.txt || { echo "training ended in error at $(CORNER)"; exit 1; }
+	@grep -q '^trainings_in_error = 0$$' $(CHECK)/training.txt || { echo "training ended in error at $(CORNER)"; exit 1; }
 
 # Blocks bench at ss cold, ff hot at low supply and the passives crossed, logs under build/crossed
 crossed:
