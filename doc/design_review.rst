@@ -2,12 +2,16 @@ Design review findings
 ======================
 
 The plan of the lane was reviewed before any circuit was designed, by reading and computing
-only. Each finding below gives the case that fails, its severity, the change made to the plan
-and the test or run that covers it. A later reading of the plan added the cases R1 to R3.
-No limit of the specification was eased to close a finding.
+only. A later reading of the plan added the cases R1 to R3, and a review of the first
+transistor lane added L1 to L12 and, for the work that followed it, W1 to W5. Each finding
+below gives the case that fails, its severity, the change made and the test or run that
+covers it. No limit of the specification was eased to close a finding.
 
-Status words: *covered* means the named run exists and its result is given; *open* means the
-part that covers it is not built yet, and the item stands in ``signoff/pending``.
+Status words: *covered* means the named run exists and its result is given; *partly covered*
+and *open* name what is missing, and the item stands in ``signoff/pending``.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -20,146 +24,226 @@ part that covers it is not built yet, and the item stands in ``signoff/pending``
      - Test or run
      - Status
    * - DR1
-     - With 600 ps of delay range at ff, a 280 ps passing window that starts 320 to 500 ps
-       after code 0 has no failing codes on one side, so centring fails or centres a cut-off run.
+     - With 600 ps of delay range at ff, a 280 ps passing window that starts 320 to 500 ps after code 0 has no failing codes on one side, so centring fails or centres a cut-off run.
      - serious
-     - The line is designed for at least 1000 ps at ff. Centring takes the whole passing run
-       nearest mid-range.
-     - ``blocks`` prints the ff range against the 1000 ps design target. The byte-bench sweep of
-       the intrinsic strobe delay comes with the logic.
-     - covered: 1072 ps at ff, 1755 ps at ss (``blocks``, schematic)
+     - The line is designed for at least 1000 ps at ff. Centring takes the earliest whole passing run, with failing codes on both sides.
+     - ``blocks`` prints the ff range against 1000 ps. The byte bench sweeps the intrinsic strobe delay over 8 phases of one UI (R1 case).
+     - covered: range 1034 ps at ff and 1665 ps at ss (``blocks`` in the clean-clone CI run of d9a44a1, schematic); R1 case passes (``logic`` bench in that run, model)
    * - DR2
-     - A wake-up that searches outward from the stored code runs past 256 word clocks at ff, and
-       a supply move of 1.89 V to 1.71 V shifts the strobe path by about 190 ps, so the stored
-       code can sit a whole UI from the only centre.
+     - A wake-up that searches outward from the stored code runs past 256 word clocks at ff, and a supply move of 1.89 V to 1.71 V shifts the strobe path by about 190 ps, so the stored code can sit a whole UI from the only centre.
      - serious
-     - Wake-up scans the coarse taps, binary-searches both edges of the run nearest mid-range,
-       re-phases the divider and the FIFO, and redoes framing (about 150 clocks).
-     - Byte-bench wake-up cases after supply moves. Not built.
-     - open
+     - Wake-up samples fine codes 0 and 4 of every tap, bisects both edges of the earliest whole run, moves the coarse code one tap at a time, re-phases the divider and the FIFO, and redoes framing.
+     - Byte-bench wake-up cases after the supply moves at tt (both ways), ss and ff, each on parameter sets made at those supplies (``make model-sets``).
+     - covered: the four DR2 cases pass (``logic`` bench in that run, model on schematic block sets)
    * - DR3
-     - The read latency (about 6 word clocks) is longer than the dwell on a code, so counts are
-       credited to the wrong code and a trim SAR decides on the previous step.
+     - The read latency (about 6 word clocks) is longer than the dwell on a code, so counts are credited to the wrong code and a trim SAR decides on the previous step.
      - serious
-     - Latency L is a sequencer parameter. Counts are credited to the code applied L clocks
-       earlier, and L clocks are dropped after reversals and trim steps.
-     - Byte-bench centring with the model's eye moved by -8, 0 and +8 codes. Not built.
-     - open
+     - Latency L is a sequencer parameter, measured by the byte bench (8 word clocks). Counts are credited to the code applied L clocks earlier, and L clocks are dropped after reversals and trim steps.
+     - Byte-bench centring with the model's eye moved by -8, 0 and +8 codes, the read-latency case, and a trim case whose right code needs its top bit flipped. The planted fault ``logic_latency_credit`` credits counts to the current code.
+     - covered: centres 65, 25 and 34 against the model's 65, 26 and 34; trims 19 and 45 against 20 and 45 (``logic`` bench, model); the fault is caught
    * - DR4
-     - Changing the coarse tap while DQS toggles makes or eats a strobe edge in 7 to 15% of
-       changes, which slips every divider by two bits.
+     - Changing the coarse tap while DQS toggles makes or eats a strobe edge in 7 to 15% of changes, which slips every divider by two bits.
      - serious
-     - The code is taken on ``load`` and applied in the strobe domain while the old and new taps
-       are both low. The coarse select is one-hot and moves one tap at a time.
-     - ``make walk``: the code walked 0 to 127 to 0 with loads at 8 strobe phases through
-       ``dqs_delay_line`` and ``dqs_tree`` at tt, edges counted, shortest pulse against 400 ps.
-     - covered at tt: 902 input and 902 output edges, shortest pulse 471 ps (``make walk``, schematic). Not run at ss or ff
+     - The code is taken on ``load`` and applied in the strobe domain while the old and new taps are both low. The coarse select is one-hot and moves one tap at a time.
+     - ``make walk``: codes walked through ``dqs_delay_line`` and ``dqs_tree`` with the wake-up search's jumps, edges counted, shortest pulse against 400 ps.
+     - partly covered: tt and ff pass (466 and 467 edges kept, shortest pulses 417 and 442 ps); at ss a one-tap downward step gives a 395.6 ps pulse, and the single steps from 78 to 0 and the corrected bisection were not run at ss (``make walk``, schematic). Listed as ``dr4-glitch-walk-ss``
    * - DR5
-     - A self-locking PRBS7 checker locks at all 16 word rotations, so its lock chooses no
-       framing.
+     - A self-locking PRBS7 checker locks at all 16 word rotations, so its lock chooses no framing.
      - serious
-     - Framing step after centring: the transmitter sends 0x00FF and each pin's rotation is
-       stored.
-     - Byte-bench framing cases. Not built.
-     - open
+     - Framing step after centring: the transmitter sends 0x00FF once in four words, and each pin's rotation and whole-word delay are stored.
+     - Byte-bench framing cases with rotations ascending and descending across the byte, and a garbled framing word.
+     - covered: 0 words wrong after full and wake-up training; the garbled word ends in error (``logic`` bench in that run, model)
    * - DR6
      - A 4-entry FIFO with synchronised flags lost a fifth to a third of the words.
      - serious
-     - 8-entry mesochronous FIFO, read pointer released once four entries behind, status bit
-       when the distance leaves 2 to 6.
-     - Logic bench at 16 phases of ``word_clk``. Not built.
-     - open
+     - 8-entry mesochronous FIFO, read pointer released once four entries behind, status bit when the distance leaves 2 to 6.
+     - Byte bench with ``word_clk`` at 16 phases of the 250 MHz clock, drifting with the strobe code during the scan.
+     - covered: no word lost or repeated at any phase (``logic`` bench in that run, model)
    * - DR7
-     - A 5-bit ZQ code lands at code 5 to 6 at ff (one LSB is 8 to 12% of the leg), and a leg
-       sized mid-range at tt cannot reach its target at ss.
+     - A 5-bit ZQ code lands at code 5 to 6 at ff (one LSB is 8 to 12% of the leg), and a leg sized mid-range at tt cannot reach its target at ss.
      - serious
-     - 6-bit code per leg, code at most 57 at ss and at least 10 at ff, poly 60 to 65% of the
-       leg at tt, pull-down calibrated against the calibrated pull-up.
-     - ``blocks`` prints the codes beside the driver and ODT ohms at every corner.
-     - covered: pull-up, pull-down and ODT codes 27/20/27 at tt, 51/51/51 at ss, 20/12/20 at ff, every driver and ODT within 2% of its target (``blocks``, schematic)
+     - 6-bit code per leg, code at most 57 at ss and at least 10 at ff, poly 60 to 65% of the leg at tt, pull-down calibrated against the calibrated pull-up.
+     - ``blocks`` prints the codes beside the driver and ODT ohms at every corner; the logic's codes come from the same legs through the model.
+     - covered: pull-up, pull-down and ODT codes 27/21/27 at tt, 51/51/51 at ss and 20/13/20 at ff, every driver and ODT within 2% of its target (``blocks`` in the clean-clone CI run of d9a44a1, schematic)
    * - DR8
      - After a failed calibration a wake-up re-centres DQS, sets done and hides the failure.
      - serious
-     - STATUS.valid is set only by a full training without error. A wake-up with valid clear
-       ends at once in error.
-     - Byte-bench missing-resistor case. Not built.
-     - open
+     - STATUS.valid is set only by a full training without error. A wake-up with valid clear ends at once in error and changes no code.
+     - Byte-bench case with the 240 ohm resistor missing, then a wake-up, then a wake-up straight after reset.
+     - covered: each ends in error with done and valid clear and no code changed (``logic`` bench in that run, model)
    * - DR9
-     - A Vref step of 6 mV was assumed where the ladder gives 9.3 mV, and a reset code of 0
-       puts Vref 184 mV below the eye centre at ss.
+     - A Vref step of 6 mV was assumed where the ladder gives 9.3 mV, and a reset code of 0 puts Vref 184 mV below the eye centre at ss.
      - minor
-     - Budget corrected (half step 4.7 mV). Reset code 21 (70.8% of VDDQ).
-     - The lane prints the Vref code it used (``vref_code``). The Icarus reset test comes with
-       the logic.
-     - covered: Vref codes 21, 21 and 22 at tt, ss and ff, from the measured pad levels (``blocks``, schematic)
+     - Budget corrected (half step 4.7 mV). Reset code 21 (70.8% of VDDQ). Vref is trained after the strobe.
+     - Icarus reset test (VREF 21, ZQ 32). The lane prints the Vref code it read back.
+     - covered: 0 unknown outputs and the reset values hold (``logic`` bench in that run); Vref codes 27, 27 and 26 at tt, ss and ff from the logic (``lane`` in that run)
    * - DR10
-     - The timing budget had no line for jitter: 4 ps of SJ at 475 MHz doubles after the tree,
-       and 2 ps rms of RJ takes 28 to 40 ps at 1e-12.
+     - The timing budget had no line for jitter: 4 ps of SJ at 475 MHz doubles after the tree, and 2 ps rms of RJ takes 28 to 40 ps at 1e-12.
      - minor
      - Jitter lines added to the budget, margin stated per pin.
-     - ``blocks.model_margin_ui`` from the model. Not built.
-     - open
+     - ``blocks.model_margin_ui`` from the model's statistical eye (stretch row), with its assumptions printed.
+     - covered: 0.739, 0.792 and 0.792 UI at tt, ss and ff (``blocks`` in the clean-clone CI run of d9a44a1, model estimate)
    * - DR11
-     - Fine loads on one node move rising edges 1.5 to 1.7 times more than falling ones, a
-       duty error of about 29 ps at fine code 7 at ss.
+     - Fine loads on one node move rising edges 1.5 to 1.7 times more than falling ones, a duty error of about 29 ps at fine code 7 at ss.
      - minor
      - Each unit load is split between a rising and a falling node.
-     - ``blocks`` prints rise less fall delay at every code.
-     - covered: worst rise less fall 21.7 ps at ss and 16.5 ps at ff over all codes (``blocks``, schematic)
+     - ``blocks`` prints rise less fall delay at every code, and the strobe duty stack (row ``dqs_strobe_duty_stack``).
+     - covered: worst line rise less fall 12.9 ps at tt, 15.8 ps at ss and -6.7 ps at ff (``blocks`` in the clean-clone CI run of d9a44a1, schematic)
    * - DR12
-     - MIM fine loads move by 11% apart from the transistor corner, so the fine-to-tap ratio
-       can leave its window.
+     - MIM fine loads move by 11% apart from the transistor corner, so the fine-to-tap ratio can leave its window.
      - minor
-     - The unit load is a MOS gate, the same kind as the tap's own load.
-     - ``blocks`` step rows at every corner on the schematic. The extracted line is not drawn
-       yet, and the capacitor-extreme sweep is not run.
-     - open: MOS-gate loads are used and the step rows run at every corner on the schematic, where ff misses monotonicity by 0.84 ps. The extracted line and the capacitor sweep are not done
+     - The unit load is a MOS gate on the tap's own kind of node.
+     - Step rows at every corner on the schematic; the extracted line and the capacitor-extreme sweep come with the layout.
+     - open: the step rows hold at every corner on the schematic, but the ratio margin is 7.8 to 8.6% at ss and 2% at ff against 10% (``dqs-ratio-margin``); no layout yet
    * - DR13
      - 150 simulated bits leave about 130 compared once start-up is removed.
      - minor
      - 24 words (192 bits) are simulated and whole words are compared.
      - ``lane.bits_compared`` at least 127 at every corner.
-     - covered: 192 bits compared at tt, ss and ff (lane transients with the ``blocks`` codes, schematic)
+     - covered: 184 bits compared (``lane`` in that run, schematic)
    * - DR14
      - The boundary from the RTL to the serializer is not timed and nears the 2 ns window at ss.
      - minor
      - Serializer inputs are constrained against the bench's 250 MHz clock in the flow script.
      - Flow slack. Not built.
-     - open
+     - open: ``dr14-serializer-boundary``
    * - DR15
-     - The three locked corners leave ss cold, ff hot, sf, fs and the capacitor extremes
-       unexercised, and ZQ codes trained cold drift when used hot.
+     - The three locked corners leave ss cold, ff hot, sf, fs and the capacitor extremes unexercised, and ZQ codes trained cold drift when used hot.
      - minor
-     - Make targets sweep the extra corners. A byte-bench wake-up at 125 C with codes trained
-       at -40 C.
-     - Recorded sweeps and the byte-bench case. Not built.
-     - open
+     - ``make crossed`` runs the blocks bench at ss cold, ff hot at 1.71 V and the passives crossed against the transistors. A byte-bench wake-up at 125 C with codes trained at -40 C.
+     - ``make crossed`` (recorded in ``doc/crossed-corners.md``) and the byte-bench DR15 case on the -40 C and 125 C sets.
+     - covered: DR15 case passes (``logic`` bench in that run, model); crossed corners recorded, see that table. sf and fs are not run
    * - R1
-     - At ss a coarse tap is about 125 ps, so a coarse-only wake-up scan samples every UI at
-       the same four phases and can step over a 100 ps failing gap, see one passing run of
-       all 16 taps and centre on the data crossing.
+     - At ss a coarse tap is about 125 ps, so a coarse-only wake-up scan samples every UI at the same four phases and can step over a 100 ps failing gap.
      - serious
-     - The wake-up scan must visit fine codes 0 and 4 of every tap and reject a passing run
-       longer than one UI. The byte bench must sweep the intrinsic strobe delay over one UI.
-     - Byte-bench wake-up sweep. Not built.
-     - open
+     - The wake-up scan visits fine codes 0 and 4 of every tap and rejects a passing run longer than one UI. It scans at a Vref with margin and writes the trained Vref back.
+     - Byte-bench wake-up with the intrinsic strobe delay swept over 8 phases of one UI.
+     - covered: every phase trains and runs PRBS error-free, longest wake-up 194 clocks (``logic`` bench in that run, model)
    * - R2
-     - Each slicer pair has its own divide-by-4 and the reset comes from logic that is
-       asynchronous to the strobe, so one pin can start one strobe edge later and deliver
-       words offset by two bits. The constant framing word 0x00FF still matches, so every
-       byte is corrupt while the checkers pass.
+     - Each slicer pair has its own divide-by-4 and the reset comes from logic that is asynchronous to the strobe, so one pin can start one strobe edge later and deliver words offset by two bits.
      - serious
-     - Drive all eight deserializers from one divide-by-4 whose reset release is retimed to the strobe, and check changing words across the byte after framing. Not built, because the lane carries one live slicer pair and the byte logic does not exist yet.
-     - Byte-bench framing with changing words. Not built.
-     - open
+     - The logic frames each pin with a rotation and a whole-word delay on a framing word sent once in four words. One divide-by-4 for the byte with its reset retimed to the strobe is still to be built.
+     - Byte-bench case with the dividers released on different strobe edges and changing words across the byte.
+     - partly covered: 0 words wrong in the byte-bench case (``logic`` bench in that run, model); the shared divider is not built (``r2-shared-divider``)
    * - R3
-     - The rows that the specification names as extracted (delay step, range and monotonicity,
-       and the slow-corner pad eye) are measured on the schematic, so they could pass with no
-       layout and a 20 ps schematic step could hide a 28 ps extracted one.
+     - The rows that the specification names as extracted are measured on the schematic, so they could pass with no layout.
      - serious
-     - The project's own rows ``dqs_delay_line_extracted`` and ``lane_extracted`` require the
-       delay line simulated to be the one extracted from its layout. They fail until it is
-       drawn, so sign-off cannot pass on schematics.
-     - ``blocks`` and ``lane`` print ``dqs_delay_line_extracted`` from the netlist that was
-       simulated.
+     - The project's own rows ``dqs_delay_line_extracted`` and ``lane_extracted`` require the delay line simulated to be the one extracted from its layout.
+     - ``blocks`` and ``lane`` print ``dqs_delay_line_extracted`` from the netlist that was simulated.
      - covered, open until the layout exists
+
+Review of the first lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - L1
+     - The lane pulsed ``load`` before the strobe reached the delay line, so the strobe-domain register kept whatever the operating point left, and no run proved its code.
+     - serious
+     - ``load`` is held high for one word clock once the strobe runs and before ``rst`` is released. Every lane run reads back the strobe-domain register and every tied code bus at its end.
+     - Row ``lane_code_readback`` on ``lane.dqs_code_error``.
+     - covered: 0 differing bits at every corner, DQS codes 42, 14 and 74 at tt, ss and ff (``lane`` in that run, schematic)
+   * - L2
+     - Centring on the run nearest mid-range put Td at 1.25 to 2.25 ns, where the 475 MHz transfer falls to 0.43 at ss.
+     - serious
+     - Centring on the earliest whole passing run; Td is a figure of the lane and a parameter of the model.
+     - Row ``lane_td`` on ``lane.td_ps``; the model's jitter-transfer test at Td set directly, and its planted fault.
+     - covered: Td 1246, 1246 and 1256 ps at tt, ss and ff (``lane`` in that run, schematic); the transfer test and its fault run in CI
+   * - L3
+     - The delay line had no wire loads, and its tap-to-fine ratio moved from 6.9 (ff, not monotonic) to 8.4 (ss).
+     - serious
+     - Wire loads added; fine loads of the tap's own gate kind on the tap's own node; second and third attempts recorded in ``doc/notes/dqs_delay_line-ff-monotonic.md``.
+     - Rows ``dqs_delay_step`` and ``dqs_delay_monotonic`` at every corner on both edges.
+     - partly covered: steps largest 14.9, 20.2 and 11.8 ps and smallest 1.19, 6.86 and 1.21 ps at tt, ss and ff, both edges (``blocks`` in the clean-clone CI run of d9a44a1, schematic); ratio margin short of 10% (``dqs-ratio-margin``); extracted line not drawn
+   * - L4
+     - The first CI took 45.6 minutes on 8 cores and 241 CPU-minutes.
+     - serious
+     - One deck a mismatch sample with the search inside; pools sized from ``NEWEL_JOBS`` and the cores; the lane measures a reduced description; the path-delay transient is gone; faults run own commands at one corner.
+     - ``.ci/run`` prints its wall and CPU time.
+     - open: the clean-clone ``.ci/run`` of d9a44a1 took 40.6 minutes on 8 cores and 176.9 CPU-minutes (``ci-cost`` and ``lane-bench-cost`` in ``signoff/pending``)
+   * - L5
+     - The slicer was measured at a fixed 1.275 V common mode, and the trimmed offset carried its sign.
+     - minor
+     - The slicer is measured at the lane's Vref at each corner; the trimmed offset is a magnitude.
+     - ``slicer`` bench (30 samples at tt) and the ``blocks`` slicer figures.
+     - covered: worst trimmed offset 2.21 mV, untrimmed sigma 5.10 mV (``slicer`` bench, 30 samples at tt, in that run, schematic)
+   * - L6
+     - Step and monotonic figures used rising edges only; the duty stack reached about 46 ps against 30.
+     - minor
+     - Both edges in the step figures; the strobe duty stack is a row; the DQS transmitter's complement comes from its own serializer.
+     - Rows ``dqs_delay_step``, ``dqs_delay_monotonic`` and ``dqs_strobe_duty_stack``.
+     - covered: duty stack 25.9, 25.5 and 28.5 ps at tt, ss and ff (``blocks`` in the clean-clone CI run of d9a44a1, schematic)
+   * - L7
+     - The long MOS Vref decoupling leaves about 2 pF at 1 GHz, so the kickback is 7 to 8 mV against 5.
+     - minor
+     - 32 fingers of 20 by 1 um.
+     - ``blocks`` ``vref_kickback_mv``.
+     - covered: 3.63, 3.02 and 4.34 mV at tt, ss and ff (``blocks`` functions run at each corner, schematic)
+   * - L8
+     - The input-switch PMOS well was tied to the pad.
+     - minor
+     - The well is tied to ``vdd``; the switch is 72/160 um.
+     - ``blocks`` ``input_switch_ohm``.
+     - covered: 140.5, 114.6 and 119.6 ohm at tt, ss and ff (``blocks`` functions run at each corner, schematic)
+   * - L9
+     - ``res_generic_po`` carries no parasitic capacitance.
+     - minor
+     - 7.5 fF at each end of every leg and about 1 pF on the Vref ladder, as estimated wire loads.
+     - Driver and ODT calibration in ``blocks``.
+     - covered: codes unchanged, ohms within 2% of target
+   * - L10
+     - Both slicers shared one trim bus in the lane.
+     - minor
+     - One trim bus a slicer, each code from the logic and read back.
+     - Row ``lane_code_readback``.
+     - covered: trims 32 and 31 read back (``lane`` in that run)
+   * - L11
+     - A ZQ comparator sized like the slicer has about 3.5% of offset at 3 sigma.
+     - minor
+     - ``zq_comparator``: input swap, static preamplifier and a long-device latch; the logic takes two SAR passes over both swap settings.
+     - Rows ``zq_comparator_decisions`` and ``zq_comparator_offset``; byte-bench ZQ with the offset of either sign.
+     - covered: sigma 0.72, 0.84 and 0.79 mV at tt, ss and ff (``blocks`` in the clean-clone CI run of d9a44a1, schematic); ZQ codes equal the model's with either sign (``logic`` bench in that run)
+   * - L12
+     - The glitch walk stepped one code at a time at tt only; the DQ serializer's ``qb`` carried a wire where the DQS one drove a driver.
+     - minor
+     - The walk takes the wake-up search's jumps; ``qb`` of DQ drives a disabled driver.
+     - ``make walk``; ``lane.tx_dqs_minus_dq_ps``.
+     - partly covered: see DR4; transmit skew -1.4, -2.9 and -0.7 ps at tt, ss and ff (``lane`` in that run, schematic)
+   * - W1
+     - Two passes of the block script and three lane transients used the whole CPU budget.
+     - serious
+     - ``blocks`` keeps the full table and prints the reduced description's worst error against it; the lane measures 16 taps and one tap's fine codes.
+     - Row ``dqs_reduced_error``; ``.ci/run`` time.
+     - covered for the reduced description: worst error 5.2, 5.7 and 3.4 ps (``blocks`` in the clean-clone CI run of d9a44a1); the CPU share is listed under L4
+   * - W2
+     - With earliest-run centring Td was 1.25 to 1.75 ns, because the code-0 strobe path was 0.95 to 1.28 ns long.
+     - serious
+     - Shorter code-0 path: code 0 taken at the line input, a shorter multiplexer, a tree root that drives the whole tree.
+     - Row ``lane_td``; ``blocks.dqs_code_zero_path_ps``.
+     - covered: code-0 path 805, 1038 and 639 ps at tt, ss and ff (``blocks`` in the clean-clone CI run of d9a44a1); Td as L2
+   * - W3
+     - A coarse-only wake-up scan samples every UI at the same four phases at ss.
+     - serious
+     - Fine codes 0 and 4 of every tap, runs longer than one UI rejected.
+     - R1 case.
+     - covered, as R1
+   * - W4
+     - No lane row depended on where the strobe samples.
+     - serious
+     - The lane prints pin 0's sampling offset on transistors beside the model's; the model carries the strobe's high less low time and the receiver's falling delay measured through the channel.
+     - Row ``lane_sampling_offset_agreement``.
+     - open: model less transistors 43.8, 39.6 and 38.3 ps at tt, ss and ff against 25 (``lane`` in that run); the strobe's transmit duty was mended at its source (DQS_c from its own serializer), and the model still misses the DQ eye centre against the strobe's pad arrival and the input switch's DQ delay, see ``doc/notes/model-strobe-duty.md``
+   * - W5
+     - A lost leg finger ended training in error after about 60 clocks, which passed the 2048-clock row.
+     - serious
+     - A training counts only if it ends done and valid; one that ends in error reports the sum of its time-outs. Row ``training_errors`` counts trainings in error.
+     - Planted fault ``pullup_finger_lost`` through ``make training-check`` at ss.
+     - covered: the clean copy trains at ss with 0 errors and the patched copy ends in error (``make training-check``, model on schematic block parameters)

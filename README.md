@@ -1,49 +1,64 @@
 # NEWEL
 
 NEWEL is the DQ/DQS data slice of a DDR4-style memory-controller PHY at 2 Gb/s per pin on
-SKY130, 1.8 V ±5%, −40 to 125 °C. The lane that is built and simulated is one DQ with its
-differential DQS: an 8:1 latch-mux serializer and a 34 Ω pseudo-open-drain driver, a coupled
-channel model of controller package, board and DRAM package, 48 Ω termination to VDDQ, a
-Vref ladder, two StrongARM slicers clocked on the rising and falling edges of the delayed
-strobe, and a 1:4 deserializer for each slicer. The strobe passes a receiver, a delay line of
-16 coarse taps with 8 switched-load fine steps and a buffer tree for eight slicer pairs. Every
-block of the data path is transistors under `spice/`.
+SKY130, 1.8 V ±5%, −40 to 125 °C. It holds one byte of training logic in SystemVerilog, a C++
+behavioural model of the lane, and one DQ with its differential DQS built and simulated as
+transistors: an 8:1 latch-mux serializer and a 34 Ω pseudo-open-drain driver, a coupled channel
+model of controller package, board and DRAM package, 48 Ω termination to VDDQ, a Vref ladder, two
+StrongARM slicers clocked on the rising and falling edges of the delayed strobe, and a 1:4
+deserializer for each slicer. The strobe passes a receiver, a delay line of 16 coarse taps with 8
+switched-load fine steps and a buffer tree for eight slicer pairs. The logic trains every code of
+the byte on the model, and the transistor lane runs on the codes that it finds for pin 0.
 
 ```
- bench 8b@250M ─> tx_serializer 8:1 ─> tx_driver (7 PU + 7 PD legs, ZQ code) ─ pad_esd
+ logic 16b@125M ─ RTL 2:1 @250M ─8b─> tx_serializer 8:1 ─> tx_driver (7 PU + 7 PD legs, ZQ code) ─ pad_esd
                         channel: controller package ─ board ─ DRAM package (coupled RLGC, aggressor DQ beside)
- DQ  pad_esd ─ rx_odt ─ rx_input_switch ─┬─ rx_slicer (rise) ─┐
-                       rx_vref_dac ──────┴─ rx_slicer (fall) ─┴─ rx_deserializer 2 x 1:4 ─ 8b@250M
- DQS_t/DQS_c pads ─ rx_odt ─ dqs_receiver ─ dqs_delay_line (16 coarse x 8 fine) ─ dqs_tree (8 pairs, 7 dummies)
+ DQ  pad_esd ─ rx_odt ─ rx_input_switch ─┬─ rx_slicer (rise, own trim) ─┐
+                       rx_vref_dac ──────┴─ rx_slicer (fall, own trim) ─┴─ rx_deserializer 2 x 1:4 ─8b─> FIFO ─ RTL 1:2 ─ logic
+ DQS_t, DQS_c: one serializer each (1010, 0101) ─ drivers ─ channel ─ rx_odt ─ dqs_receiver ─ dqs_delay_line (16 x 8) ─ dqs_tree (8 pairs)
+ ZQ: replica leg ─ zq_comparator (input swap) ─ logic
 ```
 
 ## Results
 
-All figures are from the schematic netlists (no block is drawn or extracted yet) at the three locked corners: tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C). The block rows come from the `blocks` bench of a whole `signoff run signoff/newel.toml` in a clean clone. In that run the lane bench ran past its time limit at tt and ff and found no operating point at ss, so the lane rows come from `newel.lane.run` at each corner with the codes that the same run's `blocks` bench found, which is the last step of the `lane` bench (at ss from power-up, as the bench now does where ngspice finds no operating point). Each lane run sends 24 words (192 bits) of PRBS7 and compares every whole word received. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed.
+All figures come from one clean-clone run of `.ci/run` on commit d9a44a1 (the `signoff run signoff/newel.toml` in it), whose circuits, benches, logic and model are the ones described here; later commits changed only how the training check prints and the documents. The run is at the three locked corners: tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C). No block is drawn or extracted yet, so every transistor figure is from the schematic netlists. Each lane run sends 24 words of PRBS7 and compares every whole word received after start-up (184 bits). A run this short proves no low error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed. The model's margin is an estimate from its statistical eye with ±4 ps of correlated sinusoidal jitter at 475 MHz through the tree's transfer at Td and 2 ps rms of random jitter on each of DQ and DQS.
 
-| Figure | Specification | tt | ss | ff |
-|---|---|---|---|---|
-| PRBS7 bit errors (lane) | 0 at every corner | 0 | 0 | 0 |
-| Bits compared (lane) | at least 127 | 192 | 192 | 192 |
-| Receive-pad eye height, mV (lane) | at least 250 at ss, extracted | 588 | 567 | 627 |
-| Receive-pad eye width, UI (lane) | at least 0.55 at ss, extracted | 0.93 | 0.87 | 0.90 |
-| Energy, pJ/bit (lane) | at most 48 at tt | 17.0 | 16.8 | 18.3 |
-| Channel loss at 1 GHz, dB (blocks) | 3.8 to 4.2 | 4.00 | 4.00 | 4.00 |
-| Driver pull-up, ohm (blocks) | 30.6 to 37.4 | 34.0 | 34.2 | 33.8 |
-| Driver pull-down, ohm (blocks) | 30.6 to 37.4 | 34.2 | 34.2 | 34.7 |
-| ODT, ohm (blocks) | 43.2 to 52.8 | 47.6 | 47.9 | 47.4 |
-| Pull-up, pull-down code (blocks) | | 27, 20 | 51, 51 | 20, 12 |
-| ODT code (blocks) |  | 27 | 51 | 20 |
-| Vref code (blocks) |  | 21 | 21 | 22 |
-| DQS delay code (blocks) |  | 73 | 62 | 51 |
-| Delay line largest step, ps (blocks) | at most 25 at ss, extracted | 14.8 | 18.9 | 11.8 |
-| Delay line smallest step, ps (blocks) | at least 0, extracted | 3.88 | 9.44 | -0.84 |
-| Delay line range, ps (blocks) | at least 600 at ff, extracted | 1355 | 1755 | 1072 |
-| Delay line worst rise less fall, ps (blocks) |  | -15.5 | 21.7 | 16.5 |
-| DQ path delay, transmit pad to slicer input, ps (blocks) |  | 1243 | 1244 | 1239 |
-| DQS path delay at code 0, transmit pad to slicer clock, ps (blocks) |  | 2200 | 2625 | 2043 |
+| Figure | Specification or own limit | Source | tt | ss | ff |
+|---|---|---|---|---|---|
+| PRBS7 bit errors | 0 at every corner | lane, schematic | 0 | 0 | 0 |
+| Bits compared (PRBS7, whole words) | at least 127 | lane, schematic | 184 | 184 | 184 |
+| Receive-pad eye height, mV | at least 250 at ss, extracted | lane, schematic | 594 | 558 | 640 |
+| Receive-pad eye width, UI | at least 0.55 at ss, extracted | lane, schematic | 0.872 | 0.799 | 0.928 |
+| Energy, pJ/bit | at most 48 at tt | lane, schematic | 17.4 | 17.1 | 18.7 |
+| Model eye width, UI |  | lane, model | 0.919 | 0.918 | 0.927 |
+| Model eye width less transistors, % | at most 20 | lane, model against schematic | 5.4 | 14.8 | 0.1 |
+| Td, receive pad to slicer clock at the trained code, ps | own row, 750 to 1300 | lane, schematic | 1246 | 1246 | 1256 |
+| Td in the model, ps |  | lane, model | 1234 | 1222 | 1244 |
+| Sampling offset of pin 0, transistors and model, ps | own row, model less transistors within 25 | lane, schematic and model | −44.1, −0.3 | −47.2, −7.6 | −38.0, +0.3 |
+| Code bits read back that differ | own row, 0 | lane, schematic | 0 | 0 | 0 |
+| Pin 0's codes from the logic: pull-up, pull-down, ODT, Vref, trims, DQS |  | lane, logic on the model | 27, 21, 27, 27, 32/31, 42 | 51, 51, 51, 27, 32/31, 14 | 20, 13, 20, 26, 32/31, 74 |
+| Full training, word clocks | at most 2048 | blocks, logic on the model | 1025 | 1029 | 1130 |
+| Wake-up training, word clocks | at most 256 | blocks, logic on the model | 169 | 148 | 213 |
+| Trainings ended in error | own row, 0 | blocks, logic on the model | 0 | 0 | 0 |
+| Timing margin at an estimated 1e-12, UI | stretch, at least 0.25 | blocks, model estimate | 0.739 | 0.792 | 0.792 |
+| Channel loss at 1 GHz, dB | 3.8 to 4.2 | blocks, schematic | 4.00 | 4.00 | 4.00 |
+| Driver pull-up, ohm | 30.6 to 37.4 | blocks, schematic | 34.0 | 34.2 | 33.8 |
+| Driver pull-down, ohm | 30.6 to 37.4 | blocks, schematic | 34.2 | 34.2 | 34.7 |
+| ODT, ohm | 43.2 to 52.8 | blocks, schematic | 47.6 | 47.9 | 47.4 |
+| Pull-up, pull-down, ODT code of the block search | design range 10 to 57 | blocks, schematic | 27, 21, 27 | 51, 51, 51 | 20, 13, 20 |
+| Delay line largest step, both edges, ps | at most 25 at ss, extracted | blocks, schematic | 14.9 | 20.2 | 11.8 |
+| Delay line smallest step, both edges, ps | at least 0, extracted | blocks, schematic | 1.19 | 6.86 | 1.21 |
+| Delay line range, ps | at least 600 at ff, extracted | blocks, schematic | 1288 | 1665 | 1034 |
+| Strobe duty stack, ps | own row, at most 30 | blocks, schematic | 25.9 | 25.5 | 28.5 |
+| Tree true against complement skew, ps | own row, at most 15 | blocks, schematic | 8.6 | 4.5 | 2.2 |
+| Reduced strobe description against the full table, ps | own row, at most 10 | blocks, schematic | 5.2 | 5.7 | 3.4 |
+| Code-0 strobe path, ps |  | blocks, schematic | 805 | 1038 | 639 |
+| ZQ comparator offset, one sigma of 30, mV | own row, at most 1.5 | blocks, schematic | 0.72 | 0.84 | 0.79 |
+| Slicer offset after trim, worst of 30 samples, mV | at most 10 | slicer, schematic | 2.21 |  |  |
+| Slicer offset before trim, sigma of 30 samples, mV | reported | slicer, schematic | 5.10 |  |  |
+| Logic bench failures, unknown outputs after reset | 0, 0 | logic, model and Icarus | 0, 0 |  |  |
 
-The rows that the specification gives on the extracted layout (delay step, range and monotonicity, the slow-corner pad eye) are measured here on the schematic. The project's own rows `dqs_delay_line_extracted` and `lane_extracted` fail until the delay line is drawn and extracted, so sign-off stays open on them. The delay line misses monotonicity at ff by 0.84 ps (code 7 to 8), see `doc/notes/dqs_delay_line-ff-monotonic.md`. The glitch walk of `make walk` (code 0 to 127 to 0, loads at 8 strobe phases, tt) counted 902 output edges for 902 input edges with no pulse under 471 ps. `doc/channel_loss.png` shows the channel loss and `doc/eye_tt.png` the tt eye at the receive pad. Everything not met or not built stands in `signoff/pending` with its reason.
+The rows that the specification gives on the extracted layout (delay step, range and monotonicity, the slow-corner pad eye) are measured here on the schematic, so the project's own rows `dqs_delay_line_extracted` and `lane_extracted` stay open until the delay line is drawn. The lane's sampling offset is 38 to 44 ps away from the model's at every corner against the 25 ps of its own row, because the model puts the DQ eye centre about 40 ps earlier against the strobe's arrival at the receive pads and leaves out the input switch's DQ delay (`doc/notes/model-strobe-duty.md`). The driver and ODT rows are taken at the codes of the block bench's own search; the lane runs on the logic's codes, which differ by at most one code. That CI run took 40.6 minutes on 8 cores and 176.9 minutes of CPU (user and system), over the 30 minutes and 150 CPU-minutes aimed at, which stands in `signoff/pending`. The crossed corners (ss cold, ff hot at low supply, passives crossed) are in `doc/crossed-corners.md`. `doc/channel_loss.png` shows the channel loss, `doc/eye_tt.png` an eye at the receive pad at tt from an earlier lane run, and `doc/training_tt.png` the DQS scans of the logic at tt. Everything not met or not built stands in `signoff/pending` with its reason.
 
 ## Blocks
 
@@ -54,23 +69,28 @@ Each block is one subcircuit under `spice/`, with the reason for each size besid
 | `tx_latch_mux` | d0 d1 clk clkb q | 2:1 latch mux; both inputs taken on the falling clk edge, d0 sent while clk is low |
 | `tx_phase_split` | in out outb | clock buffer with true and complement outputs |
 | `tx_serializer` (parent) | d7..d0 clk250 clk500 clk1g q qb | 8:1 tree of seven latch muxes; d0 leaves first |
-| `tx_predriver` | d en cpu5..0 cpd5..0 pu_b5..0 pd5..0 | finger gates of one leg pair: pu_bK = NAND(d, en, cpuK), pdK = AND(NOT d, en, cpdK) |
+| `tx_predriver` | d en cpu5..0 cpd5..0 pu_b5..0 pd5..0 | finger gates of one leg pair |
 | `tx_pullup_leg`, `tx_pulldown_leg` | gate5..0 pad | six binary-weighted fingers in series with res_generic_po, 240 Ω at VDDQ/2 |
-| `tx_driver` (parent) | d en cpu5..0 cpd5..0 pad | seven predrivers and seven leg pairs (written as `m=7`, since every pair shares its inputs and pad), 34 Ω |
+| `tx_driver` (parent) | d en cpu5..0 cpd5..0 pad | seven predrivers and seven leg pairs, 34 Ω |
 | `pad_esd` | pad | kit ESD diodes to vss and vddq and the pad metal, 200 fF at 1.3 V (tt) |
 | `rx_odt_gate` | en code5..0 gate5..0 | finger gates of the termination |
-| `rx_odt` (parent) | en code5..0 pad | five pull-up legs (`m=5`) to VDDQ, 48 Ω |
-| `rx_vref_dac` | code5..0 vref | R-2R ladder on poly, 60 to 92.5% of VDDQ in 64 steps, 5 pF of MOS decoupling |
-| `rx_input_switch` | pad vref cal in | pass gate from the pad; cal shorts in to vref |
-| `rx_slicer` | inp inn clk trim5..0 q qb | NMOS StrongARM and SR latch, capacitive trim, code 32 at the centre |
+| `rx_odt` (parent) | en code5..0 pad | five pull-up legs to VDDQ, 48 Ω |
+| `rx_vref_dac` | code5..0 vref | R-2R ladder on poly, 60 to 92.5% of VDDQ in 64 steps, finger MOS decoupling |
+| `rx_input_switch` | pad vref cal in | pass gate from the pad, well on vdd; cal shorts in to vref |
+| `rx_slicer` | inp inn clk trim5..0 q qb | NMOS StrongARM, buffered into an SR latch, capacitive trim symmetric about code 32 |
 | `rx_deserializer` | d_rise d_fall clk clkb rst q0..q7 word_clk | two 1:4 flop deserializers and one divide-by-4; q0 is the earliest bit |
+| `zq_comparator` | inp inn clk swap out | input swap, static preamplifier and long-device latch; out high when inp is above inn with swap low |
 | `dqs_receiver` | dqs_t dqs_c out | differential to CMOS |
-| `dqs_delay_line` | in code6..0 load out | 16 coarse taps (code6..3, one-hot inside) by 8 switched MOS-gate fine loads (code2..0); the code is taken on `load` and applied in the strobe domain |
+| `dqs_delay_line` | in code6..0 load out | 16 coarse taps (code6..3) by 8 fine loads of the tap's own gate kind (code2..0); the code is taken on `load` and applied in the strobe domain, and its register (`cb6`..`cb0`, coarse bits Gray-coded) is read back by the benches |
 | `dqs_tree_buffer`, `dqs_tree_split` | in out; in clk clkb | tree buffer and true/complement split for one slicer pair |
 | `dqs_tree` (parent) | in clk0..7 clkb0..7 | buffer tree with wire loads for eight slicer pairs |
 | `dqs_dummy_load` | clk clkb | the clock-pin gates of one slicer pair and its deserializer, on pairs 1 to 7 |
 
-The channel (`benches/channel.spice`) is the project's own coupled RLGC ladder with skin-effect and dielectric-loss branches: controller package, 150 mm of 40 Ω board stripline and DRAM package, DQ beside an aggressor DQ and the DQS pair coupled to each other. `tests/test_channel.py` checks its S21 and its transient pulse response against the same line written as equations in `newel/channel.py`, and shows that a ladder with half its sections or a skin term of the wrong sign fails that check.
+The channel (`benches/channel.spice`) is the project's own coupled RLGC ladder with skin-effect and dielectric-loss branches: controller package, 150 mm of 40 Ω board stripline and DRAM package, DQ beside an aggressor DQ and the DQS pair coupled to each other. Its `.param` lines are the one source of the line constants that the SPICE ladder, `newel/channel.py` and the C++ model read. No compliance with a standard is claimed.
+
+## Logic and model
+
+The byte logic (`rtl/`, top `newel_byte`) trains ZQ pull-up, pull-down and ODT, the 16 slicer trims, the DQS code on the earliest whole passing run, Vref and framing, and its wake-up re-centres DQS with a fine scan and re-frames. Its ports, registers, sequences and training budget are in `doc/notes/logic-byte.md`. The behavioural model (`model/`) holds the driver, channel, termination, Vref, slicers and strobe path as equations, with the correlated-jitter transfer |1 − e^(−j2πf·Td)|; `model/README.md` gives its equations, assumptions and command. The Verilator byte bench (`tb/`) closes every training loop of the byte around the model, and the model's parameters at a corner come from block simulations at that corner (`model_parameters.txt` in the run folder). The parameter sets in `tests/cases/model/` are generated by `make model-sets` from the schematic blocks and are used only by the logic bench's cases. `doc/training_tt.png` shows the DQS scans of a full training and a wake-up at tt, made by `make plots` from that bench.
 
 ## Sign-off
 
@@ -79,47 +99,50 @@ The project is judged by `signoff`, a tool that this project needs on the machin
 Items that are not met or not built yet stand in `signoff/pending`, each with its reason, and
 CI prints that list after every run.
 
+| Bench | What it runs | CPU, measured on its own |
+|---|---|---|
+| `blocks` | every block's own measurements at the corner, with the full 128-code delay table on both edges, the model on the corner's parameters and one full training and wake-up of the logic on them | about 15 CPU-minutes at tt (`signoff sim`) |
+| `lane` | the reduced block description (16 taps and one tap's fine codes, leg sweeps), the model and the logic's training on it, then the whole transistor lane with pin 0's codes: 24 words of PRBS7 with a PRBS7 aggressor, codes read back, whole words compared, pad eye, energy, Td and sampling offset against the model | 27 to 29 CPU-minutes a corner (`signoff sim`), about 20 of them the transient |
+| `slicer` | 30 fixed-seed mismatch samples at tt, one deck a sample with the trim search inside | about 5 CPU-minutes for 30 samples (`signoff sim`) |
+| `logic` | the Verilator byte bench's cases on the committed parameter sets and the Icarus reset test | about 25 CPU-seconds with the build |
+
+The planted faults are `slicer_trim_bits_swapped` (slicer row), `pullup_finger_lost` (a lost weight-32 finger, which ends training in error at ss through `make training-check`), `logic_latency_credit` (logic bench) and `model_tree_delay_zero` (the model's jitter-transfer test).
+
 ## Set-up and use
 
-On a fresh machine with ngspice, the SKY130 kit under `$PDK_ROOT` and `signoff` on the path,
-two commands do everything:
+On a fresh machine with ngspice, Verilator, Icarus, g++, the SKY130 kit under `$PDK_ROOT` and `signoff` on the path:
 
 | Command | What it does |
 |---|---|
-| `make setup lane CORNER=tt` | installs the Python packages, then simulates the blocks and the whole lane at tt |
-| `make setup test` | installs the Python packages, then runs the tests (`python3 -m pytest -q tests`) |
+| `make setup` | installs the Debian and Python packages that are missing |
+| `make build` | builds the model and the byte bench, which `blocks` and `lane` run |
+| `make test` | runs the tests (`python3 -m pytest -q tests`) |
+| `make lane CORNER=tt` | the lane bench at one corner through `signoff sim` |
+| `make blocks CORNER=ss` | the block bench at one corner |
+| `make signoff` | the whole sign-off |
+| `make parameters CORNER=ss VDD=1.71 TEMP=125` | a model parameter set at any corner, supply and temperature, under `build/params/` |
+| `make model-sets` | the nine committed parameter sets |
+| `make training-check CORNER=ss VDD=1.71 TEMP=125` | one full training on parameters made at that corner, failing when it ends in error |
+| `make crossed` | the block bench at the crossed corners of `doc/crossed-corners.md` |
+| `make walk` | the strobe glitch walk with the wake-up search's jumps at tt (about 35 CPU-minutes) |
+| `make plots` | redraws the channel loss, eye and training plots |
 
-Other targets: `make blocks CORNER=ss` runs the block bench at one corner, `make walk` runs the
-strobe glitch walk at tt (about 20 minutes on three cores), `make plots` redraws the two plots from the last
-runs, and `make signoff` runs the whole sign-off. CI (`.ci/run`) installs what it uses, runs
-`make test`, then `signoff run signoff/newel.toml`, and prints `signoff/pending`.
-
-## Benches
-
-| Bench | What it runs |
-|---|---|
-| `blocks` | Channel loss, the ZQ searches for the driver and ODT codes with their ohms at VDDQ/2, the Vref ladder, the input switch, the pad capacitance, the slicer trim search and decision time, the deserializer, every code of the delay line with its rise less fall delay, the strobe receiver and tree, and the DQ and DQS path delays through the lane |
-| `lane` | The `blocks` script, then the whole transistor lane with the codes it found: 24 words (192 bits) of PRBS7, a PRBS7 aggressor with another seed on the neighbouring DQ, whole words compared, the receive-pad eye at the Vref threshold, and the energy per bit |
-
-Until the training logic and the model exist, the lane's codes come from the bench's own
-searches on the transistor blocks at each corner: the driver, ODT and slicer trim codes by
-search, the Vref code from the measured pad levels, and the strobe delay code from the measured
-DQ and DQS path delays. This stands in `signoff/pending` as `lane-codes-from-logic`.
+CI (`.ci/run`) installs what it uses, builds the model and the byte bench, runs `make test`, then `signoff run signoff/newel.toml`, prints `signoff/pending` and ends with its wall and CPU time.
 
 ## Not built yet
 
-The SystemVerilog byte logic with its training sequencer, the C++ model, the ZQ comparator, the
-slicer mismatch bench, the drawn and extracted delay line, the IBIS and AMI views, the flow
-script, the datasheet and the four planted faults of the specification are not built yet. Each
-stands in `signoff/pending`, as do the design-review findings that they cover.
+The drawn and extracted delay line, the layout fault, the IBIS and AMI views, the flow script, the datasheet, one divide-by-4 for the byte with its reset retimed to the strobe, and the ZQ replica legs and select that feed the comparator are not built yet. Each stands in `signoff/pending`, as do the rows missed on the schematic and the CPU budget.
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
 | `spice/` | one block a file, as a SPICE subcircuit |
+| `rtl/` | the byte logic, one module a file |
+| `model/` | the C++ behavioural model and its command |
+| `tb/` | the Verilator byte bench and the Icarus reset test |
 | `benches/` | the channel model, the bench scripts and the plot scripts |
-| `newel/` | bench and measurement code (ngspice runs, word comparison, eye, energy, block measurements) |
+| `newel/` | bench and measurement code (ngspice runs, read-back, word comparison, eye, energy, block measurements, model parameters) |
 | `tests/` | tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review findings, design notes, plots |
+| `doc/` | design review findings, crossed corners, design notes, plots |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
