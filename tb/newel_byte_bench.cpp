@@ -131,6 +131,11 @@ class Analog {
     if (found != probability_cache_.end()) return found->second;
     const double offset = conditions_.slicer_offset_mv[slicer] + model_->slicer_trim_mv(codes.trim[slicer]);
 
+    // Keep code faults apart from the waveform fault caught below
+    for (const int code : {codes.vref, codes.pullup, codes.pulldown, codes.odt})
+      if (code < 0 || code > 63) throw std::runtime_error("a 6-bit code out of range");
+    if (codes.dqs < 0 || codes.dqs > 127) throw std::runtime_error("the strobe code out of range");
+
     // A driver code whose pad waveform the model cannot place (a leg with no finger on, say) gives random bits
     double probability = 0.5;
     try {
