@@ -142,10 +142,10 @@ ChannelResponse channel_response(const Channel& channel, double frequency_hz, do
 
 ChannelResponse terminated_response(const Channel& channel, double frequency_hz, double pad_capacitance_f,
                                     double source_ohm, double neighbour_source_ohm, double load_ohm,
-                                    bool strobe_pair, bool both_pads) {
+                                    bool strobe_pair, bool both_pads, Complex driven_load_admittance) {
   const Matrix4 chain = whole_chain(channel, frequency_hz, pad_capacitance_f, strobe_pair, both_pads);
   const Matrix2 source = {{{source_ohm, 0.0}, {0.0, neighbour_source_ohm}}};
-  const Matrix2 load = {{{1.0 / load_ohm, 0.0}, {0.0, 1.0 / load_ohm}}};
+  const Matrix2 load = {{{1.0 / load_ohm + driven_load_admittance, 0.0}, {0.0, 1.0 / load_ohm}}};
   const Matrix2 transfer = far_end(chain, source, load);
 
   // A strobe pair is driven in antiphase; its response is the differential one per unit of each source
@@ -154,6 +154,15 @@ ChannelResponse terminated_response(const Channel& channel, double frequency_hz,
     return {differential / 2.0, 0.0};
   }
   return {transfer[0][0], transfer[0][1]};
+}
+
+Complex receive_load_admittance(const ReceiveLoad& load, double frequency_hz) {
+  const Complex omega = kJ * 2.0 * kPi * frequency_hz;
+  return omega * load.pad_f + omega * load.input_f * slicer_input_transfer(load, frequency_hz);
+}
+
+Complex slicer_input_transfer(const ReceiveLoad& load, double frequency_hz) {
+  return 1.0 / (1.0 + kJ * 2.0 * kPi * frequency_hz * load.switch_ohm * load.input_f);
 }
 
 double channel_resistance_ohm(const Channel& channel) {

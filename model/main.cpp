@@ -120,7 +120,7 @@ int main(int argc, char** argv) {
     model.td_ps(dqs);
 
     // Eye at the receive pad at the Vref threshold, as the lane takes it
-    const auto pad_eye = model.eye(pullup, pulldown, odt, model.vref_v(vref));
+    const auto pad_eye = model.pad_eye(pullup, pulldown, odt, model.vref_v(vref));
     const newel::Model::Jitter jitter;
     const auto margin = model.margin(pullup, pulldown, odt, vref, dqs, jitter);
 

@@ -21,6 +21,8 @@ const double kTopFrequencyHz = 100e9;
 const double kDcFrequencyHz = 1e3;
 // Keep the step responses this long; the rest of the window holds the wrapped pre-ringing
 const double kStepLengthPs = 40000;
+// The running strobe is timed from its last edge, which is left this long to settle
+const double kClockSettlePs = 5000;
 
 // The lane: a word of zeros, then the PRBS7 words; eyes are taken over sent words 1 to 23
 const int kLeadBits = 8;
@@ -58,14 +60,28 @@ double step_at(const std::vector<double>& step, double t_ps) {
   return step[index] + fraction * (step[index + 1] - step[index]);
 }
 
-// Time at which a step first reaches the given level, by interpolation
-double first_reach_ps(const std::vector<double>& step, double level) {
-  for (size_t i = 1; i < step.size(); ++i) {
-    if (step[i] >= level && step[i - 1] < level) {
-      return (static_cast<double>(i - 1) + (level - step[i - 1]) / (step[i] - step[i - 1])) * kStepPs;
-    }
+// Crossing of a strobe that toggles every UI, from the centre of its last edge. Every earlier edge
+// still settles when it crosses, so it comes earlier than a lone step's half-way point.
+double clock_crossing_ps(const std::vector<double>& step, double ramp_ps) {
+  const double length_ps = step.size() * kStepPs;
+  const int last = 2 * static_cast<int>((length_ps - kClockSettlePs) / (2 * kUnitIntervalPs));
+  auto level = [&](double t_ps) {
+    double sum = -0.5;
+    for (int k = 0; k <= last; ++k) sum += (k % 2 == 0 ? 1.0 : -1.0) * step_at(step, t_ps - k * kUnitIntervalPs + 0.5 * ramp_ps);
+    return sum;
+  };
+
+  // The last edge rises, and its own crossing is the last one before the strobe settles high
+  const double centre = last * kUnitIntervalPs;
+  double crossing = -1;
+  double before = level(centre - 0.5 * ramp_ps);
+  for (double t = centre - 0.5 * ramp_ps + kStepPs; t < length_ps; t += kStepPs) {
+    const double after = level(t);
+    if (before < 0 && after >= 0) crossing = t - kStepPs * after / (after - before) - centre;
+    before = after;
   }
-  throw std::runtime_error("a step response never reaches half its final value");
+  if (crossing < 0 || before <= 0) throw std::runtime_error("the strobe does not settle after its last edge");
+  return crossing;
 }
 
 }  // namespace
@@ -86,6 +102,9 @@ struct Model::Responses {
   std::vector<double> rise;       // DQ far end, normalised to its final value, ramp from 0
   std::vector<double> fall;
   std::vector<double> crosstalk;  // DQ far end per volt of aggressor source step
+  std::vector<double> slicer_rise;
+  std::vector<double> slicer_fall;
+  std::vector<double> slicer_crosstalk;
   double rise_ramp_ps;
   double fall_ramp_ps;
   double high_v;
@@ -93,19 +112,21 @@ struct Model::Responses {
   // A bit starts at the pad when the strobe edge sent with it, without transmit skew, crosses there
   double bit_start_ps;
   std::vector<int> bits;
-  std::vector<double> waveform;   // receive pad, every kStepPs from the centre of bit 0's edge
-  std::vector<double> integral;   // running integral of the waveform, V ps
+  std::vector<double> pad;        // receive pad, every kStepPs from the centre of bit 0's edge
+  std::vector<double> waveform;   // slicer input, on the same grid
+  std::vector<double> integral;   // running integral of the slicer input, V ps
 
-  // Pad voltage of bit k at phase_ps from its start at the pad
-  double at(int bit, double phase_ps) const {
+  // Voltage of bit k at phase_ps from its start, on the pad or at the slicer input
+  double at(const std::vector<double>& trace, int bit, double phase_ps) const {
     const double position = (bit * kUnitIntervalPs + bit_start_ps + phase_ps) / kStepPs;
-    if (position < 0 || position >= static_cast<double>(waveform.size() - 1)) {
+    if (position < 0 || position >= static_cast<double>(trace.size() - 1)) {
       throw std::out_of_range("sample outside the modelled pattern");
     }
     const size_t index = static_cast<size_t>(position);
     const double fraction = position - static_cast<double>(index);
-    return waveform[index] + fraction * (waveform[index + 1] - waveform[index]);
+    return trace[index] + fraction * (trace[index + 1] - trace[index]);
   }
+  double at(int bit, double phase_ps) const { return at(waveform, bit, phase_ps); }
 
   double integral_at(double position) const {
     const size_t index = static_cast<size_t>(position);
@@ -224,39 +245,47 @@ const Model::Responses& Model::responses(int pullup, int pulldown, int odt) cons
   // Reflections see one source resistance, the mean of both halves; the levels below are exact
   const double source = 0.5 * (pullup_ohm(pullup) + pulldown_ohm(pulldown));
 
-  // Sweep both pairs
+  // Sweep both pairs, with the input switch and the slicers on the DQ receive pad
+  const ReceiveLoad switch_load{parameters_.input_switch_pad_ff * 1e-15, parameters_.input_switch_vref_ohm,
+                                parameters_.slicer_input_ff * 1e-15};
   const double frequency_step = 1.0 / (kTransformLength * kStepPs * 1e-12);
   const size_t bins = static_cast<size_t>(kTopFrequencyHz / frequency_step) + 1;
-  std::vector<std::complex<double>> through(bins), crosstalk(bins), strobe(bins);
+  std::vector<std::complex<double>> through(bins), crosstalk(bins), slicer_through(bins), slicer_crosstalk(bins),
+      strobe(bins);
   for (size_t k = 0; k < bins; ++k) {
     const double frequency = k == 0 ? kDcFrequencyHz : k * frequency_step;
-    const auto dq = terminated_response(channel, frequency, pad_f, source, kAggressorOhm, load, false);
+    const auto dq = terminated_response(channel, frequency, pad_f, source, kAggressorOhm, load, false, true,
+                                        receive_load_admittance(switch_load, frequency));
+    const auto inward = slicer_input_transfer(switch_load, frequency);
     through[k] = dq.through;
     crosstalk[k] = dq.crosstalk;
+    slicer_through[k] = dq.through * inward;
+    slicer_crosstalk[k] = dq.crosstalk * inward;
     strobe[k] = terminated_response(channel, frequency, pad_f, source, source, load, true).through;
   }
 
   // Step responses, cut where the window's wrapped pre-ringing would start
   const size_t kept = static_cast<size_t>(kStepLengthPs / kStepPs);
-  auto step = [&](const std::vector<std::complex<double>>& response, double ramp, bool normalise) {
+  auto step = [&](const std::vector<std::complex<double>>& response, double ramp, double final_value) {
     auto values = ramp_step_response(response, frequency_step, ramp * 1e-12, kTransformLength);
     values.resize(kept);
-    if (normalise) {
-      const double final_value = response[0].real();
-      for (auto& value : values) value /= final_value;
-    }
+    for (auto& value : values) value /= final_value;
     return values;
   };
   result->rise_ramp_ps = ramp_ps(parameters_.driver_rise_ps);
   result->fall_ramp_ps = ramp_ps(parameters_.driver_fall_ps);
-  result->rise = step(through, result->rise_ramp_ps, true);
-  result->fall = step(through, result->fall_ramp_ps, true);
-  result->crosstalk = step(crosstalk, kAggressorRampPs, false);
+  const double dq_final = through[0].real();
+  result->rise = step(through, result->rise_ramp_ps, dq_final);
+  result->fall = step(through, result->fall_ramp_ps, dq_final);
+  result->crosstalk = step(crosstalk, kAggressorRampPs, 1.0);
+  result->slicer_rise = step(slicer_through, result->rise_ramp_ps, dq_final);
+  result->slicer_fall = step(slicer_through, result->fall_ramp_ps, dq_final);
+  result->slicer_crosstalk = step(slicer_crosstalk, kAggressorRampPs, 1.0);
   const double strobe_ramp = 0.5 * (result->rise_ramp_ps + result->fall_ramp_ps);
-  const auto strobe_step = step(strobe, strobe_ramp, true);
+  const auto strobe_step = step(strobe, strobe_ramp, strobe[0].real());
 
-  // Edge centres are the reference, so take half a ramp off the arrival
-  result->bit_start_ps = first_reach_ps(strobe_step, 0.5) - 0.5 * strobe_ramp;
+  // A bit starts where the running strobe crosses at the pads
+  result->bit_start_ps = clock_crossing_ps(strobe_step, strobe_ramp);
   result->high_v = high_level_v(pullup, odt);
   result->low_v = low_level_v(pulldown, odt);
 
@@ -264,30 +293,34 @@ const Model::Responses& Model::responses(int pullup, int pulldown, int odt) cons
   result->bits = pattern();
   const auto aggressor = prbs7(8 * kLaneWords + 64, kAggressorSeed);
 
-  // Superpose every edge at the pad
+  // Superpose every edge at the pad and at the slicer input
   const int bit_count = static_cast<int>(result->bits.size());
   const size_t samples = static_cast<size_t>((bit_count + 8) * kUnitIntervalPs / kStepPs);
-  result->waveform.assign(samples, result->low_v);
   const double swing = result->high_v - result->low_v;
-  auto add_edge = [&](const std::vector<double>& response, double centre_ps, double ramp, double amplitude) {
-    const double start = centre_ps - 0.5 * ramp;
-    for (size_t i = 0; i < samples; ++i) {
-      const double t = i * kStepPs - start;
-      if (t <= 0) continue;
-      result->waveform[i] += amplitude * step_at(response, t);
+  auto superpose = [&](const std::vector<double>& rise, const std::vector<double>& fall,
+                       const std::vector<double>& coupled) {
+    std::vector<double> trace(samples, result->low_v);
+    auto add_edge = [&](const std::vector<double>& response, double centre_ps, double ramp, double amplitude) {
+      const double start = centre_ps - 0.5 * ramp;
+      for (size_t i = 0; i < samples; ++i) {
+        const double t = i * kStepPs - start;
+        if (t <= 0) continue;
+        trace[i] += amplitude * step_at(response, t);
+      }
+    };
+    for (int k = 1; k < bit_count; ++k) {
+      const int change = result->bits[k] - result->bits[k - 1];
+      if (change > 0) add_edge(rise, k * kUnitIntervalPs, result->rise_ramp_ps, swing);
+      if (change < 0) add_edge(fall, k * kUnitIntervalPs, result->fall_ramp_ps, -swing);
     }
+    for (size_t k = 1; k < aggressor.size() && static_cast<int>(k) + kLeadBits < bit_count + 8; ++k) {
+      const int change = aggressor[k] - aggressor[k - 1];
+      if (change != 0) add_edge(coupled, (k + kLeadBits) * kUnitIntervalPs, kAggressorRampPs, change * parameters_.vdd_v);
+    }
+    return trace;
   };
-  for (int k = 1; k < bit_count; ++k) {
-    const int change = result->bits[k] - result->bits[k - 1];
-    if (change > 0) add_edge(result->rise, k * kUnitIntervalPs, result->rise_ramp_ps, swing);
-    if (change < 0) add_edge(result->fall, k * kUnitIntervalPs, result->fall_ramp_ps, -swing);
-  }
-  for (size_t k = 1; k < aggressor.size() && static_cast<int>(k) + kLeadBits < bit_count + 8; ++k) {
-    const int change = aggressor[k] - aggressor[k - 1];
-    if (change != 0) {
-      add_edge(result->crosstalk, (k + kLeadBits) * kUnitIntervalPs, kAggressorRampPs, change * parameters_.vdd_v);
-    }
-  }
+  result->pad = superpose(result->rise, result->fall, result->crosstalk);
+  result->waveform = superpose(result->slicer_rise, result->slicer_fall, result->slicer_crosstalk);
 
   // Running integral for the aperture
   result->integral.assign(samples, 0.0);
@@ -300,6 +333,11 @@ const Model::Responses& Model::responses(int pullup, int pulldown, int odt) cons
 }
 
 std::vector<double> Model::pad_waveform(int pullup, int pulldown, int odt, double* step_ps) const {
+  if (step_ps) *step_ps = kStepPs;
+  return responses(pullup, pulldown, odt).pad;
+}
+
+std::vector<double> Model::slicer_waveform(int pullup, int pulldown, int odt, double* step_ps) const {
   if (step_ps) *step_ps = kStepPs;
   return responses(pullup, pulldown, odt).waveform;
 }
@@ -326,12 +364,19 @@ Model::Eye Model::eye(int pullup, int pulldown, int odt) const {
 
 Model::Eye Model::eye(int pullup, int pulldown, int odt, double threshold_v) const {
   const auto& response = responses(pullup, pulldown, odt);
+  return trace_eye(response, response.waveform, threshold_v);
+}
 
+Model::Eye Model::pad_eye(int pullup, int pulldown, int odt, double threshold_v) const {
+  const auto& response = responses(pullup, pulldown, odt);
+  return trace_eye(response, response.pad, threshold_v);
+}
+
+Model::Eye Model::trace_eye(const Responses& response, const std::vector<double>& wave, double threshold_v) {
   // Fold the threshold crossings of the eye's bits onto one UI
   const double start = kFirstEyeBit * kUnitIntervalPs + response.bit_start_ps;
   const double stop = (kLastEyeBit + 1) * kUnitIntervalPs + response.bit_start_ps;
   std::vector<double> phases;
-  const auto& wave = response.waveform;
   for (size_t i = 0; i + 1 < wave.size(); ++i) {
     const double t = i * kStepPs;
     if (t < start || t + kStepPs > stop) continue;
@@ -359,7 +404,7 @@ Model::Eye Model::eye(int pullup, int pulldown, int odt, double threshold_v) con
   double lowest_high = 1e9;
   double highest_low = -1e9;
   for (int bit = kFirstEyeBit; bit <= kLastEyeBit; ++bit) {
-    const double value = response.at(bit, centre);
+    const double value = response.at(wave, bit, centre);
     if (value > threshold_v) lowest_high = std::min(lowest_high, value);
     if (value < threshold_v) highest_low = std::max(highest_low, value);
   }

@@ -55,6 +55,9 @@ struct Parameters {
   double slicer_noise_mv = 0;
   double slicer_decision_ps = 0;
   double input_switch_ohm = 0;
+  double input_switch_pad_ff = 0;          // switch and both slicers, at 1 GHz with the pad at Vref
+  double input_switch_vref_ohm = 0;
+  double slicer_input_ff = 0;
   std::vector<double> dqs_delay_rise_ps;   // 128
   std::vector<double> dqs_delay_fall_ps;   // 128
   double dqs_receiver_ps = 0;
@@ -83,13 +86,26 @@ struct ChannelResponse {
   std::complex<double> through;   // driven line to its own far end
   std::complex<double> crosstalk; // driven line to the neighbour's far end
 };
+// The input switch and both slicers on the DQ receive pad: a capacitance at the pad, and the switch
+// in series with the capacitance at the slicer input
+struct ReceiveLoad {
+  double pad_f = 0;
+  double switch_ohm = 0;
+  double input_f = 0;
+};
+std::complex<double> receive_load_admittance(const ReceiveLoad& load, double frequency_hz);
+// Slicer input per volt at the pad
+std::complex<double> slicer_input_transfer(const ReceiveLoad& load, double frequency_hz);
+
 // Every end terminated in reference_ohm; pad capacitance on the driven line only unless both_pads
 ChannelResponse channel_response(const Channel& channel, double frequency_hz, double pad_capacitance_f,
                                  double reference_ohm, bool strobe_pair, bool both_pads);
-// Far end of the driven line per volt of its source, with a source and a load of any value
+// Far end of the driven line per volt of its source, with a source and a load of any value, and an
+// admittance added at the driven line's far end
 ChannelResponse terminated_response(const Channel& channel, double frequency_hz, double pad_capacitance_f,
                                     double source_ohm, double neighbour_source_ohm, double load_ohm,
-                                    bool strobe_pair, bool both_pads = true);
+                                    bool strobe_pair, bool both_pads = true,
+                                    std::complex<double> driven_load_admittance = 0.0);
 
 class Model {
  public:
@@ -123,6 +139,8 @@ class Model {
   Eye eye(int pullup, int pulldown, int odt) const;
   // The same at a given threshold (the lane measures at Vref)
   Eye eye(int pullup, int pulldown, int odt, double threshold_v) const;
+  // The eye at the receive pad, in front of the input switch
+  Eye pad_eye(int pullup, int pulldown, int odt, double threshold_v) const;
 
   // Probability that one bit sampled at t_ps (0 = DQ bit start at the slicer input) with threshold
   // vref_v + offset_mv is wrong, averaged over the bits of the lane's pattern
@@ -151,6 +169,8 @@ class Model {
   // Waveform at the receive pad for the lane's pattern, sampled every step_ps from the centre of the
   // first bit's transmit edge; bit k starts at the pad at k UI + bit_start_ps
   std::vector<double> pad_waveform(int pullup, int pulldown, int odt, double* step_ps) const;
+  // The same at the slicer input, behind the input switch
+  std::vector<double> slicer_waveform(int pullup, int pulldown, int odt, double* step_ps) const;
   double bit_start_ps(int pullup, int pulldown, int odt) const;
   // The pattern's bits, and the first and last that eyes and error rates are taken over
   std::vector<int> pattern() const;
@@ -167,6 +187,7 @@ class Model {
  private:
   struct Responses;
   const Responses& responses(int pullup, int pulldown, int odt) const;
+  static Eye trace_eye(const Responses& response, const std::vector<double>& trace, double threshold_v);
   Parameters parameters_;
   double tree_ps_;
   mutable std::map<long, std::shared_ptr<const Responses>> cache_;

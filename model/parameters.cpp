@@ -104,6 +104,9 @@ Parameters read_parameters(const std::string& path, const std::string& channel_d
       {"slicer_noise_mv", {1, nullptr, &parameters.slicer_noise_mv, nullptr}},
       {"slicer_decision_ps", {1, nullptr, &parameters.slicer_decision_ps, nullptr}},
       {"input_switch_ohm", {1, nullptr, &parameters.input_switch_ohm, nullptr}},
+      {"input_switch_pad_ff", {1, nullptr, &parameters.input_switch_pad_ff, nullptr}},
+      {"input_switch_vref_ohm", {1, nullptr, &parameters.input_switch_vref_ohm, nullptr}},
+      {"slicer_input_ff", {1, nullptr, &parameters.slicer_input_ff, nullptr}},
       {"dqs_delay_rise_ps", {128, &parameters.dqs_delay_rise_ps, nullptr, nullptr}},
       {"dqs_delay_fall_ps", {128, &parameters.dqs_delay_fall_ps, nullptr, nullptr}},
       {"dqs_receiver_ps", {1, nullptr, &parameters.dqs_receiver_ps, nullptr}},
@@ -186,7 +189,8 @@ Parameters read_parameters(const std::string& path, const std::string& channel_d
     for (double value : *fields.at(name).values) positive(name, value);
   }
   for (const char* name : {"slicer_offset_sigma_mv", "slicer_aperture_ps", "slicer_noise_mv",
-                           "zq_offset_sigma_mv", "input_switch_ohm", "pad_capacitance_ff"}) {
+                           "zq_offset_sigma_mv", "input_switch_ohm", "pad_capacitance_ff",
+                           "input_switch_pad_ff", "input_switch_vref_ohm", "slicer_input_ff"}) {
     if (*fields.at(name).value < 0) throw fault(path, 0, std::string(name) + " must not be negative");
   }
 

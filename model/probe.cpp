@@ -27,11 +27,11 @@ const char* kUsage =
     "       newel_model_probe pulse DECK PAD_F REFERENCE_OHM RAMP_PS WIDTH_PS START_PS T_PS...\n"
     "       newel_model_probe read PARAMETERS DECK\n"
     "       newel_model_probe strobe PARAMETERS DECK CODE FREQUENCY_HZ\n"
-    "       newel_model_probe eye PARAMETERS DECK PULLUP PULLDOWN ODT THRESHOLD_V\n"
+    "       newel_model_probe eye|pad-eye PARAMETERS DECK PULLUP PULLDOWN ODT THRESHOLD_V\n"
     "       newel_model_probe error PARAMETERS DECK PULLUP PULLDOWN ODT T_PS VREF_V OFFSET_MV\n"
     "       newel_model_probe zq PARAMETERS DECK OFFSET_MV\n"
     "       newel_model_probe cal PARAMETERS DECK OFFSET_MV TRIM NOISE_DRAW\n"
-    "       newel_model_probe waveform PARAMETERS DECK PULLUP PULLDOWN ODT\n"
+    "       newel_model_probe waveform|slicer-waveform PARAMETERS DECK PULLUP PULLDOWN ODT\n"
     "       newel_model_probe margin PARAMETERS DECK PULLUP PULLDOWN ODT VREF DQS SJ_PS SJ_HZ RJ_PS";
 
 }  // namespace
@@ -111,10 +111,11 @@ int main(int argc, char** argv) {
       std::printf("sampling_rise_ps = %.6f\n", model.sampling_instant_ps(code, true));
       std::printf("sampling_fall_ps = %.6f\n", model.sampling_instant_ps(code, false));
       std::printf("rise_less_fall_ps = %.6f\n", model.strobe_rise_less_fall_ps(code));
-    } else if (what == "eye") {
+    } else if (what == "eye" || what == "pad-eye") {
       need(6);
       const int pullup = whole(words[2]), pulldown = whole(words[3]), odt = whole(words[4]);
-      const auto eye = model.eye(pullup, pulldown, odt, number(words[5]));
+      const auto eye = what == "eye" ? model.eye(pullup, pulldown, odt, number(words[5]))
+                                     : model.pad_eye(pullup, pulldown, odt, number(words[5]));
       std::printf("height_mv = %.6f\nwidth_ps = %.6f\nleft_ps = %.6f\nright_ps = %.6f\ncentre_ps = %.6f\n",
                   eye.height_mv, eye.width_ps, eye.left_ps, eye.right_ps, eye.centre_ps);
       std::printf("high_v = %.6f\nlow_v = %.6f\n", model.high_level_v(pullup, odt), model.low_level_v(pulldown, odt));
@@ -134,11 +135,12 @@ int main(int argc, char** argv) {
     } else if (what == "cal") {
       need(5);
       std::printf("output = %d\n", model.slicer_cal_output(number(words[2]), whole(words[3]), number(words[4])) ? 1 : 0);
-    } else if (what == "waveform") {
+    } else if (what == "waveform" || what == "slicer-waveform") {
       need(5);
       const int pullup = whole(words[2]), pulldown = whole(words[3]), odt = whole(words[4]);
       double step = 0;
-      const auto wave = model.pad_waveform(pullup, pulldown, odt, &step);
+      const auto wave = what == "waveform" ? model.pad_waveform(pullup, pulldown, odt, &step)
+                                           : model.slicer_waveform(pullup, pulldown, odt, &step);
       std::printf("bit_start_ps = %.6f\nstep_ps = %.6f\n", model.bit_start_ps(pullup, pulldown, odt), step);
       std::printf("first_eye_bit = %d\nlast_eye_bit = %d\n", newel::Model::first_eye_bit(),
                   newel::Model::last_eye_bit());

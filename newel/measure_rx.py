@@ -1,11 +1,17 @@
 # Receiver front end measurements
 
+import math
+
 from newel.spice import SimulationError, corner, simulate
 
 CODES = 64
 VREF_RESET_CODE = 21
 ODT_LEG_TARGET_OHM = 240.0
 SLICER_LOAD_FF = 15
+# The switch and slicer load is fitted where the strobe's fundamental sits, with the pad at the
+# lane's Vref, where the DQ crossings are timed
+SWITCH_LOAD_HZ = 1e9
+SWITCH_LOAD_VREF = 0.708
 
 _vref_tables = {}
 _leg_tables = {}
@@ -260,6 +266,71 @@ def input_switch():
     return result
 
 
+def switch_load(frequency_hz, admittance, transfer):
+    """Pad capacitance, switch resistance and slicer-input capacitance from one AC point.
+
+    admittance is the pad current per volt at the pad and transfer the slicer input per volt
+    at the pad. The load is a capacitance on the pad beside the switch in series with the
+    capacitance at the slicer input.
+    """
+    try:
+        frequency_hz = float(frequency_hz)
+        admittance = complex(admittance)
+        transfer = complex(transfer)
+    except (TypeError, ValueError):
+        raise SimulationError("switch load: a figure is not a number") from None
+    if not all(math.isfinite(part) for part in (frequency_hz, admittance.real, admittance.imag,
+                                                transfer.real, transfer.imag)):
+        raise SimulationError("switch load: a figure is not finite")
+    if frequency_hz <= 0:
+        raise SimulationError("switch load: the frequency must be positive")
+    if not transfer.imag < 0 or not admittance.real > 0:
+        raise SimulationError("switch load: the slicer input does not lag the pad through a loss")
+
+    # The current into the slicer side is j w Ci times the slicer input
+    omega = 2 * math.pi * frequency_hz
+    input_f = -admittance.real / (omega * transfer.imag)
+    pad_f = (admittance.imag - omega * input_f * transfer.real) / omega
+    ohm = (1 / transfer).imag / (omega * input_f)
+    if not (pad_f >= 0 and ohm > 0):
+        raise SimulationError(f"switch load: {pad_f * 1e15:.1f} fF and {ohm:.1f} ohm do not fit the network")
+    return {"input_switch_pad_ff": pad_f * 1e15, "input_switch_vref_ohm": ohm, "slicer_input_ff": input_f * 1e15}
+
+
+def input_switch_load():
+    """The switch and both slicers as the DQ pad sees them, one slicer evaluating and one in reset."""
+    name = corner()["name"]
+    vdd = corner()["vdd"]
+    level = SWITCH_LOAD_VREF * vdd
+    lines = ["vvdd vdd 0 {vdd}", "vcal cal 0 0", f"vvref vref 0 {level:.4f}",
+             f"vpad pad 0 {level:.4f} ac 1",
+             "xswitch pad vref cal in vdd 0 rx_input_switch",
+             "vclock clock 0 {vdd}", "vclockb clockb 0 0"]
+    lines += code_sources("trim", 32, vdd)
+    lines += ["xrise in vref clock trim5 trim4 trim3 trim2 trim1 trim0 qrise qriseb vdd 0 rx_slicer",
+              "xfall in vref clockb trim5 trim4 trim3 trim2 trim1 trim0 qfall qfallb vdd 0 rx_slicer",
+              ".control",
+              f"ac lin 1 {SWITCH_LOAD_HZ:g} {SWITCH_LOAD_HZ:g}",
+              "let admittance = -i(vpad)",
+              "let admittance_real = real(admittance)",
+              "let admittance_imag = imag(admittance)",
+              "let transfer_real = real(v(in))",
+              "let transfer_imag = imag(v(in))",
+              'echo "admittance_real = $&admittance_real"',
+              'echo "admittance_imag = $&admittance_imag"',
+              'echo "transfer_real = $&transfer_real"',
+              'echo "transfer_imag = $&transfer_imag"',
+              "quit", ".endc"]
+    report(f"input switch and slicers on the pad at {name}, {level:.3f} V, {SWITCH_LOAD_HZ / 1e9:g} GHz")
+    need = ["admittance_real", "admittance_imag", "transfer_real", "transfer_imag"]
+    figures = simulate("input_switch_load", "* Input switch and slicer load", "\n".join(lines), need=need)
+    load = switch_load(SWITCH_LOAD_HZ, complex(figures["admittance_real"], figures["admittance_imag"]),
+                       complex(figures["transfer_real"], figures["transfer_imag"]))
+    report(f"switch load at {name}: {load['input_switch_pad_ff']:.1f} fF on the pad, "
+           f"{load['input_switch_vref_ohm']:.1f} ohm into {load['slicer_input_ff']:.1f} fF")
+    return load
+
+
 def pad_capacitance():
     """Small-signal pad capacitance at 1.3 V and 100 MHz."""
     name = corner()["name"]
@@ -284,7 +355,8 @@ def parameters_rx():
             "odt_legs": ODT_LEGS,
             "vref_v": list(vref_table()),
             "input_switch_ohm": input_switch_dc()["input_switch_ohm"],
-            "pad_capacitance_ff": pad_capacitance()["pad_esd_ff"]}
+            "pad_capacitance_ff": pad_capacitance()["pad_esd_ff"],
+            **input_switch_load()}
 
 
 def measure_all():
@@ -293,6 +365,7 @@ def measure_all():
     figures.update(vref_dac())
     figures.update(input_switch())
     figures.update(pad_capacitance())
+    figures.update(input_switch_load())
     return figures
 
 

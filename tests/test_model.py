@@ -274,10 +274,11 @@ def test_eye_of_matched_lossless_line(programs, tmp_path):
     assert figures["right_ps"] == pytest.approx(475.0, abs=0.5)
 
 
-def test_eye_as_the_lane_measures_it(programs):
-    print("model test: model eye against newel/eye.py on the model's own pad waveform", flush=True)
+@pytest.mark.parametrize("waveform, opening", [("waveform", "pad-eye"), ("slicer-waveform", "eye")])
+def test_eye_as_the_lane_measures_it(programs, waveform, opening):
+    print(f"model test: model {opening} against newel/eye.py on the model's own {waveform}", flush=True)
     probe = programs["probe"]
-    output = subprocess.run([str(probe), "waveform", str(TEST_SET), str(channel.DECK), "27", "20", "27"],
+    output = subprocess.run([str(probe), waveform, str(TEST_SET), str(channel.DECK), "27", "20", "27"],
                             capture_output=True, text=True)
     assert output.returncode == 0, output.stderr
     lines = output.stdout.splitlines()
@@ -291,7 +292,7 @@ def test_eye_as_the_lane_measures_it(programs):
     start = (int(header["first_eye_bit"]) * 500 + start_ps) * 1e-12
     stop = ((int(header["last_eye_bit"]) + 1) * 500 + start_ps) * 1e-12
     reference = lane_eye(time, volts, threshold, 500e-12, start_ps * 1e-12, start, stop)
-    model = run(probe, "eye", TEST_SET, channel.DECK, 27, 20, 27, threshold)
+    model = run(probe, opening, TEST_SET, channel.DECK, 27, 20, 27, threshold)
     print(f"model test:   width {model['width_ps']:.2f} ps, height {model['height_mv']:.1f} mV", flush=True)
     assert model["width_ps"] == pytest.approx(reference["width_s"] * 1e12, abs=0.01)
     assert model["height_mv"] == pytest.approx(reference["height_v"] * 1e3, abs=0.01)

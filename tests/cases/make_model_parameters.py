@@ -66,9 +66,12 @@ write("model_parameters.txt", "Model test set near tt",
           ("driver_rise_ps", "45"),
           ("driver_fall_ps", "50"),
           ("pad_capacitance_ff", "200"),
+          ("input_switch_pad_ff", "78"),
+          ("input_switch_vref_ohm", "32"),
+          ("slicer_input_ff", "550"),
       ] + strobe(101, 104, 488, 10.67, 8, 359, 365, 5, 16))
 
-# 50 ohm at code 32 everywhere, no pad, unequal edges of 30 and 60 ps (50 and 100 ps ramps)
+# 50 ohm at code 32 everywhere, no pad or switch load, unequal edges of 30 and 60 ps (50 and 100 ps ramps)
 write("model_matched.txt", "Matched 50 ohm ends for the lossless line",
       [("corner", "matched")] + common(1.8) + [
           ("pullup_leg_ohm", values(leg(350, 32))),
@@ -77,4 +80,7 @@ write("model_matched.txt", "Matched 50 ohm ends for the lossless line",
           ("driver_rise_ps", "30"),
           ("driver_fall_ps", "60"),
           ("pad_capacitance_ff", "0"),
+          ("input_switch_pad_ff", "0"),
+          ("input_switch_vref_ohm", "0"),
+          ("slicer_input_ff", "0"),
       ] + strobe(100, 100, 500, 10, 0, 450, 450, 0, 0))
