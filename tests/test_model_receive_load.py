@@ -40,11 +40,11 @@ def test_switch_load_recovers_its_network(pad_f, ohm, input_f):
 
 
 def test_switch_load_scales_with_the_frequency():
-    print("receive load: a point taken at 1 GHz and read as 2 GHz halves the capacitances")
+    print("receive load: a point taken at 1 GHz and read as 2 GHz halves both capacitances")
     admittance, transfer = network(1e9, 78e-15, 32.0, 550e-15)
     load = switch_load(2e9, admittance, transfer)
     assert load["input_switch_pad_ff"] == pytest.approx(39.0, rel=1e-9)
-    assert load["input_switch_vref_ohm"] == pytest.approx(64.0, rel=1e-9)
+    assert load["input_switch_vref_ohm"] == pytest.approx(32.0, rel=1e-9)
     assert load["slicer_input_ff"] == pytest.approx(275.0, rel=1e-9)
 
 
