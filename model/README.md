@@ -8,19 +8,22 @@ The model describes one DQ pin and its strobe as equations: the driver, the chan
 |---|---|
 | Driver | Thevenin source of 0 V or VDDQ behind the whole driver, leg resistance at the code divided by `driver_legs`, linear edges whose 20 to 80% times are `driver_rise_ps` and `driver_fall_ps` |
 | ODT | leg resistance at the code divided by `odt_legs`, to VDDQ |
+| Input switch and slicers | on the DQ receive pad, `input_switch_pad_ff` in parallel with `input_switch_vref_ohm` in series with `slicer_input_ff` at the slicer input |
 | Channel | controller package, board and DRAM package as coupled lines with R = Rdc + Rs√f (1 + j), L, G = ωC tan δ and the coupling of each pair, cascaded as chain matrices of their even and odd modes, with `pad_capacitance_ff` on every pin at both ends |
-| Pad waveform | the lane's pattern by superposition of ramped step responses, each the inverse FFT of the terminated through response |
+| Pad and slicer waveforms | the lane's pattern by superposition of ramped step responses, each the inverse FFT of the terminated through response, and of the same times the switch's transfer to the slicer input |
 | Crosstalk | the lane's aggressor (PRBS7 with seed 0x35, 34 Ω, 60 ps edges) on the neighbouring line through the same coupled chain |
 | Vref | `vref_v` at the code |
 | Slicer | decision on the input, averaged over `slicer_aperture_ps`, against Vref plus its offset and trim, with Gaussian noise of `slicer_noise_mv` rms |
 | Strobe | Td = `dqs_receiver_ps` + `dqs_delay_rise_ps`[code] + `dqs_tree_ps`; the falling slicer uses `dqs_receiver_fall_ps`, `dqs_delay_fall_ps` and `dqs_tree_complement_ps`, and its pad crossing comes `tx_dqs_high_minus_low_ps`/2 after the middle of the strobe period |
 | Jitter transfer | \|1 − e^(−j2πf·Td)\| = 2\|sin(πf·Td)\| |
 
+The input switch and both slicers load the DQ receive pad with about 630 fF at tt, three times the pad itself, so DQ reaches its pad later than the strobe reaches its own, and reaches the slicer input later still. The receiver bench fits the load as one network at 1 GHz with the pad at the lane's Vref, where the crossings are timed: the pad current and the slicer input per volt at the pad give the pad-side capacitance, the switch resistance and the slicer-side capacitance. At tt these are 78 fF, 32 Ω and 549 fF. The switch resistance at Vref is far below `input_switch_ohm`, its worst value over the swing. The strobe pads carry the receiver's gate (about 2 fF), which is left out.
+
 The high level is VDDQ, because the pull-up and the termination both go to VDDQ. The low level is VDDQ (Rpd + Rdc)/(Rpd + Rdc + Rodt), where Rdc is the line's series resistance. Reflections are computed with one source resistance, the mean of the pull-up and the pull-down, and the steps are scaled so that both levels are exact. The edge times are measured at the transmit pad, and the model uses them as the ramps of the source behind the driver resistance. The pad capacitance behind 34 Ω has a time constant of about 3.4 ps, which delays a 30 ps edge but changes its 20 to 80% time by less than 1 ps.
 
 The response is sampled every 0.5 ps on a 65.5 ns window (2^17 points, 15.3 MHz bins up to 100 GHz), and the step responses are kept for 40 ns. The pattern is the lane's: a word of zeros, then 24 words of PRBS7 from seed 0x7F, with the aggressor's bits aligned to the sent bits. Eyes and error rates are taken over sent words 1 to 23.
 
-A bit starts, at the pad and at the slicer input, when the strobe edge sent with it would cross at the receive pads if both left the transmitter together. The strobe then samples at `tx_dqs_minus_dq_ps` + Td (rising slicer) after the start of its bit, folded into one UI. The falling slicer samples at `tx_dqs_minus_dq_ps` + `tx_dqs_high_minus_low_ps`/2 + `dqs_receiver_fall_ps` + `dqs_delay_fall_ps`[code] + `dqs_tree_complement_ps`, folded the same way, because a strobe that is high for longer than it is low crosses late on its falling edge by half the difference. The model takes the slicer input to be the receive pad: the input switch and the slicer's input load are not modelled.
+A bit starts, at the pad and at the slicer input, when the strobe edge sent with it would cross at the receive pads if both left the transmitter together. The strobe toggles every UI, so that crossing is taken from the strobe's own steady 1010 pattern, the alternating sum of its step responses, and never from a lone step. Through the lossy channel no edge has settled when the next one arrives, and the running strobe crosses about 21 ps before a lone step reaches half its final value. The strobe then samples at `tx_dqs_minus_dq_ps` + Td (rising slicer) after the start of its bit, folded into one UI. The falling slicer samples at `tx_dqs_minus_dq_ps` + `tx_dqs_high_minus_low_ps`/2 + `dqs_receiver_fall_ps` + `dqs_delay_fall_ps`[code] + `dqs_tree_complement_ps`, folded the same way, because a strobe that is high for longer than it is low crosses late on its falling edge by half the difference. The eye, the error rates and the margin are taken at the slicer input, and the printed eye at the receive pad.
 
 ## Noise and jitter
 
@@ -41,7 +44,7 @@ It prints `name = number` lines and exits with status 2 on any fault in its inpu
 
 | Figure | Meaning |
 |---|---|
-| `model_eye_height_mv`, `model_eye_width_ui` | eye at the receive pad at the Vref threshold, measured as the lane measures it |
+| `model_eye_height_mv`, `model_eye_width_ui` | eye at the receive pad at the Vref threshold, measured as the lane measures it, with the switch load on the pad |
 | `model_td_ps` | receive pad to slicer clock at the strobe code |
 | `model_sampling_offset_ps` | both slicer clocks against the middle of the DQ eye at the slicer input, mean, positive when late |
 | `model_margin_ui` | timing margin at an estimated 1e-12 |
@@ -60,6 +63,8 @@ The byte bench links the library. Every function of `newel::Model` checks its co
 | `td_ps`, `strobe_delay_ps`, `strobe_jitter_transfer` | strobe path at a code |
 | `sampling_instant_ps` | where each slicer samples in its bit, 0 to 500 ps |
 | `eye` | height, width, left and right edges and centre at the slicer input, in ps from the bit start |
+| `pad_eye` | the same at the receive pad |
+| `pad_waveform`, `slicer_waveform` | the lane's pattern at the receive pad and at the slicer input |
 | `bit_error_probability` | mean over the pattern's bits of the probability that a bit sampled at an instant is wrong |
 | `margin` | the window and margin above, for any SJ, RJ and error rate |
 
@@ -67,4 +72,8 @@ The slicer's offset and its trim (`slicer_trim_mv`) are input-referred threshold
 
 ## Tests
 
-`tests/test_model.py` builds the model and holds it to known answers: the jitter transfer against its closed form with Td set directly, the same through the strobe path, S21 and a pulse against `newel/channel.py`, the eye of a matched lossless line with unequal edges, the error probability with the threshold on a level, the ZQ codes, the window's loss to SJ and RJ, and the parameter reader on broken files. `tests/test_model_ladder.py` runs 64 bits of the lane's pattern and its aggressor through the SPICE channel ladder between the test set's driver and termination (about 12 s of ngspice) and holds the model's pad waveform and eye to it. The planted bug `tests/faults/model_tree_delay_zero.patch` drops the tree from Td, and the strobe test fails on it.
+`tests/test_model.py` builds the model and holds it to known answers: the jitter transfer against its closed form with Td set directly, the same through the strobe path, S21 and a pulse against `newel/channel.py`, the eye of a matched lossless line with unequal edges, the error probability with the threshold on a level, the ZQ codes, the window's loss to SJ and RJ, and the parameter reader on broken files. `tests/test_model_ladder.py` runs 64 bits of the lane's pattern, its aggressor and the running strobe through the SPICE channel ladder between the test set's driver and termination, with the test set's switch load as the same lumped network (about 12 s of ngspice). It holds the model's pad and slicer-input waveforms and eyes to the ladder, and the DQ eye centre after the strobe's crossing to within 4 ps at both nodes. `tests/test_model_receive_load.py` holds the fit of the switch load to a network of known values and the strobe reference of the bench below to a known phase. The planted bug `tests/faults/model_tree_delay_zero.patch` drops the tree from Td, and the strobe test fails on it.
+
+## Strobe reference bench
+
+`benches/strobe_reference.py PARAMETERS --codes PULLUP PULLDOWN ODT VREF` runs the lane's 200 bits through the ladder with ideal sources behind the driver's mean resistance (about 50 s), and prints the DQ eye centre after the strobe's crossing at the pad and at the slicer input beside the model's. With `--without-switch` it leaves the switch load off.

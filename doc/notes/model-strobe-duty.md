@@ -32,3 +32,44 @@ These figures come from the same lane runs (schematic, every strobe node probed)
 The largest part is the channel. The strobe leaves the transmit pads within 3 ps of DQ, and the lane's DQS pair crosses the receive pads 23 to 30 ps before the DQ bit starts there, while the model, which times the bit from its own strobe step response through the coupled pair, puts the DQ eye centre 16 ps before the middle of the bit. The SPICE ladder and the model split the coupling the same way, and the model takes the strobe's differential response, so the 41 to 46 ps lie elsewhere in how the model times the strobe's arrival against the DQ edges. The cause was not found. One candidate is the strobe step's single ramp, the mean of the driver's rise and fall ramps, where the lane's pads have edges of their own. The input switch delays the DQ at the slicer input by about 140 Ω times the slicers' input capacitance, which the model leaves out because it takes the slicer input to be the pad. Both put the lane's strobe earlier in the DQ bit than the model predicts, and the slower receiver below puts it 12 to 18 ps later, which leaves the 38 to 44 ps of the table above.
 
 The receiver is slower in the lane than in its bench, by 12 to 18 ps, although the bench now drives it through the channel. The bench's receive pads have 48 Ω resistors where the lane has the ODT legs, and the receiver drives two tap inputs instead of the delay line, so the remaining difference is likely the load.
+
+## Running strobe and the switch load
+
+The gap has two causes in the model, and both are fixed.
+
+The model timed each bit from a lone strobe step, the time at which one differential edge reaches half its final value at the receive pads. The strobe toggles every UI, and through the lossy channel no edge has settled when the next one arrives, so the running strobe crosses about 21 ps earlier than a lone step would. The model now takes the bit start from the crossing of the strobe's own steady 1010 pattern, the alternating sum of its step responses.
+
+The input switch and both slicers load the DQ receive pad with about 640 fF at tt (small-signal, 100 MHz), three times the pad and ESD. The strobe pads carry only the receiver's gate, so DQ arrives at its pad later than the strobe arrives at its own, and the switch delays it further into the slicer input. The receiver bench now fits this load at 1 GHz with the pad at the lane's Vref (`input_switch_load` in the receiver measurements), and the model puts the network on the DQ pad and takes its eye, error rates and margin at the slicer input.
+
+| Switch load at 1 GHz, pad at 0.708 VDD | tt | ss | ff |
+|---|---|---|---|
+| `input_switch_pad_ff` | 77.9 | 156.5 | 47.1 |
+| `input_switch_vref_ohm` | 32.2 | 40.3 | 25.4 |
+| `slicer_input_ff` | 549.4 | 514.5 | 539.8 |
+
+The DQ eye centre after the strobe's crossing was taken from the clean-clone CI lane runs (schematic, every strobe crossing from 30 to 122 ns folded on the UI, at the lane's Vref), from `benches/strobe_reference.py` on the channel ladder with ideal sources behind the driver's mean resistance, and from the model. The ladder and the model use the CI run's parameter files with the three lines above added, and the CI run's codes.
+
+| DQ eye centre after the strobe crossing (ps) | tt | ss | ff |
+|---|---|---|---|
+| lane, receive pad | 270.4 | 269.4 | 270.2 |
+| lane, slicer input | 287.2 | 289.4 | 283.1 |
+| ladder without the switch load, either node | 255.2 | 255.7 | 254.8 |
+| ladder with the switch load, receive pad | 269.0 | 270.5 | 267.9 |
+| ladder with the switch load, slicer input | 287.0 | 291.7 | 281.8 |
+| model before, either node | 234 | 234 | 234 |
+| model now, receive pad | 273.3 | 273.5 | 271.9 |
+| model now, slicer input | 291.7 | 295.1 | 286.1 |
+
+The ladder with the switch load matches the lane within 2.3 ps, so the transistor drivers, pads and termination add little beyond the load. The 21 ps between the old model and the ladder without the load is the strobe reference. The load adds 14 ps at the pad and 18 ps more at the slicer input. The model now sits 3 to 5 ps after the ladder.
+
+| Sampling offset (ps), CI run's parameters and codes | tt | ss | ff |
+|---|---|---|---|
+| lane, schematic | −44.1 | −47.2 | −38.0 |
+| model before | −0.3 | −7.6 | 0.3 |
+| model now | −57.8 | −68.9 | −52.1 |
+| model less lane | −13.7 | −21.7 | −14.1 |
+| Td, lane less model | 12.0 | 24.1 | 12.2 |
+
+Every corner is now inside the 25 ps of the row, but ss by only 3 ps. What is left follows Td. The lane's receiver is slower than its block bench by 12 to 18 ps, because the bench's pads have 48 Ω resistors where the lane has the ODT legs (118 fF of pad capacitance at code 27 and tt in a small-signal run), and the receiver drives two tap inputs instead of the delay line. That is a figure of the strobe path's parameters, not of the model. The model's pad eye width moves from 0.919, 0.918 and 0.927 UI to 0.901, 0.900 and 0.911 UI, against the lane's 0.872, 0.799 and 0.928.
+
+These model figures use the previous training codes. The logic trained on the corrected model places the strobe about 55 ps later, so the lane must be run again to confirm the row.
