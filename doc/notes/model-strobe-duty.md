@@ -72,4 +72,4 @@ The ladder with the switch load matches the lane within 2.3 ps, so the transisto
 
 Every corner is now inside the 25 ps of the row, but ss by only 3 ps. What is left follows Td. The lane's receiver is slower than its block bench by 12 to 18 ps, because the bench's pads have 48 Ω resistors where the lane has the ODT legs (118 fF of pad capacitance at code 27 and tt in a small-signal run), and the receiver drives two tap inputs instead of the delay line. That is a figure of the strobe path's parameters, not of the model. The model's pad eye width moves from 0.919, 0.918 and 0.927 UI to 0.901, 0.900 and 0.911 UI, against the lane's 0.872, 0.799 and 0.928.
 
-These model figures use the previous training codes. The logic trained on the corrected model places the strobe about 55 ps later, so the lane must be run again to confirm the row.
+These model figures use the codes of the CI run. The byte bench trained on the corrected model, with the same parameter files, picks strobe codes 47, 18 and 80 instead of 42, 14 and 74 at tt, ss and ff, and Vref code 26 at every corner, in 1028, 924 and 1138 clocks of full training and 177, 145 and 216 of wake-up, none in error. The model's sampling offset at those codes is −5.8, −14.9 and −4.3 ps. The lane was not run again with them, so the row is not yet confirmed on transistors.
