@@ -81,7 +81,8 @@ def ladder_deck(figures, codes, with_switch):
                ("complement", complement, "in_dqs_c", source_ohm, rise_ps, fall_ps)]
     lines = [f".include {channel.DECK}", f"vvddq vddq 0 {vdd}"]
     for name, pattern, node, ohm, rise, fall in sources:
-        lines += [f"v{name} {name} 0 pwl({source_points(pattern, rise, fall, vdd)})", f"r{name} {name} {node} {ohm:.4f}"]
+        lines += [f"v{name} {name} 0 pwl({source_points(pattern, rise, fall, vdd)})",
+                  f"r{name} {name} {node} {ohm:.4f}"]
 
     # Pads at both ends, termination at the far end
     ends = ("in_dq", "in_aggr", "in_dqs_t", "in_dqs_c", "out_dq", "out_aggr", "out_dqs_t", "out_dqs_c")
@@ -144,8 +145,8 @@ def main(argv=None):
         say(f"ngspice transient of {BITS} bits through the channel ladder, corner {figures['corner']}, "
             f"switch load {'off' if arguments.without_switch else 'on'}")
         name = f"strobe_reference_{figures['corner']}" + ("_without_switch" if arguments.without_switch else "")
-        result = simulate(name, "* DQ eye against the running strobe",
-                          ladder_deck(figures, codes, not arguments.without_switch), run_folder(), need=["ladder_done"],
+        deck = ladder_deck(figures, codes, not arguments.without_switch)
+        result = simulate(name, "* DQ eye against the running strobe", deck, run_folder(), need=["ladder_done"],
                           models=False)
         table = read_table(result["_folder"] / "table.txt")
 

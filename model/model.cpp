@@ -60,27 +60,33 @@ double step_at(const std::vector<double>& step, double t_ps) {
   return step[index] + fraction * (step[index + 1] - step[index]);
 }
 
-// Crossing of a strobe that toggles every UI, from the centre of its last edge. Every earlier edge
-// still settles when it crosses, so it comes earlier than a lone step's half-way point.
+// Crossing of a strobe that toggles every UI, from the centre of its last edge. The earlier edges
+// have not settled when it crosses, so it comes before a lone step's half-way point.
 double clock_crossing_ps(const std::vector<double>& step, double ramp_ps) {
   const double length_ps = step.size() * kStepPs;
   const int last = 2 * static_cast<int>((length_ps - kClockSettlePs) / (2 * kUnitIntervalPs));
   auto level = [&](double t_ps) {
     double sum = -0.5;
-    for (int k = 0; k <= last; ++k) sum += (k % 2 == 0 ? 1.0 : -1.0) * step_at(step, t_ps - k * kUnitIntervalPs + 0.5 * ramp_ps);
+    for (int k = 0; k <= last; ++k) {
+      sum += (k % 2 == 0 ? 1.0 : -1.0) * step_at(step, t_ps - k * kUnitIntervalPs + 0.5 * ramp_ps);
+    }
     return sum;
   };
 
   // The last edge rises, and its own crossing is the last one before the strobe settles high
   const double centre = last * kUnitIntervalPs;
-  double crossing = -1;
+  bool found = false;
+  double crossing = 0;
   double before = level(centre - 0.5 * ramp_ps);
   for (double t = centre - 0.5 * ramp_ps + kStepPs; t < length_ps; t += kStepPs) {
     const double after = level(t);
-    if (before < 0 && after >= 0) crossing = t - kStepPs * after / (after - before) - centre;
+    if (before < 0 && after >= 0) {
+      crossing = t - kStepPs * after / (after - before) - centre;
+      found = true;
+    }
     before = after;
   }
-  if (crossing < 0 || before <= 0) throw std::runtime_error("the strobe does not settle after its last edge");
+  if (!found || before <= 0) throw std::runtime_error("the strobe does not settle after its last edge");
   return crossing;
 }
 
@@ -315,7 +321,9 @@ const Model::Responses& Model::responses(int pullup, int pulldown, int odt) cons
     }
     for (size_t k = 1; k < aggressor.size() && static_cast<int>(k) + kLeadBits < bit_count + 8; ++k) {
       const int change = aggressor[k] - aggressor[k - 1];
-      if (change != 0) add_edge(coupled, (k + kLeadBits) * kUnitIntervalPs, kAggressorRampPs, change * parameters_.vdd_v);
+      if (change != 0) {
+        add_edge(coupled, (k + kLeadBits) * kUnitIntervalPs, kAggressorRampPs, change * parameters_.vdd_v);
+      }
     }
     return trace;
   };
