@@ -39,7 +39,7 @@ The gap has two causes in the model, and both are fixed.
 
 The model timed each bit from a lone strobe step, the time at which one differential edge reaches half its final value at the receive pads. The strobe toggles every UI, and through the lossy channel no edge has settled when the next one arrives, so the running strobe crosses about 21 ps earlier than a lone step would. The model now takes the bit start from the crossing of the strobe's own steady 1010 pattern, the alternating sum of its step responses.
 
-The input switch and both slicers load the DQ receive pad with about 640 fF at tt (small-signal, 100 MHz), three times the pad and ESD. The strobe pads carry only the receiver's gate, so DQ arrives at its pad later than the strobe arrives at its own, and the switch delays it further into the slicer input. The receiver bench now fits this load at 1 GHz with the pad at the lane's Vref (`input_switch_load` in the receiver measurements), and the model puts the network on the DQ pad and takes its eye, error rates and margin at the slicer input.
+The input switch and both slicers load the DQ receive pad with about 630 fF at tt, three times the pad and ESD. The strobe pads carry only the receiver's gate, so DQ arrives at its pad later than the strobe arrives at its own, and the switch delays it further into the slicer input. The receiver bench now fits this load at 1 GHz with the pad at the lane's Vref (`input_switch_load` in the receiver measurements), and the model puts the network on the DQ pad and takes its eye, error rates and margin at the slicer input.
 
 | Switch load at 1 GHz, pad at 0.708 VDD | tt | ss | ff |
 |---|---|---|---|
@@ -60,7 +60,7 @@ The DQ eye centre after the strobe's crossing was taken from the clean-clone CI 
 | model now, receive pad | 273.3 | 273.5 | 271.9 |
 | model now, slicer input | 291.7 | 295.1 | 286.1 |
 
-The ladder with the switch load matches the lane within 2.3 ps, so the transistor drivers, pads and termination add little beyond the load. The 21 ps between the old model and the ladder without the load is the strobe reference. The load adds 14 ps at the pad and 18 ps more at the slicer input. The model now sits 3 to 5 ps after the ladder.
+The ladder with the switch load matches the lane within 2.3 ps, so the transistor drivers, pads and termination add little beyond the load. The 21 ps between the old model and the ladder without the load is the strobe reference. The load adds 13 to 15 ps at the pad and 14 to 21 ps more at the slicer input. The model now sits 3 to 5 ps after the ladder.
 
 | Sampling offset (ps), CI run's parameters and codes | tt | ss | ff |
 |---|---|---|---|
