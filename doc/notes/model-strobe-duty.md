@@ -70,6 +70,6 @@ The ladder with the switch load matches the lane within 2.3 ps, so the transisto
 | model less lane | −13.7 | −21.7 | −14.1 |
 | Td, lane less model | 12.0 | 24.1 | 12.2 |
 
-Every corner is now inside the 25 ps of the row, but ss by only 3 ps. What is left follows Td. The lane's receiver is slower than its block bench by 12 to 18 ps, because the bench's pads have 48 Ω resistors where the lane has the ODT legs (118 fF of pad capacitance at code 27 and tt in a small-signal run), and the receiver drives two tap inputs instead of the delay line. That is a figure of the strobe path's parameters, not of the model. The model's pad eye width moves from 0.919, 0.918 and 0.927 UI to 0.901, 0.900 and 0.911 UI, against the lane's 0.872, 0.799 and 0.928.
+Every corner is now inside the 25 ps of the row, but ss by only 3 ps. What is left follows Td. The lane's receiver is slower than its block bench by 12 to 18 ps, because the bench's pads have 48 Ω resistors where the lane has the ODT legs (118 fF of pad capacitance at code 27 and tt in a small-signal run), and the receiver drives two tap inputs instead of the delay line. That is a figure of the strobe path's parameters, not of the model. Copies of the receiver's bench deck at tt (schematic) give a rising and falling delay of 117.0 and 112.7 ps as they stand, 121.6 and 115.7 ps with the ODT legs at code 27 in place of the 48 Ω resistors, and 132.9 and 124.5 ps with the delay line at code 42 as the receiver's load as well. With the last pair in the parameter file, the model's Td would rise by about 16 ps at tt, and the model less lane would move from −13.7 to about +2 ps. The model's pad eye width moves from 0.919, 0.918 and 0.927 UI to 0.901, 0.900 and 0.911 UI, against the lane's 0.872, 0.799 and 0.928.
 
 These model figures use the codes of the CI run. The byte bench trained on the corrected model, with the same parameter files, picks strobe codes 47, 18 and 80 instead of 42, 14 and 74 at tt, ss and ff, and Vref code 26 at every corner, in 1028, 924 and 1138 clocks of full training and 177, 145 and 216 of wake-up, none in error. The model's sampling offset at those codes is −5.8, −14.9 and −4.3 ps. The lane was not run again with them, so the row is not yet confirmed on transistors.
