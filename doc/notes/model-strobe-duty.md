@@ -29,7 +29,7 @@ These figures come from the same lane runs (schematic, every strobe node probed)
 | receiver, rising, lane less block bench (ps) | 11.7 | 17.6 | 12.5 |
 | delay line and tree, rising, lane less block bench (ps) | 0.3 | 6.5 | −0.4 |
 
-The largest part is the channel. The strobe leaves the transmit pads within 3 ps of DQ, and the lane's DQS pair crosses the receive pads 23 to 30 ps before the DQ bit starts there, while the model, which times the bit from its own strobe step response through the coupled pair, puts the DQ eye centre 16 ps before the middle of the bit. The SPICE ladder and the model split the coupling the same way, and the model takes the strobe's differential response, so the 41 to 46 ps lie elsewhere in how the model times the strobe's arrival against the DQ edges. The cause was not found. One candidate is the strobe step's single ramp, the mean of the driver's rise and fall ramps, where the lane's pads have edges of their own. The input switch delays the DQ at the slicer input by about 140 Ω times the slicers' input capacitance, which the model leaves out because it takes the slicer input to be the pad. Both put the lane's strobe earlier in the DQ bit than the model predicts, and the slower receiver below puts it 12 to 18 ps later, which leaves the 38 to 44 ps of the table above.
+The largest part is the channel. The strobe leaves the transmit pads within 3 ps of DQ, and the lane's DQS pair crosses the receive pads 23 to 30 ps before the DQ bit starts there, while the model, which times the bit from its own strobe step response through the coupled pair, puts the DQ eye centre 16 ps before the middle of the bit. The SPICE ladder and the model split the coupling the same way, and the model takes the strobe's differential response, so the 41 to 46 ps lie elsewhere in how the model times the strobe's arrival against the DQ edges. The cause was not found in that attempt. One candidate is the strobe step's single ramp, the mean of the driver's rise and fall ramps, where the lane's pads have edges of their own. The input switch delays the DQ at the slicer input by about 140 Ω times the slicers' input capacitance, which the model leaves out because it takes the slicer input to be the pad. Both put the lane's strobe earlier in the DQ bit than the model predicts, and the slower receiver below puts it 12 to 18 ps later, which leaves the 38 to 44 ps of the table above.
 
 The receiver is slower in the lane than in its bench, by 12 to 18 ps, although the bench now drives it through the channel. The bench's receive pads have 48 Ω resistors where the lane has the ODT legs, and the receiver drives two tap inputs instead of the delay line, so the remaining difference is likely the load.
 
