@@ -3,7 +3,7 @@
 import math
 import os
 
-from newel import spice
+from newel import measure_rx, spice
 
 PERIOD_PS = 1000.0
 CODES = 128
@@ -45,11 +45,6 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.5
 .subckt bench_driver a y vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends
-
-.subckt bench_tap_input a vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
 .ends
 
 * Tree seen from the delay line: the root buffer, then the eight split inputs and the tree wires
@@ -364,10 +359,12 @@ def receiver_job():
 
     The channel's loss slows the edges and shrinks the swing that the receiver sees, which
     adds about 15 ps at tt against a 60 ps ramp at the pads. Each transmitter is a 34 ohm
-    source, and each receive pad is terminated by 48 ohm to VDDQ.
+    source. Each receive pad carries the ODT legs at the code nearest 48 ohm, and the receiver
+    drives the delay line and the tree root, as in the lane.
     """
     vdd = supply()
     threshold = vdd / 2
+    odt_code = measure_rx.odt_code_for(ODT_OHM)
     body = "\n".join([
         BENCH_CELLS,
         f".include {spice.ROOT / 'benches' / 'channel.spice'}",
@@ -382,10 +379,15 @@ def receiver_job():
         "xchannel tx_dq tx_aggr tx_dqs_t tx_dqs_c dq aggr dqs_t dqs_c 0 channel",
         "* pads and termination",
         *[f"xpad_{pad} {pad} vdd 0 pad_esd" for pad in ("tx_dqs_t", "tx_dqs_c", "dqs_t", "dqs_c")],
-        *[f"rodt_{pad} {pad} vdd {ODT_OHM:g}" for pad in ("dq", "aggr", "dqs_t", "dqs_c")],
+        f"vodt_enable odt_enable 0 {vdd}",
+        *measure_rx.code_sources("odt", odt_code, vdd),
+        *[f"xodt_{pad} odt_enable odt5 odt4 odt3 odt2 odt1 odt0 {pad} vdd vdd 0 rx_odt"
+          for pad in ("dq", "aggr", "dqs_t", "dqs_c")],
         "xreceiver dqs_t dqs_c out vdd 0 dqs_receiver",
-        "xnext out vdd 0 bench_tap_input",
-        "xmultiplexer_input out vdd 0 bench_tap_input",
+        "* delay line and tree root as the load, code and load pins held low",
+        "vline_code line_code 0 0",
+        "xline out line_code line_code line_code line_code line_code line_code line_code line_code line_out vdd 0 dqs_delay_line",
+        "xroot line_out vdd 0 bench_tree_root",
         ".tran 2p 9n",
         ".control",
         "run",

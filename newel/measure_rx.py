@@ -1,6 +1,7 @@
 # Receiver front end measurements
 
 import math
+import threading
 
 from newel.spice import SimulationError, corner, simulate
 
@@ -15,6 +16,7 @@ SWITCH_LOAD_VREF = 0.708
 
 _vref_tables = {}
 _leg_tables = {}
+_leg_lock = threading.Lock()
 ODT_LEGS = 5
 
 
@@ -38,8 +40,13 @@ def code_sources(prefix, code, vdd):
 def leg_table():
     """Resistance of one ODT leg (tx_pullup_leg) for every code at pad = VDDQ/2, kept for the corner."""
     key = tuple(sorted(corner().items()))
-    if key in _leg_tables:
+    with _leg_lock:
+        if key not in _leg_tables:
+            _leg_tables[key] = _leg_search()
         return dict(_leg_tables[key])
+
+
+def _leg_search():
     vdd = corner()["vdd"]
     lines = ["vvddq vddq 0 {vdd}", "von on 0 0", "voff off 0 {vdd}"]
     for code in range(CODES):
@@ -57,8 +64,13 @@ def leg_table():
     table = {code: figures[f"leg_ohm_{code}"] for code in range(CODES)}
     if any(not ohm > 0 for ohm in table.values()):
         raise SimulationError("an ODT leg conducts the wrong way, see odt_leg_search")
-    _leg_tables[key] = table
-    return dict(table)
+    return table
+
+
+def odt_code_for(ohm):
+    """The code whose legs, all enabled, come nearest a whole termination of ohm."""
+    table = leg_table()
+    return min((key for key in table if key > 0), key=lambda key: abs(table[key] / ODT_LEGS - ohm))
 
 
 def odt_calibration():
