@@ -24,7 +24,7 @@ const double kStepLengthPs = 40000;
 // The running strobe is timed from its last edge, which is left this long to settle
 const double kClockSettlePs = 5000;
 
-// The lane: a word of zeros, then the PRBS7 words; eyes are taken over sent words 1 to 23
+// The lane: a word of zeros, then the PRBS7 words; eyes are taken over sent words 1 to 17
 const int kLeadBits = 8;
 const int kFirstEyeBit = kLeadBits + 8;
 const int kLastEyeBit = kLeadBits + 8 * kLaneWords - 1;

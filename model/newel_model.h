@@ -74,7 +74,7 @@ Parameters read_parameters(const std::string& path);
 Parameters read_parameters(const std::string& path, const std::string& channel_deck);
 
 constexpr double kUnitIntervalPs = 500.0;
-constexpr int kLaneWords = 24;
+constexpr int kLaneWords = 18;
 constexpr int kLaneSeed = 0x7F;
 constexpr int kAggressorSeed = 0x35;
 

@@ -29,15 +29,19 @@ FIRST_WORD_PS = 26000
 # so the strobe delay is counted in whole periods although the delay line may hold more than one.
 MARKER_WORD = 3
 MARKER_BITS = [1, 0, 0, 0, 1, 0, 1, 0]
-WORDS = 24
+WORDS = 18
 
 # Two words after the last cover the transmit latency (up to 6.3 ns at ss) for the energy window,
-# and let at least 22 whole words through the deserializer, 176 bits
+# and let 17 whole words through the deserializer, 136 bits, one PRBS7 period and more
 TAIL_WORDS = 2
 
 # Largest time step; edges are resolved by the truncation-error control below it. A 50 ps cap
 # cost 4% less than 20 ps at tt and moved no figure by more than 0.1%.
 STEP_PS = 50
+
+# The channel's loss networks hold the time step near 6 ps. Twice the default truncation-error
+# factor takes a quarter less time and moves Td and the sampling offset by 1.6 and 1.8 ps at tt.
+OPTIONS = "klu trtol=14"
 
 # Supply ramp of the power-up start, and the supplies already on
 RAMP_PS = 500
@@ -212,7 +216,7 @@ def transient(name, title, codes, lines, probes, stop_ps):
         measures = "\n".join(f"meas tran final{index} find {probe} at={final_at}"
                              for index, probe in enumerate(finals))
         return "\n".join(deck(ramp)) + f"""
-.options klu
+.options {OPTIONS}
 .control
 save {' '.join(probes + finals)}
 tran {STEP_PS}p {stop_ps}p
@@ -288,7 +292,7 @@ def analyse(table, sent_bits):
                              table["v(clkb0)"], vdd, start, stop)
     skew = transmit_skew(time, table["v(tx_dq)"], table["v(tx_dqs_t)"], start, stop)
 
-    # Energy over the 24 words as they leave the transmit pad, from the rising edge into the
+    # Energy over the sent words as they leave the transmit pad, from the rising edge into the
     # first word, whose first bit is a one after a word of zeros
     pad = table["v(tx_dq)"]
     begin = first_edge_after(time, pad, (pad[window].max() + pad[window].min()) / 2, FIRST_WORD_PS * 1e-12)

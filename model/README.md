@@ -21,7 +21,7 @@ The input switch and both slicers load the DQ receive pad with about 630 fF at t
 
 The high level is VDDQ, because the pull-up and the termination both go to VDDQ. The low level is VDDQ (Rpd + Rdc)/(Rpd + Rdc + Rodt), where Rdc is the line's series resistance. Reflections are computed with one source resistance, the mean of the pull-up and the pull-down, and the steps are scaled so that both levels are exact. The edge times are measured at the transmit pad, and the model uses them as the ramps of the source behind the driver resistance. The pad capacitance behind 34 Ω has a time constant of about 3.4 ps, which delays a 30 ps edge but changes its 20 to 80% time by less than 1 ps.
 
-The response is sampled every 0.5 ps on a 65.5 ns window (2^17 points, 15.3 MHz bins up to 100 GHz), and the step responses are kept for 40 ns. The pattern is the lane's: a word of zeros, then 24 words of PRBS7 from seed 0x7F, with the aggressor's bits aligned to the sent bits. Eyes and error rates are taken over sent words 1 to 23.
+The response is sampled every 0.5 ps on a 65.5 ns window (2^17 points, 15.3 MHz bins up to 100 GHz), and the step responses are kept for 40 ns. The pattern is the lane's: a word of zeros, then 18 words of PRBS7 from seed 0x7F, with the aggressor's bits aligned to the sent bits. Eyes and error rates are taken over sent words 1 to 17.
 
 A bit starts, at the pad and at the slicer input, when the strobe edge sent with it would cross at the receive pads if both left the transmitter together. The strobe toggles every UI, so that crossing is taken from the strobe's own steady 1010 pattern, the alternating sum of its step responses, and never from a lone step. Through the lossy channel no edge has settled when the next one arrives, and the running strobe crosses about 21 ps before a lone step reaches half its final value. The strobe then samples at `tx_dqs_minus_dq_ps` + Td (rising slicer) after the start of its bit, folded into one UI. The falling slicer samples at `tx_dqs_minus_dq_ps` + `tx_dqs_high_minus_low_ps`/2 + `dqs_receiver_fall_ps` + `dqs_delay_fall_ps`[code] + `dqs_tree_complement_ps`, folded the same way, because a strobe that is high for longer than it is low crosses late on its falling edge by half the difference. The eye, the error rates and the margin are taken at the slicer input, and the printed eye at the receive pad.
 
