@@ -85,11 +85,16 @@ def build_locked():
     library = BUILD / "model"
     run(["make", "-s", "-C", source, f"-j{jobs}", f"BUILD={library}", f"DECK={ROOT / 'benches' / 'channel.spice'}",
          str(library / "libnewel_model.a")])
+
+    # Verilator's makefile does not follow the library, so a newer library forces the link
+    bench = BUILD / "obj" / "newel_byte_bench"
+    if bench.exists() and bench.stat().st_mtime < (library / "libnewel_model.a").stat().st_mtime:
+        bench.unlink()
     run(["verilator", "--cc", "--exe", "--build", "-j", jobs, "-O2", "--top-module", "newel_byte",
          f"-I{ROOT / 'rtl'}", *RTL, ROOT / "tb" / "newel_byte_bench.cpp",
          "-CFLAGS", f"-O2 -std=c++17 -I{source}", "-LDFLAGS", str(library / "libnewel_model.a"),
          "--Mdir", BUILD / "obj", "-o", "newel_byte_bench"])
-    return BUILD / "obj" / "newel_byte_bench"
+    return bench
 
 
 def reset_test(rtl=RTL, folder=BUILD):

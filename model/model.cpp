@@ -86,7 +86,7 @@ double clock_crossing_ps(const std::vector<double>& step, double ramp_ps) {
     }
     before = after;
   }
-  if (!found || before <= 0) throw std::runtime_error("the strobe does not settle after its last edge");
+  if (!found || before <= 0) throw std::out_of_range("the strobe does not settle after its last edge");
   return crossing;
 }
 

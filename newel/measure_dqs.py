@@ -388,7 +388,7 @@ def receiver_job():
         "vline_code line_code 0 0",
         "xline out line_code line_code line_code line_code line_code line_code line_code line_code line_out vdd 0 dqs_delay_line",
         "xroot line_out vdd 0 bench_tree_root",
-        ".tran 2p 9n",
+        ".tran 10p 9n",
         ".control",
         "run",
         "let differential = v(dqs_t) - v(dqs_c)",

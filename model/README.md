@@ -52,7 +52,7 @@ It prints `name = number` lines and exits with status 2 on any fault in its inpu
 
 ## Library
 
-The byte bench links the library. Every function of `newel::Model` checks its codes and throws `std::out_of_range` outside them, and `read_parameters` throws `std::runtime_error` on a missing name, a wrong count, a duplicate or unknown name, or a word that is not a number.
+The byte bench links the library. Every function of `newel::Model` checks its codes and throws `std::out_of_range` outside them, and also where it cannot place a pad waveform (a sample outside the modelled pattern, or a strobe that does not settle after its last edge, as with a leg that has lost a finger), and `read_parameters` throws `std::runtime_error` on a missing name, a wrong count, a duplicate or unknown name, or a word that is not a number.
 
 | Function | Returns |
 |---|---|

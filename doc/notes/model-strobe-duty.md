@@ -73,3 +73,17 @@ The ladder with the switch load matches the lane within 2.3 ps, so the transisto
 Every corner is now inside the 25 ps of the row, but ss by only 3 ps. What is left follows Td. The lane's receiver is slower than its block bench by 12 to 18 ps, because the bench's pads have 48 Ω resistors where the lane has the ODT legs (118 fF of pad capacitance at code 27 and tt in a small-signal run), and the receiver drives two tap inputs instead of the delay line. That is a figure of the strobe path's parameters, not of the model. Copies of the receiver's bench deck at tt (schematic) give a rising and falling delay of 117.0 and 112.7 ps as they stand, 121.6 and 115.7 ps with the ODT legs at code 27 in place of the 48 Ω resistors, and 132.9 and 124.5 ps with the delay line at code 42 as the receiver's load as well. With the last pair in the parameter file, the model's Td would rise by about 16 ps at tt, and the model less lane would move from −13.7 to about +2 ps. The model's pad eye width moves from 0.919, 0.918 and 0.927 UI to 0.901, 0.900 and 0.911 UI, against the lane's 0.872, 0.799 and 0.928.
 
 These model figures use the codes of the CI run. The byte bench trained on the corrected model, with the same parameter files, picks strobe codes 47, 18 and 80 instead of 42, 14 and 74 at tt, ss and ff, and Vref code 26 at every corner, in 1028, 924 and 1138 clocks of full training and 177, 145 and 216 of wake-up, none in error. The model's sampling offset at those codes is −5.8, −14.9 and −4.3 ps. The lane was not run again with them, so the row is not yet confirmed on transistors.
+
+## The receiver's load, and the lane on the corrected model
+
+The receiver bench now terminates the pads with the ODT legs at the code nearest 48 Ω and loads the receiver with the delay line and the tree root, as the lane does. The receiver's rising delay at tt moved from 117.0 to 129.0 ps. The committed parameter sets were written again, and the lane then ran on the codes that the logic found on the corrected model, in the clean-clone `.ci/run` of commit 1c22404 (schematic, 136 bits a corner, 0 errors).
+
+| That run | tt | ss | ff |
+|---|---|---|---|
+| strobe code from the logic | 47 | 16 | 78 |
+| sampling offset, lane (ps) | +11.7 | −26.0 | +0.3 |
+| sampling offset, model (ps) | +4.7 | −29.7 | −9.1 |
+| model less lane (ps) | −7.0 | −3.7 | −9.4 |
+| Td, lane and model (ps) | 1303.7 and 1301.8 | 1264.2 and 1258.2 | 1295.5 and 1291.5 |
+
+The row holds at every corner. The load also raised the receiver's rise less fall to 14.2 ps at ff, which put the strobe duty stack over its row there, and the receiver's output stage was enlarged for it (see the receiver's duty note).
