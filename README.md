@@ -21,26 +21,26 @@ the byte on the model, and the transistor lane runs on the codes that it finds f
 
 ## Results
 
-All figures come from one clean-clone run of `.ci/run` on commit d9a44a1 (the `signoff run signoff/newel.toml` in it), whose circuits, benches, logic and model are the ones described here; later commits changed only how the training check prints and the documents. The run is at the three locked corners: tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C). No block is drawn or extracted yet, so every transistor figure is from the schematic netlists. Each lane run sends 24 words of PRBS7 and compares every whole word received after start-up (184 bits). A run this short proves no low error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed. The model's margin is an estimate from its statistical eye with ±4 ps of correlated sinusoidal jitter at 475 MHz through the tree's transfer at Td and 2 ps rms of random jitter on each of DQ and DQS.
+All figures come from one clean-clone run of `.ci/run` on commit 2d83a3d (the `signoff run signoff/newel.toml` in it), whose circuits, benches, logic and model are the ones described here; later commits changed only the documents and the pending list. The run is at the three locked corners: tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C). No block is drawn or extracted yet, so every transistor figure is from the schematic netlists. Each lane run sends 18 words of PRBS7 and compares every whole word received after start-up (136 bits, one PRBS7 period and more). A run this short proves no low error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed. The model's margin is an estimate from its statistical eye with ±4 ps of correlated sinusoidal jitter at 475 MHz through the tree's transfer at Td and 2 ps rms of random jitter on each of DQ and DQS.
 
 | Figure | Specification or own limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
 | PRBS7 bit errors | 0 at every corner | lane, schematic | 0 | 0 | 0 |
-| Bits compared (PRBS7, whole words) | at least 127 | lane, schematic | 184 | 184 | 184 |
-| Receive-pad eye height, mV | at least 250 at ss, extracted | lane, schematic | 594 | 558 | 640 |
-| Receive-pad eye width, UI | at least 0.55 at ss, extracted | lane, schematic | 0.872 | 0.799 | 0.928 |
-| Energy, pJ/bit | at most 48 at tt | lane, schematic | 17.4 | 17.1 | 18.7 |
-| Model eye width, UI |  | lane, model | 0.919 | 0.918 | 0.927 |
-| Model eye width less transistors, % | at most 20 | lane, model against schematic | 5.4 | 14.8 | 0.1 |
-| Td, receive pad to slicer clock at the trained code, ps | own row, 750 to 1300 | lane, schematic | 1246 | 1246 | 1256 |
-| Td in the model, ps |  | lane, model | 1234 | 1222 | 1244 |
-| Sampling offset of pin 0, transistors and model, ps | own row, model less transistors within 25 | lane, schematic and model | −44.1, −0.3 | −47.2, −7.6 | −38.0, +0.3 |
+| Bits compared (PRBS7, whole words) | at least 127 | lane, schematic | 136 | 136 | 136 |
+| Receive-pad eye height, mV | at least 250 at ss, extracted | lane, schematic | 606 | 566 | 653 |
+| Receive-pad eye width, UI | at least 0.55 at ss, extracted | lane, schematic | 0.880 | 0.820 | 0.935 |
+| Energy, pJ/bit | at most 48 at tt | lane, schematic | 17.2 | 16.9 | 18.6 |
+| Model eye width, UI |  | lane, model | 0.911 | 0.920 | 0.921 |
+| Model eye width less transistors, % | at most 20 | lane, model against schematic | 3.5 | 12.2 | 1.5 |
+| Td, receive pad to slicer clock at the trained code, ps | own row, 750 to 1300 | lane, schematic | 1274 | 1259 | 1287 |
+| Td in the model, ps |  | lane, model | 1282 | 1264 | 1290 |
+| Sampling offset of pin 0, transistors and model, ps | own row, model less transistors within 25 | lane, schematic and model | −14.0, −12.4 | −33.0, −25.8 | −2.7, −6.0 |
 | Code bits read back that differ | own row, 0 | lane, schematic | 0 | 0 | 0 |
-| Pin 0's codes from the logic: pull-up, pull-down, ODT, Vref, trims, DQS |  | lane, logic on the model | 27, 21, 27, 27, 32/31, 42 | 51, 51, 51, 27, 32/31, 14 | 20, 13, 20, 26, 32/31, 74 |
-| Full training, word clocks | at most 2048 | blocks, logic on the model | 1025 | 1029 | 1130 |
-| Wake-up training, word clocks | at most 256 | blocks, logic on the model | 169 | 148 | 213 |
+| Pin 0's codes from the logic: pull-up, pull-down, ODT, Vref, trims, DQS |  | lane, logic on the model | 27, 21, 27, 26, 32/31, 45 | 51, 51, 51, 25, 32/31, 16 | 20, 13, 20, 25, 32/31, 78 |
+| Full training, word clocks | at most 2048 | blocks, logic on the model | 1019 | 923 | 1132 |
+| Wake-up training, word clocks | at most 256 | blocks, logic on the model | 174 | 140 | 214 |
 | Trainings ended in error | own row, 0 | blocks, logic on the model | 0 | 0 | 0 |
-| Timing margin at an estimated 1e-12, UI | stretch, at least 0.25 | blocks, model estimate | 0.739 | 0.792 | 0.792 |
+| Timing margin at an estimated 1e-12, UI | stretch, at least 0.25 | blocks, model estimate | 0.751 | 0.704 | 0.758 |
 | Channel loss at 1 GHz, dB | 3.8 to 4.2 | blocks, schematic | 4.00 | 4.00 | 4.00 |
 | Driver pull-up, ohm | 30.6 to 37.4 | blocks, schematic | 34.0 | 34.2 | 33.8 |
 | Driver pull-down, ohm | 30.6 to 37.4 | blocks, schematic | 34.2 | 34.2 | 34.7 |
@@ -49,16 +49,17 @@ All figures come from one clean-clone run of `.ci/run` on commit d9a44a1 (the `s
 | Delay line largest step, both edges, ps | at most 25 at ss, extracted | blocks, schematic | 14.9 | 20.2 | 11.8 |
 | Delay line smallest step, both edges, ps | at least 0, extracted | blocks, schematic | 1.19 | 6.86 | 1.21 |
 | Delay line range, ps | at least 600 at ff, extracted | blocks, schematic | 1288 | 1665 | 1034 |
-| Strobe duty stack, ps | own row, at most 30 | blocks, schematic | 25.9 | 25.5 | 28.5 |
+| Strobe duty stack, ps | own row, at most 30 | blocks, schematic | 25.8 | 20.6 | 24.8 |
 | Tree true against complement skew, ps | own row, at most 15 | blocks, schematic | 8.6 | 4.5 | 2.2 |
 | Reduced strobe description against the full table, ps | own row, at most 10 | blocks, schematic | 5.2 | 5.7 | 3.4 |
-| Code-0 strobe path, ps |  | blocks, schematic | 805 | 1038 | 639 |
+| Receiver delay, rising and falling pad crossing, ps |  | blocks, schematic | 131, 127 | 169, 169 | 106, 100 |
+| Code-0 strobe path, ps |  | blocks, schematic | 819 | 1057 | 649 |
 | ZQ comparator offset, one sigma of 30, mV | own row, at most 1.5 | blocks, schematic | 0.72 | 0.84 | 0.79 |
 | Slicer offset after trim, worst of 30 samples, mV | at most 10 | slicer, schematic | 2.21 |  |  |
 | Slicer offset before trim, sigma of 30 samples, mV | reported | slicer, schematic | 5.10 |  |  |
 | Logic bench failures, unknown outputs after reset | 0, 0 | logic, model and Icarus | 0, 0 |  |  |
 
-The rows that the specification gives on the extracted layout (delay step, range and monotonicity, the slow-corner pad eye) are measured here on the schematic, so the project's own rows `dqs_delay_line_extracted` and `lane_extracted` stay open until the delay line is drawn. The lane's sampling offset is 38 to 44 ps away from the model's at every corner against the 25 ps of its own row, because the model puts the DQ eye centre about 40 ps earlier against the strobe's arrival at the receive pads and leaves out the input switch's DQ delay (`doc/notes/model-strobe-duty.md`). The driver and ODT rows are taken at the codes of the block bench's own search; the lane runs on the logic's codes, which differ by at most one code. That CI run took 40.6 minutes on 8 cores and 176.9 minutes of CPU (user and system), over the 30 minutes and 150 CPU-minutes aimed at, which stands in `signoff/pending`. The crossed corners (ss cold, ff hot at low supply, passives crossed) are in `doc/crossed-corners.md`. `doc/channel_loss.png` shows the channel loss, `doc/eye_tt.png` an eye at the receive pad at tt from an earlier lane run, and `doc/training_tt.png` the DQS scans of the logic at tt. Everything not met or not built stands in `signoff/pending` with its reason.
+The rows that the specification gives on the extracted layout (delay step, range and monotonicity, the slow-corner pad eye) are measured here on the schematic, so the project's own rows `dqs_delay_line_extracted` and `lane_extracted` stay open until the delay line is drawn. The model now times each bit from the running strobe's crossing and carries the input switch and both slicers on the DQ pad, and the receiver bench loads the receiver as the lane does, so the model's sampling offset is within 8 ps of the lane's at every corner (`doc/notes/model-strobe-duty.md`). Td sits at 1.26 to 1.29 ns, the middle of the earliest whole passing run, which lies about 2 UI after the DQ eye's lag behind the strobe at the slicer input, so it stays only 13 to 41 ps inside the row's 1.3 ns. The driver and ODT rows are taken at the codes of the block bench's own search; the lane runs on the logic's codes, which differ by at most one code. That CI run took 29.8 minutes on 8 cores and 140.6 minutes of CPU (user and system), within the 30 minutes and 150 CPU-minutes aimed at, with less than a minute to spare on the wall time. The crossed corners (ss cold, ff hot at low supply, passives crossed) are in `doc/crossed-corners.md`. `doc/channel_loss.png` shows the channel loss, `doc/eye_tt.png` an eye at the receive pad at tt from an earlier lane run, and `doc/training_tt.png` the DQS scans of the logic at tt. Everything not met or not built stands in `signoff/pending` with its reason.
 
 ## Blocks
 
@@ -101,8 +102,8 @@ CI prints that list after every run.
 
 | Bench | What it runs | CPU, measured on its own |
 |---|---|---|
-| `blocks` | every block's own measurements at the corner, with the full 128-code delay table on both edges, the model on the corner's parameters and one full training and wake-up of the logic on them | about 15 CPU-minutes at tt (`signoff sim`) |
-| `lane` | the reduced block description (16 taps and one tap's fine codes, leg sweeps), the model and the logic's training on it, then the whole transistor lane with pin 0's codes: 24 words of PRBS7 with a PRBS7 aggressor, codes read back, whole words compared, pad eye, energy, Td and sampling offset against the model | 27 to 29 CPU-minutes a corner (`signoff sim`), about 20 of them the transient |
+| `blocks` | every block's own measurements at the corner, with the full 128-code delay table on both edges, the model on the corner's parameters and one full training and wake-up of the logic on them | about 19 CPU-minutes at tt (`signoff sim`, one simulation a group, the machine shared) |
+| `lane` | the reduced block description (16 taps and one tap's fine codes, leg sweeps), the model and the logic's training on it, then the whole transistor lane with pin 0's codes: 18 words of PRBS7 with a PRBS7 aggressor, codes read back, whole words compared, pad eye, energy, Td and sampling offset against the model | about 29 CPU-minutes at tt (`signoff sim`, two simulations a group, the machine shared), of which the transient took 20 minutes of wall time |
 | `slicer` | 30 fixed-seed mismatch samples at tt, one deck a sample with the trim search inside | about 5 CPU-minutes for 30 samples (`signoff sim`) |
 | `logic` | the Verilator byte bench's cases on the committed parameter sets and the Icarus reset test | about 25 CPU-seconds with the build |
 

@@ -42,3 +42,5 @@ misses three figures at ss cold, shown in bold: the largest delay step by 0.6 ps
 true against complement skew and with it the strobe duty stack. The tree and the line's rising
 and falling edges were balanced at the locked corners only. These misses stand in `signoff/pending` as `crossed-ss-cold-strobe` until the strobe
 path is balanced for the cold slow case. sf, fs and the capacitor extremes alone were not run.
+
+These runs were made before the model took the running strobe and the DQ receive load, and before the receiver's output stage grew to 2/4 for the delay line's load, so the model figures (margin, Td) and the strobe duty stack above describe that earlier state. The crossings were not run again after those changes.

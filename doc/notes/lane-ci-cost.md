@@ -40,3 +40,5 @@ ngspice's own count over the first 36 ns shows why the channel costs so much: 58
 | `reltol=2e-3`, tried and not kept | 20.5 minutes, Td +1.5 ps and sampling offset +2.0 ps |
 
 Each pair of figures compares two runs of the same deck, codes and words, at tt. Sign-off now runs one simulation a group in each bench (`NEWEL_JOBS=1`), and the blocks bench runs at a lower priority, so the three lane transients, the longest runs, are not slowed by the delay table's decks.
+
+The clean-clone `.ci/run` of commit 2d83a3d, with these changes and the receiver bench at a 10 ps step cap, took 29.8 minutes on 8 cores and 140.6 CPU-minutes, within the 30 minutes and 150 CPU-minutes. The lane transients started about 3 minutes into the sign-off and took 13 to 18 minutes of wall time, and the planted faults took 6 more, most of it the two trainings at ss of the finger-lost fault, which each make a parameter set first.
