@@ -11,14 +11,14 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from newel import channel, parameters  # noqa: E402
+from newel import channel, lane, parameters  # noqa: E402
 from newel.bits import prbs7  # noqa: E402
 from newel.eye import crossings, eye  # noqa: E402
 from newel.spice import SimulationError, read_table, run_folder, simulate  # noqa: E402
 
 UI_PS = 500.0
 OFFSET_PS = 1000.0
-BITS = 8 + 192
+BITS = 8 + 8 * lane.WORDS
 FIRST_BIT = 16
 AGGRESSOR_OHM = 34.0
 AGGRESSOR_RAMP_PS = 60.0
@@ -70,8 +70,8 @@ def ladder_deck(figures, codes, with_switch):
     pad_f = figures["pad_capacitance_ff"] * 1e-15
 
     # Lane pattern, aggressor and running strobe, aligned as the model aligns them
-    bits = [0] * 8 + prbs7(192, seed=0x7F)
-    aggressor = prbs7(BITS, seed=0x35)
+    bits = [0] * 8 + prbs7(8 * lane.WORDS, seed=lane.DATA_SEED)
+    aggressor = prbs7(BITS, seed=lane.AGGRESSOR_SEED)
     aggressor = [aggressor[0]] * 8 + aggressor[:BITS - 8]
     strobe = [index % 2 for index in range(BITS)]
     complement = [1 - bit for bit in strobe]
