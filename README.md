@@ -21,7 +21,7 @@ the byte on the model, and the transistor lane runs on the codes that it finds f
 
 ## Results
 
-All figures come from one clean-clone run of `.ci/run` on commit 2d83a3d (the `signoff run signoff/newel.toml` in it), whose circuits, benches, logic and model are the ones described here; later commits changed only the documents and the pending list. The run is at the three locked corners: tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C). No block is drawn or extracted yet, so every transistor figure is from the schematic netlists. Each lane run sends 18 words of PRBS7 and compares every whole word received after start-up (136 bits, one PRBS7 period and more). A run this short proves no low error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed. The model's margin is an estimate from its statistical eye with ±4 ps of correlated sinusoidal jitter at 475 MHz through the tree's transfer at Td and 2 ps rms of random jitter on each of DQ and DQS.
+All figures come from one clean-clone run of `.ci/run` on commit 2d83a3d (the `signoff run signoff/newel.toml` in it), whose circuits, benches, logic and model are the ones described here; later commits changed only the documents, the pending list and a diagnostic bench that CI does not run, and a second clean-clone run on commit 877f4b9 printed the same figures. The run is at the three locked corners: tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C). No block is drawn or extracted yet, so every transistor figure is from the schematic netlists. Each lane run sends 18 words of PRBS7 and compares every whole word received after start-up (136 bits, one PRBS7 period and more). A run this short proves no low error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed. The model's margin is an estimate from its statistical eye with ±4 ps of correlated sinusoidal jitter at 475 MHz through the tree's transfer at Td and 2 ps rms of random jitter on each of DQ and DQS.
 
 | Figure | Specification or own limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -59,7 +59,7 @@ All figures come from one clean-clone run of `.ci/run` on commit 2d83a3d (the `s
 | Slicer offset before trim, sigma of 30 samples, mV | reported | slicer, schematic | 5.10 |  |  |
 | Logic bench failures, unknown outputs after reset | 0, 0 | logic, model and Icarus | 0, 0 |  |  |
 
-The rows that the specification gives on the extracted layout (delay step, range and monotonicity, the slow-corner pad eye) are measured here on the schematic, so the project's own rows `dqs_delay_line_extracted` and `lane_extracted` stay open until the delay line is drawn. The model now times each bit from the running strobe's crossing and carries the input switch and both slicers on the DQ pad, and the receiver bench loads the receiver as the lane does, so the model's sampling offset is within 8 ps of the lane's at every corner (`doc/notes/model-strobe-duty.md`). Td sits at 1.26 to 1.29 ns, the middle of the earliest whole passing run, which lies about 2 UI after the DQ eye's lag behind the strobe at the slicer input, so it stays only 13 to 41 ps inside the row's 1.3 ns. The driver and ODT rows are taken at the codes of the block bench's own search; the lane runs on the logic's codes, which differ by at most one code. That CI run took 29.8 minutes on 8 cores and 140.6 minutes of CPU (user and system), within the 30 minutes and 150 CPU-minutes aimed at, with less than a minute to spare on the wall time. The crossed corners (ss cold, ff hot at low supply, passives crossed) are in `doc/crossed-corners.md`. `doc/channel_loss.png` shows the channel loss, `doc/eye_tt.png` an eye at the receive pad at tt from an earlier lane run, and `doc/training_tt.png` the DQS scans of the logic at tt. Everything not met or not built stands in `signoff/pending` with its reason.
+The rows that the specification gives on the extracted layout (delay step, range and monotonicity, the slow-corner pad eye) are measured here on the schematic, so the project's own rows `dqs_delay_line_extracted` and `lane_extracted` stay open until the delay line is drawn. The model now times each bit from the running strobe's crossing and carries the input switch and both slicers on the DQ pad, and the receiver bench loads the receiver as the lane does, so the model's sampling offset is within 8 ps of the lane's at every corner (`doc/notes/model-strobe-duty.md`). Td sits at 1.26 to 1.29 ns, the middle of the earliest whole passing run, which lies about 2 UI after the DQ eye's lag behind the strobe at the slicer input, so it stays only 13 to 41 ps inside the row's 1.3 ns. The driver and ODT rows are taken at the codes of the block bench's own search; the lane runs on the logic's codes, which differ by at most one code. That CI run took 29.8 minutes on 8 cores and 140.6 minutes of CPU (user and system), within the 30 minutes and 150 CPU-minutes aimed at, with less than a minute to spare on the wall time (29.3 minutes and 140.8 CPU-minutes in the run on 877f4b9). The crossed corners (ss cold, ff hot at low supply, passives crossed) are in `doc/crossed-corners.md`. `doc/channel_loss.png` shows the channel loss, `doc/eye_tt.png` an eye at the receive pad at tt from an earlier lane run, and `doc/training_tt.png` the DQS scans of the logic at tt. Everything not met or not built stands in `signoff/pending` with its reason.
 
 ## Blocks
 
