@@ -93,8 +93,8 @@ Review of the plan
      - MIM fine loads move by 11% apart from the transistor corner, so the fine-to-tap ratio can leave its window.
      - minor
      - The unit load is a MOS gate on the tap's own kind of node.
-     - Step rows at every corner on the schematic; the extracted line and the capacitor-extreme sweep come with the layout.
-     - open: the step rows hold at every corner on the schematic, but the ratio margin is 7.8 to 8.6% at ss and 2% at ff against 10% (``dqs-ratio-margin``); no layout yet
+     - Step rows at every corner on the schematic; the line bench of ``signoff/dqs_delay_line.toml`` on the extracted netlist.
+     - open: the step rows hold at every corner on the schematic, but the ratio margin is 7.8 to 8.6% at ss and 2% at ff against 10% (``dqs-ratio-margin``). The first drawn floorplan puts 4.9 fF on each tap node against 1 fF estimated, and its extracted tap is about 1.5 times the fine range at ff (line bench at ff, extracted; ``doc/notes/dqs_delay_line-layout-ratio.md``); no capacitor-extreme sweep yet
    * - DR13
      - 150 simulated bits leave about 130 compared once start-up is removed.
      - minor
@@ -130,7 +130,7 @@ Review of the plan
      - serious
      - The project's own rows ``dqs_delay_line_extracted`` and ``lane_extracted`` require the delay line simulated to be the one extracted from its layout.
      - ``blocks`` and ``lane`` print ``dqs_delay_line_extracted`` from the netlist that was simulated.
-     - covered, open until the layout exists
+     - covered, and both rows stay open: the line is drawn, passes DRC and LVS and is extracted (``signoff/dqs_delay_line.toml``), but its extracted netlist loses strobe pulses on coarse code changes at tt, so the benches still simulate the schematic (``doc/notes/dqs_delay_line-layout-select-window.md``)
 
 Review of the first lane
 ------------------------
@@ -162,7 +162,7 @@ Review of the first lane
      - serious
      - Wire loads added; fine loads of the tap's own gate kind on the tap's own node; second and third attempts recorded in ``doc/notes/dqs_delay_line-ff-monotonic.md``.
      - Rows ``dqs_delay_step`` and ``dqs_delay_monotonic`` at every corner on both edges.
-     - partly covered: steps largest 14.9, 20.2 and 11.8 ps and smallest 1.19, 6.86 and 1.21 ps at tt, ss and ff, both edges (``blocks`` in the clean-clone CI run of 2d83a3d, schematic); ratio margin short of 10% (``dqs-ratio-margin``); extracted line not drawn
+     - partly covered: steps largest 14.9, 20.2 and 11.8 ps and smallest 1.19, 6.86 and 1.21 ps at tt, ss and ff, both edges (``blocks`` in the clean-clone CI run of 2d83a3d, schematic); ratio margin short of 10% (``dqs-ratio-margin``); the drawn line's tap is about 1.5 times its fine range (``doc/notes/dqs_delay_line-layout-ratio.md``)
    * - L4
      - The first CI took 45.6 minutes on 8 cores and 241 CPU-minutes.
      - serious

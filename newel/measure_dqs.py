@@ -15,13 +15,14 @@ FINE_BITS = 3
 REGISTER_NETS = [f"cb{bit}" for bit in range(7)]
 
 # Load timing, in ns. The first load of a deck leaves the power-up code, which may be any
-# distance away, so it is held high long enough for the strobe phase to jump.
+# distance away, so it is held high long enough for the strobe phase to jump. Later loads are
+# high and low for half a slot each, so both levels outlast a strobe period plus a tap.
 FIRST_LOAD_NS = 2.3
 FIRST_SLOT_NS = 5.0
 FIRST_LOAD_HIGH_NS = 3.0
 SLOT_NS = 2.5
-LOAD_HIGH_NS = 1.4
-CODE_LEAD_NS = 0.2
+LOAD_HIGH_NS = 1.25
+CODE_DELAY_NS = 0.5
 
 # An output rise this long after the register has taken a code carries that code
 APPLIED_NS = 1.0
@@ -117,13 +118,14 @@ def load_high_ns(index):
 
 
 def code_sources(codes, starts_ns, vdd):
-    """Code pins through 500 ohm, each code set 0.2 ns before its load and held until the next."""
+    """Code pins through 500 ohm, each code set 0.5 ns after its load rises and held until 0.5 ns
+    after the next load rises, the window in which the line takes it."""
     lines = []
     for bit in range(7):
         points = ["0 0"]
         level = 0.0
         for code, start in zip(codes, starts_ns):
-            change = start - CODE_LEAD_NS
+            change = start + CODE_DELAY_NS
             new = vdd if (code >> bit) & 1 else 0.0
             points += [f"{change:.4f}n {level}", f"{change + 0.06:.4f}n {new}"]
             level = new

@@ -63,15 +63,38 @@ def corner():
     }
 
 
+def extracted_cells():
+    """Drawn leaf cells from NEWEL_EXTRACTED, a list of extracted netlists (signoff extract),
+    each cell by the name of the subcircuit that its netlist defines."""
+    cells = {}
+    for name in os.environ.get("NEWEL_EXTRACTED", "").split():
+        path = Path(name)
+        if not path.is_absolute():
+            path = ROOT / path
+        if not path.exists():
+            raise SimulationError(f"no extracted netlist {path}")
+        defined = [line.split()[1] for line in path.read_text().splitlines()
+                   if line.lower().startswith(".subckt") and len(line.split()) > 1]
+        if len(defined) != 1:
+            raise SimulationError(f"{path} defines {len(defined)} subcircuits, not one")
+        cells[defined[0]] = path
+    return cells
+
+
 def model_lines():
-    """Models and cells: the corner header, the leaf cells, then the parents."""
+    """Models and cells: the corner header, the leaf cells, then the parents.
+
+    Under signoff the leaves are its netlist. Outside it they are the schematics, each drawn
+    cell that NEWEL_EXTRACTED names taken from its extracted netlist instead.
+    """
     lines = [f".include {corner()['header']}"]
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if netlist:
         lines.append(f".include {netlist}")
     else:
+        drawn = extracted_cells()
         leaves = sorted(path for path in SPICE.glob("*.spice") if path.stem not in PARENTS)
-        lines += [f".include {path}" for path in leaves]
+        lines += [f".include {drawn.get(path.stem, path)}" for path in leaves]
     for parent in PARENTS:
         path = SPICE / f"{parent}.spice"
         if path.exists():
@@ -165,7 +188,7 @@ def subcircuit_body(text, cell):
 
 def is_extracted(cell):
     """1 when the cell simulated is not its schematic under spice/, else 0."""
-    netlist = os.environ.get("SIGNOFF_NETLIST")
+    netlist = os.environ.get("SIGNOFF_NETLIST") or extracted_cells().get(cell)
     if not netlist:
         return 0
     simulated = subcircuit_body(Path(netlist).read_text(), cell)
