@@ -28,7 +28,7 @@ Review of the plan
      - serious
      - The line is designed for at least 1000 ps at ff. Centring takes the earliest whole passing run, with failing codes on both sides.
      - ``blocks`` prints the ff range against 1000 ps. The byte bench sweeps the intrinsic strobe delay over 8 phases of one UI (R1 case).
-     - covered: range 1034 ps at ff and 1665 ps at ss (``blocks`` in the clean-clone CI run of 2d83a3d, schematic); R1 case passes (``logic`` bench in that run, model)
+     - covered: range 1034 ps at ff and 1664 ps at ss (``blocks`` in the clean-clone CI run of 36b473b, schematic); R1 case passes (``logic`` bench in that run, model)
    * - DR2
      - A wake-up that searches outward from the stored code runs past 256 word clocks at ff, and a supply move of 1.89 V to 1.71 V shifts the strobe path by about 190 ps, so the stored code can sit a whole UI from the only centre.
      - serious
@@ -64,7 +64,7 @@ Review of the plan
      - serious
      - 6-bit code per leg, code at most 57 at ss and at least 10 at ff, poly 60 to 65% of the leg at tt, pull-down calibrated against the calibrated pull-up.
      - ``blocks`` prints the codes beside the driver and ODT ohms at every corner; the logic's codes come from the same legs through the model.
-     - covered: pull-up, pull-down and ODT codes 27/21/27 at tt, 51/51/51 at ss and 20/13/20 at ff, every driver and ODT within 2% of its target (``blocks`` in the clean-clone CI run of 2d83a3d, schematic)
+     - covered: pull-up, pull-down and ODT codes 27/21/27 at tt, 51/51/51 at ss and 20/13/20 at ff, every driver and ODT within 2% of its target (``blocks`` in the clean-clone CI run of 36b473b, schematic)
    * - DR8
      - After a failed calibration a wake-up re-centres DQS, sets done and hides the failure.
      - serious
@@ -76,19 +76,19 @@ Review of the plan
      - minor
      - Budget corrected (half step 4.7 mV). Reset code 21 (70.8% of VDDQ). Vref is trained after the strobe.
      - Icarus reset test (VREF 21, ZQ 32). The lane prints the Vref code it read back.
-     - covered: 0 unknown outputs and the reset values hold (``logic`` bench in that run); Vref codes 26, 25 and 25 at tt, ss and ff from the logic (``lane`` in that run)
+     - covered: 0 unknown outputs and the reset values hold (``logic`` bench in that run); Vref codes 26, 25 and 26 at tt, ss and ff from the logic (``lane`` in that run)
    * - DR10
      - The timing budget had no line for jitter: 4 ps of SJ at 475 MHz doubles after the tree, and 2 ps rms of RJ takes 28 to 40 ps at 1e-12.
      - minor
      - Jitter lines added to the budget, margin stated per pin.
      - ``blocks.model_margin_ui`` from the model's statistical eye (stretch row), with its assumptions printed.
-     - covered: 0.751, 0.704 and 0.758 UI at tt, ss and ff (``blocks`` in the clean-clone CI run of 2d83a3d, model estimate)
+     - covered: 0.756, 0.714 and 0.728 UI at tt, ss and ff (``blocks`` in the clean-clone CI run of 36b473b, model estimate)
    * - DR11
      - Fine loads on one node move rising edges 1.5 to 1.7 times more than falling ones, a duty error of about 29 ps at fine code 7 at ss.
      - minor
      - Each unit load is split between a rising and a falling node.
      - ``blocks`` prints rise less fall delay at every code, and the strobe duty stack (row ``dqs_strobe_duty_stack``).
-     - covered: worst line rise less fall 12.9 ps at tt, 15.8 ps at ss and -6.7 ps at ff (``blocks`` in the clean-clone CI run of 2d83a3d, schematic)
+     - covered: worst line rise less fall 15.1 ps at tt, 18.2 ps at ss and -4.8 ps at ff (``blocks`` in the clean-clone CI run of 36b473b, schematic)
    * - DR12
      - MIM fine loads move by 11% apart from the transistor corner, so the fine-to-tap ratio can leave its window.
      - minor
@@ -150,25 +150,25 @@ Review of the first lane
      - serious
      - ``load`` is held high for one word clock once the strobe runs and before ``rst`` is released. Every lane run reads back the strobe-domain register and every tied code bus at its end.
      - Row ``lane_code_readback`` on ``lane.dqs_code_error``.
-     - covered: 0 differing bits at every corner, DQS codes 45, 16 and 78 at tt, ss and ff (``lane`` in that run, schematic)
+     - covered: 0 differing bits at every corner, DQS codes 43, 15 and 76 at tt, ss and ff (``lane`` in that run, schematic)
    * - L2
      - Centring on the run nearest mid-range put Td at 1.25 to 2.25 ns, where the 475 MHz transfer falls to 0.43 at ss.
      - serious
      - Centring on the earliest whole passing run; Td is a figure of the lane and a parameter of the model.
      - Row ``lane_td`` on ``lane.td_ps``; the model's jitter-transfer test at Td set directly, and its planted fault.
-     - covered: Td 1274, 1259 and 1287 ps at tt, ss and ff (``lane`` in that run, schematic), 13 to 41 ps inside the row because the earliest whole run is centred near 2.5 UI; the transfer test and its fault run in CI
+     - covered: Td 1265, 1269 and 1279 ps at tt, ss and ff (``lane`` in that run, schematic), 21 to 35 ps inside the row because the earliest whole run is centred near 2.5 UI; the transfer test and its fault run in CI
    * - L3
      - The delay line had no wire loads, and its tap-to-fine ratio moved from 6.9 (ff, not monotonic) to 8.4 (ss).
      - serious
      - Wire loads added; fine loads of the tap's own gate kind on the tap's own node; second and third attempts recorded in ``doc/notes/dqs_delay_line-ff-monotonic.md``.
      - Rows ``dqs_delay_step`` and ``dqs_delay_monotonic`` at every corner on both edges.
-     - partly covered: steps largest 14.9, 20.2 and 11.8 ps and smallest 1.19, 6.86 and 1.21 ps at tt, ss and ff, both edges (``blocks`` in the clean-clone CI run of 2d83a3d, schematic); ratio margin short of 10% (``dqs-ratio-margin``); the drawn line's tap is about 1.5 times its fine range (``doc/notes/dqs_delay_line-layout-ratio.md``)
+     - partly covered: steps largest 13.9, 21.2 and 11.7 ps and smallest 1.87, 5.31 and 1.14 ps at tt, ss and ff, both edges (``blocks`` in the clean-clone CI run of 36b473b, schematic); ratio margin short of 10% (``dqs-ratio-margin``); the drawn line's tap is about 1.5 times its fine range (``doc/notes/dqs_delay_line-layout-ratio.md``)
    * - L4
      - The first CI took 45.6 minutes on 8 cores and 241 CPU-minutes.
      - serious
      - One deck a mismatch sample with the search inside; pools sized from ``NEWEL_JOBS`` and the cores; the lane measures a reduced description; the path-delay transient is gone; faults run own commands at one corner.
      - ``.ci/run`` prints its wall and CPU time.
-     - covered: the clean-clone ``.ci/run`` of 2d83a3d took 29.8 minutes on 8 cores and 140.6 CPU-minutes (18 lane words, a looser truncation-error factor in the lane transient, the blocks bench at a lower priority, see ``doc/notes/lane-ci-cost.md``); the lane and blocks benches stay over their shares of the plan (``lane-bench-cost`` and ``dqs-table-time``)
+     - covered: the clean-clone ``.ci/run`` of 36b473b took 21.7 minutes on 8 cores and 113.7 CPU-minutes, the drawn line's own sign-off included (18 lane words, a looser truncation-error factor in the lane transient, the blocks bench at a lower priority, the finger-lost fault's trainings on every core, see ``doc/notes/lane-ci-cost.md``); the lane and blocks benches stay over their shares of the plan (``lane-bench-cost`` and ``dqs-table-time``)
    * - L5
      - The slicer was measured at a fixed 1.275 V common mode, and the trimmed offset carried its sign.
      - minor
@@ -180,7 +180,7 @@ Review of the first lane
      - minor
      - Both edges in the step figures; the strobe duty stack is a row; the DQS transmitter's complement comes from its own serializer.
      - Rows ``dqs_delay_step``, ``dqs_delay_monotonic`` and ``dqs_strobe_duty_stack``.
-     - covered: duty stack 25.8, 20.6 and 24.8 ps at tt, ss and ff (``blocks`` in the clean-clone CI run of 2d83a3d, schematic), after the receiver's output stage was enlarged for the delay line's load
+     - covered: duty stack 27.9, 23.0 and 22.9 ps at tt, ss and ff (``blocks`` in the clean-clone CI run of 36b473b, schematic), after the receiver's output stage was enlarged for the delay line's load
    * - L7
      - The long MOS Vref decoupling leaves about 2 pF at 1 GHz, so the kickback is 7 to 8 mV against 5.
      - minor
@@ -204,13 +204,13 @@ Review of the first lane
      - minor
      - One trim bus a slicer, each code from the logic and read back.
      - Row ``lane_code_readback``.
-     - covered: trims 32 and 31 read back (``lane`` in that run)
+     - covered: trims 32 and 31 at tt and ff, 32 and 32 at ss, read back (``lane`` in that run)
    * - L11
      - A ZQ comparator sized like the slicer has about 3.5% of offset at 3 sigma.
      - minor
      - ``zq_comparator``: input swap, static preamplifier and a long-device latch; the logic takes two SAR passes over both swap settings.
      - Rows ``zq_comparator_decisions`` and ``zq_comparator_offset``; byte-bench ZQ with the offset of either sign.
-     - covered: sigma 0.72, 0.84 and 0.79 mV at tt, ss and ff (``blocks`` in the clean-clone CI run of 2d83a3d, schematic); ZQ codes equal the model's with either sign (``logic`` bench in that run)
+     - covered: sigma 0.72, 0.84 and 0.79 mV at tt, ss and ff (``blocks`` in the clean-clone CI run of 36b473b, schematic); ZQ codes equal the model's with either sign (``logic`` bench in that run)
    * - L12
      - The glitch walk stepped one code at a time at tt only; the DQ serializer's ``qb`` carried a wire where the DQS one drove a driver.
      - minor
@@ -222,13 +222,13 @@ Review of the first lane
      - serious
      - ``blocks`` keeps the full table and prints the reduced description's worst error against it; the lane measures 16 taps and one tap's fine codes.
      - Row ``dqs_reduced_error``; ``.ci/run`` time.
-     - covered for the reduced description: worst error 5.2, 5.7 and 3.4 ps (``blocks`` in the clean-clone CI run of 2d83a3d); the CPU share is listed under L4
+     - covered for the reduced description: worst error 5.2, 5.1 and 2.9 ps (``blocks`` in the clean-clone CI run of 36b473b); the CPU share is listed under L4
    * - W2
      - With earliest-run centring Td was 1.25 to 1.75 ns, because the code-0 strobe path was 0.95 to 1.28 ns long.
      - serious
      - Shorter code-0 path: code 0 taken at the line input, a shorter multiplexer, a tree root that drives the whole tree.
      - Row ``lane_td``; ``blocks.dqs_code_zero_path_ps``.
-     - covered: code-0 path 819, 1057 and 649 ps at tt, ss and ff (``blocks`` in the clean-clone CI run of 2d83a3d, receiver loaded as in the lane); Td as L2
+     - covered: code-0 path 832, 1072 and 660 ps at tt, ss and ff (``blocks`` in the clean-clone CI run of 36b473b, receiver loaded as in the lane); Td as L2
    * - W3
      - A coarse-only wake-up scan samples every UI at the same four phases at ss.
      - serious
@@ -240,7 +240,7 @@ Review of the first lane
      - serious
      - The lane prints pin 0's sampling offset on transistors beside the model's; the model carries the strobe's high less low time and the receiver's falling delay measured through the channel.
      - Row ``lane_sampling_offset_agreement``.
-     - covered: model less transistors +1.6, +7.2 and -3.3 ps at tt, ss and ff against 25 (``lane`` in the clean-clone CI run of 2d83a3d, schematic and model). The third attempt found the cause: the model timed each bit from a lone strobe step, where the running strobe crosses about 21 ps earlier, and it left out the input switch and both slicers on the DQ pad; the receiver bench now loads the receiver as the lane does. See ``doc/notes/model-strobe-duty.md``
+     - covered: model less transistors +1.9, +0.6 and -4.3 ps at tt, ss and ff against 25 (``lane`` in the clean-clone CI run of 36b473b, schematic and model). The third attempt found the cause: the model timed each bit from a lone strobe step, where the running strobe crosses about 21 ps earlier, and it left out the input switch and both slicers on the DQ pad; the receiver bench now loads the receiver as the lane does. See ``doc/notes/model-strobe-duty.md``
    * - W5
      - A lost leg finger ended training in error after about 60 clocks, which passed the 2048-clock row.
      - serious

@@ -21,45 +21,45 @@ the byte on the model, and the transistor lane runs on the codes that it finds f
 
 ## Results
 
-All figures come from one clean-clone run of `.ci/run` on commit 2d83a3d (the `signoff run signoff/newel.toml` in it), whose circuits, benches, logic and model are the ones described here; later commits changed only the documents, the pending list and a diagnostic bench that CI does not run, and a second clean-clone run on commit 877f4b9 printed the same figures. The run is at the three locked corners: tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C). No block is drawn or extracted yet, so every transistor figure is from the schematic netlists. Each lane run sends 18 words of PRBS7 and compares every whole word received after start-up (136 bits, one PRBS7 period and more). A run this short proves no low error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed. The model's margin is an estimate from its statistical eye with ±4 ps of correlated sinusoidal jitter at 475 MHz through the tree's transfer at Td and 2 ps rms of random jitter on each of DQ and DQS.
+All figures come from one clean-clone run of `.ci/run` on commit 36b473b (the `signoff run signoff/newel.toml` in it), whose circuits, benches, logic and model are the ones described here; later commits changed only the documents. The run is at the three locked corners: tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C). The delay line is drawn (see below), but its extracted netlist does not work yet, so the block and lane benches simulate the schematic netlists, the delay line with its estimated wire loads, and every transistor figure is from the schematic. Each lane run sends 18 words of PRBS7 and compares every whole word received after start-up (136 bits, one PRBS7 period and more). A run this short proves no low error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed. The model's margin is an estimate from its statistical eye with ±4 ps of correlated sinusoidal jitter at 475 MHz through the tree's transfer at Td and 2 ps rms of random jitter on each of DQ and DQS.
 
 | Figure | Specification or own limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
 | PRBS7 bit errors | 0 at every corner | lane, schematic | 0 | 0 | 0 |
 | Bits compared (PRBS7, whole words) | at least 127 | lane, schematic | 136 | 136 | 136 |
-| Receive-pad eye height, mV | at least 250 at ss, extracted | lane, schematic | 606 | 566 | 653 |
-| Receive-pad eye width, UI | at least 0.55 at ss, extracted | lane, schematic | 0.880 | 0.820 | 0.935 |
+| Receive-pad eye height, mV | at least 250 at ss, extracted | lane, schematic | 605 | 567 | 654 |
+| Receive-pad eye width, UI | at least 0.55 at ss, extracted | lane, schematic | 0.880 | 0.819 | 0.927 |
 | Energy, pJ/bit | at most 48 at tt | lane, schematic | 17.2 | 16.9 | 18.6 |
-| Model eye width, UI |  | lane, model | 0.911 | 0.920 | 0.921 |
-| Model eye width less transistors, % | at most 20 | lane, model against schematic | 3.5 | 12.2 | 1.5 |
-| Td, receive pad to slicer clock at the trained code, ps | own row, 750 to 1300 | lane, schematic | 1274 | 1259 | 1287 |
-| Td in the model, ps |  | lane, model | 1282 | 1264 | 1290 |
-| Sampling offset of pin 0, transistors and model, ps | own row, model less transistors within 25 | lane, schematic and model | −14.0, −12.4 | −33.0, −25.8 | −2.7, −6.0 |
+| Model eye width, UI |  | lane, model | 0.911 | 0.920 | 0.911 |
+| Model eye width less transistors, % | at most 20 | lane, model against schematic | 3.5 | 12.2 | 1.7 |
+| Td, receive pad to slicer clock at the trained code, ps | own row, 750 to 1300 | lane, schematic | 1265 | 1269 | 1279 |
+| Td in the model, ps |  | lane, model | 1272 | 1271 | 1282 |
+| Sampling offset of pin 0, transistors and model, ps | own row, model less transistors within 25 | lane, schematic and model | −23.3, −21.4 | −25.9, −25.3 | −10.4, −14.7 |
 | Code bits read back that differ | own row, 0 | lane, schematic | 0 | 0 | 0 |
-| Pin 0's codes from the logic: pull-up, pull-down, ODT, Vref, trims, DQS |  | lane, logic on the model | 27, 21, 27, 26, 32/31, 45 | 51, 51, 51, 25, 32/31, 16 | 20, 13, 20, 25, 32/31, 78 |
-| Full training, word clocks | at most 2048 | blocks, logic on the model | 1019 | 923 | 1132 |
-| Wake-up training, word clocks | at most 256 | blocks, logic on the model | 174 | 140 | 214 |
+| Pin 0's codes from the logic: pull-up, pull-down, ODT, Vref, trims, DQS |  | lane, logic on the model | 27, 21, 27, 26, 32/31, 43 | 51, 51, 51, 25, 32/32, 15 | 20, 13, 20, 26, 32/31, 76 |
+| Full training, word clocks | at most 2048 | blocks, logic on the model | 1016 | 1026 | 1124 |
+| Wake-up training, word clocks | at most 256 | blocks, logic on the model | 174 | 148 | 209 |
 | Trainings ended in error | own row, 0 | blocks, logic on the model | 0 | 0 | 0 |
-| Timing margin at an estimated 1e-12, UI | stretch, at least 0.25 | blocks, model estimate | 0.751 | 0.704 | 0.758 |
+| Timing margin at an estimated 1e-12, UI | stretch, at least 0.25 | blocks, model estimate | 0.756 | 0.714 | 0.728 |
 | Channel loss at 1 GHz, dB | 3.8 to 4.2 | blocks, schematic | 4.00 | 4.00 | 4.00 |
 | Driver pull-up, ohm | 30.6 to 37.4 | blocks, schematic | 34.0 | 34.2 | 33.8 |
 | Driver pull-down, ohm | 30.6 to 37.4 | blocks, schematic | 34.2 | 34.2 | 34.7 |
 | ODT, ohm | 43.2 to 52.8 | blocks, schematic | 47.6 | 47.9 | 47.4 |
 | Pull-up, pull-down, ODT code of the block search | design range 10 to 57 | blocks, schematic | 27, 21, 27 | 51, 51, 51 | 20, 13, 20 |
-| Delay line largest step, both edges, ps | at most 25 at ss, extracted | blocks, schematic | 14.9 | 20.2 | 11.8 |
-| Delay line smallest step, both edges, ps | at least 0, extracted | blocks, schematic | 1.19 | 6.86 | 1.21 |
-| Delay line range, ps | at least 600 at ff, extracted | blocks, schematic | 1288 | 1665 | 1034 |
-| Strobe duty stack, ps | own row, at most 30 | blocks, schematic | 25.8 | 20.6 | 24.8 |
+| Delay line largest step, both edges, ps | at most 25 at ss, extracted | blocks, schematic | 13.9 | 21.2 | 11.7 |
+| Delay line smallest step, both edges, ps | at least 0, extracted | blocks, schematic | 1.87 | 5.31 | 1.14 |
+| Delay line range, ps | at least 600 at ff, extracted | blocks, schematic | 1288 | 1664 | 1034 |
+| Strobe duty stack, ps | own row, at most 30 | blocks, schematic | 27.9 | 23.0 | 22.9 |
 | Tree true against complement skew, ps | own row, at most 15 | blocks, schematic | 8.6 | 4.5 | 2.2 |
-| Reduced strobe description against the full table, ps | own row, at most 10 | blocks, schematic | 5.2 | 5.7 | 3.4 |
+| Reduced strobe description against the full table, ps | own row, at most 10 | blocks, schematic | 5.2 | 5.1 | 2.9 |
 | Receiver delay, rising and falling pad crossing, ps |  | blocks, schematic | 131, 127 | 169, 169 | 106, 100 |
-| Code-0 strobe path, ps |  | blocks, schematic | 819 | 1057 | 649 |
+| Code-0 strobe path, ps |  | blocks, schematic | 832 | 1072 | 660 |
 | ZQ comparator offset, one sigma of 30, mV | own row, at most 1.5 | blocks, schematic | 0.72 | 0.84 | 0.79 |
 | Slicer offset after trim, worst of 30 samples, mV | at most 10 | slicer, schematic | 2.21 |  |  |
 | Slicer offset before trim, sigma of 30 samples, mV | reported | slicer, schematic | 5.10 |  |  |
 | Logic bench failures, unknown outputs after reset | 0, 0 | logic, model and Icarus | 0, 0 |  |  |
 
-The rows that the specification gives on the extracted layout (delay step, range and monotonicity, the slow-corner pad eye) are measured here on the schematic, so the project's own rows `dqs_delay_line_extracted` and `lane_extracted` stay open until the delay line is drawn. The model now times each bit from the running strobe's crossing and carries the input switch and both slicers on the DQ pad, and the receiver bench loads the receiver as the lane does, so the model's sampling offset is within 8 ps of the lane's at every corner (`doc/notes/model-strobe-duty.md`). Td sits at 1.26 to 1.29 ns, the middle of the earliest whole passing run, which lies about 2 UI after the DQ eye's lag behind the strobe at the slicer input, so it stays only 13 to 41 ps inside the row's 1.3 ns. The driver and ODT rows are taken at the codes of the block bench's own search; the lane runs on the logic's codes, which differ by at most one code. That CI run took 29.8 minutes on 8 cores and 140.6 minutes of CPU (user and system), within the 30 minutes and 150 CPU-minutes aimed at, with less than a minute to spare on the wall time (29.3 minutes and 140.8 CPU-minutes in the run on 877f4b9). The crossed corners (ss cold, ff hot at low supply, passives crossed) are in `doc/crossed-corners.md`. `doc/channel_loss.png` shows the channel loss, `doc/eye_tt.png` an eye at the receive pad at tt from an earlier lane run, and `doc/training_tt.png` the DQS scans of the logic at tt. Everything not met or not built stands in `signoff/pending` with its reason.
+The rows that the specification gives on the extracted layout (delay step, range and monotonicity, the slow-corner pad eye) are measured here on the schematic, so the project's own rows `dqs_delay_line_extracted` and `lane_extracted` stay open until the drawn line works. The model times each bit from the running strobe's crossing and carries the input switch and both slicers on the DQ pad, so its sampling offset is within 5 ps of the lane's at every corner (`doc/notes/model-strobe-duty.md`). Td sits at 1.27 to 1.28 ns, the middle of the earliest whole passing run, which lies about 2 UI after the DQ eye's lag behind the strobe at the slicer input, so it stays only 21 to 35 ps inside the row's 1.3 ns. The driver and ODT rows are taken at the codes of the block bench's own search; the lane runs on the logic's codes, which differ by at most one code. That CI run took 21.7 minutes on 8 cores and 113.7 minutes of CPU (user and system), within the 30 minutes and 150 CPU-minutes aimed at; the drawn line's own sign-off ran beside it and ended SIGNOFF PASS. The crossed corners (ss cold, ff hot at low supply, passives crossed) are in `doc/crossed-corners.md`. `doc/channel_loss.png` shows the channel loss, `doc/eye_tt.png` an eye at the receive pad at tt from an earlier lane run, `doc/training_tt.png` the DQS scans of the logic at tt, and `doc/dqs_delay_line_layout.png` the drawn delay line. Everything not met or not built stands in `signoff/pending` with its reason.
 
 ## Blocks
 
@@ -93,7 +93,7 @@ The channel (`benches/channel.spice`) is the project's own coupled RLGC ladder w
 
 `dqs_delay_line` is drawn by a Python script on `klayout.db` (`layout/dqs_delay_line.py`, with its kit of shapes and one module for each section), which `make layout` runs with `$PYTHON_EXE` into `build/layout/dqs_delay_line.gds`. The script draws each repeated cell once and places it in arrays, and writes every wire out. The block is 187.2 by 59.8 um (11,195 um2) in three sections: the 18 tap slices (tap cell, select flop, one-hot NOR and first multiplexer NAND on a 7 um pitch) above the multiplexer tree and fine stage, whose first-level inputs sit straight below their slices, and the code register with its synchronizer, predecode and fine retiming to their right. Wells and substrate are tied in every row. The ports are labelled on met3 (`in`, `out`, `code6` to `code0`, `load`) and met4 (`vdd`, `vss`). `doc/dqs_delay_line_layout.png` is drawn by `make layout-plot`.
 
-`signoff/dqs_delay_line.toml` (kind analog, tt, ss and ff) checks the drawn line: DRC in the kit's KLayout deck and Magic's full rules, LVS against the schematic without its estimated wire loads (written by `make layout`), extraction (capacitance only), and its own row, the range from code 0 to code 127 on the extracted netlist under the tree root. The planted fault `fine_unit_unconnected` leaves out one fine-load unit's code-line via, and LVS catches it.
+`signoff/dqs_delay_line.toml` (kind analog, tt, ss and ff) checks the drawn line: DRC in the kit's KLayout deck and Magic's full rules, LVS against the schematic without its estimated wire loads (written by `make layout`), extraction (capacitance only), and its own row, the range from code 0 to code 127 at ff on the extracted netlist under the tree root, which the specification gives at the fast corner: 1399 ps in the CI run of 36b473b (extracted layout), against at least 600 ps. The planted fault `fine_unit_unconnected` leaves out one fine-load unit's code-line via, and LVS catches it.
 
 | Net (extracted, coupling included) | Wiring | Schematic estimate |
 |---|---|---|
