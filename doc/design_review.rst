@@ -46,7 +46,7 @@ Review of the plan
      - serious
      - The code is taken on ``load`` and applied in the strobe domain while the old and new taps are both low. The coarse select is one-hot and moves one tap at a time.
      - ``make walk``: codes walked through ``dqs_delay_line`` and ``dqs_tree`` with the wake-up search's jumps, edges counted, shortest pulse against 400 ps.
-     - partly covered: tt and ff pass (466 and 467 edges kept, shortest pulses 417 and 442 ps); at ss a one-tap downward step gives a 395.6 ps pulse, and the single steps from 78 to 0 and the corrected bisection were not run at ss (``make walk``, schematic). Listed as ``dr4-glitch-walk-ss``
+     - partly covered: tt and ff pass (466 and 467 edges kept, shortest pulses 417 and 442 ps); at ss a one-tap downward step gives a 395.6 ps pulse, and the single steps from 78 to 0 and the corrected bisection were not run at ss (``make walk``, schematic).  On the extracted line of the first floorplan the walk fails at every corner: 1344 of 1372 edges kept at tt (shortest pulse 83 ps), 1327 of 1366 at ss (35 ps) and 1325 of 1369 at ff (405 ps) (``make walk EXTRACTED=...``, extracted layout), because the coarse select settles inside its sampling window (``doc/notes/dqs_delay_line-layout-select-window.md``). Listed as ``dr4-glitch-walk-ss`` and ``newel:spec:dqs_delay_line_extracted``
    * - DR5
      - A self-locking PRBS7 checker locks at all 16 word rotations, so its lock chooses no framing.
      - serious
@@ -94,7 +94,7 @@ Review of the plan
      - minor
      - The unit load is a MOS gate on the tap's own kind of node.
      - Step rows at every corner on the schematic; the line bench of ``signoff/dqs_delay_line.toml`` on the extracted netlist.
-     - open: the step rows hold at every corner on the schematic, but the ratio margin is 7.8 to 8.6% at ss and 2% at ff against 10% (``dqs-ratio-margin``). The first drawn floorplan puts 4.9 fF on each tap node against 1 fF estimated, and its extracted tap is about 1.5 times the fine range at ff (line bench at ff, extracted; ``doc/notes/dqs_delay_line-layout-ratio.md``); no capacitor-extreme sweep yet
+     - open: the step rows hold at every corner on the schematic, but the ratio margin is 7.8 to 8.6% at ss and 2% at ff against 10% (``dqs-ratio-margin``). The first drawn floorplan puts 4.9 fF on each tap node against 1 fF estimated, and its extracted tap is about 1.7 times the fine range at ff (line bench at ff, extracted; ``doc/notes/dqs_delay_line-layout-ratio.md``); no capacitor-extreme sweep yet
    * - DR13
      - 150 simulated bits leave about 130 compared once start-up is removed.
      - minor
@@ -162,7 +162,7 @@ Review of the first lane
      - serious
      - Wire loads added; fine loads of the tap's own gate kind on the tap's own node; second and third attempts recorded in ``doc/notes/dqs_delay_line-ff-monotonic.md``.
      - Rows ``dqs_delay_step`` and ``dqs_delay_monotonic`` at every corner on both edges.
-     - partly covered: steps largest 13.9, 21.2 and 11.7 ps and smallest 1.87, 5.31 and 1.14 ps at tt, ss and ff, both edges (``blocks`` in the clean-clone CI run of 36b473b, schematic); ratio margin short of 10% (``dqs-ratio-margin``); the drawn line's tap is about 1.5 times its fine range (``doc/notes/dqs_delay_line-layout-ratio.md``)
+     - partly covered: steps largest 13.9, 21.2 and 11.7 ps and smallest 1.87, 5.31 and 1.14 ps at tt, ss and ff, both edges (``blocks`` in the clean-clone CI run of 36b473b, schematic); ratio margin short of 10% (``dqs-ratio-margin``); the drawn line's tap is about 1.7 times its fine range (``doc/notes/dqs_delay_line-layout-ratio.md``)
    * - L4
      - The first CI took 45.6 minutes on 8 cores and 241 CPU-minutes.
      - serious

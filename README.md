@@ -106,7 +106,16 @@ The channel (`benches/channel.spice`) is the project's own coupled RLGC ladder w
 
 The extracted capacitance of the whole block is 1.45 pF, devices' own wiring included. These figures come from `signoff extract signoff/dqs_delay_line.toml` on the layout of this commit.
 
-The drawn line passes DRC and LVS, but its extracted netlist does not yet work as the schematic does, so the block and lane benches still simulate the schematic with its estimated wire loads. With this floorplan the coarse select settles 90 ps before the select flops sample it at tt, so a coarse code change loses a strobe pulse, and each tap is about 1.5 times the fine range at ff (taps of 79 to 93 ps against about 61 ps on the schematic). Two causes found on the way were mended in the schematic and the layout together: the fine retiming and predecode gates are wider, and the table decks honour the line's load and code timing. A separate complement clock for the control section's flops was tried and taken out again, because it unbalanced the fine stage. The notes `doc/notes/dqs_delay_line-layout-*.md` give the figures, and `signoff/pending` lists what stays open.
+| At ff, rising edge unless noted | Schematic (`blocks`, full table) | Extracted layout (line bench of `signoff/dqs_delay_line.toml`) |
+|---|---|---|
+| Code 0, line input to output | 330 ps (fall 334 ps) | 491 ps (fall 519 ps) |
+| Coarse tap | 62 to 66 ps | 81 to 92 ps |
+| Fine range of the last tap (code 127 less 120) | 61 ps | 54 ps |
+| Range, code 0 to 127 | 1034 ps (both edges) | 1399 ps (both edges) |
+
+Both columns come from the clean-clone CI run of 36b473b. The extracted line is slower by its wiring, and its tap grows more than its fine range.
+
+The drawn line passes DRC and LVS, but its extracted netlist does not yet work as the schematic does, so the block and lane benches still simulate the schematic with its estimated wire loads. With this floorplan the coarse select settles 90 ps before the select flops sample it at tt, so a coarse code change loses a strobe pulse, the line bench reads back a wrong code at ss too, and each tap is about 1.7 times the fine range at ff (table above). Two causes found on the way were mended in the schematic and the layout together: the fine retiming and predecode gates are wider, and the table decks honour the line's load and code timing. A separate complement clock for the control section's flops was tried and taken out again, because it unbalanced the fine stage. The notes `doc/notes/dqs_delay_line-layout-*.md` give the figures, and `signoff/pending` lists what stays open.
 
 ## Logic and model
 

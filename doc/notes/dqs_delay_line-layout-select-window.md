@@ -6,7 +6,15 @@ The drawn line of this floorplan is not yet the one that the lane and block benc
 
 A new code is taken into the register on the fall of `bus` (`sync2` rises), decoded (`cb` to the predecode NAND gates to `hi`/`lo` to the one-hot NOR), and each select flop `r_k` takes its `seld_k` on the fall of tap k+2. Both the select that turns off and the one that turns on must take the new value on the same strobe cycle, so the decode must settle either before the window of those falls or after it, never inside it. In the reduced decks of the block bench at tt (extracted, 16 taps), going from tap 0 to tap 1: `bus` fell at 11.06 ns, `sync2` rose at 11.28, `cb3` at 11.50, `lo1` fell at 11.72, `seld1` rose at 11.85, and tap 3, which clocks select 1, fell at 11.94 ns. Select 0 turned off on that cycle and select 1 turned on one cycle later, so no tap was selected for a period and `bus` missed a pulse. The synchronizer then missed the next `load`, and the register held the code after the one asked for (code 16 read as 24).
 
-The window lies about 880 ps after the fall of `bus` at tt, 750 ps at ss and 880 ps at ff (one period, less the multiplexer's delay, plus three taps), while the decode took 790 ps at tt. It lands before the window at ff and after it at ss in the decks that were run, which is why only tt failed, but a decode that sweeps across the window between corners is not a design. On the schematic, with its estimated wire loads, the decode is fast enough to settle before the window at every corner.
+The glitch walk (`make walk EXTRACTED=build/extracted/dqs_delay_line.spice`, single steps from 0 to 127 and back, the wake-up scan and the bisection, loads at eight strobe phases) shows the same on the extracted line at every corner:
+
+| Corner | Edges in | Edges out at clk0 | Shortest high, low |
+|---|---|---|---|
+| tt | 1372 | 1344 | 83.1, 323.1 ps |
+| ss | 1366 | 1327 | 480.3, 35.2 ps |
+| ff | 1369 | 1325 | 405.2, 451.6 ps |
+
+The window lies roughly one period after the fall of `bus`, less the multiplexer's delay, plus three taps: about 880 ps at tt, where the decode took 790 ps. The line bench of the drawn line's configuration lost a code at ss as well (code 64 read as 56) and read every code back only at ff, where the decode is fastest, but at ff the walk's downward steps and jumps still lose edges. On the schematic, with its estimated wire loads, every deck reads back its codes at every corner.
 
 ## Why
 
