@@ -11,9 +11,8 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIG = signoff/newel.toml
 
-# The drawn delay line and the netlist extracted from it
+# The drawn delay line
 LAYOUT = build/layout/dqs_delay_line.gds
-EXTRACTED_LINE = build/extracted/dqs_delay_line.spice
 
 .PHONY: all setup build layout extract lane blocks test walk parameters model-sets training-check crossed plots signoff clean
 

@@ -46,7 +46,7 @@ Review of the plan
      - serious
      - The code is taken on ``load`` and applied in the strobe domain while the old and new taps are both low. The coarse select is one-hot and moves one tap at a time.
      - ``make walk``: codes walked through ``dqs_delay_line`` and ``dqs_tree`` with the wake-up search's jumps, edges counted, shortest pulse against 400 ps.
-     - partly covered: tt and ff pass (466 and 467 edges kept, shortest pulses 417 and 442 ps); at ss a one-tap downward step gives a 395.6 ps pulse, and the single steps from 78 to 0 and the corrected bisection were not run at ss (``make walk``, schematic).  On the extracted line of the first floorplan the walk fails at every corner: 1344 of 1372 edges kept at tt (shortest pulse 83 ps), 1327 of 1366 at ss (35 ps) and 1325 of 1369 at ff (405 ps) (``make walk EXTRACTED=...``, extracted layout), because the coarse select settles inside its sampling window (``doc/notes/dqs_delay_line-layout-select-window.md``). Listed as ``dr4-glitch-walk-ss`` and ``newel:spec:dqs_delay_line_extracted``
+     - open: tt and ff pass (466 and 467 edges kept, shortest pulses 417 and 442 ps); at ss a one-tap downward step gives a 395.6 ps pulse, and the single steps from 78 to 0 and the corrected bisection were not run at ss (``make walk``, schematic). On the extracted line of the first floorplan the walk fails at every corner: 1344 of 1372 edges kept at tt (shortest pulse 83 ps), 1327 of 1366 at ss (35 ps) and 1325 of 1369 at ff (405 ps) (``make walk EXTRACTED=...``, extracted layout), because the coarse select settles inside its sampling window (``doc/notes/dqs_delay_line-layout-select-window.md``). Listed as ``dr4-glitch-walk-ss`` and ``newel:spec:dqs_delay_line_extracted``
    * - DR5
      - A self-locking PRBS7 checker locks at all 16 word rotations, so its lock chooses no framing.
      - serious

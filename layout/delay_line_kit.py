@@ -24,12 +24,10 @@ def box(cell, layer, x0, y0, x1, y1):
     cell.shapes(LI[layer]).insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
 
-# ---- sizes (nm) -------------------------------------------------------------
+# sizes in nm
 CT = 170          # licon and mcon
 SD = 290          # source or drain length beside a gate: 55 to the gate, 170 contact, 65 enclosure
 ENDCAP = 130      # poly past diff
-IMP = 125         # implant around diff
-NW_ENC = 180      # nwell around pdiff
 
 
 def contacts_along(y0, y1, pitch=340, enc=60):

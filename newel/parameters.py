@@ -160,7 +160,7 @@ def header_text(process, vdd, temp, rescap="nominal", kit_root=None):
               f".include {root}/corners/{process}/specialized_cells.spice",
               f".include {root}/rescap/{rescap_file}.spice",
               f".include {root}/rescap/{rescap_file}__lin.spice",
-              f".temp {temp:g}", f".param vdd={vdd:g}"]
+              ".option seed=1", f".temp {temp:g}", f".param vdd={vdd:g}"]
     return "\n".join(lines) + "\n"
 
 

@@ -71,6 +71,7 @@ def test_header_loads_the_corner(tmp_path):
     assert "parameters_fet_ss.spice" in text and "parameters_res_high.spice" in text
     assert "res_high__cap_high.spice" in text
     assert ".temp 125" in text and ".param vdd=1.89" in text
+    assert ".option seed=1" in text, "mismatch draws must repeat from run to run, as under signoff"
     with pytest.raises(ParameterError):
         parameters.header_text("nokit", 1.8, 25, kit_root=tmp_path)
     with pytest.raises(ParameterError):
