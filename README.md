@@ -21,7 +21,7 @@ the byte on the model, and the transistor lane runs on the codes that it finds f
 
 ## Results
 
-All figures come from one clean-clone run of `.ci/run` on commit 36b473b (the `signoff run signoff/newel.toml` in it), whose circuits, benches, logic and model are the ones described here; later commits changed only the documents and the wording of pending reasons, and a second clean-clone run on commit e59848c printed the same figures (23.6 minutes on 8 cores, 117.9 CPU-minutes). The run is at the three locked corners: tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C). The delay line is drawn (see below), but its extracted netlist does not work yet, so the block and lane benches simulate the schematic netlists, the delay line with its estimated wire loads, and every transistor figure is from the schematic. Each lane run sends 18 words of PRBS7 and compares every whole word received after start-up (136 bits, one PRBS7 period and more). A run this short proves no low error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed. The model's margin is an estimate from its statistical eye with ±4 ps of correlated sinusoidal jitter at 475 MHz through the tree's transfer at Td and 2 ps rms of random jitter on each of DQ and DQS.
+All figures come from one clean-clone run of `.ci/run` on commit 36b473b (the `signoff run signoff/newel.toml` in it), whose circuits, benches, logic and model are the ones described here; later commits changed only the documents and the wording of pending reasons, and clean-clone runs on commit e59848c and on fab3238 (parameter sets made with a fixed mismatch seed) printed the same figures (23.6 and 24.5 minutes on 8 cores, 117.9 and 122.0 CPU-minutes). The run is at the three locked corners: tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C). The delay line is drawn (see below), but its extracted netlist does not work yet, so the block and lane benches simulate the schematic netlists, the delay line with its estimated wire loads, and every transistor figure is from the schematic. Each lane run sends 18 words of PRBS7 and compares every whole word received after start-up (136 bits, one PRBS7 period and more). A run this short proves no low error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed. The model's margin is an estimate from its statistical eye with ±4 ps of correlated sinusoidal jitter at 475 MHz through the tree's transfer at Td and 2 ps rms of random jitter on each of DQ and DQS.
 
 | Figure | Specification or own limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
