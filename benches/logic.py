@@ -18,7 +18,8 @@ FIGURE = re.compile(r"^([a-z_]+) = (-?[0-9]+)$")
 
 TRAINING_FIGURES = (
     "code_pullup", "code_pulldown", "code_odt", "code_vref", "code_trim_rise", "code_trim_fall",
-    "code_dqs", "full_training_clocks", "wakeup_training_clocks", "trainings_in_error",
+    "code_dqs", "code_dqs_full", "code_dqs_wakeup", "td_full_ps", "td_wakeup_ps",
+    "full_training_clocks", "wakeup_training_clocks", "trainings_in_error",
 )
 CASE_FIGURES = TRAINING_FIGURES + ("failures",)
 RESET_FIGURES = ("reset_unknowns", "reset_register_mismatches")

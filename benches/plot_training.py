@@ -15,7 +15,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_SET = ROOT / "tests" / "cases" / "model" / "tt.txt"
 TRAININGS = ("full", "wake")
-SCAN_LINE = re.compile(r"^(full|wake) ([0-9]+) ([0-9]+)$")
+SCANS = ("first",) + TRAININGS
+SCAN_LINE = re.compile(r"^(first|full|wake) ([0-9]+) ([0-9]+)$")
 CHOSEN_LINE = re.compile(r"^(full|wake) chosen ([0-9]+) left ([0-9]+) right ([0-9]+)$")
 CODE_DQS_LINE = re.compile(r"^code_dqs = ([0-9]+)$")
 
@@ -37,14 +38,15 @@ def read_scan(path):
     if not parameters:
         raise TraceError(f"{path}: empty parameters line")
 
-    scans = {training: [] for training in TRAININGS}
+    scans = {scan: [] for scan in SCANS}
     chosen = {}
     for number, line in enumerate(lines[1:], start=2):
         scan, result = SCAN_LINE.match(line), CHOSEN_LINE.match(line)
         if scan:
             training = scan.group(1)
-            if training in chosen:
-                raise TraceError(f"{path}:{number}: code after the {training} training's result")
+            owner = "full" if training == "first" else training
+            if owner in chosen:
+                raise TraceError(f"{path}:{number}: {training} scan code after the {owner} training's result")
             code, errors = int(scan.group(2)), int(scan.group(3))
             if code > 127 or any(code == seen for seen, _ in scans[training]):
                 raise TraceError(f"{path}:{number}: code {code} out of range or repeated")
@@ -102,8 +104,11 @@ def plot(parameters, scans, chosen, code_dqs, output):
     # Draw the scans and the passing run
     _, left, right = chosen["full"]
     axes.axvspan(left - 0.5, right + 0.5, color="tab:green", alpha=0.12, label=f"full run {left} to {right}")
+    if scans["first"]:
+        codes, errors = zip(*scans["first"])
+        axes.plot(codes, errors, "-", color="tab:gray", linewidth=0.8, label="full training, first scan")
     codes, errors = zip(*scans["full"])
-    axes.plot(codes, errors, "o-", color="tab:blue", markersize=2.5, linewidth=0.8, label="full training")
+    axes.plot(codes, errors, "o-", color="tab:blue", markersize=2.5, linewidth=0.8, label="full training, kept scan")
     if scans["wake"]:
         codes, errors = zip(*scans["wake"])
         axes.plot(codes, errors, "s", color="tab:orange", markersize=3.5, label="wake-up, fine 0 and 4")
@@ -126,7 +131,8 @@ def plot(parameters, scans, chosen, code_dqs, output):
     axes.legend(loc="upper right", fontsize=6)
     figure.text(0.01, 0.015,
                 "Words flagged by the eight PRBS7 checkers (word_error) in the two counted clocks of each "
-                "dwell.\nWake-up scanned at its margin Vref. benches/logic.py --train --scan, "
+                "dwell.\nFirst scan at the reset Vref, kept scan and wake-up at the margin Vref. "
+                "benches/logic.py --train --scan, "
                 "plotted by benches/plot_training.py.", fontsize=5.5, va="bottom")
     figure.tight_layout(rect=(0, 0.08, 1, 1))
     figure.savefig(output, metadata={"Software": "benches/plot_training.py"})

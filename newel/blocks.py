@@ -15,7 +15,8 @@ CODE_LINES = {"code_pullup": ("driver_code_pu", 6), "code_pulldown": ("driver_co
               "code_odt": ("odt_code", 6), "code_vref": ("vref_code", 6),
               "code_trim_rise": ("trim_rise_code", 6), "code_trim_fall": ("trim_fall_code", 6),
               "code_dqs": ("dqs_code", 7)}
-TRAINING_LINES = ["full_training_clocks", "wakeup_training_clocks", "trainings_in_error"]
+TRAINING_LINES = ["full_training_clocks", "wakeup_training_clocks", "trainings_in_error",
+                  "code_dqs_full", "code_dqs_wakeup", "td_full_ps", "td_wakeup_ps"]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -140,7 +141,7 @@ def read_figures(text):
 
 
 def training_codes(parameters_path, bench=None):
-    """Pin 0's codes and the training clocks, from the logic trained on the model."""
+    """Pin 0's codes, and the clocks, strobe codes and Td of both trainings, from the logic trained on the model."""
     bench = bench or LOGIC_BENCH
     if not bench.exists():
         raise LogicBenchMissing(f"no byte bench at {bench}")
@@ -159,7 +160,32 @@ def training_codes(parameters_path, bench=None):
         if value != int(value) or not 0 <= value < 2 ** width:
             raise spice.SimulationError(f"the byte bench gave {line} = {value:g}, not a {width}-bit code")
         codes[name] = int(value)
-    return codes, {line: figures[line] for line in TRAINING_LINES}
+    return codes, training_figures(figures)
+
+
+def training_figures(figures):
+    """The clocks of both trainings, and Td at each training's strobe code with the codes' split."""
+    training = {line: figures[line] for line in ("full_training_clocks", "wakeup_training_clocks",
+                                                 "trainings_in_error")}
+    strobe = {}
+    for line in ("code_dqs_full", "code_dqs_wakeup"):
+        value = figures[line]
+        if value != int(value) or not 0 <= value < 128:
+            raise spice.SimulationError(f"the byte bench gave {line} = {value:g}, not a 7-bit code")
+        strobe[line] = int(value)
+    for line in ("td_full_ps", "td_wakeup_ps"):
+        if not 0 < figures[line] < 1e5:
+            raise spice.SimulationError(f"the byte bench gave {line} = {figures[line]:g}, not a delay")
+
+    # A training that ended in error has no trained code, so its Td rows get no figure
+    if training["trainings_in_error"] != 0:
+        say("a training ended in error, so Td at the trained codes is not reported")
+        return training
+    training.update(training_code_dqs_full=strobe["code_dqs_full"],
+                    training_code_dqs_wakeup=strobe["code_dqs_wakeup"],
+                    training_td_full_ps=figures["td_full_ps"], training_td_wakeup_ps=figures["td_wakeup_ps"],
+                    training_code_split=abs(strobe["code_dqs_full"] - strobe["code_dqs_wakeup"]))
+    return training
 
 
 def own_codes(figures):

@@ -83,7 +83,8 @@ module newel_sequencer #(
     Framing    = 4'd10,
     WakeScan   = 4'd11,
     WakeBisect = 4'd12,
-    Wake       = 4'd13
+    Wake       = 4'd13,
+    DqsRescan  = 4'd14
   } state_t;
 
   localparam logic [1:0] SourceData    = 2'd0;
@@ -142,6 +143,7 @@ module newel_sequencer #(
   logic [6:0]  applied_dqs;
   logic [5:0]  vref_trained;
   logic [5:0]  vref_margin;
+  logic        margin_applied;
 
   // Moves and bisection
   logic [6:0]  move_target;
@@ -226,6 +228,7 @@ module newel_sequencer #(
     logic    whole;
     logic    closed;
     logic [6:0] centre;
+    logic [5:0] margin;
     logic [6:0] step;
     logic [6:0] low;
     logic [6:0] high;
@@ -261,6 +264,7 @@ module newel_sequencer #(
     whole        = 1'b0;
     closed       = 1'b0;
     centre       = '0;
+    margin       = '0;
     step         = '0;
     low          = '0;
     high         = '0;
@@ -296,6 +300,7 @@ module newel_sequencer #(
       applied_dqs      <= '0;
       vref_trained     <= '0;
       vref_margin      <= '0;
+      margin_applied   <= 1'b0;
       move_target      <= '0;
       move_measure     <= 1'b0;
       move_result      <= 1'b0;
@@ -526,10 +531,10 @@ module newel_sequencer #(
         end
 
         // One pass over every code, up to the end of the earliest whole passing run
-        DqsScan, WakeScan, VrefScan: begin
+        DqsScan, DqsRescan, WakeScan, VrefScan: begin
           calibrate       <= 1'b0;
           transmit_source <= SourcePrbs;
-          last_index = (current == DqsScan) ? 7'd127 : (current == WakeScan) ? 7'd31 : 7'd63;
+          last_index = (current == WakeScan) ? 7'd31 : (current == VrefScan) ? 7'd63 : 7'd127;
           last_code  = (current == WakeScan) ? wake_sample_code(last_index[4:0]) : last_index;
           scan_index = (state_clocks == '0) ? 7'd0 : scan_code;
           position  = (state_clocks == '0) ? 2'd0 : dwell_position;
@@ -611,10 +616,9 @@ module newel_sequencer #(
             centre = midpoint(run_first, run_last);
             case (current)
               DqsScan: begin
-                left_edge     <= run_first;
-                right_edge    <= run_last;
-                edges_write   <= 1'b1;
-                trained_width <= run_last - run_first;
+                left_edge   <= run_first;
+                right_edge  <= run_last;
+                edges_write <= 1'b1;
                 if (centre == 7'd0 || centre == 7'd127) begin
                   fail_now = 1'b1;
                 end else begin
@@ -624,6 +628,27 @@ module newel_sequencer #(
                   next         = DqsMove;
                 end
               end
+
+              // The run found at the wake-up's Vref is the one kept, and its width bounds the
+              // wake-up's runs
+              DqsRescan: begin
+                left_edge     <= run_first;
+                right_edge    <= run_last;
+                edges_write   <= 1'b1;
+                trained_width <= run_last - run_first;
+                if (centre == 7'd0 || centre == 7'd127) begin
+                  fail_now = 1'b1;
+                end else begin
+                  move_target    <= centre;
+                  move_measure   <= 1'b0;
+                  return_state   <= Rephase;
+                  next           = DqsMove;
+                  vref_value     <= vref_trained;
+                  vref_write     <= 1'b1;
+                  margin_applied <= 1'b0;
+                end
+              end
+
               WakeScan: begin
                 bisect_right   <= 1'b1;
                 bisect_started <= 1'b0;
@@ -631,15 +656,26 @@ module newel_sequencer #(
                 bisect_high    <= fail_after;
                 next           = WakeBisect;
               end
-              // Keep a Vref halfway from the centre to the last passing code for wake-up
+
+              // Scan the strobe again at a Vref halfway from the centre to the last passing code,
+              // where the wake-up scans too, so that both trainings find the same runs. At the
+              // reset Vref code 0 can pass, which hides the earliest run.
               default: begin
-                vref_value  <= centre[5:0];
-                vref_write  <= 1'b1;
-                vref_margin <= 6'(centre + ((run_last - centre) >> 1));
-                if (centre == 7'd0 || centre == 7'd63)
+                margin = 6'(centre + ((run_last - centre) >> 1));
+                vref_trained <= centre[5:0];
+                vref_margin  <= margin;
+                vref_write   <= 1'b1;
+                if (centre == 7'd0 || centre == 7'd63) begin
+                  vref_value <= centre[5:0];
                   fail_now = 1'b1;
-                else
-                  next = Rephase;
+                end else begin
+                  vref_value     <= margin;
+                  margin_applied <= 1'b1;
+                  move_target    <= '0;
+                  move_measure   <= 1'b0;
+                  return_state   <= DqsRescan;
+                  next           = DqsMove;
+                end
               end
             endcase
           end
@@ -717,12 +753,13 @@ module newel_sequencer #(
             if (centre == 7'd0 || centre == 7'd127) begin
               fail_now = 1'b1;
             end else begin
-              move_target  <= centre;
-              move_measure <= 1'b0;
-              return_state <= Rephase;
-              next         = DqsMove;
-              vref_value   <= vref_trained;
-              vref_write   <= 1'b1;
+              move_target    <= centre;
+              move_measure   <= 1'b0;
+              return_state   <= Rephase;
+              next           = DqsMove;
+              vref_value     <= vref_trained;
+              vref_write     <= 1'b1;
+              margin_applied <= 1'b0;
             end
           end
         end
@@ -796,14 +833,15 @@ module newel_sequencer #(
           end else begin
             // Scan at a Vref with margin, where the failing gap between eyes is wide enough
             // for samples half a tap apart; the trained Vref returns before re-phasing
-            applied_dqs  <= code_dqs;
-            vref_trained <= code_vref;
-            vref_value   <= vref_margin;
-            vref_write   <= 1'b1;
-            move_target  <= '0;
-            move_measure <= 1'b0;
-            return_state <= WakeScan;
-            next         = DqsMove;
+            applied_dqs    <= code_dqs;
+            vref_trained   <= code_vref;
+            vref_value     <= vref_margin;
+            vref_write     <= 1'b1;
+            margin_applied <= 1'b1;
+            move_target    <= '0;
+            move_measure   <= 1'b0;
+            return_state   <= WakeScan;
+            next           = DqsMove;
           end
         end
 
@@ -816,10 +854,11 @@ module newel_sequencer #(
         timed_out <= 1'b1;
       end
 
-      // A wake-up that fails after its start leaves the trained Vref
-      if (fail_now && !full_training && current != Wake) begin
-        vref_value <= vref_trained;
-        vref_write <= 1'b1;
+      // A training that fails while the scans' Vref is applied leaves the trained Vref
+      if (fail_now && margin_applied) begin
+        vref_value     <= vref_trained;
+        vref_write     <= 1'b1;
+        margin_applied <= 1'b0;
       end
 
       if (fail_now) begin

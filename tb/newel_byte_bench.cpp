@@ -47,10 +47,12 @@ constexpr int kTimeout = 8;
 constexpr int kStateIdle = 0;
 constexpr int kStateZqPullup = 2;
 constexpr int kStateDqsScan = 6;
+constexpr int kStateVrefScan = 8;
 constexpr int kStateWakeScan = 11;
 constexpr int kStateFraming = 10;
 constexpr int kStateWake = 13;
-constexpr int kFullTrainingStates = 10;
+constexpr int kStateDqsRescan = 14;
+constexpr int kFullTrainingStates = 11;
 constexpr int kWakeTrainingStates = 6;
 
 // The analog conditions of one run
@@ -75,6 +77,8 @@ struct Training {
   bool done = false, valid = false, error = false, timed_out = false;
   int failed_state = 0;
   int clocks = 0;
+  int scan_vref = -1;      // Vref while the kept strobe scan ran
+  int vref_scan_dqs = -1;  // strobe code while the Vref scan ran
   Codes codes;
 };
 
@@ -352,6 +356,8 @@ class Bench {
       status = read_register(kStatus);
       const int state = (status >> 8) & 15;
       ++state_clocks[state];
+      if (state == (full ? kStateDqsRescan : kStateWakeScan)) result.scan_vref = top_->code_vref;
+      if (state == kStateVrefScan) result.vref_scan_dqs = strobe_code_;
       if (scan_file_)
         samples.push_back({state, static_cast<int>(top_->code_dqs), static_cast<bool>(top_->dqs_load),
                            __builtin_popcount(top_->word_error)});
@@ -451,8 +457,6 @@ class Bench {
     return clocks;
   }
 
-  int right_edge() { return (read_register(kDqsDelay) >> 16) & 127; }
-
  private:
   struct ScanSample {
     int state;
@@ -463,18 +467,23 @@ class Bench {
 
   // Errors of each scanned code: the pins whose checker flagged a word, over the clocks of its
   // dwell that the sequencer counts. A flag reaches the port Latency - 2 clocks after the code
-  // and its load, because the sequencer's write and the code register each take a clock.
+  // and its load, because the sequencer's write and the code register each take a clock. The
+  // full training's first scan, at the reset Vref, is written as "first".
   void write_scan(bool full, const std::vector<ScanSample>& samples) {
-    const int scan_state = full ? kStateDqsScan : kStateWakeScan;
     const size_t delay = kLatency - 2;
     for (size_t start = 0; start < samples.size(); ++start) {
-      if (!samples[start].load || samples[start].state != scan_state) continue;
+      const int state = samples[start].state;
+      const char* label = nullptr;
+      if (full && state == kStateDqsScan) label = "first";
+      if (full && state == kStateDqsRescan) label = "full";
+      if (!full && state == kStateWakeScan) label = "wake";
+      if (!samples[start].load || !label) continue;
       int errors = 0;
       for (size_t index = start + 1; index < start + kDwell; ++index) {
         if (index + delay >= samples.size()) throw std::runtime_error("scan trace ends inside a dwell");
         errors += samples[index + delay].flagged_pins;
       }
-      std::fprintf(scan_file_, "%s %d %d\n", full ? "full" : "wake", samples[start].code, errors);
+      std::fprintf(scan_file_, "%s %d %d\n", label, samples[start].code, errors);
     }
 
     // Add the sequencer's own result
@@ -539,6 +548,16 @@ newel_bench::Run expected_run(Analog& analog, Codes codes, int step) {
     code_of.push_back(code);
   }
   return newel_bench::earliest_whole_run(code_of, pass, 4);
+}
+
+// The first code above the trained one that fails in the model, plus a margin
+int first_failing_above(Analog& analog, Codes codes, int margin) {
+  const int trained_code = codes.dqs;
+  for (int code = trained_code + 1; code < 128; ++code) {
+    codes.dqs = code;
+    if (!passes(analog, codes)) return std::min(code + margin, 127);
+  }
+  return 127;
 }
 
 // The model's Vref centre at a strobe code: midway between the failing codes around the first
@@ -635,25 +654,31 @@ struct Run {
 void case_full(const newel::Parameters& parameters, Cases& cases, Run* run) {
   Conditions conditions = default_conditions(parameters, 1);
   Bench bench(parameters, conditions, 11);
-  const Codes before = bench.read_codes();
   run->full = bench.train(true);
   cases.check("full training", trained(run->full) && run->full.clocks <= 2048,
               format("%d clocks, %s", run->full.clocks, codes_text(run->full.codes).c_str()));
   std::string detail;
   cases.check("calibration codes", codes_match_model(bench.analog(), run->full.codes, &detail), detail);
   Codes scan = run->full.codes;
-  scan.vref = before.vref;
-  const newel_bench::Run centred = expected_run(bench.analog(), scan, 1);
+  scan.vref = run->full.scan_vref;
+  const newel_bench::Run centred = scan.vref >= 0 ? expected_run(bench.analog(), scan, 1) : newel_bench::Run{};
   cases.check("strobe centre", centred.found && std::abs(run->full.codes.dqs - centred.centre) <= 1,
-              format("code %d, model %d (run %d to %d)", run->full.codes.dqs, centred.centre, centred.left,
-                     centred.right));
-  const int vref = expected_vref(bench.analog(), run->full.codes);
+              format("code %d, model %d (run %d to %d at Vref %d)", run->full.codes.dqs, centred.centre,
+                     centred.left, centred.right, scan.vref));
+  // Vref is centred at the first scan's strobe code; the kept code's centre is printed beside it
+  Codes at_scan = run->full.codes;
+  at_scan.dqs = run->full.vref_scan_dqs;
+  const int vref = at_scan.dqs >= 0 ? expected_vref(bench.analog(), at_scan) : -1;
+  const int vref_kept = expected_vref(bench.analog(), run->full.codes);
   cases.check("Vref centre", vref >= 0 && std::abs(run->full.codes.vref - vref) <= 1,
-              format("code %d, model %d", run->full.codes.vref, vref));
+              format("code %d, model %d at strobe code %d (%d at the kept code %d)", run->full.codes.vref, vref,
+                     at_scan.dqs, vref_kept, run->full.codes.dqs));
 
   // The sequencer credits a count Latency clocks after its code write, which is one clock
-  // before the code register changes, and skips the first clock of a dwell
-  const int measured = bench.measured_latency(std::min(bench.right_edge() + 3, 127), run->full.codes.dqs);
+  // before the code register changes, and skips the first clock of a dwell. The failing code is
+  // taken at the trained Vref, where the eye is wider than at the scans' Vref.
+  const int measured = bench.measured_latency(first_failing_above(bench.analog(), run->full.codes, 2),
+                                              run->full.codes.dqs);
   cases.check("read latency", measured + 2 == kLatency,
               format("first error %d clocks after the code register, sequencer latency %d", measured, kLatency));
   const auto errors = bench.prbs(kPrbsWords);
@@ -668,6 +693,12 @@ void case_full(const newel::Parameters& parameters, Cases& cases, Run* run) {
   run->wake = bench.train(false);
   cases.check("wake-up", trained(run->wake) && run->wake.clocks <= 256,
               format("%d clocks, dqs %d", run->wake.clocks, run->wake.codes.dqs));
+  const newel::Model& model = bench.analog().model();
+  cases.check("one run for both trainings",
+              run->full.scan_vref == run->wake.scan_vref && std::abs(run->full.codes.dqs - run->wake.codes.dqs) <= 8,
+              format("dqs %d and %d at Vref %d and %d, Td %.0f and %.0f ps", run->full.codes.dqs,
+                     run->wake.codes.dqs, run->full.scan_vref, run->wake.scan_vref, model.td_ps(run->full.codes.dqs),
+                     model.td_ps(run->wake.codes.dqs)));
   const auto wake_errors = bench.prbs(kPrbsWords);
   total = 0;
   for (int count : wake_errors) total += count;
@@ -749,8 +780,9 @@ void case_latency(const newel::Parameters& parameters, Cases& cases) {
     }
     Trained run = train_with(parameters, moved, 20 + static_cast<uint64_t>(move + 8));
     Codes scan = run.full.codes;
-    scan.vref = 21;
-    const newel_bench::Run expected = expected_run(run.bench->analog(), scan, 1);
+    scan.vref = run.full.scan_vref;
+    const newel_bench::Run expected =
+        scan.vref >= 0 ? expected_run(run.bench->analog(), scan, 1) : newel_bench::Run{};
     cases.check(format("DR3 eye moved %+d codes", move),
                 trained(run.full) && expected.found && std::abs(run.full.codes.dqs - expected.centre) <= 1,
                 format("code %d, model %d", run.full.codes.dqs, expected.centre));
@@ -881,7 +913,7 @@ void case_move(const std::string& name, const std::string& trained_set, const st
                      run.full.codes.dqs, wake.codes.dqs, expected.centre, model.td_ps(wake.codes.dqs), errors));
 }
 
-void print_codes(const Run& run) {
+void print_codes(const Run& run, const newel::Model& model) {
   const Codes& codes = run.full.codes;
   std::printf("code_pullup = %d\n", codes.pullup);
   std::printf("code_pulldown = %d\n", codes.pulldown);
@@ -890,6 +922,10 @@ void print_codes(const Run& run) {
   std::printf("code_trim_rise = %d\n", codes.trim[0]);
   std::printf("code_trim_fall = %d\n", codes.trim[1]);
   std::printf("code_dqs = %d\n", run.wake.done ? run.wake.codes.dqs : codes.dqs);
+  std::printf("code_dqs_full = %d\n", codes.dqs);
+  std::printf("code_dqs_wakeup = %d\n", run.wake.codes.dqs);
+  std::printf("td_full_ps = %ld\n", std::lround(model.td_ps(codes.dqs)));
+  std::printf("td_wakeup_ps = %ld\n", std::lround(model.td_ps(run.wake.codes.dqs)));
   std::printf("full_training_clocks = %d\n", run.full.clocks);
   std::printf("wakeup_training_clocks = %d\n", run.wake.clocks);
   std::printf("trainings_in_error = %d\n", static_cast<int>(!trained(run.full)) + static_cast<int>(!trained(run.wake)));
@@ -942,7 +978,7 @@ int main(int argc, char** argv) {
       run.full = bench.train(true);
       run.wake = bench.train(false);
       if (scan && std::fclose(scan.release()) != 0) throw std::runtime_error("cannot write " + scan_path);
-      print_codes(run);
+      print_codes(run, bench.analog().model());
       return 0;
     }
 
@@ -965,7 +1001,7 @@ int main(int argc, char** argv) {
     case_move("DR2 wake-up at ff, 1.71 V", folder + "/ff.txt", folder + "/ff_1v71.txt", cases, 73);
     case_move("DR15 trained at -40 C, woken at 125 C", folder + "/tt_m40c.txt", folder + "/tt_125c.txt", cases, 74);
 
-    print_codes(run);
+    print_codes(run, newel::Model(parameters));
     for (const auto& miss : cases.misses()) std::printf("logic: listed miss: %s\n", miss.c_str());
     std::printf("failures = %d\n", cases.failures());
     return 0;

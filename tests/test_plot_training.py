@@ -12,8 +12,12 @@ spec = importlib.util.spec_from_file_location("plot_training", SCRIPT)
 plot_training = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(plot_training)
 
-# Full scan passing from 3 to 7 after a failing code 2, wake-up at fine codes 0 and 4
+# First scan passing from code 0, kept scan passing from 3 to 7 after a failing code 2, wake-up at
+# fine codes 0 and 4
 SCAN = """parameters tests/cases/model/tt.txt
+first 0 0
+first 1 0
+first 2 0
 full 0 0
 full 1 0
 full 2 5
@@ -45,6 +49,7 @@ def test_reads_scans_and_chosen_codes(tmp_path):
     parameters, scans, chosen = plot_training.read_scan(tmp_path / "scan.txt")
     assert parameters == "tests/cases/model/tt.txt"
     assert scans["full"][2] == (2, 5) and len(scans["full"]) == 10
+    assert scans["first"] == [(0, 0), (1, 0), (2, 0)]
     assert scans["wake"] == [(0, 4), (4, 0), (8, 12)]
     assert chosen["full"] == (5, 3, 7) and chosen["wake"] == (6, 3, 7)
 
@@ -62,6 +67,7 @@ def test_writes_the_figure(tmp_path):
     SCAN.replace("wake chosen 6 left 3 right 7\n", ""),
     SCAN.replace("parameters tests/cases/model/tt.txt\n", ""),
     SCAN.replace("full 1 0", "full 1 0\nfull 1 0"),
+    SCAN.replace("wake 0 4", "first 3 0\nwake 0 4"),
     "",
 ])
 def test_garbled_trace_fails(tmp_path, scan):

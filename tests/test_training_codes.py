@@ -6,8 +6,10 @@ from newel import blocks
 from newel.spice import SimulationError
 
 LINES = {"code_pullup": 27, "code_pulldown": 20, "code_odt": 28, "code_vref": 22, "code_trim_rise": 31,
-         "code_trim_fall": 35, "code_dqs": 73, "full_training_clocks": 1012, "wakeup_training_clocks": 190,
+         "code_trim_fall": 35, "code_dqs": 73, "code_dqs_full": 75, "code_dqs_wakeup": 73, "td_full_ps": 1291,
+         "td_wakeup_ps": 1268, "full_training_clocks": 1012, "wakeup_training_clocks": 190,
          "trainings_in_error": 0}
+STROBE_LINES = ["code_dqs_full", "code_dqs_wakeup", "td_full_ps", "td_wakeup_ps"]
 
 
 def fake_bench(folder, lines, status=0, extra=""):
@@ -24,7 +26,41 @@ def test_codes_from_the_byte_bench(tmp_path):
     codes, training = blocks.training_codes(tmp_path / "model_parameters.txt", fake_bench(tmp_path, LINES))
     assert codes == {"driver_code_pu": 27, "driver_code_pd": 20, "odt_code": 28, "vref_code": 22,
                      "trim_rise_code": 31, "trim_fall_code": 35, "dqs_code": 73}
-    assert training == {"full_training_clocks": 1012, "wakeup_training_clocks": 190, "trainings_in_error": 0}
+    assert training == {"full_training_clocks": 1012, "wakeup_training_clocks": 190, "trainings_in_error": 0,
+                        "training_code_dqs_full": 75, "training_code_dqs_wakeup": 73,
+                        "training_td_full_ps": 1291, "training_td_wakeup_ps": 1268, "training_code_split": 2}
+
+
+@pytest.mark.parametrize("full, wakeup", [(40, 47), (47, 40)])
+def test_code_split_in_both_orders(tmp_path, full, wakeup):
+    print(f"training codes: split of full {full} and wake-up {wakeup}")
+    lines = dict(LINES, code_dqs_full=full, code_dqs_wakeup=wakeup, td_full_ps=900 + full, td_wakeup_ps=900 + wakeup)
+    _, training = blocks.training_codes(tmp_path / "p.txt", fake_bench(tmp_path, lines))
+    assert training["training_code_split"] == 7
+    assert (training["training_td_full_ps"], training["training_td_wakeup_ps"]) == (900 + full, 900 + wakeup)
+
+
+@pytest.mark.parametrize("line", STROBE_LINES)
+def test_missing_strobe_line_fails(tmp_path, line):
+    print(f"training codes: no {line} line")
+    lines = {name: value for name, value in LINES.items() if name != line}
+    with pytest.raises(SimulationError, match=line):
+        blocks.training_codes(tmp_path / "p.txt", fake_bench(tmp_path, lines))
+
+
+@pytest.mark.parametrize("bad", [{"code_dqs_full": 128}, {"code_dqs_wakeup": 12.5}, {"code_dqs_wakeup": -1},
+                                 {"td_full_ps": "1.2e3ps"}, {"td_wakeup_ps": 0}, {"td_full_ps": "nan"}])
+def test_garbled_strobe_line_fails(tmp_path, bad):
+    print(f"training codes: garbled {bad}")
+    with pytest.raises(SimulationError):
+        blocks.training_codes(tmp_path / "p.txt", fake_bench(tmp_path, dict(LINES, **bad)))
+
+
+def test_training_in_error_reports_no_td(tmp_path):
+    print("training codes: no Td figures when a training ended in error")
+    _, training = blocks.training_codes(tmp_path / "p.txt", fake_bench(tmp_path, dict(LINES, trainings_in_error=1)))
+    assert training["trainings_in_error"] == 1
+    assert not any(name.startswith("training_") for name in training)
 
 
 def test_trims_are_not_swapped(tmp_path):

@@ -61,6 +61,24 @@ Every write of CONTROL sets prbs_enable and override from its bits. Start and wa
 while a training runs. Code registers take bus writes only while override is set. A bus write of DQS_DELAY raises
 `dqs_load` with it.
 
+STATUS gives the sequencer's state and, after an error, the state that failed:
+
+| Value | State |
+|---|---|
+| 0 | idle |
+| 1 | prepare (divider and FIFO re-phased before a full training) |
+| 2, 3, 4 | ZQ pull-up, pull-down, ODT |
+| 5 | offset trim |
+| 6 | DQS centring at the reset Vref |
+| 7 | strobe code move, and the wake-up's edge measurements |
+| 8 | Vref centring |
+| 9 | re-phase |
+| 10 | framing |
+| 11 | wake-up scan |
+| 12 | wake-up bisection |
+| 13 | wake-up start |
+| 14 | DQS re-centring at the wake-up's Vref |
+
 ## Full training
 
 A full training starts with a write of CONTROL.start. The sequencer re-phases the divider and the
@@ -68,33 +86,49 @@ FIFO, then runs the steps below. Every count that comes back through the receive
 to the code applied `Latency` clocks earlier (8 clocks, from the sequencer's write of a code to the
 first error flag that the code can cause), and the first clock of every dwell is not counted.
 
-| Step | Method | Clocks on the provisional tt set (model) |
-|---|---|---|
-| ZQ pull-up, pull-down, ODT | two 6-bit SARs each, every decision taken at both settings of `zq_swap`. The first keeps a bit only when both find the leg too weak, the second clears it only when both find it strong enough, and the code is the middle of the two results | 156 each |
-| Offset trim | 6-bit SAR on all 16 slicers at once with the inputs on Vref; the latency is waited out after every step, then ones are counted for 8 clocks | 120 |
-| DQS centring | codes from 0 up, 3 clocks a code; the earliest passing run of at least 4 codes with a failing code on both sides; the scan stops at its end | 153 |
-| Move to the centre | coarse tap one step at a time, a load every other clock | 7 |
-| Vref centring | codes from 0 up at that strobe code, 3 clocks a code, midway between the failing codes around the first passing run (a range end counts as failing) | 177 |
-| Re-phase | divider reset, then FIFO restart | 10 |
-| Framing | see below | 30 |
+| Step | Method | Clocks on the tt set (model) | At most |
+|---|---|---|---|
+| Prepare | divider reset, then FIFO restart | 10 | 10 |
+| ZQ pull-up, pull-down, ODT | two 6-bit SARs each, every decision taken at both settings of `zq_swap`. The first keeps a bit only when both find the leg too weak, the second clears it only when both find it strong enough, and the code is the middle of the two results | 156 each | 156 each |
+| Offset trim | 6-bit SAR on all 16 slicers at once with the inputs on Vref; the latency is waited out after every step, then ones are counted for 8 clocks | 120 | 120 |
+| DQS centring | at the reset Vref, codes from 0 up, 3 clocks a code; the earliest passing run of at least 4 codes with a failing code on both sides; the scan stops at its end | 198 | 392 |
+| Vref centring | at the centre of that run, codes from 0 up, 3 clocks a code, midway between the failing codes around the first passing run (a range end counts as failing) | 171 | 200 |
+| DQS re-centring | Vref set halfway from the trained code to the last passing Vref code, where the wake-up scans, then codes from 0 up as in DQS centring; the run found is kept (edges in DQS_DELAY, width for the wake-up), and the trained Vref is written back | 201 | 392 |
+| Moves | to the first run's centre, down to code 0 and to the kept run's centre, the coarse tap one step at a time, a load every other clock | 25 | 96 |
+| Re-phase | divider reset, then FIFO restart | 10 | 10 |
+| Framing | see below | 30 | 30 |
+| Whole training | | 1235 | 1718 |
+
+The clocks come from `python3 benches/logic.py --train tests/cases/model/tt.txt` with
+`NEWEL_BENCH_TRACE` set (model). The same run took 1148 clocks on the ss set and 1462 on the ff
+set, where the first run lies late in the range. The last column adds up every scan run to its end
+and every move across the whole range, against the 2048 allowed.
+
+The first DQS scan only places the strobe for Vref centring. At the reset Vref the eye is so open
+at some corners that code 0 passes, and the earliest run, which has no failing code below it, is
+skipped (`doc/notes/logic-dqs-scan-vref.md`). The strobe code that the training keeps comes from
+the second scan, at the Vref and with the run rule that the wake-up uses, so both trainings find
+the same run.
 
 A code that ends at either end of its range, a missing run or a framing fault ends the training
 in error. So does a state that outlasts TIMEOUT, which also sets STATUS.time-out. STATUS.valid is
 set only at the end of a full training without error, and reset, a start and every error clear it.
-Errors stay set until the next start.
+Errors stay set until the next start. A training that fails while the scans' Vref is applied
+writes the trained Vref back.
 
 ## Wake-up
 
 A write of CONTROL.wake keeps the ZQ, ODT, trim and Vref codes. If STATUS.valid is clear it ends at
 once in error and changes no code. Otherwise the sequencer sets Vref halfway from its trained code
-to the last passing Vref code of the full training, where the failing gap between eyes is wide
-enough for samples half a tap apart. It walks the coarse tap down to code 0, samples fine codes 0
-and 4 of every tap (3 clocks a sample), takes the earliest whole passing run
-no longer than one and a quarter times the run width of the last full training (about one UI),
-bisects the right and then the left edge within those four codes, writes the trained Vref back,
-moves to the midpoint one tap at a time, re-phases the divider and the FIFO and redoes framing. It took 162 clocks on the
-provisional tt set (model), and at most 193 over the eight strobe phases of one UI. The full
-training took 977 clocks on that set.
+to the last passing Vref code of the full training, the Vref of the full training's second DQS
+scan, where the failing gap between eyes is wide enough for samples half a tap apart. It walks the
+coarse tap down to code 0, samples fine codes 0 and 4 of every tap (3 clocks a sample), takes the
+earliest whole passing run no longer than one and a quarter times the width of the run that the
+full training kept (about one UI), bisects the right and then the left edge within those four
+codes, writes the trained Vref back, moves to the midpoint one tap at a time, re-phases the
+divider and the FIFO and redoes framing. It took 174 clocks on the tt set (model, the run above),
+138 on the ss set and 209 on the ff set, and at most 195 over the eight strobe phases of one UI in
+the byte bench's R1 case.
 
 ## Framing
 
@@ -114,9 +148,13 @@ deliver the same word on the same clock.
 prints `failures` and `reset_unknowns`. `python3 benches/logic.py --train PARAMETERS` prints the codes
 and training clocks of one full training and one wake-up on any set. In that run pin 0 stands for
 the lane, so its slicers carry no offset and it has no skew, and `code_dqs` is the code after the
-wake-up. Setting `NEWEL_BENCH_TRACE` makes the bench print every training and the clocks of each
-state. The model is built from
-`model/`, or from the folder that `NEWEL_MODEL_SOURCE` names.
+wake-up, which the lane applies. The run also prints the strobe code of each training
+(`code_dqs_full`, `code_dqs_wakeup`) and the model's Td at each (`td_full_ps`, `td_wakeup_ps`:
+receiver, delay line at the code and tree, from the set's parameters). With `--scan FILE` it writes
+the errors counted on every scanned code, the full training's first scan as `first`, its kept scan
+as `full` and the wake-up as `wake`. Setting `NEWEL_BENCH_TRACE` makes the bench print every
+training and the clocks of each state. The model is built from `model/`, or from the folder that
+`NEWEL_MODEL_SOURCE` names.
 
 The bench stands in for the analog between the 8-bit ports. Each received bit is a transmitted bit
 delayed by the pin's rotation, the divider's strobe edge and the whole bits by which the strobe
@@ -129,11 +167,11 @@ verilated logic's ports and checked against its registers at the end of each tra
 
 | Case | Pass figure |
 |---|---|
-| Full training at the set's corner | done and valid in at most 2048 clocks; ZQ codes within one of the model's search, every trim code within one of the best code; strobe code within one of the model's centre; Vref within one of the model's Vref centre; 20,000 words a pin of PRBS7 without error; 2,000 changing words on every pin; wake-up in at most 256 clocks, then PRBS7 without error |
-| Read latency | the first error flag comes `Latency` - 2 clocks after a code register change |
+| Full training at the set's corner | done and valid in at most 2048 clocks; ZQ codes within one of the model's search, every trim code within one of the best code; strobe code within one of the model's centre at the Vref of the kept scan; Vref within one of the model's Vref centre at the strobe code where Vref was scanned; 20,000 words a pin of PRBS7 without error; 2,000 changing words on every pin; wake-up in at most 256 clocks, at the Vref of the full training's kept scan and within 8 codes of its strobe code, then PRBS7 without error |
+| Read latency | the first error flag comes `Latency` - 2 clocks after a code register change, from the trained code to two codes past the model's first failing code above it |
 | Missing 240 ohm resistor | full training ends in error at ZQ pull-up with done and valid clear; a wake-up, and a wake-up straight after reset, end in error with done clear and no code changed |
-| Time-out | with TIMEOUT at 50, the ZQ pull-up state times out: error and time-out set, done clear, and the training counts 10 x 50 clocks |
-| DR3 eye moved by -8, 0 and +8 codes | strobe code within one of the model's centre; ZQ codes with the comparator offset negative; a trim code below 32 and one above |
+| Time-out | with TIMEOUT at 50, the ZQ pull-up state times out: error and time-out set, done clear, and the training counts 11 x 50 clocks |
+| DR3 eye moved by -8, 0 and +8 codes | strobe code within one of the model's centre at the Vref of the kept scan; ZQ codes with the comparator offset negative; a trim code below 32 and one above |
 | DR5 rotations | each pin a different rotation, ascending and descending: every word of every pin after full training and wake-up; a garbled framing word ends in error in framing |
 | DR6 `word_clk` phases | 16 phases of the 250 MHz clock, drifting with the strobe code during centring: no word lost or repeated, FIFO distance within 2 to 6 |
 | R1 strobe delay over one UI | 8 phases, no skew between pins: full training, wake-up and PRBS7 without error each, wake-up in at most 256 clocks |
