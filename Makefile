@@ -14,16 +14,24 @@ CONFIG = signoff/newel.toml
 # The drawn delay line
 LAYOUT = build/layout/dqs_delay_line.gds
 
+# Marks a finished set-up, so the benches and tests install what is missing only once
+SETUP = build/setup.done
+
 .PHONY: all setup build layout extract lane blocks test walk parameters model-sets training-check crossed plots signoff clean
 
 all: test
 
 setup:
 	bash .ci/setup
+	mkdir -p build
+	touch $(SETUP)
+
+$(SETUP):
+	$(MAKE) --no-print-directory setup
 
 # The C++ model and the byte bench, which the blocks and lane benches run
 # The byte bench is built here once, so the benches' corners never build it side by side.
-build:
+build: $(SETUP)
 	$(MAKE) -C model
 	$(PYTHON) benches/logic.py --train tests/cases/model/tt.txt > /dev/null
 
@@ -42,13 +50,13 @@ extract: layout
 	signoff extract signoff/dqs_delay_line.toml dqs_delay_line
 
 # Lane at one corner, through the sign-off tool's corner set-up
-lane:
+lane: build
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-blocks:
+blocks: build
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
 
-test:
+test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 # Delay code walked 0 -> 127 -> 0 and through the wake-up search's jumps, with loads at 8 strobe
@@ -89,7 +97,7 @@ training-check:
 	@grep -q '^trainings_in_error = 0$$' $(CHECK)/training.txt || { echo "training ended in error at $(CORNER)"; exit 1; }
 
 # Blocks bench at ss cold, ff hot at low supply and the passives crossed, logs under build/crossed
-crossed:
+crossed: build
 	$(PYTHON) benches/crossed.py
 
 plots:
@@ -97,7 +105,7 @@ plots:
 	$(PYTHON) benches/plot_eye.py
 	$(PYTHON) benches/plot_training.py
 
-signoff:
+signoff: build
 	signoff run $(CONFIG)
 
 clean:

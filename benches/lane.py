@@ -24,9 +24,6 @@ def main():
     # Model at the same codes, beside the transistors
     try:
         model = blocks.model_figures(path, codes)
-    except blocks.ModelMissing as missing:
-        print(f"lane: {missing}, so the model's rows have no figure", flush=True)
-        return 0
     except Exception as error:
         print(f"lane: no model figures: {error}", file=sys.stderr, flush=True)
         return 1

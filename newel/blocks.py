@@ -1,14 +1,21 @@
 # Block measurements at one corner
 
+import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from . import lane, parameters, spice
+from . import parameters, spice
 
 LOGIC_BENCH = spice.ROOT / "benches" / "logic.py"
 MODEL_COMMAND = spice.ROOT / "build" / "model" / "newel_model"
+BYTE_BENCH = spice.ROOT / "build" / "logic" / "obj" / "newel_byte_bench"
+CHANNEL_DECK = spice.ROOT / "benches" / "channel.spice"
+
+# The byte bench brings its build up to date on every run, so it needs make and Verilator too
+TOOLS = ["ngspice", "make", "verilator"]
 
 # Byte-bench lines and the lane's names for the codes
 CODE_LINES = {"code_pullup": ("driver_code_pu", 6), "code_pulldown": ("driver_code_pd", 6),
@@ -27,8 +34,36 @@ class ModelMissing(RuntimeError):
     pass
 
 
+class SetUpMissing(RuntimeError):
+    pass
+
+
 def say(text):
     print(f"blocks: {text}", flush=True)
+
+
+# Start checks
+
+def missing_set_up(tools=None, files=None):
+    """What the blocks and lane benches need and do not find, each as a plain sentence."""
+    tools = TOOLS if tools is None else tools
+    files = files or {"the model command": MODEL_COMMAND, "the byte bench build": BYTE_BENCH,
+                      "the byte bench": LOGIC_BENCH, "the channel deck": CHANNEL_DECK}
+    missing = [f"{tool} is not on the path" for tool in tools if shutil.which(tool) is None]
+    for name, path in files.items():
+        if not path.is_file():
+            missing.append(f"{name} {path} is missing")
+        elif path.suffix == "" and not os.access(path, os.X_OK):
+            missing.append(f"{name} {path} cannot be run")
+    return missing
+
+
+def check_set_up(tools=None, files=None):
+    """Stop before the first simulation when a tool or a build is missing."""
+    missing = missing_set_up(tools, files)
+    if missing:
+        raise SetUpMissing("cannot start: " + "; ".join(missing) + " (make build builds the model and the byte bench)")
+    say("ngspice, the model command, the byte bench and the channel deck are in place")
 
 
 # Measurement groups, each on its own block code
@@ -88,7 +123,7 @@ def group_strobe(reduced):
         figures.update(full)
         figures["dqs_reduced_error_ps"] = measure_dqs.reduced_error_ps(full, short)
         figures["dqs_duty_stack_ps"] = measure_dqs.duty_stack_ps(full, figures)
-        figures["dqs_code_zero_path_ps"] = measure_dqs.code_zero_path_ps(full, figures)
+        figures.update(measure_dqs.code_zero_path_figures(full, figures))
     return figures
 
 
@@ -162,34 +197,9 @@ def training_codes(parameters_path, bench=None):
     return codes, {line: figures[line] for line in TRAINING_LINES}
 
 
-def own_codes(figures):
-    """The bench's own searches on the transistor blocks, where no byte bench exists."""
-    from . import measure_rx, measure_slicer
-    if "odt_ohm" not in figures:
-        figures.update(measure_rx.odt_calibration())
-    if "slicer_trim_code" not in figures:
-        figures.update(measure_slicer.slicer_trim())
-    vdd = figures["vdd_v"]
-    low = vdd * figures["driver_pulldown_ohm"] / (figures["driver_pulldown_ohm"] + figures["odt_ohm"])
-    middle = (low + vdd) / 2
-    vref = min(range(64), key=lambda code: abs(figures["vref_v"][code] - middle))
-    skew = lane.strobe_skew_ps(figures)
-    dqs, target = lane.dqs_code(figures["dqs_delay_rise_ps"], skew)
-    say(f"own codes: Vref code {vref} for {middle:.3f} V, strobe skew {skew:.1f} ps at code 0, "
-        f"{target:.1f} ps added by code {dqs}")
-    trim = int(figures["slicer_trim_code"])
-    return {"driver_code_pu": int(figures["driver_code_pu"]), "driver_code_pd": int(figures["driver_code_pd"]),
-            "odt_code": int(figures["odt_code"]), "vref_code": vref, "trim_rise_code": trim,
-            "trim_fall_code": trim, "dqs_code": dqs}
-
-
-def codes_for(figures, parameters_path):
-    """Codes from the logic where its byte bench exists, else from the bench's own searches."""
-    try:
-        codes, training = training_codes(parameters_path)
-    except LogicBenchMissing as missing:
-        say(f"{missing}, so the codes come from the bench's own searches")
-        return own_codes(figures), {"codes_from_logic": 0}
+def codes_for(parameters_path):
+    """Pin 0's codes from the logic trained on the model."""
+    codes, training = training_codes(parameters_path)
     say(f"codes from the logic trained on the model: {codes}")
     return codes, dict(training, codes_from_logic=1)
 
@@ -229,9 +239,10 @@ def report(figures):
 
 def prepare(reduced):
     """Measure, write the model's parameters and find the codes; returns figures and codes."""
+    check_set_up()
     figures = measure(reduced)
     path = write_parameters(figures, reduced)
-    codes, extra = codes_for(figures, path)
+    codes, extra = codes_for(path)
     figures.update(extra)
     figures.update({name: value for name, value in codes.items()})
     return figures, codes, path
@@ -240,10 +251,7 @@ def prepare(reduced):
 def main():
     try:
         figures, codes, path = prepare(reduced=False)
-        try:
-            figures.update(model_figures(path, codes))
-        except ModelMissing as missing:
-            say(f"{missing}, so the model's rows have no figure")
+        figures.update(model_figures(path, codes))
     except Exception as error:
         print(f"blocks: failed: {error}", file=sys.stderr, flush=True)
         return 1

@@ -445,31 +445,3 @@ def sampling_offset(time, difference, clock, clock_b, vdd, start_s, stop_s, ui_s
     if both.max() - both.min() > ui_s / 2:
         raise TimingError("the clock edges spread over more than half a UI around the eye centre")
     return {"mean_s": float(both.mean()), "rise_s": float(rise.mean()), "fall_s": float(fall.mean())}
-
-
-def strobe_skew_ps(parameters, code=0):
-    """Slicer clock edge less the DQ bit start at the slicer input, at a code, from block delays.
-
-    DQ and DQS leave the transmitter edge aligned and cross equal channels, so the strobe's
-    place in the DQ bit follows from its own path and the transmit skew.
-    """
-    return (parameters["dqs_receiver_ps"] + parameters["dqs_delay_rise_ps"][code]
-            + parameters["dqs_tree_ps"] + parameters["tx_dqs_minus_dq_ps"])
-
-
-def dqs_code(delays_ps, strobe_skew_ps, half_window_ps=0.4 * UI_PS):
-    """The delay code that centres the strobe on the earliest whole passing run.
-
-    The added delay must be UI/2 less the skew at code 0, plus any whole UI. The earliest
-    choice that leaves about half an eye of failing codes below it is taken, as centring
-    on the earliest run with failing codes on both sides would find it.
-    """
-    added = [delay - delays_ps[0] for delay in delays_ps]
-    span = added[-1]
-    base = (UI_PS / 2 - strobe_skew_ps) % UI_PS
-    choices = [base + k * UI_PS for k in range(8) if half_window_ps <= base + k * UI_PS <= span]
-    if not choices:
-        raise ValueError(f"the delay line's range of {span:.0f} ps holds no centre")
-    target = choices[0]
-    code = min(range(len(added)), key=lambda index: abs(added[index] - target))
-    return code, target

@@ -11,24 +11,40 @@ FINE_CODES = 8
 COARSE_TAPS = 16
 FINE_BITS = 3
 
+# Largest step that the specification allows between neighbouring codes
+STEP_LIMIT_PS = 25.0
+
 # Strobe-domain code register, bit 0 first: cb2..cb0 fine in binary, cb6..cb3 coarse in Gray
 REGISTER_NETS = [f"cb{bit}" for bit in range(7)]
 
 # Load timing, in ns. The first load of a deck leaves the power-up code, which may be any
 # distance away, so it is held high long enough for the strobe phase to jump. Later loads are
-# high and low for half a slot each, so both levels outlast a strobe period plus a tap.
+# high for 1.25 ns and then low, so both levels outlast a strobe period plus a tap.
 FIRST_LOAD_NS = 2.3
 FIRST_SLOT_NS = 5.0
 FIRST_LOAD_HIGH_NS = 3.0
-SLOT_NS = 2.5
 LOAD_HIGH_NS = 1.25
 CODE_DELAY_NS = 0.5
 
-# An output rise this long after the register has taken a code carries that code
-APPLIED_NS = 1.0
+# Output rises counted from the rise of the register's clock (sync2) to the timed one. The
+# pipelined line puts a new code on the third (2.4 ns at ss), so the fifth is its third.
+SETTLED_EDGE = 5
 
-# The register is read this long after it has taken a code, before the next code can arrive
-READ_NS = 0.8
+# The timed edge and the edge before it, one strobe period apart on a settled code, may differ by this
+SETTLE_PS = 1.0
+
+# The register takes a code up to 2.5 ns after load rises (drawn clock wiring, ss). The timed fall
+# comes four and a half periods after the first rise that follows sync2, which is less than half a
+# period after it, and up to a tap later (0.15 ns at ss) when the load moves the line a tap up.
+TAKEN_LATEST_NS = 2.5
+TIMED_LATEST_NS = 5.2
+
+# A load that reaches the synchronizer moves the output edge that it is clocked on by about 1 ps,
+# so the next load rises only after the last timed edge of this code.
+SLOT_NS = TAKEN_LATEST_NS + TIMED_LATEST_NS
+
+# Figures of each code in a deck, in time order
+EDGE_FIGURES = ("taken", "before_rise", "rise", "before_fall", "fall")
 
 # Codes measured in one deck of the full table
 CODES_PER_DECK = 32
@@ -148,7 +164,12 @@ def load_source(starts_ns, vdd):
     ])
 
 
-def line_deck(codes, starts_ns, stop_ns, control, load="xtree out vdd 0 bench_tree_root"):
+def line_deck(codes, starts_ns, stop_ns, control, load="xtree out vdd 0 bench_tree_root", probes=None):
+    """The line between the bench's strobe, load and code sources and its load.
+
+    probes, where given, are the only nodes that the run keeps, so that ngspice does not
+    store every node at every time point.
+    """
     vdd = supply()
     return "\n".join([
         BENCH_CELLS,
@@ -161,6 +182,7 @@ def line_deck(codes, starts_ns, stop_ns, control, load="xtree out vdd 0 bench_tr
         ".options klu",
         f".tran 10p {stop_ns:.3f}n",
         ".control",
+        *([f"save {' '.join(probes)}"] if probes else []),
         "run",
         control,
         "quit",
@@ -169,10 +191,12 @@ def line_deck(codes, starts_ns, stop_ns, control, load="xtree out vdd 0 bench_tr
 
 
 def codes_job(name, title, codes):
-    """One deck that loads each code in turn and times one output rise and fall with it.
+    """One deck that loads each code in turn and times a settled output rise and fall with it.
 
     The first code is loaded twice, so the power-up state of the register is gone before
-    the first measurement. Every measured code is read back from the register at its edge.
+    the first measurement. Each code is timed on the rise SETTLED_EDGE after the register
+    takes it and on the fall after that rise, and again one period earlier, and is read back
+    from the register at its last timed edge.
     """
     vdd = supply()
     threshold = vdd / 2
@@ -186,18 +210,25 @@ def codes_job(name, title, codes):
     for index, start in enumerate(starts[1:]):
         control += [
             f"meas tran taken{index} when v(xline.sync2)={threshold} rise=1 td={start:.4f}n",
-            f"let applied{index} = taken{index} + {APPLIED_NS}e-9",
-            f"let settled{index} = taken{index} + {READ_NS}e-9",
-            f"meas tran rise{index} when v(out)={threshold} rise=1 td=$&applied{index}",
-            f"let after{index} = rise{index}",
-            f"meas tran fall{index} when v(out)={threshold} fall=1 td=$&after{index}",
+            f"let after_taken{index} = taken{index}",
+            f"meas tran before_rise{index} when v(out)={threshold} rise={SETTLED_EDGE - 1} td=$&after_taken{index}",
+            f"meas tran rise{index} when v(out)={threshold} rise={SETTLED_EDGE} td=$&after_taken{index}",
+            f"let after_before_rise{index} = before_rise{index}",
+            f"let after_rise{index} = rise{index}",
+            f"meas tran before_fall{index} when v(out)={threshold} fall=1 td=$&after_before_rise{index}",
+            f"meas tran fall{index} when v(out)={threshold} fall=1 td=$&after_rise{index}",
+            f"let at_fall{index} = fall{index}",
         ]
-        control += [f"meas tran read{index}_{bit} find v(xline.{net}) at=$&settled{index}"
+        control += [f"meas tran read{index}_{bit} find v(xline.{net}) at=$&at_fall{index}"
                     for bit, net in enumerate(REGISTER_NETS)]
-        need += [f"taken{index}", f"rise{index}", f"fall{index}"]
+        need += [f"{edge}{index}" for edge in EDGE_FIGURES]
         need += [f"read{index}_{bit}" for bit in range(len(REGISTER_NETS))]
-    stop = starts[-1] + 1.0 + APPLIED_NS + 2.5
-    return (name, title, line_deck(sequence, starts, stop, "\n".join(control)), need), list(codes)
+
+    # Stop once the last code's timed fall has passed, however late its register took it
+    stop = starts[-1] + TAKEN_LATEST_NS + TIMED_LATEST_NS
+    probes = ["in", "out", "xline.sync2"] + [f"xline.{net}" for net in REGISTER_NETS]
+    body = line_deck(sequence, starts, stop, "\n".join(control), probes=probes)
+    return (name, title, body, need), list(codes)
 
 
 def phase_ps(seconds, reference):
@@ -209,27 +240,51 @@ def unwrap_near(value, target):
     return value + PERIOD_PS * round((target - value) / PERIOD_PS)
 
 
+def deck_figure(figures, name):
+    value = figures.get(name)
+    if value is None or math.isnan(value):
+        raise ValueError(f"the deck printed no {name}")
+    return value
+
+
+def settled_edges(figures, index, code, next_load_ns=None):
+    """The timed rise and fall of one code, checked against the edges a period before them."""
+    taken, before_rise, rise, before_fall, fall = (deck_figure(figures, f"{edge}{index}") for edge in EDGE_FIGURES)
+    if not taken < before_rise < rise or not before_rise < before_fall < rise < fall:
+        raise ValueError(f"code {code}: timed edges out of order")
+    period = PERIOD_PS * 1e-12
+    for edge, earlier, later in (("rising", before_rise, rise), ("falling", before_fall, fall)):
+        moved = (later - earlier - period) * 1e12
+        if abs(moved) > SETTLE_PS:
+            raise ValueError(f"code {code}: not settled, {edge} edges a period apart differ by {moved:.2f} ps")
+    if next_load_ns is not None and fall >= next_load_ns * 1e-9:
+        raise ValueError(f"code {code}: the next load rose before its timed fall")
+    return rise, fall
+
+
 def deck_delays(figures, codes, vdd, previous=None):
-    """Rise and fall delays of the codes of one deck, each proved by its read-back.
+    """Rise and fall delays of the codes of one deck, each settled and proved by its read-back.
 
     previous is the rise delay that the first code lies within half a period of; without it
     the first rise delay is taken as less than one period.
     """
+    loads = slot_starts(len(codes) + 1)[2:]
+    in_rise = deck_figure(figures, "in_rise")
+    in_fall = deck_figure(figures, "in_fall")
     rise = []
     fall = []
     for index, code in enumerate(codes):
         read = register_code([figures.get(f"read{index}_{bit}") for bit in range(len(REGISTER_NETS))], vdd)
         if read != code:
             raise ValueError(f"code {code} was asked for, the register holds {read}")
-        taken = figures[f"taken{index}"]
-        if figures[f"rise{index}"] - taken < APPLIED_NS * 1e-9:
-            raise ValueError(f"code {code}: output edge before the code was applied")
-        delay = phase_ps(figures[f"rise{index}"], figures["in_rise"])
+        next_load = loads[index] if index < len(loads) else None
+        rise_time, fall_time = settled_edges(figures, index, code, next_load)
+        delay = phase_ps(rise_time, in_rise)
         reference = rise[-1] if rise else previous
         if reference is not None:
             delay = unwrap_near(delay, reference)
         rise.append(delay)
-        fall.append(unwrap_near(phase_ps(figures[f"fall{index}"], figures["in_fall"]), delay))
+        fall.append(unwrap_near(phase_ps(fall_time, in_fall), delay))
     return rise, fall
 
 
@@ -268,18 +323,47 @@ def table_figures(rise, fall):
     }
 
 
+def tap_steps(table):
+    """Each tap's step to the next tap at fine code 0, and each tap's fine range (code 7 less code 0)."""
+    steps = [table[(tap + 1) * FINE_CODES] - table[tap * FINE_CODES] for tap in range(COARSE_TAPS - 1)]
+    ranges = [table[tap * FINE_CODES + FINE_CODES - 1] - table[tap * FINE_CODES] for tap in range(COARSE_TAPS)]
+    return steps, ranges
+
+
 def tap_ratio_figures(rise, fall):
-    """Coarse tap against fine range, each tap on each edge: tap step / (fine code 7 - fine code 0)."""
+    """Coarse tap against fine range, each tap on each edge, and the margin of the fine window.
+
+    Monotonic steps need every fine range F at most the smallest tap step of its edge, and
+    25 ps steps need it at least the largest tap step less 25 ps. The margin is the nearer
+    side over both edges, negative when a fine range lies outside the window.
+    """
     ratios = []
+    margins = []
     for table in (rise, fall):
-        for tap in range(COARSE_TAPS - 1):
-            base = tap * FINE_CODES
-            fine_range = table[base + FINE_CODES - 1] - table[base]
-            tap_step = table[base + FINE_CODES] - table[base]
-            if fine_range <= 0:
+        steps, ranges = tap_steps(table)
+        for tap, step in enumerate(steps):
+            if ranges[tap] <= 0:
                 raise ValueError(f"fine range of tap {tap} is not positive")
-            ratios.append(tap_step / fine_range)
-    return {"dqs_tap_ratio_min": min(ratios), "dqs_tap_ratio_max": max(ratios)}
+            ratios.append(step / ranges[tap])
+        margins.append(min(min(steps) - max(ranges), min(ranges) - (max(steps) - STEP_LIMIT_PS)))
+    return {"dqs_tap_ratio_min": min(ratios), "dqs_tap_ratio_max": max(ratios),
+            "dqs_fine_window_margin_ps": min(margins)}
+
+
+def tap_lines(rise, fall):
+    """One line a tap: its step, fine range and ratio on each edge."""
+    lines = ["tap  rise step  fine  ratio  fall step  fine  ratio"]
+    rise_steps, rise_ranges = tap_steps(rise)
+    fall_steps, fall_ranges = tap_steps(fall)
+    for tap in range(COARSE_TAPS):
+        columns = []
+        for steps, ranges in ((rise_steps, rise_ranges), (fall_steps, fall_ranges)):
+            if tap < len(steps):
+                columns.append(f"{steps[tap]:9.1f} {ranges[tap]:5.1f} {steps[tap] / ranges[tap]:6.3f}")
+            else:
+                columns.append(f"{'':9} {ranges[tap]:5.1f} {'':6}")
+        lines.append(f"{tap:3d}  {columns[0]}  {columns[1]}")
+    return lines
 
 
 def delay_line_table(workers=None):
@@ -297,6 +381,8 @@ def delay_line_table(workers=None):
         fall += deck_fall
     figures = table_figures(rise, fall)
     figures.update(tap_ratio_figures(rise, fall))
+    for line in tap_lines(rise, fall):
+        say(line)
     say(f"delay line at {name} done, range {figures['dqs_delay_range_ps']:.1f} ps, "
         f"steps {figures['dqs_delay_min_step_ps']:.1f} to {figures['dqs_delay_step_ps']:.1f} ps")
     return figures
@@ -494,9 +580,18 @@ def duty_stack_ps(line, path):
     return abs(line["dqs_rise_minus_fall_worst_ps"]) + tree + path["dqs_receiver_duty_error_ps"]
 
 
-def code_zero_path_ps(line, path):
-    """Receive pad to clk0 at code 0 on rising edges: receiver, line at code 0, tree."""
-    return path["dqs_receiver_ps"] + line["dqs_delay_rise_ps"][0] + path["dqs_tree_ps"]
+def code_zero_path_figures(line, path):
+    """Receive pad to clk0 at code 0 on rising edges, and its receiver, line and tree parts.
+
+    The parts are rounded to 0.01 ps first, so the printed parts add up to the printed path.
+    """
+    parts = {
+        "dqs_code_zero_receiver_ps": round(path["dqs_receiver_ps"], 2),
+        "dqs_code_zero_line_ps": round(line["dqs_delay_rise_ps"][0], 2),
+        "dqs_code_zero_tree_ps": round(path["dqs_tree_ps"], 2),
+    }
+    parts["dqs_code_zero_path_ps"] = round(sum(parts.values()), 2)
+    return parts
 
 
 # Code walk

@@ -45,18 +45,28 @@ def test_register_missing_or_short_fails():
         dqs.register_code(volts, VDD)
 
 
-def deck_figures(codes, rise_ps, fall_ps, read=None):
-    """What one codes deck would print for the given delays, input rise at 2.0 ns."""
+def deck_figures(codes, rise_ps, fall_ps, read=None, before_rise_ps=None, before_fall_ps=None):
+    """What one codes deck would print for the given delays, input rise at 2.0 ns.
+
+    The register takes each code 1.8 ns after its load rises. The timed rise is the fifth
+    after that, and the edges before the timed ones carry before_rise_ps and before_fall_ps.
+    """
+    period = 1e-9
+    before_rise_ps = before_rise_ps or rise_ps
+    before_fall_ps = before_fall_ps or fall_ps
     figures = {"in_rise": 2.0e-9, "in_fall": 2.5e-9}
+    starts = dqs.slot_starts(len(codes) + 1)[1:]
     for index, code in enumerate(codes):
-        taken = (8.0 + 2.5 * index) * 1e-9
+        taken = (starts[index] + 1.8) * 1e-9
+        first = 2.0e-9 + rise_ps[index] * 1e-12
+        first += math.ceil((taken - first) / period) * period
+        rise = first + (dqs.SETTLED_EDGE - 1) * period
+        fall = rise + period / 2 + (fall_ps[index] - rise_ps[index]) * 1e-12
         figures[f"taken{index}"] = taken
-        # The output rise of the edge that starts 1.5 ns after the register took the code
-        start = 2.0e-9 + math.ceil((taken + 1.0e-9 - 2.0e-9) / 1e-9) * 1e-9
-        while start + rise_ps[index] * 1e-12 < taken + 1.0e-9:
-            start += 1e-9
-        figures[f"rise{index}"] = start + rise_ps[index] * 1e-12
-        figures[f"fall{index}"] = start + 0.5e-9 + fall_ps[index] * 1e-12
+        figures[f"rise{index}"] = rise
+        figures[f"fall{index}"] = fall
+        figures[f"before_rise{index}"] = rise - period + (before_rise_ps[index] - rise_ps[index]) * 1e-12
+        figures[f"before_fall{index}"] = fall - period + (before_fall_ps[index] - fall_ps[index]) * 1e-12
         volts = register_volts(code if read is None else read[index])
         for bit, level in enumerate(volts):
             figures[f"read{index}_{bit}"] = level
@@ -89,12 +99,88 @@ def test_deck_delays_wrong_read_back_fails():
         dqs.deck_delays(figures, codes, VDD)
 
 
-def test_deck_delays_edge_before_the_code_fails():
+def test_deck_delays_take_the_later_edge_of_a_settled_pair():
+    print("settle: edges 0.8 ps apart pass, and the timed edge is the later one")
+    codes = [8, 9]
+    rise = [500.0, 510.0]
+    fall = [495.0, 506.0]
+    for moved in (0.8, -0.8):
+        figures = deck_figures(codes, rise, fall, before_rise_ps=[500.0, 510.0 + moved],
+                               before_fall_ps=[495.0 - moved, 506.0])
+        got_rise, got_fall = dqs.deck_delays(figures, codes, VDD)
+        assert got_rise == pytest.approx(rise, abs=1e-6)
+        assert got_fall == pytest.approx(fall, abs=1e-6)
+
+
+def test_deck_delays_unsettled_pair_fails_on_either_edge_and_order():
+    print("settle: a pair 1.5 ps apart fails, on rising or falling edges, early or late")
+    codes = [8, 9]
+    rise = [500.0, 510.0]
+    fall = [495.0, 506.0]
+    for moved in (1.5, -1.5):
+        figures = deck_figures(codes, rise, fall, before_rise_ps=[500.0, 510.0 + moved])
+        with pytest.raises(ValueError, match="code 9: not settled, rising"):
+            dqs.deck_delays(figures, codes, VDD)
+        figures = deck_figures(codes, rise, fall, before_fall_ps=[495.0 + moved, 506.0])
+        with pytest.raises(ValueError, match="code 8: not settled, falling"):
+            dqs.deck_delays(figures, codes, VDD)
+
+
+def test_deck_delays_missing_measure_fails():
+    codes = [8, 9]
+    for name in ("before_fall1", "rise0", "taken1", "in_fall"):
+        figures = deck_figures(codes, [500.0, 510.0], [500.0, 510.0])
+        del figures[name]
+        with pytest.raises(ValueError, match=name):
+            dqs.deck_delays(figures, codes, VDD)
+    figures = deck_figures(codes, [500.0, 510.0], [500.0, 510.0])
+    figures["before_rise1"] = float("nan")
+    with pytest.raises(ValueError, match="before_rise1"):
+        dqs.deck_delays(figures, codes, VDD)
+
+
+def test_deck_delays_edges_out_of_order_fail():
     codes = [8]
     figures = deck_figures(codes, [500.0], [500.0])
-    figures["rise0"] = figures["taken0"] + 0.4e-9
-    with pytest.raises(ValueError):
+    figures["rise0"] = figures["taken0"] - 0.4e-9
+    with pytest.raises(ValueError, match="out of order"):
         dqs.deck_delays(figures, codes, VDD)
+    figures = deck_figures(codes, [500.0], [500.0])
+    figures["before_rise0"], figures["rise0"] = figures["rise0"], figures["before_rise0"]
+    with pytest.raises(ValueError, match="out of order"):
+        dqs.deck_delays(figures, codes, VDD)
+
+
+def test_deck_delays_fall_after_the_next_load_fails():
+    codes = [8, 9]
+    figures = deck_figures(codes, [500.0, 510.0], [500.0, 510.0])
+    next_load = dqs.slot_starts(3)[2] * 1e-9
+    shift = next_load + 0.1e-9 - figures["fall0"]
+    for name in ("before_rise0", "rise0", "before_fall0", "fall0"):
+        figures[name] += shift
+    with pytest.raises(ValueError, match="code 8: the next load rose"):
+        dqs.deck_delays(figures, codes, VDD)
+
+
+def test_codes_deck_times_the_fifth_rise_after_sync2(monkeypatch):
+    print("codes deck: edges counted from sync2, read-back at the timed fall, only the probes kept")
+    for key, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.8"),
+                       ("SIGNOFF_TEMP", "25")):
+        monkeypatch.setenv(key, value)
+    (name, title, body, need), codes = dqs.codes_job("dqs_test", "test deck", [16, 17])
+    lines = body.splitlines()
+    assert codes == [16, 17]
+    assert "meas tran taken1 when v(xline.sync2)=0.9 rise=1 td=15.0000n" in lines
+    assert "meas tran rise1 when v(out)=0.9 rise=5 td=$&after_taken1" in lines
+    assert "meas tran before_rise1 when v(out)=0.9 rise=4 td=$&after_taken1" in lines
+    assert "meas tran fall1 when v(out)=0.9 fall=1 td=$&after_rise1" in lines
+    assert "meas tran before_fall1 when v(out)=0.9 fall=1 td=$&after_before_rise1" in lines
+    assert "meas tran read1_6 find v(xline.cb6) at=$&at_fall1" in lines
+    assert lines.index("save in out xline.sync2 xline.cb0 xline.cb1 xline.cb2 xline.cb3 xline.cb4 xline.cb5 "
+                       "xline.cb6") < lines.index("run")
+    assert ".tran 10p 22.700n" in lines
+    assert {"before_rise0", "before_fall1", "fall1", "read1_0", "taken0"} <= set(need)
+    assert len(need) == 2 + 2 * (5 + 7)
 
 
 def ramp(step, count=128, start=400.0):
@@ -157,6 +243,53 @@ def test_tap_ratio_worst_tap_on_either_edge():
         figures = dqs.tap_ratio_figures(rise, fall)
         assert figures["dqs_tap_ratio_min"] == pytest.approx(100.0 / 98.0)
         assert figures["dqs_tap_ratio_max"] == pytest.approx(100.0 / 87.5)
+
+
+def test_fine_window_margin_inside():
+    print("fine window: F = 91 ps against 100 ps taps lies 9 ps inside the window of 75 to 100 ps")
+    table = line_table(100.0, 13.0)
+    assert dqs.tap_ratio_figures(table, table)["dqs_fine_window_margin_ps"] == pytest.approx(9.0)
+    table = line_table(100.0, 11.0)
+    assert dqs.tap_ratio_figures(table, table)["dqs_fine_window_margin_ps"] == pytest.approx(2.0)
+
+
+def test_fine_window_missed_on_each_side():
+    too_wide = line_table(100.0, 15.0)
+    assert dqs.tap_ratio_figures(too_wide, too_wide)["dqs_fine_window_margin_ps"] == pytest.approx(-5.0)
+    too_narrow = line_table(100.0, 10.0)
+    assert dqs.tap_ratio_figures(too_narrow, too_narrow)["dqs_fine_window_margin_ps"] == pytest.approx(-5.0)
+
+
+def test_fine_window_takes_the_extreme_taps():
+    print("fine window: one 130 ps tap raises the lower bound to 105 ps")
+    table = line_table(100.0, 13.0)
+    long_tap = [value + (30.0 if code >= 48 else 0.0) for code, value in enumerate(table)]
+    assert dqs.tap_ratio_figures(long_tap, long_tap)["dqs_fine_window_margin_ps"] == pytest.approx(-14.0)
+
+    # The last tap has no step of its own, but its fine range counts
+    wide_last = table[:120] + [table[120] + 15.0 * fine for fine in range(8)]
+    assert dqs.tap_ratio_figures(wide_last, wide_last)["dqs_fine_window_margin_ps"] == pytest.approx(-5.0)
+
+
+def test_fine_window_worst_edge_in_either_order():
+    inside = line_table(100.0, 13.0)
+    outside = line_table(100.0, 15.0)
+    for rise, fall in ((inside, outside), (outside, inside)):
+        assert dqs.tap_ratio_figures(rise, fall)["dqs_fine_window_margin_ps"] == pytest.approx(-5.0)
+
+
+def test_fine_window_edges_are_not_mixed():
+    # Each edge is inside its own window, though the rising taps lie outside the falling window
+    rise = line_table(100.0, 13.0)
+    fall = line_table(80.0, 10.0)
+    assert dqs.tap_ratio_figures(rise, fall)["dqs_fine_window_margin_ps"] == pytest.approx(9.0)
+
+
+def test_tap_lines_one_a_tap():
+    lines = dqs.tap_lines(line_table(100.0, 12.5), line_table(98.0, 12.0))
+    assert len(lines) == 17
+    assert lines[1].split() == ["0", "100.0", "87.5", "1.143", "98.0", "84.0", "1.167"]
+    assert lines[16].split() == ["15", "87.5", "84.0"]
 
 
 def reduced_of(rise, fall, tap=0):
@@ -237,11 +370,25 @@ def test_receiver_rise_is_the_path_delay():
     assert figures["dqs_receiver_duty_error_ps"] == pytest.approx(6.0)
 
 
-def test_duty_stack_and_code_zero_path():
+def test_duty_stack():
     line = {"dqs_rise_minus_fall_worst_ps": -12.0, "dqs_delay_rise_ps": [500.0] + [600.0] * 127}
     path = {"dqs_tree_true_complement_skew_ps": 5.0, "dqs_tree_duty_error_ps": 9.0,
-            "dqs_receiver_duty_error_ps": 6.0, "dqs_receiver_ps": 140.0, "dqs_tree_ps": 350.0}
+            "dqs_receiver_duty_error_ps": 6.0}
     assert dqs.duty_stack_ps(line, path) == pytest.approx(27.0)
     path["dqs_tree_duty_error_ps"] = 1.0
     assert dqs.duty_stack_ps(line, path) == pytest.approx(23.0)
-    assert dqs.code_zero_path_ps(line, path) == pytest.approx(990.0)
+
+
+def test_code_zero_path_and_its_parts():
+    print("code-0 path: receiver, line and tree on rising edges, adding up exactly")
+    line = {"dqs_delay_rise_ps": [500.123] + [600.0] * 127, "dqs_delay_fall_ps": [520.0] * 128}
+    path = {"dqs_receiver_ps": 140.456, "dqs_receiver_fall_ps": 130.0, "dqs_tree_ps": 350.789,
+            "dqs_tree_complement_ps": 360.0}
+    figures = dqs.code_zero_path_figures(line, path)
+    assert figures == {"dqs_code_zero_receiver_ps": 140.46, "dqs_code_zero_line_ps": 500.12,
+                       "dqs_code_zero_tree_ps": 350.79, "dqs_code_zero_path_ps": 991.37}
+    parts = [figures[f"dqs_code_zero_{part}_ps"] for part in ("receiver", "line", "tree")]
+    assert f"{sum(parts):.6g}" == f"{figures['dqs_code_zero_path_ps']:.6g}"
+    del path["dqs_tree_ps"]
+    with pytest.raises(KeyError):
+        dqs.code_zero_path_figures(line, path)

@@ -57,32 +57,57 @@ def test_garbled_or_out_of_range_codes_fail(tmp_path):
         blocks.training_codes(tmp_path / "p.txt", fake_bench(tmp_path, dict(LINES, code_odt="x1")))
 
 
-def test_fallback_only_where_the_bench_is_absent(tmp_path, monkeypatch):
+def test_codes_always_come_from_the_logic(tmp_path, monkeypatch):
+    print("codes: a missing byte bench fails, there is no other source of codes")
     monkeypatch.setattr(blocks, "LOGIC_BENCH", tmp_path / "absent.py")
-    monkeypatch.setattr(blocks, "own_codes", lambda figures: {"dqs_code": 5})
-    codes, extra = blocks.codes_for({}, tmp_path / "p.txt")
-    assert codes == {"dqs_code": 5} and extra == {"codes_from_logic": 0}
+    with pytest.raises(blocks.LogicBenchMissing):
+        blocks.codes_for(tmp_path / "p.txt")
 
     monkeypatch.setattr(blocks, "LOGIC_BENCH", fake_bench(tmp_path, LINES))
-    codes, extra = blocks.codes_for({}, tmp_path / "p.txt")
+    codes, extra = blocks.codes_for(tmp_path / "p.txt")
     assert codes["dqs_code"] == 73 and extra["codes_from_logic"] == 1
 
     monkeypatch.setattr(blocks, "LOGIC_BENCH", fake_bench(tmp_path, {"code_dqs": 1}))
     with pytest.raises(SimulationError):
-        blocks.codes_for({}, tmp_path / "p.txt")
+        blocks.codes_for(tmp_path / "p.txt")
 
 
-def test_own_codes_from_block_figures():
-    print("own codes: Vref nearest the middle of the POD levels, strobe on the earliest run")
-    figures = {"vdd_v": 1.8, "driver_pulldown_ohm": 34.0, "odt_ohm": 48.0, "driver_code_pu": 27,
-               "driver_code_pd": 20, "odt_code": 27, "slicer_trim_code": 33,
-               "vref_v": [1.08 + 0.0093 * code for code in range(64)],
-               "dqs_receiver_ps": 100.0, "dqs_tree_ps": 350.0, "tx_dqs_minus_dq_ps": 0.0,
-               "dqs_delay_rise_ps": [500.0 + 10.0 * code for code in range(128)]}
-    codes = blocks.own_codes(figures)
-    # Middle of 0.746 V and 1.8 V is 1.273 V, code 21; skew 950 ps wants 300 ps added, code 30
-    assert codes == {"driver_code_pu": 27, "driver_code_pd": 20, "odt_code": 27, "vref_code": 21,
-                     "trim_rise_code": 33, "trim_fall_code": 33, "dqs_code": 30}
+def set_up_files(folder):
+    """A model command, a byte bench build, a byte bench and a channel deck in a folder."""
+    files = {"the model command": folder / "newel_model", "the byte bench build": folder / "newel_byte_bench",
+             "the byte bench": folder / "logic.py", "the channel deck": folder / "channel.spice"}
+    for path in files.values():
+        path.write_text("#!/bin/sh\n")
+        path.chmod(0o755)
+    return files
+
+
+def test_set_up_complete(tmp_path):
+    files = set_up_files(tmp_path)
+    assert blocks.missing_set_up(tools=["sh"], files=files) == []
+    blocks.check_set_up(tools=["sh"], files=files)
+
+
+def test_set_up_names_each_missing_part(tmp_path):
+    print("start check: a missing tool, build or deck stops the bench with its name")
+    files = set_up_files(tmp_path)
+    (tmp_path / "newel_model").unlink()
+    (tmp_path / "channel.spice").unlink()
+    (tmp_path / "newel_byte_bench").chmod(0o644)
+    missing = blocks.missing_set_up(tools=["sh", "no-such-simulator"], files=files)
+    assert missing == ["no-such-simulator is not on the path",
+                       f"the model command {tmp_path / 'newel_model'} is missing",
+                       f"the byte bench build {tmp_path / 'newel_byte_bench'} cannot be run",
+                       f"the channel deck {tmp_path / 'channel.spice'} is missing"]
+    with pytest.raises(blocks.SetUpMissing, match="no-such-simulator is not on the path; the model command"):
+        blocks.check_set_up(tools=["sh", "no-such-simulator"], files=files)
+
+
+def test_prepare_stops_before_measuring(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks, "MODEL_COMMAND", tmp_path / "absent")
+    monkeypatch.setattr(blocks, "measure", lambda reduced: pytest.fail("measured without a model command"))
+    with pytest.raises(blocks.SetUpMissing, match="model command"):
+        blocks.prepare(reduced=True)
 
 
 def test_model_figures_need_every_listed_line(tmp_path):
