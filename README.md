@@ -59,6 +59,8 @@ All figures come from one clean-clone run of `.ci/run` on commit 36b473b (the `s
 | Slicer offset before trim, sigma of 30 samples, mV | reported | slicer, schematic | 5.10 |  |  |
 | Logic bench failures, unknown outputs after reset | 0, 0 | logic, model and Icarus | 0, 0 |  |  |
 
+The delay-line rows above come from tables that timed the first output rise 1.0 ns after the register took each code. The tables now time settled edges, the third of the new code, and fail when the edge a period earlier differs by more than 1 ps (`doc/notes/dqs_delay_line-table-settled-edge.md`). At tt on the schematic (the full table alone, outside sign-off) this moved the largest step from 13.86 to 12.23 ps, the range from 1287.8 to 1290.7 ps and the worst rise less fall from 15.1 to 12.9 ps. The other corners, the lane and the whole CI were not run again with the settled-edge tables. The blocks bench also prints the code-0 path split into receiver, line and tree (`dqs_code_zero_receiver_ps`, `dqs_code_zero_line_ps`, `dqs_code_zero_tree_ps`), one line a tap with its step, fine range and ratio on each edge, and `dqs_fine_window_margin_ps`, the room that every tap's fine range leaves inside the window that monotonic steps and the 25 ps step need: 1.85 ps at tt on the schematic, set by tap 0 on rising edges.
+
 The rows that the specification gives on the extracted layout (delay step, range and monotonicity, the slow-corner pad eye) are measured here on the schematic, so the project's own rows `dqs_delay_line_extracted` and `lane_extracted` stay open until the drawn line works. The model times each bit from the running strobe's crossing and carries the input switch and both slicers on the DQ pad, so its sampling offset is within 5 ps of the lane's at every corner (`doc/notes/model-strobe-duty.md`). Td sits at 1.27 to 1.28 ns, the middle of the earliest whole passing run, which lies about 2 UI after the DQ eye's lag behind the strobe at the slicer input, so it stays only 21 to 35 ps inside the row's 1.3 ns. The driver and ODT rows are taken at the codes of the block bench's own search; the lane runs on the logic's codes, which differ by at most one code. That CI run took 21.7 minutes on 8 cores and 113.7 minutes of CPU (user and system), within the 30 minutes and 150 CPU-minutes aimed at; the drawn line's own sign-off ran beside it and ended SIGNOFF PASS. The crossed corners (ss cold, ff hot at low supply, passives crossed) are in `doc/crossed-corners.md`. `doc/channel_loss.png` shows the channel loss, `doc/eye_tt.png` an eye at the receive pad at tt from an earlier lane run, `doc/training_tt.png` the DQS scans of the logic at tt, and `doc/dqs_delay_line_layout.png` the drawn delay line. Everything not met or not built stands in `signoff/pending` with its reason.
 
 ## Blocks
@@ -130,7 +132,7 @@ CI prints that list after every run.
 
 | Bench | What it runs | CPU, measured on its own |
 |---|---|---|
-| `blocks` | every block's own measurements at the corner, with the full 128-code delay table on both edges, the model on the corner's parameters and one full training and wake-up of the logic on them | about 19 CPU-minutes at tt (`signoff sim`, one simulation a group, the machine shared) |
+| `blocks` | every block's own measurements at the corner, with the full 128-code delay table on both edges, the model on the corner's parameters and one full training and wake-up of the logic on them | about 19 CPU-minutes at tt (`signoff sim`, one simulation a group, the machine shared) before the tables timed settled edges; the full table alone now takes 1217 CPU-seconds at tt against 431 |
 | `lane` | the reduced block description (16 taps and one tap's fine codes, leg sweeps), the model and the logic's training on it, then the whole transistor lane with pin 0's codes: 18 words of PRBS7 with a PRBS7 aggressor, codes read back, whole words compared, pad eye, energy, Td and sampling offset against the model | about 29 CPU-minutes at tt (`signoff sim`, two simulations a group, the machine shared), of which the transient took 20 minutes of wall time |
 | `slicer` | 30 fixed-seed mismatch samples at tt, one deck a sample with the trim search inside | about 5 CPU-minutes for 30 samples (`signoff sim`) |
 | `logic` | the Verilator byte bench's cases on the committed parameter sets and the Icarus reset test | about 25 CPU-seconds with the build |
@@ -139,27 +141,34 @@ The planted faults are `slicer_trim_bits_swapped` (slicer row), `pullup_finger_l
 
 ## Set-up and use
 
-On a fresh machine with ngspice, Verilator, Icarus, g++, the SKY130 kit under `$PDK_ROOT` and `signoff` on the path:
+On a fresh machine with ngspice, Verilator, Icarus, g++, the SKY130 kit under `$PDK_ROOT` and `signoff` on the path, two commands are enough:
+
+```
+make lane CORNER=tt
+make test
+```
+
+The first installs the Debian and Python packages that are missing (once a clone), builds the model and the byte bench and runs the lane bench at tt, about 30 CPU-minutes. The second runs the tests. The blocks and lane benches check before their first simulation that ngspice, make, Verilator, the model command, the byte bench build and the channel deck are there, and stop with a message that names what is missing.
 
 | Command | What it does |
 |---|---|
-| `make setup` | installs the Debian and Python packages that are missing |
+| `make setup` | installs the Debian and Python packages that are missing; `make build` and `make test` run it once a clone |
 | `make build` | builds the model and the byte bench, which `blocks` and `lane` run |
 | `make test` | runs the tests (`python3 -m pytest -q tests`) |
-| `make lane CORNER=tt` | the lane bench at one corner through `signoff sim` |
-| `make blocks CORNER=ss` | the block bench at one corner |
-| `make signoff` | the whole sign-off |
+| `make lane CORNER=tt` | builds, then runs the lane bench at one corner through `signoff sim` |
+| `make blocks CORNER=ss` | builds, then runs the block bench at one corner |
+| `make signoff` | builds, then runs the whole sign-off |
 | `make layout` | draws the delay line into `build/layout/` and writes its LVS netlist |
 | `make layout-plot` | redraws `doc/dqs_delay_line_layout.png` |
 | `make extract` | the drawn line's extracted netlist, `build/extracted/dqs_delay_line.spice` |
 | `make parameters CORNER=ss VDD=1.71 TEMP=125` | a model parameter set at any corner, supply and temperature, under `build/params/` |
 | `make model-sets` | the nine committed parameter sets |
 | `make training-check CORNER=ss VDD=1.71 TEMP=125` | one full training on parameters made at that corner, failing when it ends in error |
-| `make crossed` | the block bench at the crossed corners of `doc/crossed-corners.md` |
+| `make crossed` | builds, then runs the block bench at the crossed corners of `doc/crossed-corners.md` |
 | `make walk CORNER=ss VDD=1.71 TEMP=125` | the strobe glitch walk with the wake-up search's jumps at any corner (about 35 CPU-minutes at tt); `EXTRACTED=build/extracted/dqs_delay_line.spice` walks the drawn line |
 | `make plots` | redraws the channel loss, eye and training plots |
 
-CI (`.ci/run`) installs what it uses, builds the model and the byte bench, runs `make test`, draws the delay line, then runs `signoff run signoff/newel.toml` with `signoff run signoff/dqs_delay_line.toml` beside it, prints `signoff/pending` and ends with its wall and CPU time.
+CI (`.ci/run`) installs what it uses (`make setup`), builds the model and the byte bench, runs `make test`, draws the delay line, then runs `signoff run signoff/newel.toml` with `signoff run signoff/dqs_delay_line.toml` beside it, prints `signoff/pending` and ends with its wall and CPU time.
 
 ## Not built yet
 
