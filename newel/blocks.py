@@ -116,13 +116,13 @@ def group_slicer(reduced):
 def group_strobe(reduced):
     from . import measure_dqs
     figures = measure_dqs.strobe_path_delays(spice.jobs())
-    short = measure_dqs.delay_line_reduced(spice.jobs())
     if reduced:
-        figures.update(measure_dqs.expand_reduced(short))
+        figures.update(measure_dqs.expand_reduced(measure_dqs.delay_line_reduced(spice.jobs())))
     else:
+        # Take the lane's reduced description from the full table, whose every code is a settled edge
         full = measure_dqs.delay_line_table(spice.jobs())
         figures.update(full)
-        figures["dqs_reduced_error_ps"] = measure_dqs.reduced_error_ps(full, short)
+        figures["dqs_reduced_error_ps"] = measure_dqs.reduced_error_ps(full, measure_dqs.reduced_from_table(full))
         figures["dqs_duty_stack_ps"] = measure_dqs.duty_stack_ps(full, figures)
         figures.update(measure_dqs.code_zero_path_figures(full, figures))
     return figures

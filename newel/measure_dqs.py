@@ -414,6 +414,23 @@ def delay_line_reduced(workers=None):
     }
 
 
+def reduced_from_table(full):
+    """The reduced description read off a full table: the 16 taps at fine code 0 and one tap's fine codes.
+
+    Every entry of the table is a settled edge timed by the same deck as the lane's reduced
+    decks, so the blocks bench takes its reduced description from its own table.
+    """
+    reduced = {}
+    for edge in ("rise", "fall"):
+        table = full.get(f"dqs_delay_{edge}_ps")
+        if table is None or len(table) != CODES:
+            raise ValueError(f"dqs_delay_{edge}_ps: the full table needs {CODES} values")
+        base = REDUCED_FINE_TAP * FINE_CODES
+        reduced[f"tap_{edge}_ps"] = [table[tap * FINE_CODES] for tap in range(COARSE_TAPS)]
+        reduced[f"fine_{edge}_ps"] = list(table[base:base + FINE_CODES])
+    return reduced
+
+
 def expand_reduced(reduced):
     """The 128-code tables from the reduced description: tap delay plus the fine offset."""
     for key, count in (("tap_rise_ps", COARSE_TAPS), ("tap_fall_ps", COARSE_TAPS),

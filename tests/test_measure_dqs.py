@@ -321,6 +321,20 @@ def test_reduced_error_on_either_edge():
         assert dqs.reduced_error_ps(full, reduced_of(even, even)) == pytest.approx(3.0)
 
 
+def test_reduced_from_table_takes_the_lane_codes():
+    print("reduced description from a table: taps at fine 0 and tap 0's fine codes, each edge its own")
+    rise = [400.0 + value for value in line_table(100.0, 12.0)]
+    fall = [390.0 + value for value in line_table(98.0, 11.5)]
+    rise[75] += 3.0
+    reduced = dqs.reduced_from_table({"dqs_delay_rise_ps": rise, "dqs_delay_fall_ps": fall})
+    assert reduced == reduced_of(rise, fall)
+    assert dqs.reduced_error_ps({"dqs_delay_rise_ps": rise, "dqs_delay_fall_ps": fall}, reduced) == pytest.approx(3.0)
+    with pytest.raises(ValueError):
+        dqs.reduced_from_table({"dqs_delay_rise_ps": rise[:127], "dqs_delay_fall_ps": fall})
+    with pytest.raises(ValueError):
+        dqs.reduced_from_table({"dqs_delay_rise_ps": rise})
+
+
 def test_reduced_wrong_counts_fail():
     even = [400.0 + value for value in line_table(100.0, 12.0)]
     reduced = reduced_of(even, even)
