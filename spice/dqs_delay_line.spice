@@ -2,14 +2,14 @@
 
 * chain cell
 .subckt dqs_delay_tap in mid out vdd vss
-* 1.2/2.4 inverters give about 64 ps a tap at ff and 105 ps at ss under the multiplexer, flop and wire loads
-xan mid in vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xap mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xbn out mid vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xbp out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-* The 1.8/1.3 gates on the mid node stand in for the multiplexer input on the tap node, less the longer tap wire, so both edges see the same tap delay. An NMOS gate alone loads the falling mid node more than the rising one and left rising edges 1.4 ps a tap late at ss.
+* 1.6/3.2 inverters give about 70 ps a tap at ff and 113 ps at ss under the multiplexer, flop and wire loads
+xan mid in vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xap mid in vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xbn out mid vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xbp out mid vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+* The 1.8/2.3 gates on the mid node stand in for the multiplexer input and the longer wire on the tap node, so both edges see the same tap delay. The PMOS share follows the multiplexer's 2 um PMOS. With the old 1.3 um one the rising taps came 1.2 ps a tap late at ss and ff.
 xcn vss mid vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xcp vdd mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xcp vdd mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
 .ends
 
 * code pin buffer
@@ -114,34 +114,36 @@ xn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 
 * first multiplexer level
 .subckt dqs_delay_mux_select sel tap y vdd vss
+* The 2 um PMOS lifts the 10 fF first-level wire about as fast as the stack pulls it down.
 xn0 y sel s vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xn1 s tap vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xp0 y sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp1 y tap vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp0 y sel vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1 y tap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
 * four-input NAND, stacks rotated
 .subckt dqs_delay_mux_nand4 a b c d y vdd vss
-xn00 y a s00 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 ad=0.2668 as=0.2668 pd=2.42 ps=2.42
-xn01 s00 b s01 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 ad=0.2668 as=0.2668 pd=2.42 ps=2.42
-xn02 s01 c s02 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 ad=0.2668 as=0.2668 pd=2.42 ps=2.42
-xn03 s02 d vss vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 ad=0.2668 as=0.2668 pd=2.42 ps=2.42
-xn10 y b s10 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 ad=0.2668 as=0.2668 pd=2.42 ps=2.42
-xn11 s10 c s11 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 ad=0.2668 as=0.2668 pd=2.42 ps=2.42
-xn12 s11 d s12 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 ad=0.2668 as=0.2668 pd=2.42 ps=2.42
-xn13 s12 a vss vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 ad=0.2668 as=0.2668 pd=2.42 ps=2.42
-xn20 y c s20 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 ad=0.2668 as=0.2668 pd=2.42 ps=2.42
-xn21 s20 d s21 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 ad=0.2668 as=0.2668 pd=2.42 ps=2.42
-xn22 s21 a s22 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 ad=0.2668 as=0.2668 pd=2.42 ps=2.42
-xn23 s22 b vss vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 ad=0.2668 as=0.2668 pd=2.42 ps=2.42
-xn30 y d s30 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 ad=0.2668 as=0.2668 pd=2.42 ps=2.42
-xn31 s30 a s31 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 ad=0.2668 as=0.2668 pd=2.42 ps=2.42
-xn32 s31 b s32 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 ad=0.2668 as=0.2668 pd=2.42 ps=2.42
-xn33 s32 c vss vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 ad=0.2668 as=0.2668 pd=2.42 ps=2.42
-xp0 y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xp1 y b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xp2 y c vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xp3 y d vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* 0.8 um stacks against 3.2 um PMOS, with the NOR2 below, hold the line's rise less fall within 20 ps from ff to ss.
+xn00 y a s00 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xn01 s00 b s01 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xn02 s01 c s02 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xn03 s02 d vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xn10 y b s10 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xn11 s10 c s11 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xn12 s11 d s12 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xn13 s12 a vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xn20 y c s20 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xn21 s20 d s21 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xn22 s21 a s22 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xn23 s22 b vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xn30 y d s30 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xn31 s30 a s31 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xn32 s31 b s32 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xn33 s32 c vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xp0 y a vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xp1 y b vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xp2 y c vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xp3 y d vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
 .ends
 
 * two-input NOR, stacks swapped
@@ -150,22 +152,30 @@ xp0 y a s0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94
 xp1 s0 b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xp2 y b s1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xp3 s1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xn0 y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn1 y b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn0 y a vss vss sky130_fd_pr__nfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
+xn1 y b vss vss sky130_fd_pr__nfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
 .ends
 
-* switched load unit
-.subckt dqs_delay_fine_unit node line lineb vdd vss
-* The gate of an NMOS and a PMOS, like the inputs that load a tap, with its channel on a code line instead of a supply. An unselected unit keeps only its overlap and junction load.
-xn lineb node lineb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.62 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp line node line vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.62 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* switched load unit, mid node
+.subckt dqs_delay_fine_unit_mid node line lineb vdd vss
+* The gates of an NMOS and a PMOS, the kinds of input that load a tap node, with their channels on a code line instead of a supply. An unselected unit keeps only its overlap load, so the gates are long and narrow. At 0.15 um the overlap of the off units added about 50 ps at code 0 at ss.
+* The mid unit carries more NMOS and the tap unit more PMOS than the other. Equal units gave the falling output 8% more fine range than the rising one at ff.
+xn lineb node lineb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.68 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp line node line vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+* switched load unit, tap node
+.subckt dqs_delay_fine_unit_tap node line lineb vdd vss
+xn lineb node lineb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.61 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp line node line vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.86 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
 .subckt dqs_delay_line in code6 code5 code4 code3 code2 code1 code0 load out vdd vss
 
 * tap chain
-* Tap 0 is the line input itself, so code 0 passes no chain cell. Cells 16 and 17 only clock the select flops of taps 14 and 15.
-xtap1 in mid1 tap1 vdd vss dqs_delay_tap
+* Cell 0 drives tap 0 like every other tap, at the cost of a tap of insertion delay. Cells 16 and 17 only clock the select flops of taps 14 and 15.
+xtap0 in mid0 tap0 vdd vss dqs_delay_tap
+xtap1 tap0 mid1 tap1 vdd vss dqs_delay_tap
 xtap2 tap1 mid2 tap2 vdd vss dqs_delay_tap
 xtap3 tap2 mid3 tap3 vdd vss dqs_delay_tap
 xtap4 tap3 mid4 tap4 vdd vss dqs_delay_tap
@@ -182,42 +192,50 @@ xtap14 tap13 mid14 tap14 vdd vss dqs_delay_tap
 xtap15 tap14 mid15 tap15 vdd vss dqs_delay_tap
 xtap16 tap15 mid16 tap16 vdd vss dqs_delay_tap
 xtap17 tap16 mid17 tap17 vdd vss dqs_delay_tap
+* select flop clock loads
+* Taps 0 and 1 clock no select flop, so each carries an idle copy of one, its input held low as in every unselected flop.
+xclock_load0 vss tap0 mid0 clock_idle0 vdd vss dqs_delay_flop
+xclock_load1 vss tap1 mid1 clock_idle1 vdd vss dqs_delay_flop
 * wires, first floorplan's extraction
 cwire_in in vss 4.23f
-cwire_mid1 mid1 vss 2.88f
-cwire_tap1 tap1 vss 3.89f
-cwire_mid2 mid2 vss 4.37f
-cwire_tap2 tap2 vss 4.88f
-cwire_mid3 mid3 vss 4.36f
-cwire_tap3 tap3 vss 4.88f
-cwire_mid4 mid4 vss 4.36f
-cwire_tap4 tap4 vss 4.88f
-cwire_mid5 mid5 vss 4.36f
-cwire_tap5 tap5 vss 4.88f
-cwire_mid6 mid6 vss 4.36f
-cwire_tap6 tap6 vss 4.88f
-cwire_mid7 mid7 vss 4.36f
-cwire_tap7 tap7 vss 4.88f
-cwire_mid8 mid8 vss 4.36f
-cwire_tap8 tap8 vss 4.88f
-cwire_mid9 mid9 vss 4.36f
-cwire_tap9 tap9 vss 4.88f
-cwire_mid10 mid10 vss 4.36f
-cwire_tap10 tap10 vss 4.88f
-cwire_mid11 mid11 vss 4.36f
-cwire_tap11 tap11 vss 4.88f
-cwire_mid12 mid12 vss 4.36f
-cwire_tap12 tap12 vss 4.88f
-cwire_mid13 mid13 vss 4.36f
-cwire_tap13 tap13 vss 4.88f
-cwire_mid14 mid14 vss 4.36f
-cwire_tap14 tap14 vss 4.88f
-cwire_mid15 mid15 vss 4.36f
-cwire_tap15 tap15 vss 4.88f
-cwire_mid16 mid16 vss 4.34f
-cwire_tap16 tap16 vss 4.17f
-cwire_mid17 mid17 vss 4.27f
-cwire_tap17 tap17 vss 3.00f
+* wires, estimated
+* Each select flop takes its clocks from short wires beside the cell that clocks it, against 10 um of met2 and 5.5 um of risers on each clock net in the first floorplan. That floorplan's tap 1, which clocks no flop, drew 3.9 and 2.9 fF.
+cwire_mid0 mid0 vss 2.5f
+cwire_tap0 tap0 vss 3.0f
+cwire_mid1 mid1 vss 2.5f
+cwire_tap1 tap1 vss 3.0f
+cwire_mid2 mid2 vss 2.5f
+cwire_tap2 tap2 vss 3.0f
+cwire_mid3 mid3 vss 2.5f
+cwire_tap3 tap3 vss 3.0f
+cwire_mid4 mid4 vss 2.5f
+cwire_tap4 tap4 vss 3.0f
+cwire_mid5 mid5 vss 2.5f
+cwire_tap5 tap5 vss 3.0f
+cwire_mid6 mid6 vss 2.5f
+cwire_tap6 tap6 vss 3.0f
+cwire_mid7 mid7 vss 2.5f
+cwire_tap7 tap7 vss 3.0f
+cwire_mid8 mid8 vss 2.5f
+cwire_tap8 tap8 vss 3.0f
+cwire_mid9 mid9 vss 2.5f
+cwire_tap9 tap9 vss 3.0f
+cwire_mid10 mid10 vss 2.5f
+cwire_tap10 tap10 vss 3.0f
+cwire_mid11 mid11 vss 2.5f
+cwire_tap11 tap11 vss 3.0f
+cwire_mid12 mid12 vss 2.5f
+cwire_tap12 tap12 vss 3.0f
+cwire_mid13 mid13 vss 2.5f
+cwire_tap13 tap13 vss 3.0f
+cwire_mid14 mid14 vss 2.5f
+cwire_tap14 tap14 vss 3.0f
+cwire_mid15 mid15 vss 2.5f
+cwire_tap15 tap15 vss 3.0f
+cwire_mid16 mid16 vss 2.5f
+cwire_tap16 tap16 vss 3.0f
+cwire_mid17 mid17 vss 2.5f
+cwire_tap17 tap17 vss 3.0f
 
 * code inputs
 * The register samples the pins on the second falling edge of the selected tap after load rises, up to 2.5 ns later with the drawn clock wiring, so the pins must be valid from 0.5 ns until 3 ns after load rises. The logic holds them for whole word clocks. Load must stay high, and then low, for longer than a strobe period plus the delay change that the new code makes.
@@ -267,14 +285,14 @@ cwire_gray6 gray6 vss 5.33f
 
 * load synchronizer
 * Clocked when the selected tap falls (the falling edge of bus), so the new code settles well before the taps fall again.
-xsync1 load bus fine_a sync1 vdd vss dqs_delay_flop
+xsync1 load fine_clock fine_clockb sync1 vdd vss dqs_delay_flop
 * The wide output stage drives the clocks of seven register bits.
-xs2_tmn sync1 bus s2_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs2_tmp sync1 fine_a s2_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2_tmn sync1 fine_clock s2_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2_tmp sync1 fine_clockb s2_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs2_imn s2_mq s2_m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xs2_imp s2_mq s2_m vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xs2_tsn s2_mq fine_a sync2x vss sky130_fd_pr__nfet_01v8 w=1.51 l=0.15 ad=0.4379 as=0.4379 pd=3.6 ps=3.6
-xs2_tsp s2_mq bus sync2x vdd sky130_fd_pr__pfet_01v8 w=1.51 l=0.15 ad=0.4379 as=0.4379 pd=3.6 ps=3.6
+xs2_tsn s2_mq fine_clockb sync2x vss sky130_fd_pr__nfet_01v8 w=1.51 l=0.15 ad=0.4379 as=0.4379 pd=3.6 ps=3.6
+xs2_tsp s2_mq fine_clock sync2x vdd sky130_fd_pr__pfet_01v8 w=1.51 l=0.15 ad=0.4379 as=0.4379 pd=3.6 ps=3.6
 xs2_isn sync2 sync2x vss vss sky130_fd_pr__nfet_01v8 w=3.02 l=0.15 ad=0.8758 as=0.8758 pd=6.62 ps=6.62
 xs2_isp sync2 sync2x vdd vdd sky130_fd_pr__pfet_01v8 w=6.05 l=0.15 ad=1.7545 as=1.7545 pd=12.68 ps=12.68
 xsin sync2b sync2 vss vss sky130_fd_pr__nfet_01v8 w=3.02 l=0.15 ad=0.8758 as=0.8758 pd=6.62 ps=6.62
@@ -405,36 +423,36 @@ cwire_sel15 sel15 vss 2.54f
 * Clocked when bus falls, just after the falling edge has left the fine stage and a cycle after the synchronizer has taken the code, so the loads change in the same low phase as the tap select.
 * Each bit drives its lines through a small inverter and then two wide ones, so both lines have switched before the next rising edge arrives through an earlier tap.
 * The outputs feed the unit channels directly. The drivers of bits 0 and 1 are wider than their unit count alone would ask, because the drawn line carries 10 to 17 fF on each code line.
-xf0_tmn cb0 bus f0_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xf0_tmp cb0 fine_a f0_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xf0_tmn cb0 fine_clock f0_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xf0_tmp cb0 fine_clockb f0_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xf0_imn f0_mq f0_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xf0_imp f0_mq f0_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xf0_tsn f0_mq fine_a finex0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xf0_tsp f0_mq bus finex0 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xf0_tsn f0_mq fine_clockb finex0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xf0_tsp f0_mq fine_clock finex0 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xf0_isn finep0 finex0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xf0_isp finep0 finex0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfj0n fineb0 finep0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xfj0p fineb0 finep0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xfi0n fine0 fineb0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xfi0p fine0 fineb0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xf1_tmn cb1 bus f1_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xf1_tmp cb1 fine_a f1_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xf1_tmn cb1 fine_clock f1_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xf1_tmp cb1 fine_clockb f1_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xf1_imn f1_mq f1_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xf1_imp f1_mq f1_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xf1_tsn f1_mq fine_a finex1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xf1_tsp f1_mq bus finex1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xf1_tsn f1_mq fine_clockb finex1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xf1_tsp f1_mq fine_clock finex1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xf1_isn finep1 finex1 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xf1_isp finep1 finex1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
 xfj1n fineb1 finep1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xfj1p fineb1 finep1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xfi1n fine1 fineb1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xfi1p fine1 fineb1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xf2_tmn cb2 bus f2_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xf2_tmp cb2 fine_a f2_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xf2_tmn cb2 fine_clock f2_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xf2_tmp cb2 fine_clockb f2_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xf2_imn f2_mq f2_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xf2_imp f2_mq f2_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xf2_tsn f2_mq fine_a finex2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xf2_tsp f2_mq bus finex2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xf2_tsn f2_mq fine_clockb finex2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xf2_tsp f2_mq fine_clock finex2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xf2_isn finep2 finex2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xf2_isp finep2 finex2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xfj2n fineb2 finep2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -463,7 +481,7 @@ cwire_fineb2 fineb2 vss 17.76f
 
 * tap multiplexer
 * A NAND gate takes each tap with its select, so no tap's path depends on another tap. The 4-input gates have four stacks with their inputs rotated, and the 2-input gates two with their inputs swapped, so every tap sees the same path and the coarse step stays even.
-xmux1_0 sel0 in mx1_0 vdd vss dqs_delay_mux_select
+xmux1_0 sel0 tap0 mx1_0 vdd vss dqs_delay_mux_select
 xmux1_1 sel1 tap1 mx1_1 vdd vss dqs_delay_mux_select
 xmux1_2 sel2 tap2 mx1_2 vdd vss dqs_delay_mux_select
 xmux1_3 sel3 tap3 mx1_3 vdd vss dqs_delay_mux_select
@@ -485,7 +503,7 @@ xmux2_2 mx1_8 mx1_9 mx1_10 mx1_11 mx2_2 vdd vss dqs_delay_mux_nand4
 xmux2_3 mx1_12 mx1_13 mx1_14 mx1_15 mx2_3 vdd vss dqs_delay_mux_nand4
 xmux3_0 mx2_0 mx2_1 mx3_0 vdd vss dqs_delay_mux_nor2
 xmux3_1 mx2_2 mx2_3 mx3_1 vdd vss dqs_delay_mux_nor2
-* Strong enough that the unit loads, not its own input edge, set the fine step.
+* last level onto bus
 xmxdn0 bus mx3_0 mxd_s0 vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xmxdn1 mxd_s0 mx3_1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xmxdn2 bus mx3_1 mxd_s1 vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
@@ -515,34 +533,53 @@ cwire_mx2_2 mx2_2 vss 6.55f
 cwire_mx2_3 mx2_3 vss 6.51f
 cwire_mx3_0 mx3_0 vss 9.79f
 cwire_mx3_1 mx3_1 vss 9.78f
-cwire_bus bus vss 19.79f
+* bus now reaches only the fine cell and the clock buffer beside the last gate, estimated
+cwire_bus bus vss 5.0f
+
+* control clock buffer
+* The fall of fine_clock (and the rise of fine_clockb) follows the fall of bus by two small gate delays. The control section clocks on them, so bus and the fine nodes carry none of its clock load.
+xckbn fine_clockb bus vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xckbp fine_clockb bus vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xckn fine_clock fine_clockb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xckp fine_clock fine_clockb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wires, first floorplan's extraction
+* The first floorplan's bus and fine_a ran to the synchronizer and fine flops. Those routes now carry fine_clock and fine_clockb.
+cwire_fine_clock fine_clock vss 19.79f
+cwire_fine_clockb fine_clockb vss 21.19f
 
 * fine stage
-* bus and fine_a switch in opposite directions, so every unit load slows one rising and one falling node and the fine code adds no duty error.
-xfan fine_a bus vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xfap fine_a bus vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-* Bits 1 and 2 are two and four copies of the unit on each node.
-xunita00 bus fine0 fineb0 vdd vss dqs_delay_fine_unit
-xunita10 bus fine1 fineb1 vdd vss dqs_delay_fine_unit
-xunita11 bus fine1 fineb1 vdd vss dqs_delay_fine_unit
-xunita20 bus fine2 fineb2 vdd vss dqs_delay_fine_unit
-xunita21 bus fine2 fineb2 vdd vss dqs_delay_fine_unit
-xunita22 bus fine2 fineb2 vdd vss dqs_delay_fine_unit
-xunita23 bus fine2 fineb2 vdd vss dqs_delay_fine_unit
-xunitb00 fine_a fine0 fineb0 vdd vss dqs_delay_fine_unit
-xunitb10 fine_a fine1 fineb1 vdd vss dqs_delay_fine_unit
-xunitb11 fine_a fine1 fineb1 vdd vss dqs_delay_fine_unit
-xunitb20 fine_a fine2 fineb2 vdd vss dqs_delay_fine_unit
-xunitb21 fine_a fine2 fineb2 vdd vss dqs_delay_fine_unit
-xunitb22 fine_a fine2 fineb2 vdd vss dqs_delay_fine_unit
-xunitb23 fine_a fine2 fineb2 vdd vss dqs_delay_fine_unit
-* wires, first floorplan's extraction
-cwire_fine_a fine_a vss 21.19f
+* A copy of the chain cell with a tap's loads and wiring on both of its nodes, so the fine range tracks the tap over corners and wiring. fine_mid and fine_tap switch in opposite directions and carry the same number of units, so the fine code adds no duty error.
+xfine bus fine_mid fine_tap vdd vss dqs_delay_tap
+xfine_clock_load vss fine_tap fine_mid fine_idle vdd vss dqs_delay_flop
+xfine_select_load vss fine_tap fine_idle_select vdd vss dqs_delay_mux_select
+* Bits 1 and 2 are two and four copies of the unit on each node. Seven units give about 0.88 of a tap.
+xunit_mid00 fine_mid fine0 fineb0 vdd vss dqs_delay_fine_unit_mid
+xunit_mid10 fine_mid fine1 fineb1 vdd vss dqs_delay_fine_unit_mid
+xunit_mid11 fine_mid fine1 fineb1 vdd vss dqs_delay_fine_unit_mid
+xunit_mid20 fine_mid fine2 fineb2 vdd vss dqs_delay_fine_unit_mid
+xunit_mid21 fine_mid fine2 fineb2 vdd vss dqs_delay_fine_unit_mid
+xunit_mid22 fine_mid fine2 fineb2 vdd vss dqs_delay_fine_unit_mid
+xunit_mid23 fine_mid fine2 fineb2 vdd vss dqs_delay_fine_unit_mid
+xunit_tap00 fine_tap fine0 fineb0 vdd vss dqs_delay_fine_unit_tap
+xunit_tap10 fine_tap fine1 fineb1 vdd vss dqs_delay_fine_unit_tap
+xunit_tap11 fine_tap fine1 fineb1 vdd vss dqs_delay_fine_unit_tap
+xunit_tap20 fine_tap fine2 fineb2 vdd vss dqs_delay_fine_unit_tap
+xunit_tap21 fine_tap fine2 fineb2 vdd vss dqs_delay_fine_unit_tap
+xunit_tap22 fine_tap fine2 fineb2 vdd vss dqs_delay_fine_unit_tap
+xunit_tap23 fine_tap fine2 fineb2 vdd vss dqs_delay_fine_unit_tap
+* wires, estimated as for a tap
+cwire_fine_mid fine_mid vss 2.5f
+cwire_fine_tap fine_tap vss 3.0f
 
 * output
+* The first inverter is a chain cell's input, the last load of a tap node.
+xoan out_a fine_tap vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xoap out_a fine_tap vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
 * Drives the tree root.
-xobn out fine_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xobp out fine_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* wires, first floorplan's extraction
+xobn out out_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xobp out out_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wires, estimated for two neighbouring inverters
+cwire_out_a out_a vss 1.0f
+* first floorplan's extraction
 cwire_out out vss 1.60f
 .ends
