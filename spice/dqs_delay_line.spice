@@ -537,11 +537,12 @@ cwire_mx3_1 mx3_1 vss 9.78f
 cwire_bus bus vss 5.0f
 
 * control clock buffer
-* The fall of fine_clock (and the rise of fine_clockb) follows the fall of bus by two small gate delays. The control section clocks on them, so bus and the fine nodes carry none of its clock load.
-xckbn fine_clockb bus vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xckbp fine_clockb bus vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xckn fine_clock fine_clockb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xckp fine_clock fine_clockb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The fall of fine_clock (and the rise of fine_clockb) follows the fall of bus by two gate delays. The control section clocks on them, so bus and the fine nodes carry none of its clock load.
+* Wide, because each drives about 20 fF of route and a smaller pair let the synchronizer take load 2.56 ns after it rose at ss, beyond the table bench's 2.5 ns slot.
+xckbn fine_clockb bus vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xckbp fine_clockb bus vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xckn fine_clock fine_clockb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xckp fine_clock fine_clockb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * wires, first floorplan's extraction
 * The first floorplan's bus and fine_a ran to the synchronizer and fine flops. Those routes now carry fine_clock and fine_clockb.
 cwire_fine_clock fine_clock vss 19.79f
