@@ -123,7 +123,7 @@ xp1 y tap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 
 * four-input NAND, stacks rotated
 .subckt dqs_delay_mux_nand4 a b c d y vdd vss
-* 0.8 um stacks against 3.2 um PMOS, with the NOR2 below, hold the line's rise less fall within 20 ps from ff to ss.
+* 0.8 um stacks against 3.2 um PMOS, with the NOR2 below, hold the line's rise less fall within 25 ps from ff to ss.
 xn00 y a s00 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xn01 s00 b s01 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xn02 s01 c s02 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
