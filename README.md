@@ -122,14 +122,14 @@ The schematic has since been rebuilt for the next floorplan, and the Results tab
 | Schematic, settled-edge tables, both edges | tt | ss | ff |
 |---|---|---|---|
 | Tap step | 88 to 89 ps | 111 to 115 ps | 69 to 71 ps |
-| Tap step over the fine range of that tap | 1.125 to 1.172 | 1.116 to 1.159 | 1.106 to 1.158 |
-| Smallest, largest step | 9.7, 13.1 ps | 11.7, 15.8 ps | 6.7, 9.7 ps |
-| Range, code 0 to 127 | 1398 ps | 1793 ps | 1115 ps |
-| Line rise less fall, every code | 1.3 to 3.9 ps | 15.8 to 19.3 ps | −1.2 to 2.1 ps |
+| Tap step over the fine range of that tap | 1.122 to 1.155 | 1.116 to 1.159 | 1.106 to 1.158 |
+| Smallest, largest step | 9.5, 11.9 ps | 11.7, 15.8 ps | 6.7, 9.7 ps |
+| Range, code 0 to 127 | 1399 ps | 1793 ps | 1115 ps |
+| Line rise less fall, every code | 5.6 to 7.6 ps | 15.8 to 19.3 ps | −1.2 to 2.1 ps |
 | Code 0, rising | 638 ps | 834 ps | 497 ps |
 | Code-0 strobe path (receiver, line, tree) | 1052 ps | 1363 ps | 829 ps |
 
-These tables hold the select and fine code lines with sources, time the third output edge after each code is applied, and leave the control section's flops in place as loads (the note "Delay line monotonic over corners", section "Attempt four", has the per-corner and crossed-corner figures). The tt column, except code 0, was timed before the control clock buffer on `bus` was widened, which moved the ss and ff figures by about 1%. The full blocks bench at ss stops at its table, because the synchronizer now takes `load` up to 2.52 ns after it rises against the table's 2.5 ns slot. The code-0 strobe path misses its 640 to 1040 ps window at ss and at tt, as the note "DQS delay line: code-0 strobe path outside its window" sets out.
+These tables hold the select and fine code lines with sources, time the third output edge after each code is applied, and leave the control section's flops in place as loads (the note "Delay line monotonic over corners", section "Attempt four", has the per-corner and crossed-corner figures). The full blocks bench at ss stops at its table, because the synchronizer now takes `load` up to 2.52 ns after it rises against the table's 2.5 ns slot. The code-0 strobe path misses its 640 to 1040 ps window at ss and at tt, as the note "DQS delay line: code-0 strobe path outside its window" sets out.
 
 ## Logic and model
 

@@ -28,22 +28,22 @@ The rows pass on the schematic with attempt two, and the ratio margin stays belo
 
 The fine units were moved off `bus` and `fine_a` onto a copy of the chain cell behind the multiplexer, whose mid-like and tap-like nodes carry a tap's own loads and wiring (an idle select flop's clock inputs, an idle first-level multiplexer input and the next cell's inverter). Each node carries seven units of NMOS and PMOS gate with their channels on the code lines, at 0.42 um wide and 0.61 to 0.86 um long. A cell in front of tap 0 drives it like every other tap, and taps 0 and 1 carry an idle select flop's clock inputs. The chain inverters were widened from 1.2/2.4 to 1.6/3.2 um, so the ss tap is 113 ps against 128 ps with the narrow ones under the same wiring. Each tap node and each mid node carries 3.0 and 2.5 fF of estimated wiring, and every other net the first floorplan's extracted value.
 
-The figures below come from settled-edge tables on the schematic (all 128 codes, both edges, the third output edge after each code is applied, the fourth within 0.2 ps of it), with the select and fine code lines held by sources and the control section's flops left in place as loads. The tt row was timed before the control clock buffer on `bus` was widened, which moved the ss and ff ratios by about 1%.
+The figures below come from settled-edge tables on the schematic (all 128 codes, both edges, the third output edge after each code is applied, the fourth within 0.2 ps of it), with the select and fine code lines held by sources and the control section's flops left in place as loads.
 
 | Corner | Ratio, rising | Ratio, falling | Smallest step | Largest step | Range |
 |---|---|---|---|---|---|
-| tt | 1.152 to 1.172 | 1.125 to 1.146 | 9.7 ps | 13.1 ps | 1398 ps |
+| tt | 1.142 to 1.155 | 1.122 to 1.143 | 9.5 ps | 11.9 ps | 1399 ps |
 | ss | 1.116 to 1.128 | 1.123 to 1.159 | 11.7 ps | 15.8 ps | 1793 ps |
 | ff | 1.139 to 1.158 | 1.106 to 1.123 | 6.7 ps | 9.7 ps | 1115 ps |
 
 Every tap's fine range lies between the largest tap less 25 ps and the smallest tap, on both edges, at every corner. The ratio tracks the tap over corners within 5%, because the units and the tap sit on the same kind of node. The margin is 11.6% below and 10.1% above at ss and 10.6% below at ff, so the 10% aimed at is met at the locked corners on the schematic. The falling steps across the second-level groups (taps 3, 7 and 11, 115 ps against 112 ps at ss) set the upper limit, and the fine range of the falling edge is 3% larger than that of the rising one at ff and 1% smaller at ss, which the split of NMOS and PMOS between the two unit cells trades between the corners.
 
-At the four crossed corners the same deck timed the 16 taps at fine codes 0 and 7 on both edges. The fine window holds at each of them. The line has no kit resistor or capacitor, so the two crossings of the passives repeat the locked ss and ff figures. The ff crossing at 1.71 V was timed before the control clock buffer was widened.
+At the four crossed corners the same deck timed the 16 taps at fine codes 0 and 7 on both edges. The fine window holds at each of them. The line has no kit resistor or capacitor, so the two crossings of the passives repeat the locked ss and ff figures.
 
 | Crossing | Ratio, rising | Ratio, falling | Largest step at a tap boundary | Fine range against the largest tap less 25 ps |
 |---|---|---|---|---|
 | ss, 1.71 V, −40 °C | 1.260 to 1.279 | 1.196 to 1.231 | 24.1 ps | 86.4 against 85.5 ps (rising) |
-| ff, 1.71 V, 125 °C | 1.104 to 1.116 | 1.106 to 1.125 | 9.8 ps | 78.2 against 63.3 ps |
+| ff, 1.71 V, 125 °C | 1.092 to 1.105 | 1.101 to 1.123 | 9.7 ps | 78.6 against 63.5 ps |
 | ff, passives high | 1.139 to 1.158 | 1.106 to 1.123 | 9.7 ps | 60.8 against 45.8 ps |
 | ss, passives low | 1.116 to 1.128 | 1.123 to 1.159 | 15.8 ps | 99.2 against 90.1 ps |
 
