@@ -48,35 +48,12 @@ cwire_mq mq vss 0.81f
 cwire_qb qb vss 1.39f
 .ends
 
-* static flop, taken on the rise of clk, fine bits
-.subckt dqs_delay_fine_flop d clk clkb x y vdd vss
-* Clocked feedback holds the code between loads for as long as the logic wants. x is the true output.
+* static flop, taken on the rise of clk, code register
+.subckt dqs_delay_register_flop d clk clkb x y vdd vss
+* Clocked feedback holds the code between loads for as long as the logic wants. x is the slave node, y its inverse.
 xtmn d clkb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtmp d clk m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-ximn mq m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-ximp mq m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xfmp1 fmp mq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfmp2 m clkb fmp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfmn2 m clk fmn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfmn1 fmn mq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtsn mq clk x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtsp mq clkb x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xisn y x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xisp y x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xfsp1 fsp y vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfsp2 x clk fsp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfsn2 x clkb fsn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfsn1 fsn y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* wires, first floorplan's extraction
-cwire_m m vss 2.93f
-cwire_mq mq vss 2.93f
-.ends
-
-* static flop, taken on the rise of clk, coarse bits
-.subckt dqs_delay_coarse_flop d clk clkb x y vdd vss
-* The wider slave drives the predecode lines. x is the complement output.
-xtmn d clkb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtmp d clk m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* wide slave, so x reaches its rail within 0.8 ns of sync2 at ss
 ximn mq m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 ximp mq m vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xfmp1 fmp mq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -96,20 +73,65 @@ cwire_m m vss 2.93f
 cwire_mq mq vss 2.93f
 .ends
 
+* dynamic flop, taken on the fall of clk, predecode pipeline
+.subckt dqs_delay_pipeline_flop d clk clkb q vdd vss
+xtmn d clk m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtmp d clkb m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* strong slave, so q follows the clock through one gate
+ximn mq m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+ximp mq m vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xtsn mq clkb qb vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xtsp mq clk qb vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* drives a predecode line across the slices
+xisn q qb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xisp q qb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* wires, estimated as the first floorplan's select flop
+cwire_m m vss 1.35f
+cwire_mq mq vss 0.81f
+cwire_qb qb vss 1.39f
+.ends
+
+* dynamic flop and line drivers, taken on the fall of clk, one fine bit
+.subckt dqs_delay_fine_retime d clk clkb line lineb vdd vss
+xtmn d clk m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtmp d clkb m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+ximn mq m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+ximp mq m vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xjmn md mq vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xjmp md mq vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* One slave for each line, so both lines switch one gate after the clock.
+xtsn mq clkb x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtsp mq clk x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtbn md clkb xb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtbp md clk xb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* line drivers, sized for bit 2's eight units and used for every bit
+xisn line x vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xisp line x vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xibn lineb xb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xibp lineb xb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wires, estimated as the first floorplan's retiming flop
+cwire_m m vss 1.89f
+cwire_mq mq vss 1.68f
+cwire_md md vss 1.0f
+cwire_x x vss 2.21f
+cwire_xb xb vss 2.21f
+.ends
+
 * two-input NAND
 .subckt dqs_delay_nand2 a b y vdd vss
+* drives only its pipeline flop
 xn0 s b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xn1 y a s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xp0 y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xp1 y b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xp0 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xp1 y b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 .ends
 
 * two-input NOR
 .subckt dqs_delay_nor2 a b y vdd vss
 xp0 s a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xp1 y b s vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xn0 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn0 y b vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=2.2 ps=2.2
+xn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=2.2 ps=2.2
 .ends
 
 * first multiplexer level
@@ -221,6 +243,7 @@ cwire_tap17 tap17 vss 3.00f
 
 * code inputs
 * The register samples the pins on the second falling edge of the selected tap after load rises, up to 2.5 ns later with the drawn clock wiring, so the pins must be valid from 0.5 ns until 3 ns after load rises. The logic holds them for whole word clocks. Load must stay high, and then low, for longer than a strobe period plus the delay change that the new code makes.
+* The new code reaches the taps and the fine units two falls of bus after the register takes it, and the first output edge that carries it leaves about 2.4 ns (tt) after sync2 rises.
 xcode0 code0 ca0 cab0 vdd vss dqs_delay_code_input
 xcode1 code1 ca1 cab1 vdd vss dqs_delay_code_input
 xcode2 code2 ca2 cab2 vdd vss dqs_delay_code_input
@@ -288,13 +311,13 @@ cwire_sync2 sync2 vss 33.57f
 cwire_sync2b sync2b vss 34.09f
 
 * strobe-domain code
-xreg0 cab0 sync2 sync2b cb0 cbb0 vdd vss dqs_delay_fine_flop
-xreg1 cab1 sync2 sync2b cb1 cbb1 vdd vss dqs_delay_fine_flop
-xreg2 cab2 sync2 sync2b cb2 cbb2 vdd vss dqs_delay_fine_flop
-xreg3 gray3 sync2 sync2b cbb3 cb3 vdd vss dqs_delay_coarse_flop
-xreg4 gray4 sync2 sync2b cbb4 cb4 vdd vss dqs_delay_coarse_flop
-xreg5 gray5 sync2 sync2b cbb5 cb5 vdd vss dqs_delay_coarse_flop
-xreg6 gray6 sync2 sync2b cbb6 cb6 vdd vss dqs_delay_coarse_flop
+xreg0 cab0 sync2 sync2b cb0 cbb0 vdd vss dqs_delay_register_flop
+xreg1 cab1 sync2 sync2b cb1 cbb1 vdd vss dqs_delay_register_flop
+xreg2 cab2 sync2 sync2b cb2 cbb2 vdd vss dqs_delay_register_flop
+xreg3 gray3 sync2 sync2b cbb3 cb3 vdd vss dqs_delay_register_flop
+xreg4 gray4 sync2 sync2b cbb4 cb4 vdd vss dqs_delay_register_flop
+xreg5 gray5 sync2 sync2b cbb5 cb5 vdd vss dqs_delay_register_flop
+xreg6 gray6 sync2 sync2b cbb6 cb6 vdd vss dqs_delay_register_flop
 * wires, first floorplan's extraction
 cwire_cb0 cb0 vss 7.95f
 cwire_cbb0 cbb0 vss 2.21f
@@ -312,15 +335,48 @@ cwire_cb6 cb6 vss 11.12f
 cwire_cbb6 cbb6 vss 12.51f
 
 * coarse predecode
-xpre_lo0 cbb3 cbb4 lo0 vdd vss dqs_delay_nand2
-xpre_hi0 cbb5 cbb6 hi0 vdd vss dqs_delay_nand2
-xpre_lo1 cb3 cbb4 lo1 vdd vss dqs_delay_nand2
-xpre_hi1 cb5 cbb6 hi1 vdd vss dqs_delay_nand2
-xpre_lo2 cbb3 cb4 lo2 vdd vss dqs_delay_nand2
-xpre_hi2 cbb5 cb6 hi2 vdd vss dqs_delay_nand2
-xpre_lo3 cb3 cb4 lo3 vdd vss dqs_delay_nand2
-xpre_hi3 cb5 cb6 hi3 vdd vss dqs_delay_nand2
-* wires, first floorplan's extraction
+xpre_lo0 cbb3 cbb4 next_lo0 vdd vss dqs_delay_nand2
+xpre_hi0 cbb5 cbb6 next_hi0 vdd vss dqs_delay_nand2
+xpre_lo1 cb3 cbb4 next_lo1 vdd vss dqs_delay_nand2
+xpre_hi1 cb5 cbb6 next_hi1 vdd vss dqs_delay_nand2
+xpre_lo2 cbb3 cb4 next_lo2 vdd vss dqs_delay_nand2
+xpre_hi2 cbb5 cb6 next_hi2 vdd vss dqs_delay_nand2
+xpre_lo3 cb3 cb4 next_lo3 vdd vss dqs_delay_nand2
+xpre_hi3 cb5 cb6 next_hi3 vdd vss dqs_delay_nand2
+* wires, estimated: each gate abuts its pipeline flop in the control section
+cwire_next_lo0 next_lo0 vss 1.5f
+cwire_next_lo1 next_lo1 vss 1.5f
+cwire_next_lo2 next_lo2 vss 1.5f
+cwire_next_lo3 next_lo3 vss 1.5f
+cwire_next_hi0 next_hi0 vss 1.5f
+cwire_next_hi1 next_hi1 vss 1.5f
+cwire_next_hi2 next_hi2 vss 1.5f
+cwire_next_hi3 next_hi3 vss 1.5f
+
+* pipeline clock
+* One gate on bus gives the complement clock, which opens the slaves, and a second gives the true clock.
+xpcan pipeline_clockb bus vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xpcap pipeline_clockb bus vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xpcbn pipeline_clock pipeline_clockb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpcbp pipeline_clock pipeline_clockb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wires, estimated: bus is tapped where it already reaches the synchronizer, and each clock runs once along a row of eleven flops (about 60 um of met1 and met2)
+cwire_pipeline_clock pipeline_clock vss 12f
+cwire_pipeline_clockb pipeline_clockb vss 12f
+
+* pipeline register
+* Taken on the fall of bus one strobe period after the register, so the one-hot selects change between the sampling windows of the select flops, and the fine code waits a period with them.
+xpipe_lo0 next_lo0 pipeline_clock pipeline_clockb lo0 vdd vss dqs_delay_pipeline_flop
+xpipe_lo1 next_lo1 pipeline_clock pipeline_clockb lo1 vdd vss dqs_delay_pipeline_flop
+xpipe_lo2 next_lo2 pipeline_clock pipeline_clockb lo2 vdd vss dqs_delay_pipeline_flop
+xpipe_lo3 next_lo3 pipeline_clock pipeline_clockb lo3 vdd vss dqs_delay_pipeline_flop
+xpipe_hi0 next_hi0 pipeline_clock pipeline_clockb hi0 vdd vss dqs_delay_pipeline_flop
+xpipe_hi1 next_hi1 pipeline_clock pipeline_clockb hi1 vdd vss dqs_delay_pipeline_flop
+xpipe_hi2 next_hi2 pipeline_clock pipeline_clockb hi2 vdd vss dqs_delay_pipeline_flop
+xpipe_hi3 next_hi3 pipeline_clock pipeline_clockb hi3 vdd vss dqs_delay_pipeline_flop
+xpipe_fine0 cb0 pipeline_clock pipeline_clockb fine_code0 vdd vss dqs_delay_flop
+xpipe_fine1 cb1 pipeline_clock pipeline_clockb fine_code1 vdd vss dqs_delay_flop
+xpipe_fine2 cb2 pipeline_clock pipeline_clockb fine_code2 vdd vss dqs_delay_flop
+* wires, first floorplan's extraction (the registered lines take the drawn routes of the old predecode lines)
 cwire_lo0 lo0 vss 34.33f
 cwire_lo1 lo1 vss 40.83f
 cwire_lo2 lo2 vss 41.21f
@@ -329,6 +385,10 @@ cwire_hi0 hi0 vss 44.48f
 cwire_hi1 hi1 vss 44.88f
 cwire_hi2 hi2 vss 45.59f
 cwire_hi3 hi3 vss 37.44f
+* wires, estimated as the old unit lines of the same bit, which ran the same way from the control section to the fine stage
+cwire_fine_code0 fine_code0 vss 10.09f
+cwire_fine_code1 fine_code1 vss 11.46f
+cwire_fine_code2 fine_code2 vss 16.30f
 
 * one-hot select
 xdec0 hi0 lo0 seld0 vdd vss dqs_delay_nor2
@@ -402,64 +462,17 @@ cwire_sel14 sel14 vss 2.53f
 cwire_sel15 sel15 vss 2.54f
 
 * fine code retiming
-* Clocked when bus falls, just after the falling edge has left the fine stage and a cycle after the synchronizer has taken the code, so the loads change in the same low phase as the tap select.
-* Each bit drives its lines through a small inverter and then two wide ones, so both lines have switched before the next rising edge arrives through an earlier tap.
-* The outputs feed the unit channels directly. The drivers of bits 0 and 1 are wider than their unit count alone would ask, because the drawn line carries 10 to 17 fF on each code line.
-xf0_tmn cb0 bus f0_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xf0_tmp cb0 fine_a f0_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xf0_imn f0_mq f0_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xf0_imp f0_mq f0_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xf0_tsn f0_mq fine_a finex0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xf0_tsp f0_mq bus finex0 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xf0_isn finep0 finex0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xf0_isp finep0 finex0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfj0n fineb0 finep0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xfj0p fineb0 finep0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfi0n fine0 fineb0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xfi0p fine0 fineb0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xf1_tmn cb1 bus f1_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xf1_tmp cb1 fine_a f1_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xf1_imn f1_mq f1_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xf1_imp f1_mq f1_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xf1_tsn f1_mq fine_a finex1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xf1_tsp f1_mq bus finex1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xf1_isn finep1 finex1 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xf1_isp finep1 finex1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
-xfj1n fineb1 finep1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xfj1p fineb1 finep1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xfi1n fine1 fineb1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xfi1p fine1 fineb1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xf2_tmn cb2 bus f2_m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xf2_tmp cb2 fine_a f2_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xf2_imn f2_mq f2_m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xf2_imp f2_mq f2_m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xf2_tsn f2_mq fine_a finex2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xf2_tsp f2_mq bus finex2 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xf2_isn finep2 finex2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xf2_isp finep2 finex2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xfj2n fineb2 finep2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfj2p fineb2 finep2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfi2n fine2 fineb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfi2p fine2 fineb2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* wires, first floorplan's extraction
-cwire_f0_m f0_m vss 1.89f
-cwire_f0_mq f0_mq vss 1.68f
-cwire_finex0 finex0 vss 2.21f
-cwire_finep0 finep0 vss 4.83f
-cwire_fine0 fine0 vss 10.09f
-cwire_fineb0 fineb0 vss 12.32f
-cwire_f1_m f1_m vss 2.11f
-cwire_f1_mq f1_mq vss 1.84f
-cwire_finex1 finex1 vss 2.38f
-cwire_finep1 finep1 vss 5.64f
-cwire_fine1 fine1 vss 11.46f
-cwire_fineb1 fineb1 vss 14.78f
-cwire_f2_m f2_m vss 1.90f
-cwire_f2_mq f2_mq vss 1.82f
-cwire_finex2 finex2 vss 2.33f
-cwire_finep2 finep2 vss 5.19f
-cwire_fine2 fine2 vss 16.30f
-cwire_fineb2 fineb2 vss 17.76f
+* Placed at the fine stage and clocked when bus falls, a period after the pipeline register, so the unit lines switch in the low phase before the first rising edge through the new tap.
+xretime0 fine_code0 bus fine_a fine0 fineb0 vdd vss dqs_delay_fine_retime
+xretime1 fine_code1 bus fine_a fine1 fineb1 vdd vss dqs_delay_fine_retime
+xretime2 fine_code2 bus fine_a fine2 fineb2 vdd vss dqs_delay_fine_retime
+* wires, estimated: each line runs along the 10.5 um unit row from a driver at its end, with one riser per unit column
+cwire_fine0 fine0 vss 2.5f
+cwire_fineb0 fineb0 vss 2.5f
+cwire_fine1 fine1 vss 3.0f
+cwire_fineb1 fineb1 vss 3.0f
+cwire_fine2 fine2 vss 3.5f
+cwire_fineb2 fineb2 vss 3.5f
 
 * tap multiplexer
 * A NAND gate takes each tap with its select, so no tap's path depends on another tap. The 4-input gates have four stacks with their inputs rotated, and the 2-input gates two with their inputs swapped, so every tap sees the same path and the coarse step stays even.
