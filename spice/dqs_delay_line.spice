@@ -73,22 +73,40 @@ cwire_m m vss 2.93f
 cwire_mq mq vss 2.93f
 .ends
 
-* dynamic flop, taken on the fall of clk, predecode pipeline
-.subckt dqs_delay_pipeline_flop d clk clkb q vdd vss
-xtmn d clk m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtmp d clkb m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* strong slave, so q follows the clock through one gate
+* static flop with both outputs, taken on the fall of bus, coarse pipeline
+.subckt dqs_delay_pipeline_flop d clk clkb write q qb vdd vss
+xtmn d clk m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtmp d clkb m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 ximn mq m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 ximp mq m vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xtsn mq clkb qb vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xtsp mq clk qb vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-* drives a predecode line across the slices
-xisn q qb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xisp q qb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* wires, estimated as the first floorplan's select flop
-cwire_m m vss 1.35f
-cwire_mq mq vss 0.81f
-cwire_qb qb vss 1.39f
+* master keeper, on while clk is low
+xfmp1 fmp mq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfmp2 m clk fmp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfmn2 m clkb fmn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfmn1 fmn mq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The slave is two clocked inverters that share one clock device on each side, because exactly one of them switches. write (high while bus is low) opens the pull-downs one gate after bus falls, and clk the pull-ups a gate later.
+xwn foot write vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xwx x m foot vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xwb xb mq foot vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xhp head clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xhx x m head vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xhb xb mq head vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Weak cross-coupled pair, which holds the slave while bus is high and keeps its two nodes complementary from power-up on.
+xkxp x xb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkxn x xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkbp xb x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkbn xb x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* each drives two predecode gates beside it
+xoqn q x vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoqp q x vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xobn qb xb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xobp qb xb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wires, estimated as the first floorplan's retiming flop
+cwire_m m vss 1.89f
+cwire_mq mq vss 1.68f
+cwire_foot foot vss 1.0f
+cwire_x x vss 2.21f
+cwire_xb xb vss 2.21f
 .ends
 
 * dynamic flop and line drivers, taken on the fall of clk, one fine bit
@@ -117,21 +135,22 @@ cwire_x x vss 2.21f
 cwire_xb xb vss 2.21f
 .ends
 
-* two-input NAND
+* two-input NAND, predecode line driver
 .subckt dqs_delay_nand2 a b y vdd vss
-* drives only its pipeline flop
-xn0 s b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xn1 y a s vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xp0 y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xp1 y b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* drives a 34 to 46 fF predecode line and four decode gates
+xn0 s b vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xn1 y a s vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp0 y a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp1 y b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends
 
 * two-input NOR
 .subckt dqs_delay_nor2 a b y vdd vss
-xp0 s a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xp1 y b s vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xn0 y b vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=2.2 ps=2.2
-xn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=2.2 ps=2.2
+* The wide series pull-up sets how fast the on-coming select rises.
+xp0 s a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xp1 y b s vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xn0 y b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xn1 y a vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 .ends
 
 * first multiplexer level
@@ -243,7 +262,7 @@ cwire_tap17 tap17 vss 3.00f
 
 * code inputs
 * The register samples the pins on the second falling edge of the selected tap after load rises, up to 2.5 ns later with the drawn clock wiring, so the pins must be valid from 0.5 ns until 3 ns after load rises. The logic holds them for whole word clocks. Load must stay high, and then low, for longer than a strobe period plus the delay change that the new code makes.
-* The new code reaches the taps and the fine units two falls of bus after the register takes it, and the first output edge that carries it leaves about 2.4 ns (tt) after sync2 rises.
+* The new code reaches the taps and the fine units two falls of bus after the register takes it, and the first output edge that carries it leaves 2.3 to 2.5 ns after sync2 rises at every corner.
 xcode0 code0 ca0 cab0 vdd vss dqs_delay_code_input
 xcode1 code1 ca1 cab1 vdd vss dqs_delay_code_input
 xcode2 code2 ca2 cab2 vdd vss dqs_delay_code_input
@@ -334,49 +353,53 @@ cwire_cbb5 cbb5 vss 10.80f
 cwire_cb6 cb6 vss 11.12f
 cwire_cbb6 cbb6 vss 12.51f
 
-* coarse predecode
-xpre_lo0 cbb3 cbb4 next_lo0 vdd vss dqs_delay_nand2
-xpre_hi0 cbb5 cbb6 next_hi0 vdd vss dqs_delay_nand2
-xpre_lo1 cb3 cbb4 next_lo1 vdd vss dqs_delay_nand2
-xpre_hi1 cb5 cbb6 next_hi1 vdd vss dqs_delay_nand2
-xpre_lo2 cbb3 cb4 next_lo2 vdd vss dqs_delay_nand2
-xpre_hi2 cbb5 cb6 next_hi2 vdd vss dqs_delay_nand2
-xpre_lo3 cb3 cb4 next_lo3 vdd vss dqs_delay_nand2
-xpre_hi3 cb5 cb6 next_hi3 vdd vss dqs_delay_nand2
-* wires, estimated: each gate abuts its pipeline flop in the control section
-cwire_next_lo0 next_lo0 vss 1.5f
-cwire_next_lo1 next_lo1 vss 1.5f
-cwire_next_lo2 next_lo2 vss 1.5f
-cwire_next_lo3 next_lo3 vss 1.5f
-cwire_next_hi0 next_hi0 vss 1.5f
-cwire_next_hi1 next_hi1 vss 1.5f
-cwire_next_hi2 next_hi2 vss 1.5f
-cwire_next_hi3 next_hi3 vss 1.5f
-
 * pipeline clock
-* One gate on bus gives the complement clock, which opens the slaves, and a second gives the true clock.
+* The first gate is the only load on bus and drives only the slaves' pull-down clock devices and the next gate. The second opens the slaves' pull-ups and the masters, and the third closes the masters.
 xpcan pipeline_clockb bus vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xpcap pipeline_clockb bus vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xpcbn pipeline_clock pipeline_clockb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpcbp pipeline_clock pipeline_clockb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* wires, estimated: bus is tapped where it already reaches the synchronizer, and each clock runs once along a row of eleven flops (about 60 um of met1 and met2)
-cwire_pipeline_clock pipeline_clock vss 12f
-cwire_pipeline_clockb pipeline_clockb vss 12f
+xpcbn pipeline_clock pipeline_clockb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xpcbp pipeline_clock pipeline_clockb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xpccn pipeline_clockb_late pipeline_clock vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpccp pipeline_clockb_late pipeline_clock vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* wires, estimated: the buffer sits beside the four coarse flops (about 20 um of met1), and the later clocks run along all seven (about 40 um)
+cwire_pipeline_clockb pipeline_clockb vss 4f
+cwire_pipeline_clock pipeline_clock vss 8f
+cwire_pipeline_clockb_late pipeline_clockb_late vss 8f
 
 * pipeline register
-* Taken on the fall of bus one strobe period after the register, so the one-hot selects change between the sampling windows of the select flops, and the fine code waits a period with them.
-xpipe_lo0 next_lo0 pipeline_clock pipeline_clockb lo0 vdd vss dqs_delay_pipeline_flop
-xpipe_lo1 next_lo1 pipeline_clock pipeline_clockb lo1 vdd vss dqs_delay_pipeline_flop
-xpipe_lo2 next_lo2 pipeline_clock pipeline_clockb lo2 vdd vss dqs_delay_pipeline_flop
-xpipe_lo3 next_lo3 pipeline_clock pipeline_clockb lo3 vdd vss dqs_delay_pipeline_flop
-xpipe_hi0 next_hi0 pipeline_clock pipeline_clockb hi0 vdd vss dqs_delay_pipeline_flop
-xpipe_hi1 next_hi1 pipeline_clock pipeline_clockb hi1 vdd vss dqs_delay_pipeline_flop
-xpipe_hi2 next_hi2 pipeline_clock pipeline_clockb hi2 vdd vss dqs_delay_pipeline_flop
-xpipe_hi3 next_hi3 pipeline_clock pipeline_clockb hi3 vdd vss dqs_delay_pipeline_flop
-xpipe_fine0 cb0 pipeline_clock pipeline_clockb fine_code0 vdd vss dqs_delay_flop
-xpipe_fine1 cb1 pipeline_clock pipeline_clockb fine_code1 vdd vss dqs_delay_flop
-xpipe_fine2 cb2 pipeline_clock pipeline_clockb fine_code2 vdd vss dqs_delay_flop
-* wires, first floorplan's extraction (the registered lines take the drawn routes of the old predecode lines)
+* Taken on the fall of bus one strobe period after the register, so the one-hot selects change between the sampling windows of the select flops, and the fine code waits a period with them. Every state of the coarse bits decodes to exactly one tap, so bus runs from power-up on.
+* The selects settle 250 to 380 ps (ff) and 400 to 600 ps (ss) after bus falls. At ss with this multiplexer the on-coming select of a downward step rises only about 115 ps before its flop's window, short of that flop's setup.
+xpipe3 cb3 pipeline_clock pipeline_clockb_late pipeline_clockb coarse3 coarseb3 vdd vss dqs_delay_pipeline_flop
+xpipe4 cb4 pipeline_clock pipeline_clockb_late pipeline_clockb coarse4 coarseb4 vdd vss dqs_delay_pipeline_flop
+xpipe5 cb5 pipeline_clock pipeline_clockb_late pipeline_clockb coarse5 coarseb5 vdd vss dqs_delay_pipeline_flop
+xpipe6 cb6 pipeline_clock pipeline_clockb_late pipeline_clockb coarse6 coarseb6 vdd vss dqs_delay_pipeline_flop
+xpipe_fine0 cb0 pipeline_clock pipeline_clockb_late fine_code0 vdd vss dqs_delay_flop
+xpipe_fine1 cb1 pipeline_clock pipeline_clockb_late fine_code1 vdd vss dqs_delay_flop
+xpipe_fine2 cb2 pipeline_clock pipeline_clockb_late fine_code2 vdd vss dqs_delay_flop
+* wires, estimated: each flop abuts its two predecode gates
+cwire_coarse3 coarse3 vss 2.0f
+cwire_coarseb3 coarseb3 vss 2.0f
+cwire_coarse4 coarse4 vss 2.0f
+cwire_coarseb4 coarseb4 vss 2.0f
+cwire_coarse5 coarse5 vss 2.0f
+cwire_coarseb5 coarseb5 vss 2.0f
+cwire_coarse6 coarse6 vss 2.0f
+cwire_coarseb6 coarseb6 vss 2.0f
+* wires, estimated as the old unit lines of the same bit, which ran the same way from the control section to the fine stage
+cwire_fine_code0 fine_code0 vss 10.09f
+cwire_fine_code1 fine_code1 vss 11.46f
+cwire_fine_code2 fine_code2 vss 16.30f
+
+* coarse predecode
+xpre_lo0 coarseb3 coarseb4 lo0 vdd vss dqs_delay_nand2
+xpre_lo1 coarse3 coarseb4 lo1 vdd vss dqs_delay_nand2
+xpre_lo2 coarseb3 coarse4 lo2 vdd vss dqs_delay_nand2
+xpre_lo3 coarse3 coarse4 lo3 vdd vss dqs_delay_nand2
+xpre_hi0 coarseb5 coarseb6 hi0 vdd vss dqs_delay_nand2
+xpre_hi1 coarse5 coarseb6 hi1 vdd vss dqs_delay_nand2
+xpre_hi2 coarseb5 coarse6 hi2 vdd vss dqs_delay_nand2
+xpre_hi3 coarse5 coarse6 hi3 vdd vss dqs_delay_nand2
+* wires, first floorplan's extraction of the predecode lines
 cwire_lo0 lo0 vss 34.33f
 cwire_lo1 lo1 vss 40.83f
 cwire_lo2 lo2 vss 41.21f
@@ -385,10 +408,6 @@ cwire_hi0 hi0 vss 44.48f
 cwire_hi1 hi1 vss 44.88f
 cwire_hi2 hi2 vss 45.59f
 cwire_hi3 hi3 vss 37.44f
-* wires, estimated as the old unit lines of the same bit, which ran the same way from the control section to the fine stage
-cwire_fine_code0 fine_code0 vss 10.09f
-cwire_fine_code1 fine_code1 vss 11.46f
-cwire_fine_code2 fine_code2 vss 16.30f
 
 * one-hot select
 xdec0 hi0 lo0 seld0 vdd vss dqs_delay_nor2

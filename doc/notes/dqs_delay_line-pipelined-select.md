@@ -1,45 +1,91 @@
 # DQS delay line: pipelined coarse select and fine retiming
 
-The predecode of a new code is now registered once more before it reaches the one-hot decode, and the fine code is retimed at the fine stage a period later, so the tap and the fine units are meant to change in the same low phase of the strobe.
+A new code is taken into the code register on a fall of `bus` (t0, `sync2` rises), and the four coarse bits of the register are taken once more into a pipeline register on the next fall of `bus` (t1). The predecode and the one-hot decode follow the pipeline register, so the selects change early in the low phase after t1, ahead of the sampling windows of the select flops. The fine code is held by a pipeline flop beside it and retimed at the fine stage on the fall after that (t2), so the new tap and the new fine code reach the output on the same edge. Every state of the pipeline register decodes to exactly one tap, which keeps `bus` running from power-up on.
 
 ## Design
 
-| Step | Clock | Change after the fall of `bus` that clocks it |
+| Step | Clock | Change |
 |---|---|---|
-| synchronizer (`sync1`, `sync2`) | fall of `bus` | `sync2` rises |
-| code register (`cb0`..`cb6`) | rise of `sync2` | register and predecode (`next_hi0`..`3`, `next_lo0`..`3`) settle |
-| pipeline register (`hi0`..`3`, `lo0`..`3`, `fine_code0`..`2`) | fall of `pipeline_clock`, the next fall of `bus` | one-hot selects `seld0`..`15` change between the select flops' windows |
+| synchronizer (`sync1`, `sync2`) | fall of `bus` (t0) | `sync2` rises |
+| code register (`cb0`..`cb6`) | rise of `sync2` | settles before t1 |
+| pipeline register (`coarse3`..`6`, `coarseb3`..`6`, `fine_code0`..`2`) | fall of `bus` (t1) | predecode lines `hi0`..`3`, `lo0`..`3`, then one-hot selects `seld0`..`15` |
 | select flops (`sel0`..`15`) | fall of tap k+2 | new tap from the next rising edge |
-| fine retiming (`fine0`..`2`, `fineb0`..`2`) | fall of `bus` a period after the pipeline register | unit lines switch before the first rising edge through the new tap |
+| fine retiming (`fine0`..`2`, `fineb0`..`2`) | fall of `bus` (t2) | unit lines switch before that edge |
 
-Every code bit takes two falls of `bus` after `sync2` rises, so the first output edge that carries a new code leaves about 2.4 ns after `sync2` rises (2.32 to 2.47 ns measured at ff, computed from the edge schedule at tt and ss). The pins' valid window is unchanged: 0.5 ns to 3 ns after `load` rises.
+The coarse pipeline flop (`dqs_delay_pipeline_flop`) has a static master and a slave of two clocked inverters, one from each side of the master, with a weak cross-coupled pair across them. The pair keeps the two slave nodes complementary while the clock stands still, so the four bits always name one tap. The slave's pull-downs are clocked by `pipeline_clockb`, one gate after `bus` falls, and its pull-ups by `pipeline_clock`, one gate later. The fine pipeline flops are the dynamic select flop cell.
 
-The pipeline register sits beside the predecode gates in the control section, so its outputs take the drawn routes of the old predecode lines (34 to 46 fF), and the NAND gates drive 1.5 fF each. Its clocks come from a two-inverter buffer on `bus` (`pipeline_clockb`, then `pipeline_clock`). The fine retiming cell (`dqs_delay_fine_retime`) has one slave for each unit line, so `fine` and `fineb` both switch one gate after the clock. The code register uses one cell with the wide slave for all seven bits.
+| Gate | N / P (um) | Drives |
+|---|---|---|
+| `pipeline_clockb` inverter, input `bus` | 1.26 / 2.52 | four slave clock pull-downs (3 um), the next inverter, 4 fF |
+| `pipeline_clock` inverter | 1.26 / 2.52 | four slave clock pull-ups (3 um), masters, fine pipeline flops, the next inverter, 8 fF |
+| `pipeline_clockb_late` inverter | 0.84 / 1.68 | masters, fine pipeline flops, 8 fF |
+| pipeline master | pass 0.84 / 0.84, inverter 0.84 / 1.68, keeper 0.42 | |
+| pipeline slave | clocked inverters 3 / 3 with a shared 3 / 3 clock device each side, pair 0.42 / 0.42 | output inverter |
+| pipeline output inverters (`coarse`, `coarseb`) | 2 / 4 | two predecode gates, 2 fF |
+| predecode NAND (`hi`, `lo`) | 6 (series) / 6 | 34 to 46 fF line, four decode gates |
+| decode NOR (`seld`) | 1.26 / 2.52 (series) | select flop |
+| fine line drivers | 2 / 4 (unchanged) | unit lines |
+
+The only load that the control section adds to `bus` is the gate of the 1.26/2.52 um `pipeline_clockb` inverter (as before), beside the fine retiming cells, which are unchanged. Nothing is added to `fine_a`. The new nets are `coarse3`..`6`, `coarseb3`..`6` and `pipeline_clockb_late`; `next_hi0`..`3` and `next_lo0`..`3` are gone, and `hi0`..`3`, `lo0`..`3` keep their names and their drawn wire loads as the predecode gates' outputs. When the datapath provides `fine_clock` and `fine_clockb`, the clock inverter and the retiming cells take them in place of `bus` and `fine_a`.
 
 ## Timing
 
-Scratch decks (not kept) of the schematic with the first floorplan's wire loads (codes 40, 48, 40, 44, 48, 44, 40 under the tree root, one deck a corner). Times are after the fall of `bus` that clocks the synchronizer (t0). The pipeline register is clocked at t0 + 1000 ps and the fine retiming at t0 + 2000 ps. Clearance is from the select's change to the rise of the clocking flop's mid node (the next window) and from the fall of its tap (the last window).
+Scratch decks of the schematic with the first floorplan's wire loads under the tree root (codes 40, 48, 40, 44, 48, 44, 40, loaded at eight strobe phases), one deck a corner. 40 to 48 and 44 to 48 are one-tap upward steps, 48 to 40 a downward step, 48 to 44 the wake-up jump (a tap down and four fine steps up) and 40 to 44 and 44 to 40 fine steps. The first load of the tt deck, from the power-up code to 48, is a six-tap jump and is left out. Times are after the fall of `bus` named in the first column.
+
+| | From | tt | ss | ff |
+|---|---|---|---|---|
+| `sync2` rises | t0 | 296 to 326 ps | 364 to 398 ps | 237 to 261 ps |
+| `cb` changes | t0 | 415 to 464 ps | 526 to 711 ps | 325 to 439 ps |
+| `cb` at `sync2` + 0.8 ns | | 1.76 to 1.80 V | 1.64 to 1.71 V | 1.87 to 1.89 V |
+| `coarse`, `coarseb` change | t1 | 196 to 341 ps | 233 to 423 ps | 164 to 270 ps |
+| `hi`, `lo` change | t1 | 262 to 441 ps | 322 to 543 ps | 210 to 349 ps |
+| `seld` changes | t1 | 324 to 481 ps | 397 to 601 ps | 248 to 377 ps |
+| unit lines switch | t2 | 194 to 284 ps | 249 to 349 ps | 152 to 224 ps |
+
+Clearance of each select's change from the sampling windows of its select flops (a window opens at the rise of mid k+2 and closes at the fall of tap k+2):
 
 | | tt | ss | ff |
 |---|---|---|---|
-| `sync2` rises | 297 to 326 ps | 363 to 397 ps | 237 to 261 ps |
-| `cb` changes | 415 to 613 ps | 525 to 776 ps | 325 to 479 ps |
-| predecode settles | | 638 to 842 ps (at most 478 ps after `sync2`) | |
-| `hi`, `lo` change | 1294 to 1357 ps | 1384 to 1444 ps | 1237 to 1288 ps |
-| `seld` changes | 1333 to 1449 ps | 1457 to 1551 ps | 1266 to 1364 ps |
-| unit lines switch | 2195 to 2283 ps | 2249 to 2307 ps | 2152 to 2224 ps |
-| clearance, coarse step up | 365 to 389, 559 to 583 ps | 186 to 238, 692 to 742 ps | 506 to 530, 431 to 454 ps |
-| clearance, coarse step down | 175 to 378, 569 to 774 ps | on-coming select inside its window | 334 to 517, 443 to 627 ps |
-| `cb` at `sync2` + 0.8 ns | 1.79 to 1.80 V | 1.67 to 1.71 V | 1.89 V |
+| downward step, on-coming select before its window | 296 to 298 ps | 113 to 115 ps | 448 ps |
+| downward step, off-going select before its own window | 268 to 269 ps | 83 to 84 ps | 415 to 416 ps |
+| downward step, off-going select after the on-coming window opens | no, 161 to 162 ps before | yes, 54 to 56 ps after | no, 329 to 330 ps before |
+| upward step, off-going select before its window | 240 ps | 39 to 56 ps | 400 to 408 ps |
+| upward step, on-coming select before its window | 504 ps | 366 to 386 ps | 611 to 619 ps |
+| after the last window of the cycle before | 445 to 707 ps | 544 to 891 ps | 342 to 560 ps |
 
-The wake-up jump (44 to 48 and 48 to 44, a tap and four fine steps together) times as the coarse steps, with the unit lines inside the same windows. The read-back is met at every corner. The unit lines switch 152 to 307 ps after the fall of `bus`, so the 300 ps target is missed by 7 ps at ss on the rise of `fine2`.
+The first output edge that carries a new code leaves 2.28 to 2.47 ns (tt), 2.33 to 2.53 ns (ss) and 2.32 to 2.50 ns (ff) after `sync2` rises. After an upward step or a fine step it is within 3.3 ps (tt), 14.5 ps (ss) and 1.4 ps (ff) of the settled delay. After a downward step it is not: 12 to 30 ps short at tt and 2 to 4 ps short at ff, and at ss it is the late edge of the select flop described below. The pins' valid window is unchanged, 0.5 ns to 3 ns after `load` rises.
 
-At ss a downward step still loses a pulse: `seld5` rose 549 ps after the pipeline clock's `bus` fall, between the rise of `mid7` (513 ps) and the fall of `tap7` (584 ps), and the output held one level for 1.37 to 1.42 ns. The path from the fall of `bus` to `seld` is 457 to 551 ps at ss (149 ps to `pipeline_clockb`, about 250 ps through the flop and its 46 fF line, 90 to 110 ps through the NOR gate), against about 190 ps that would centre it. The shortest pulses were 370 ps at tt and 395 ps at ff, on one-tap downward steps with taps of 108 ps (tt) and 64 ps (ff).
+At ss the downward step still fails. The on-coming select rises 113 to 115 ps before its window opens, but a select that rises that late leaves the select flop's master only partly charged through its 0.42 um PMOS gate, and the select flop's output followed 370 to 406 ps after its tap fell, against about 165 ps otherwise. The off-going select had turned off 70 to 106 ps before, so one cycle had no tap: the 48 to 40 step left a 293 ps high pulse and the wake-up jump (48 to 44) lost a pulse. With a rising select the real setup of the select flop at ss is therefore about 150 to 200 ps before the rise of its mid node, and the path from the fall of `bus` to `seld` (397 ps at ss) would have to reach about 320 ps with today's multiplexer. A multiplexer 150 to 250 ps faster moves every window that much later against `bus`, which gives the ss downward step 265 to 365 ps and the upward step's off-going select 190 to 300 ps, and more at tt and ff.
+
+The unit lines switch 249 to 349 ps after t2 at ss, so the 300 ps aimed at is missed by 49 ps on the rise of `fineb2` (the 308 ps rise of `fine2` too).
+
+## Power-up
+
+Decks of the same line and source (codes 40, 48, 40 loaded at 2.3, 7.55 and 12.3 ns), one started from `.ic` values and one from the free operating point, at ss and ff. The `.ic` deck starts with every select flop off, `sel` and `hi`, `lo` at the levels that select no tap, both nodes of every pipeline slave high and the register's slave nodes low, which settle to code 80 (ss) and 87 (ff).
+
+| Deck | First output rise | Selects then | Codes read back and selected |
+|---|---|---|---|
+| ss, `.ic` | 1.95 ns | tap 0 from 1.0 ns | 80, then 40 (tap 5), 48 (tap 6), 40 (tap 5) |
+| ss, operating point | 0.96 ns | tap 0 | 80, then 40, 48, 40 |
+| ff, `.ic` | 1.08 ns | several at 1.0 ns, tap 0 from 2.3 ns | 87, then 40, 48, 40 |
+| ff, operating point | 0.65 ns | all sixteen at 0.1 ns, tap 0 from 2.3 ns | 87, then 40, 48, 40 |
+
+In every deck the pipeline slaves resolve within the first nanosecond, the select flops take the decoded tap on the first strobe edges, `bus` runs and every code is loaded and selected.
+
+## Glitch walk
+
+GLITCH_WALK_RESULTS
 
 ## Failures met
 
-- Clock buffer too weak (ss, first sizes): with a 0.42/0.84 um first gate the pipeline clock fell 233 ps after `bus`, and with a 0.84/2.52 um gate driving every complement pin the clock edges took about 450 ps, so the masters missed the predecode. The first gate is now 1.26/2.52 um and drives `pipeline_clockb` directly, which opens the slaves 104 to 149 ps after `bus` falls.
-- Two output inverters in the pipeline flop put `hi` and `lo` 465 ps after `bus` at ss. One 3/6 um inverter after a 1.26 um slave gate brought that to 384 to 444 ps.
-- Power-up stop (ss, deck with the 0.42/2.52 um clock gate): the output never toggled. A registered predecode can hold no select, or so many that the OR of the taps stays high, and then `bus` stops, the pipeline clock stops and the register can never be reloaded. Long-channel bleeders on the dynamic nodes were tried: the 20 um device gave 3.4 mA in the ss model, and 15 um devices loaded the master through their channels so that it settled at 0.88 V. They were taken out. The line is not safe at power-up until the pipeline holds a state that always selects exactly one tap (for example the coarse code itself, decoded after the register, which needs a faster decode than this one).
+- Pass-gate slave with the pipeline clock buffered twice (ss): both slave pass gates open only when the second clock gate falls, about 260 ps after `bus`, for the node that rises. `seld` changed 533 to 703 ps after t1.
+- Ratioed slave (a cross-coupled pair pulled down on one side by the first clock gate): the other side rises only through the pair's PMOS after the first has fallen, and strong enough PMOS devices slow the write. `seld` changed 467 to 668 ps after t1 at ss.
+- Latch nodes driving the predecode gates directly: the slave nodes carried 24 fF and `seld` changed 553 to 620 ps after t1 at ss.
+- Clock pair from `bus` and `fine_a` (one inverter on each): the inverter on `fine_a` fell 330 ps after `bus`, because `fine_a` lags `bus` by a gate and the slave pull-ups load it. It also loaded the datapath's node, and was taken out.
+- Masters clocked only by the late gates with a 0.42 um pass gate: the register's change reached the master node after t1 at ss (the keeper held it until the third gate), so the slave wrote late. The master pass gate is now 0.84 um.
+- Fine line drivers widened to 3/6 um: the unit lines switched 289 to 366 ps after t2 at ss, later than with 2/4 um, because the slave node then drives the wider gate through its 0.84 um pass gates. The drivers stay 2/4 um.
+- Decode NOR with a 1.26 um pull-up and a 4 um predecode pull-down: the on-coming select rose 421 ps after t1 at ss and the downward step lost a pulse.
 
-The glitch walk was not run on this design at any corner, because the ss decks above already lose pulses. `SLOT_NS` in the walk is unchanged at 3.5 ns: the register takes a new code at least 3.25 ns after the last one, more than the 2.4 ns that a code needs to reach the output.
+## First attempt
+
+The first attempt registered the predecode (`hi`, `lo`) itself, with `seld` changing 457 to 551 ps after t1 at ss, so the on-coming select of a downward step changed inside its window and a pulse was lost. A registered predecode can also power up selecting no tap or several, which stops `bus` and with it every clock of the control section.
