@@ -445,7 +445,7 @@ cwire_seld14 seld14 vss 1.84f
 cwire_seld15 seld15 vss 1.86f
 
 * select retiming
-* Select k is clocked by the fall of tap k+2, while taps k-1 to k+2 are all low, and changes before tap k rises again. Clocking two taps later than the tap keeps the decode change clear of the sampling edges of the taps next to the selected one at every corner. Dynamic flops are enough because the taps toggle every cycle.
+* Select k is clocked by the fall of tap k+2, while taps k-1 to k+2 are all low, and changes before tap k rises again. Clocking two taps later than the tap moves the sampling edges of the taps next to the selected one as late after bus as the select flop allows. Dynamic flops are enough because the taps toggle every cycle.
 xsel0 seld0 tap2 mid2 sel0 vdd vss dqs_delay_flop
 xsel1 seld1 tap3 mid3 sel1 vdd vss dqs_delay_flop
 xsel2 seld2 tap4 mid4 sel2 vdd vss dqs_delay_flop
