@@ -79,12 +79,12 @@ In every deck the pipeline slaves resolve within the first nanosecond, the selec
 | Corner | Strobe edges | clk0 edges | Shortest high | Shortest low | Result |
 |---|---|---|---|---|---|
 | ss (1.71 V, 125 °C) | 1366 | 1326 | 23.4 ps | 325.7 ps | fail |
-| tt (1.8 V, 25 °C), steps and scans (8 of 10 decks) | 1130 | 1128 | about 500 ps | 335 ps | fail (pulse) |
+| tt (1.8 V, 25 °C) | 1373 | 1371 | 503.7 ps | 325.9 ps | fail |
 | ff (1.89 V, −40 °C) | 1373 | 1373 | 494.2 ps | 400.7 ps | pass |
 
 At ss the lost edges (40 in all) come from one-tap downward steps and downward wake-up jumps, one each, and from the first load of a deck, a jump of many taps from the power-up code, which now reaches the taps inside the walk's counted window because the code takes a strobe period longer than before. No upward step loses an edge. Two decks end with a code other than the last one loaded (79 for 78, 76 for 72), because a lost edge makes the synchronizer miss a load. The 23.4 ps high glitch comes from a downward wake-up jump (tap 9 to tap 8 with fine 0 to 4), where the on-coming select flop switches while its tap is already high, and the 325.7 ps low pulse from the one-tap downward step from tap 3 to tap 2. Both are the select flop setup failure above.
 
-At tt the two lost edges are the first loads of two decks, jumps of many taps from the power-up code; every step and jump walked there kept its edges. The shortest pulses at tt are 375 to 390 ps lows on one-tap downward steps (a tap of about 108 ps off a half period) and 335 ps on a downward wake-up jump (tap 9 to tap 8, fine 0 to 4). The tt bisection decks had not finished when this note was written. At ff the walk passes, and its shortest pulse, 400.7 ps, is a one-tap downward step of the bisection with taps of about 64 ps, against 395 ps in the first attempt. A one-tap downward step shortens one low pulse by about a tap, so the 400 ps criterion needs taps under about 100 ps at the corner walked.
+At tt the two lost edges are the first loads of two decks, jumps of many taps from the power-up code; every step and jump walked there kept its edges. The shortest pulses at tt are lows on downward steps: 375 to 390 ps on one-tap steps (a tap of about 108 ps off a half period), 335 ps on a downward wake-up jump (tap 9 to tap 8, fine 0 to 4) and 325.9 ps on the bisection's one-tap downward steps with fine code 3. At ff the walk passes, and its shortest pulse, 400.7 ps, is a one-tap downward step of the bisection with taps of about 64 ps, against 395 ps in the first attempt. A one-tap downward step shortens one low pulse by about a tap, so the 400 ps criterion needs taps under about 100 ps at the corner walked.
 
 ## Failures met
 
