@@ -33,10 +33,11 @@ SETTLED_EDGE = 5
 # The timed edge and the edge before it, one strobe period apart on a settled code, may differ by this
 SETTLE_PS = 1.0
 
-# The register takes a code up to 2.5 ns after load rises (drawn clock wiring, ss). The timed fall
+# The register takes a code up to 2.52 ns after load rises at ss, because the synchronizer clocks
+# from a buffer pair two gates behind bus, so 3 ns is allowed. The timed fall
 # comes four and a half periods after the first rise that follows sync2, which is less than half a
 # period after it, and up to a tap later (0.15 ns at ss) when the load moves the line a tap up.
-TAKEN_LATEST_NS = 2.5
+TAKEN_LATEST_NS = 3.0
 TIMED_LATEST_NS = 5.2
 
 # A load that reaches the synchronizer moves the output edge that it is clocked on by about 1 ps,
