@@ -12,7 +12,10 @@ from newel import measure_dqs, spice  # noqa: E402
 MINIMUM_PULSE_PS = 400.0
 LOADS_PER_DECK = 44
 SLOT_NS = 3.5
-SETTLE_NS = 5.0
+
+# The first load jumps from the power-up code, up to 3 ns to the register and 2.5 ns more
+# through the pipelined select, so the counted window opens only after it has settled
+SETTLE_NS = 7.0
 
 # Eight load phases, in eighths of a strobe period, ordered so that a load never
 # comes more than a quarter period early on the slot
