@@ -3,7 +3,8 @@ Design review findings
 
 The plan of the lane was reviewed before any circuit was designed, by reading and computing
 only. A later reading of the plan added the cases R1 to R3, and a review of the first
-transistor lane added L1 to L12 and, for the work that followed it, W1 to W5. Each finding
+transistor lane added L1 to L12 and, for the work that followed it, W1 to W5, and a review of
+the first drawn delay line added S1 to S11. Each finding
 below gives the case that fails, its severity, the change made and the test or run that
 covers it. No limit of the specification was eased to close a finding.
 
@@ -46,7 +47,7 @@ Review of the plan
      - serious
      - The code is taken on ``load`` and applied in the strobe domain while the old and new taps are both low. The coarse select is one-hot and moves one tap at a time.
      - ``make walk``: codes walked through ``dqs_delay_line`` and ``dqs_tree`` with the wake-up search's jumps, edges counted, shortest pulse against 400 ps.
-     - open: tt and ff pass (466 and 467 edges kept, shortest pulses 417 and 442 ps); at ss a one-tap downward step gives a 395.6 ps pulse, and the single steps from 78 to 0 and the corrected bisection were not run at ss (``make walk``, schematic). On the extracted line of the first floorplan the walk fails at every corner: 1344 of 1372 edges kept at tt (shortest pulse 83 ps), 1327 of 1366 at ss (35 ps) and 1325 of 1369 at ff (405 ps) (``make walk EXTRACTED=...``, extracted layout), because the coarse select settles inside its sampling window (``doc/notes/dqs_delay_line-layout-select-window.md``). Listed as ``dr4-glitch-walk-ss`` and ``newel:spec:dqs_delay_line_extracted``
+     - open: tt and ff pass (466 and 467 edges kept, shortest pulses 417 and 442 ps); at ss a one-tap downward step gives a 395.6 ps pulse, and the single steps from 78 to 0 and the corrected bisection were not run at ss (``make walk``, schematic). On the extracted line of the first floorplan the walk fails at every corner: 1344 of 1372 edges kept at tt (shortest pulse 83 ps), 1327 of 1366 at ss (35 ps) and 1325 of 1369 at ff (405 ps) (``make walk EXTRACTED=...``, extracted layout), because the coarse select settles inside its sampling window (``doc/notes/dqs_delay_line-layout-select-window.md``). Listed as ``dr4-glitch-walk-ss`` and ``newel:spec:dqs_delay_line_extracted``. The line was then rebuilt with a pipelined coarse select (S3), whose walks are given there
    * - DR5
      - A self-locking PRBS7 checker locks at all 16 word rotations, so its lock chooses no framing.
      - serious
@@ -247,3 +248,90 @@ Review of the first lane
      - A training counts only if it ends done and valid; one that ends in error reports the sum of its time-outs. Row ``training_errors`` counts trainings in error.
      - Planted fault ``pullup_finger_lost`` through ``make training-check`` at ss.
      - covered: the clean copy trains at ss with 0 errors and the patched copy ends in error (``make training-check``, model on schematic block parameters)
+
+Review of the drawn delay line
+------------------------------
+
+The runs named here are: the *pre-run*, ``signoff run signoff/newel.toml`` in the work tree on
+commit fa9e3b7 (schematic with the first floorplan's wire loads, the machine shared with other
+simulations, so the blocks bench timed out at tt and ff and gave figures at ss only); the
+*block runs*, ``signoff sim signoff/newel.toml blocks`` at tt on fa9e3b7 and at ff on 4cd3367;
+the *walks*, ``make walk`` at each corner; and the scratch decks named in the notes. The lane
+figures of the README's table come from the clean-clone CI run named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - S1
+     - At ss the full training scanned DQS at the reset Vref, where code 0 passes, skipped the cut first run and centred one UI late (code 52, Td 1752 ps), while the wake-up centred on code 15 (Td 1269 ps). Only the wake-up's code was printed.
+     - serious
+     - After Vref centring the full training scans DQS again at the Vref where the wake-up scans and keeps that run (state DQS re-centring). The byte bench prints both trainings' codes and Td.
+     - Rows ``training_td_full``, ``training_td_wakeup`` (750 to 1300 ps) and ``training_code_split`` (at most 8 codes) at every corner, from the logic trained on the model at the corner's parameters; ``doc/notes/logic-dqs-scan-vref.md``.
+     - partly covered: both trainings now land on the same run at every corner (codes 20 and 20 at tt, 28 and 28 at ss; block run at tt and pre-run at ss, model), and on every committed set of the old schematic (split at most 2). Td is 1286 ps at tt, but 1775 ps at ss, because the code-0 path misses its window (S2); the Td rows are listed under ``newel:spec:training_td_*``
+   * - S2
+     - The extracted line of the first floorplan put the code-0 strobe path at 1321 ps at ss, past the 1040 ps at which the run centred near 1265 ps is cut, so Td jumps a UI.
+     - serious
+     - The multiplexer was resized for the drawn loads. The path must lie within 640 to 1040 ps at every corner, but tap 0's own chain cell and the fine cell built like a tap added about 280 ps at ss, and the path grows 1.64 times from ff to ss against the window's 1.625. The next attempt builds the path mostly of inverters with a shorter multiplexer on shorter wires (a plain inverter chain grew 1.42 times in a scratch deck).
+     - ``blocks`` prints the path and its split (``dqs_code_zero_*``); rows ``lane_td`` and the Td rows of S1.
+     - open, first attempt: code-0 path 133.9 + 652.4 + 279.9 = 1066 ps at tt (block run), 172.8 + 851.4 + 355.4 = 1380 ps at ss (pre-run), about 829 ps at ff (scratch decks, ``doc/notes/dqs_delay_line-insertion-delay.md``); lane Td 1276, 1768 and 1273 ps at tt, ss and ff (pre-run, schematic), and at ss one word fewer is compared (128 bits against at least 127). Listed under ``newel:spec:lane_td`` and ``newel:spec:training_td_*``
+   * - S3
+     - The decode of a new code settled inside the window in which the old and new select flops sample, so a coarse step made or ate a strobe edge.
+     - serious
+     - A pipeline register takes the four coarse bits on the fall of ``bus`` one period after the synchronizer; the predecode and the one-hot decode follow it, so every state it can hold selects exactly one tap and the line starts from any power-up state.
+     - ``make walk`` at tt, ss and ff with the wake-up search's jumps: no edge lost, no pulse under 400 ps; power-up decks at ss and ff.
+     - open: see ``dr4-glitch-walk-ss`` in ``signoff/pending`` for the walk figures. Power-up from a no-tap state runs and loads codes at ss and ff (scratch decks, ``doc/notes/dqs_delay_line-pipelined-select.md``). A rising select at ss meets its flop's mid-node window with little setup (``doc/notes/dqs_delay_line-select-setup-ss.md``). A one-tap downward step shortens one low pulse by a tap, so with taps of 88 to 113 ps no such step can leave a 400 ps pulse at tt or ss
+   * - S4
+     - Taps grew 1.53 to 1.59 times from ff to ss but the fine range only 1.15 times, and tap 0 was shorter than the rest, so the fine window closed.
+     - serious
+     - A chain cell drives tap 0; the fine units sit on a copy of the chain cell with a tap's own loads and wiring, split between its mid and tap nodes; the tap nodes carry short select-flop clock wires (3.0 fF estimated).
+     - Rows ``dqs_delay_step`` and ``dqs_delay_monotonic`` on both edges; ``blocks`` prints each tap's ratio and ``dqs_fine_window_margin_ps``; table decks at the four crossings.
+     - covered on the schematic: ratio 1.146 to 1.165 and window margin 11.0 ps at tt, 1.129 to 1.182 and 7.1 ps at ss; largest step 12.6 and 17.8 ps, smallest 10.0 and 12.7 ps at tt and ss (block run at tt, pre-run at ss). The window holds at the crossings, with 1.0% of margin at ss cold (``doc/notes/dqs_delay_line-ff-monotonic.md``); ``make crossed`` was not run again (``crossed-ss-cold-strobe``). Still to be proved on the extracted line
+   * - S5
+     - Once drawn, the line's rise less fall reached -33 ps at ss and -28 ps at ff, so the duty stack left 30 ps.
+     - serious
+     - Equal loads on the fine cell's two nodes, units split between them, the control section clocked from its own buffer pair, and an output PMOS of 4.8 um.
+     - Row ``dqs_strobe_duty_stack`` at every corner.
+     - covered on the schematic: duty stack 27.6 ps at tt with the 4 um output PMOS (block run); the pre-run gave 31.8 ps at ss, mended by the 4.8 um PMOS (rise less fall 15.4 to 19.7 ps at ss and 1.5 to 2.7 ps at ff on codes 0, 63 and 127, ``doc/notes/dqs_delay_line-duty-ss.md``); the CI run holds the row at every corner
+   * - S6
+     - The unit lines switched after the next rising edge, and the tables timed that edge, so code 8 read 116 ps short.
+     - serious
+     - The fine code is pipelined with the coarse code and retimed at the fine stage; the tables time the third edge of each new code and fail when the edge a period earlier differs by more than 1 ps.
+     - The tables' own settle check; the step rows.
+     - partly covered: every code of every table settled within 1 ps (pre-run and block runs). The unit lines switched 249 to 349 ps after the fall of ``bus`` at ss against 300 in decks clocked from ``bus`` itself, and the first edge after an upward step was within 14.5 ps of its settled value at ss (``doc/notes/dqs_delay_line-pipelined-select.md``)
+   * - S7
+     - On the extracted line the ss read-back failed: ``cb0`` to ``cb2`` stood at 1.32 to 1.36 V 0.8 ns after ``sync2``.
+     - lesser
+     - One register cell with the wide slave for all seven bits.
+     - Register read-back in every table deck and in the lane (``lane_code_readback``).
+     - covered on the schematic: ``cb`` at 1.64 V or more 0.8 ns after ``sync2`` at ss (scratch decks); every code read back in the tables and the lanes (pre-run)
+   * - S8
+     - The clean-clone CI took 156 CPU-minutes with other simulations on the machine.
+     - lesser
+     - The blocks bench reads the lane's reduced description off its own table instead of three more decks a corner.
+     - ``.ci/run`` prints its wall and CPU time.
+     - open: the settled-edge tables cost about three times the old ones; see ``dqs-table-time`` and the CI figures in the README
+   * - S9
+     - The DQ receive pad carries about 630 fF of input switch and slicer load.
+     - lesser
+     - Size the switch for its real load; the IBIS view will show the input capacitance as built.
+     - ``blocks`` prints the switch load (77.9 fF on the pad, 32.2 ohm into 549.4 fF at tt).
+     - open, unchanged; listed as ``s9-receive-pad-load``
+   * - S10
+     - The line's netlist was 862 flat lines with every repeated cell written out.
+     - lesser
+     - One subcircuit for each repeated cell (chain cell, code input, exclusive OR, flops, register and pipeline flops, gates, multiplexer stacks, fine units), instanced by the line.
+     - netgen matched the rewritten netlist to the flat one before any change; ``make layout`` writes the LVS netlist from it.
+     - covered; the first floorplan no longer matches the rebuilt schematic, so the drawn line's LVS, range row and layout fault stay listed until the next floorplan
+   * - S11
+     - On a fresh clone ``make lane`` ran for 20 minutes and failed, because it did not build the model.
+     - lesser
+     - ``make lane`` and ``make blocks`` build first; the benches stop at their start when a tool or build is missing; the README's set-up is two commands.
+     - A fresh clone: ``make lane CORNER=tt`` passed its start checks and began simulating, and ``make test`` passed (``doc/notes/setup-lane-without-build.md``).
+     - covered

@@ -1,6 +1,6 @@
 # DQS delay line: rise less fall over the duty budget at ss
 
-The blocks bench at ss on the rebuilt line, with the pipelined control section in place (`signoff run signoff/newel.toml` in the work tree on commit fa9e3b7, schematic), gave a line rise less fall of 21.3 ps at code 0 growing to 25.9 ps at code 127. With the tree's 4.5 ps and the receiver's 1.3 ps that is a duty stack of 31.8 ps against 30. Decks of the datapath alone, with sources on the select and fine code lines, had given 15.8 to 19.3 ps at ss, so about 6 ps comes from the control section's real loads and drivers (the pipeline clock inverter on `bus` and the fine line drivers).
+The blocks bench at ss on the rebuilt line, with the pipelined control section in place (`signoff run signoff/newel.toml` in the work tree on commit fa9e3b7, schematic), gave a line rise less fall of 21.3 ps at code 0 growing to 25.9 ps at code 127. With the tree's 4.5 ps and the receiver's 1.3 ps that is a duty stack of 31.8 ps against 30. Decks of the datapath alone, with sources on the select and fine code lines, had given 15.8 to 19.3 ps at ss, and the difference of about 6 ps lies with what those decks left out: the control section's loads and drivers (the pipeline clock inverter on `bus` and the fine line drivers).
 
 The rising output edge is the slower one at ss, and the gap closes towards ff (5.5 to 7.0 ps there). The output inverter's PMOS was widened from 4 to 4.8 um. It sits behind `out_a`, the last load of the fine cell's tap node, so the fine range does not move.
 

@@ -26,7 +26,7 @@ The coarse pipeline flop (`dqs_delay_pipeline_flop`) has a static master and a s
 | decode NOR (`seld`) | 1.26 / 2.52 (series) | select flop |
 | fine line drivers | 2 / 4 (unchanged) | unit lines |
 
-The only load that the control section adds to `bus` is the gate of the 1.26/2.52 um `pipeline_clockb` inverter (as before), beside the fine retiming cells, which are unchanged. Nothing is added to `fine_a`. The new nets are `coarse3`..`6`, `coarseb3`..`6` and `pipeline_clockb_late`; `next_hi0`..`3` and `next_lo0`..`3` are gone, and `hi0`..`3`, `lo0`..`3` keep their names and their drawn wire loads as the predecode gates' outputs. When the datapath provides `fine_clock` and `fine_clockb`, the clock inverter and the retiming cells take them in place of `bus` and `fine_a`.
+The only load that the pipeline adds to `bus` is the gate of the 1.26/2.52 um `pipeline_clockb` inverter, which takes `bus` itself so that the coarse path loses no time. The synchronizer and the fine retiming cells clock on `fine_clock` and `fine_clockb`, the buffer pair on `bus` that the fine stage provides, so the fine nodes carry none of the control section's clock load. The new nets are `coarse3`..`6`, `coarseb3`..`6` and `pipeline_clockb_late`, and `hi0`..`3`, `lo0`..`3` keep their names and their drawn wire loads as the predecode gates' outputs. The timing tables below come from decks in which every control flop still clocked on `bus` and its complement, before the fine stage was rebuilt with its own buffer pair and a faster multiplexer, so on the present line the synchronizer and the retiming take their clock about two gates later and the select windows lie later against `bus`.
 
 ## Timing
 
