@@ -91,47 +91,30 @@ Each block is one subcircuit under `spice/`, with the reason for each size besid
 
 The channel (`benches/channel.spice`) is the project's own coupled RLGC ladder with skin-effect and dielectric-loss branches: controller package, 150 mm of 40 Ω board stripline and DRAM package, DQ beside an aggressor DQ and the DQS pair coupled to each other. Its `.param` lines are the one source of the line constants that the SPICE ladder, `newel/channel.py` and the C++ model read. No compliance with a standard is claimed.
 
+## Delay line
+
+`dqs_delay_line` (`spice/dqs_delay_line.spice`) holds one subcircuit for each repeated cell (chain cell, code input, exclusive OR, flops, gates, multiplexer stacks and the two fine-unit kinds), instanced by the line. The strobe passes a chain cell into tap 0 and 16 further cells, so tap 0 is driven and loaded like every other tap. Each tap enters a NAND gate with its one-hot select, and a rotated NAND4, a NOR2 and a NAND2 bring the selected tap onto `bus`. Behind `bus` the fine stage is a copy of the chain cell (`fine_mid`, `fine_tap`) carrying a tap's own loads and wiring, with seven switched gate-load units on each of its two nodes (binary weights 1, 2 and 4), so the fine range follows the tap over corners and wiring and adds no duty error. Two inverters drive the tree root.
+
+A new code is taken on `load` through a two-flop synchronizer clocked by `fine_clock` (a buffer pair on `bus`), held in a static register (`cb6` to `cb0`, coarse bits Gray-coded, which the benches read back), and taken once more into a pipeline register on the next fall of `bus`. The pipeline register holds the four coarse bits, so every state that it can hold decodes to exactly one tap and the line runs from any power-up state. The predecode and the one-hot decode follow it, and each select flop takes its select on the fall of tap k+2. The fine code is pipelined beside the coarse bits and retimed at the fine stage a period later, so the new tap and the new fine units reach the output on the same edge, the third rising edge after `sync2` (2.3 to 2.5 ns). The code pins must be valid from 0.5 ns until 3 ns after `load` rises, and `load` must stay high, and then low, for longer than a strobe period plus the delay change.
+
+Every estimated wire load takes the value of the same net in the first floorplan's extraction, except the tap and mid nodes (3.0 and 2.5 fF, with each select flop clocked from short wires beside its cell), the fine cell's nodes (as a tap's), the fine unit lines (2.5 to 3.5 fF, with the retiming at the fine stage) and the new pipeline and clock nets, whose comments give their estimates. The delay tables time the third output edge of each new code and fail when the edge a period earlier differs by more than 1 ps, and every code is read back from the register at its timed edge (`doc/notes/dqs_delay_line-table-settled-edge.md`). The Results table gives the line's figures at the three corners. The code-0 strobe path is 1066 ps at tt and 1380 ps at ss against the 640 to 1040 ps that keeps the run centred near 1265 ps whole, so at ss Td falls in the next run (`doc/notes/dqs_delay_line-insertion-delay.md`). The glitch walk and the select timing are in `doc/notes/dqs_delay_line-pipelined-select.md` and `doc/design_review.rst` (S3).
+
 ## Delay line layout
 
-`dqs_delay_line` is drawn by a Python script on `klayout.db` (`layout/dqs_delay_line.py`, with its kit of shapes and one module for each section), which `make layout` runs with `$PYTHON_EXE` into `build/layout/dqs_delay_line.gds`. The script draws each repeated cell once and places it in arrays, and writes every wire out. The block is 187.2 by 59.8 um (11,195 um2) in three sections: the 18 tap slices (tap cell, select flop, one-hot NOR and first multiplexer NAND on a 7 um pitch) above the multiplexer tree and fine stage, whose first-level inputs sit straight below their slices, and the code register with its synchronizer, predecode and fine retiming to their right. Wells and substrate are tied in every row. The ports are labelled on met3 (`in`, `out`, `code6` to `code0`, `load`) and met4 (`vdd`, `vss`). `doc/dqs_delay_line_layout.png` is drawn by `make layout-plot`.
+The first floorplan of `dqs_delay_line` is drawn by a Python script on `klayout.db` (`layout/dqs_delay_line.py`, with its kit of shapes and one module for each section), which `make layout` runs with `$PYTHON_EXE` into `build/layout/dqs_delay_line.gds`. The script draws each repeated cell once and places it in arrays, and writes every wire out. The block is 187.2 by 59.8 um (11,195 um2) in three sections: the 18 tap slices above the multiplexer tree and fine stage, and the code register with its synchronizer, predecode and fine retiming to their right. `doc/dqs_delay_line_layout.png` is drawn by `make layout-plot`.
 
-`signoff/dqs_delay_line.toml` (kind analog, tt, ss and ff) checks the drawn line: DRC in the kit's KLayout deck and Magic's full rules, LVS against the schematic without its estimated wire loads (written by `make layout`), extraction (capacitance only), and its own row, the range from code 0 to code 127 at ff on the extracted netlist under the tree root, which the specification gives at the fast corner: 1399 ps in the CI run of 36b473b (extracted layout), against at least 600 ps. The planted fault `fine_unit_unconnected` leaves out one fine-load unit's code-line via, and LVS catches it.
+`signoff/dqs_delay_line.toml` (kind analog, tt, ss and ff) checks the drawn line: DRC in the kit's KLayout deck and Magic's full rules, LVS against the schematic without its estimated wire loads (written by `make layout`), extraction (capacitance only), and its own row, the range from code 0 to code 127 at ff on the extracted netlist. The planted fault `fine_unit_unconnected` leaves out one fine-load unit's code-line via, for LVS to catch. The floorplan was drawn from the schematic before the rebuild above, so it still passes DRC and extraction but no longer matches the schematic, and its LVS, range row and fault stand in `signoff/pending` until the line is drawn again. Its extraction gave the wire loads that the schematic now carries:
 
-| Net (extracted, coupling included) | Wiring | Schematic estimate |
-|---|---|---|
-| each tap node, each mid node | 4.9, 4.4 fF | 1.0, 0.4 fF |
-| first, second, third multiplexer level | 9.6, 6.5, 9.8 fF | 0.5, 1, 2 fF |
-| `bus`, `fine_a` (the fine nodes) | 19.8, 21.2 fF | 1, 1 fF |
-| fine code lines | 10.1 to 17.7 fF | 3 fF |
-| register clocks `sync2`, `sync2b` | 33.6, 34.1 fF | none |
-| predecode lines `hi0`..`hi3`, `lo0`..`lo3` | 34 to 46 fF | none |
+| Net (extracted, coupling included) | Wiring |
+|---|---|
+| each tap node, each mid node | 4.9, 4.4 fF |
+| first, second, third multiplexer level | 9.6, 6.5, 9.8 fF |
+| `bus` and its complement | 19.8, 21.2 fF |
+| fine code lines | 10.1 to 17.7 fF |
+| register clocks `sync2`, `sync2b` | 33.6, 34.1 fF |
+| predecode lines `hi0`..`hi3`, `lo0`..`lo3` | 34 to 46 fF |
 
-The extracted capacitance of the whole block is 1.45 pF, devices' own wiring included. These figures come from `signoff extract signoff/dqs_delay_line.toml` on the layout of this commit.
-
-| At ff, rising edge unless noted | Schematic (`blocks`, full table) | Extracted layout (line bench of `signoff/dqs_delay_line.toml`) |
-|---|---|---|
-| Code 0, line input to output | 330 ps (fall 334 ps) | 491 ps (fall 519 ps) |
-| Coarse tap | 62 to 66 ps | 81 to 92 ps |
-| Fine range of the last tap (code 127 less 120) | 61 ps | 54 ps |
-| Range, code 0 to 127 | 1034 ps (both edges) | 1399 ps (both edges) |
-
-Both columns come from the clean-clone CI run of 36b473b. The extracted line is slower by its wiring, and its tap grows more than its fine range.
-
-The drawn line passes DRC and LVS, but its extracted netlist does not yet work as the schematic does, so the block and lane benches still simulate the schematic with its estimated wire loads. With this floorplan the coarse select settles 90 ps before the select flops sample it at tt, so a coarse code change loses a strobe pulse, the line bench reads back a wrong code at ss too, and each tap is about 1.7 times the fine range at ff (table above). Two causes found on the way were mended in the schematic and the layout together: the fine retiming and predecode gates are wider, and the table decks honour the line's load and code timing. A separate complement clock for the control section's flops was tried and taken out again, because it unbalanced the fine stage. The notes `doc/notes/dqs_delay_line-layout-*.md` give the figures, and `signoff/pending` lists what stays open.
-
-The schematic has since been rebuilt for the next floorplan, and the Results table above predates it. A chain cell in front of tap 0 drives it like every other tap, and the fine units sit on a copy of the chain cell behind the multiplexer (`fine_mid`, `fine_tap`), which carries a tap's own loads and wiring, so the fine range follows the tap over corners and wiring. The control section clocks on `fine_clock` and `fine_clockb`, a buffer pair on `bus`, so neither `bus` nor the fine nodes carry its clock load. The tap and mid nodes are estimated at 3.0 and 2.5 fF, on the assumption that each select flop takes its clocks from short wires beside the cell that clocks it, and every other net keeps the first floorplan's extracted value.
-
-| Schematic, settled-edge tables, both edges | tt | ss | ff |
-|---|---|---|---|
-| Tap step | 88 to 89 ps | 111 to 115 ps | 69 to 71 ps |
-| Tap step over the fine range of that tap | 1.122 to 1.155 | 1.116 to 1.159 | 1.106 to 1.158 |
-| Smallest, largest step | 9.5, 11.9 ps | 11.7, 15.8 ps | 6.7, 9.7 ps |
-| Range, code 0 to 127 | 1399 ps | 1793 ps | 1115 ps |
-| Line rise less fall, every code | 5.6 to 7.6 ps | 15.8 to 19.3 ps | −1.2 to 2.1 ps |
-| Code 0, rising | 638 ps | 834 ps | 497 ps |
-| Code-0 strobe path (receiver, line, tree) | 1052 ps | 1363 ps | 829 ps |
-
-These tables hold the select and fine code lines with sources, time the third output edge after each code is applied, and leave the control section's flops in place as loads (the note "Delay line monotonic over corners", section "Attempt four", has the per-corner and crossed-corner figures). The full blocks bench at ss stops at its table, because the synchronizer now takes `load` up to 2.52 ns after it rises against the table's 2.5 ns slot. The code-0 strobe path misses its 640 to 1040 ps window at ss and at tt, as the note "DQS delay line: code-0 strobe path outside its window" sets out.
+On its own extracted netlist the first floorplan lost strobe pulses on coarse code changes, read back a wrong code at ss and had taps about 1.7 times its fine range at ff (`doc/notes/dqs_delay_line-layout-*.md`, findings S2 to S7 of `doc/design_review.rst`), which is what the rebuilt schematic answers.
 
 ## Logic and model
 
@@ -186,7 +169,7 @@ CI (`.ci/run`) installs what it uses (`make setup`), builds the model and the by
 
 ## Not built yet
 
-A drawn delay line whose extracted netlist meets the rows, the IBIS and AMI views, the flow script, the datasheet, one divide-by-4 for the byte with its reset retimed to the strobe, and the ZQ replica legs and select that feed the comparator are not built yet. Each stands in `signoff/pending`, as do the rows missed on the schematic and the CPU budget.
+A strobe path whose code-0 delay holds its window at ss (so that Td at ss stays in the earliest run), a drawn delay line of the rebuilt schematic whose extracted netlist meets the rows, the IBIS and AMI views, the flow script, the datasheet, one divide-by-4 for the byte with its reset retimed to the strobe, and the ZQ replica legs and select that feed the comparator are not built yet. Each stands in `signoff/pending`, as do the rows missed on the schematic and the CPU budget.
 
 ## Layout of the repository
 
