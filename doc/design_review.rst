@@ -252,12 +252,10 @@ Review of the first lane
 Review of the drawn delay line
 ------------------------------
 
-The runs named here are: the *pre-run*, ``signoff run signoff/newel.toml`` in the work tree on
-commit fa9e3b7 (schematic with the first floorplan's wire loads, the machine shared with other
-simulations, so the blocks bench timed out at tt and ff and gave figures at ss only); the
-*block runs*, ``signoff sim signoff/newel.toml blocks`` at tt on fa9e3b7 and at ff on 4cd3367;
-the *walks*, ``make walk`` at each corner; and the scratch decks named in the notes. The lane
-figures of the README's table come from the clean-clone CI run named there.
+The runs named here are: the *CI run*, the clean-clone ``.ci/run`` on commit b57a9ac named in the
+README (schematic with the first floorplan's wire loads); the *pre-run*, ``signoff run
+signoff/newel.toml`` in the work tree on commit fa9e3b7, before the output PMOS was widened; the
+*walks*, ``make walk`` at each corner; and the scratch decks named in the notes.
 
 .. list-table::
    :header-rows: 1
@@ -274,13 +272,13 @@ figures of the README's table come from the clean-clone CI run named there.
      - serious
      - After Vref centring the full training scans DQS again at the Vref where the wake-up scans and keeps that run (state DQS re-centring). The byte bench prints both trainings' codes and Td.
      - Rows ``training_td_full``, ``training_td_wakeup`` (750 to 1300 ps) and ``training_code_split`` (at most 8 codes) at every corner, from the logic trained on the model at the corner's parameters; ``doc/notes/logic-dqs-scan-vref.md``.
-     - partly covered: both trainings now land on the same run at every corner (codes 20 and 20 at tt, 28 and 28 at ss; block run at tt and pre-run at ss, model), and on every committed set of the old schematic (split at most 2). Td is 1286 ps at tt, but 1775 ps at ss, because the code-0 path misses its window (S2); the Td rows are listed under ``newel:spec:training_td_*``
+     - partly covered: both trainings now land on the same run at every corner (codes 20 and 20 at tt, 29 and 28 at ss, 52 and 52 at ff; CI run, model), and on every committed set of the old schematic (split at most 2). Td is 1285 and 1295 ps at tt and ff, but 1788 and 1774 ps at ss, because the code-0 path misses its window (S2); the Td rows are listed under ``newel:spec:training_td_*``
    * - S2
      - The extracted line of the first floorplan put the code-0 strobe path at 1321 ps at ss, past the 1040 ps at which the run centred near 1265 ps is cut, so Td jumps a UI.
      - serious
      - The multiplexer was resized for the drawn loads. The path must lie within 640 to 1040 ps at every corner, but tap 0's own chain cell and the fine cell built like a tap added about 280 ps at ss, and the path grows 1.64 times from ff to ss against the window's 1.625. The next attempt builds the path mostly of inverters with a shorter multiplexer on shorter wires (a plain inverter chain grew 1.42 times in a scratch deck).
      - ``blocks`` prints the path and its split (``dqs_code_zero_*``); rows ``lane_td`` and the Td rows of S1.
-     - open, first attempt: code-0 path 133.9 + 652.4 + 279.9 = 1066 ps at tt (block run), 172.8 + 851.4 + 355.4 = 1380 ps at ss (pre-run), about 829 ps at ff (scratch decks, ``doc/notes/dqs_delay_line-insertion-delay.md``); lane Td 1276, 1768 and 1273 ps at tt, ss and ff (pre-run, schematic), and at ss one word fewer is compared (128 bits against at least 127). Listed under ``newel:spec:lane_td`` and ``newel:spec:training_td_*``
+     - open, first attempt: code-0 path 134 + 651 + 280 = 1065 ps at tt, 173 + 850 + 355 = 1378 ps at ss and 108 + 507 + 224 = 839 ps at ff (receiver, line, tree; CI run, ``doc/notes/dqs_delay_line-insertion-delay.md``); lane Td 1273, 1764 and 1261 ps at tt, ss and ff (CI run, schematic), and at ss one word fewer is compared (128 bits against at least 127). Listed under ``newel:spec:lane_td`` and ``newel:spec:training_td_*``
    * - S3
      - The decode of a new code settled inside the window in which the old and new select flops sample, so a coarse step made or ate a strobe edge.
      - serious
@@ -292,25 +290,25 @@ figures of the README's table come from the clean-clone CI run named there.
      - serious
      - A chain cell drives tap 0; the fine units sit on a copy of the chain cell with a tap's own loads and wiring, split between its mid and tap nodes; the tap nodes carry short select-flop clock wires (3.0 fF estimated).
      - Rows ``dqs_delay_step`` and ``dqs_delay_monotonic`` on both edges; ``blocks`` prints each tap's ratio and ``dqs_fine_window_margin_ps``; table decks at the four crossings.
-     - covered on the schematic: ratio 1.146 to 1.165 and window margin 11.0 ps at tt, 1.129 to 1.182 and 7.1 ps at ss; largest step 12.6 and 17.8 ps, smallest 10.0 and 12.7 ps at tt and ss (block run at tt, pre-run at ss). The window holds at the crossings, with 1.0% of margin at ss cold (``doc/notes/dqs_delay_line-ff-monotonic.md``); ``make crossed`` was not run again (``crossed-ss-cold-strobe``). Still to be proved on the extracted line
+     - covered on the schematic: ratio 1.141 to 1.160, 1.126 to 1.176 and 1.128 to 1.165 and window margin 10.4, 7.7 and 7.1 ps at tt, ss and ff; largest step 12.2, 17.2 and 10.0 ps, smallest 10.1, 12.6 and 7.8 ps (CI run). The window holds at the crossings, with 1.0% of margin at ss cold (``doc/notes/dqs_delay_line-ff-monotonic.md``); ``make crossed`` was not run again (``crossed-ss-cold-strobe``). Still to be proved on the extracted line
    * - S5
      - Once drawn, the line's rise less fall reached -33 ps at ss and -28 ps at ff, so the duty stack left 30 ps.
      - serious
      - Equal loads on the fine cell's two nodes, units split between them, the control section clocked from its own buffer pair, and an output PMOS of 4.8 um.
      - Row ``dqs_strobe_duty_stack`` at every corner.
-     - covered on the schematic: duty stack 27.6 ps at tt with the 4 um output PMOS (block run); the pre-run gave 31.8 ps at ss, mended by the 4.8 um PMOS (rise less fall 15.4 to 19.7 ps at ss and 1.5 to 2.7 ps at ff on codes 0, 63 and 127, ``doc/notes/dqs_delay_line-duty-ss.md``); the CI run holds the row at every corner
+     - covered on the schematic: duty stack 22.7, 25.6 and 22.0 ps and line rise less fall at most 8.9, 19.8 and 3.2 ps at tt, ss and ff (CI run); the pre-run had given 31.8 ps at ss before the output PMOS was widened (``doc/notes/dqs_delay_line-duty-ss.md``)
    * - S6
      - The unit lines switched after the next rising edge, and the tables timed that edge, so code 8 read 116 ps short.
      - serious
      - The fine code is pipelined with the coarse code and retimed at the fine stage; the tables time the third edge of each new code and fail when the edge a period earlier differs by more than 1 ps.
      - The tables' own settle check; the step rows.
-     - partly covered: every code of every table settled within 1 ps (pre-run and block runs). The unit lines switched 249 to 349 ps after the fall of ``bus`` at ss against 300 in decks clocked from ``bus`` itself, and the first edge after an upward step was within 14.5 ps of its settled value at ss (``doc/notes/dqs_delay_line-pipelined-select.md``)
+     - partly covered: every code of every table settled within 1 ps (CI run). The unit lines switched 249 to 349 ps after the fall of ``bus`` at ss against 300 in decks clocked from ``bus`` itself, and the first edge after an upward step was within 14.5 ps of its settled value at ss (``doc/notes/dqs_delay_line-pipelined-select.md``)
    * - S7
      - On the extracted line the ss read-back failed: ``cb0`` to ``cb2`` stood at 1.32 to 1.36 V 0.8 ns after ``sync2``.
      - lesser
      - One register cell with the wide slave for all seven bits.
      - Register read-back in every table deck and in the lane (``lane_code_readback``).
-     - covered on the schematic: ``cb`` at 1.64 V or more 0.8 ns after ``sync2`` at ss (scratch decks); every code read back in the tables and the lanes (pre-run)
+     - covered on the schematic: ``cb`` at 1.64 V or more 0.8 ns after ``sync2`` at ss (scratch decks); every code read back in the tables and the lanes (CI run)
    * - S8
      - The clean-clone CI took 156 CPU-minutes with other simulations on the machine.
      - lesser

@@ -21,47 +21,50 @@ the byte on the model, and the transistor lane runs on the codes that it finds f
 
 ## Results
 
-All figures come from one clean-clone run of `.ci/run` on commit 36b473b (the `signoff run signoff/newel.toml` in it), whose circuits, benches, logic and model are the ones described here; later commits changed only the documents and the wording of pending reasons, and clean-clone runs on commit e59848c and on fab3238 (parameter sets made with a fixed mismatch seed) printed the same figures (23.6 and 24.5 minutes on 8 cores, 117.9 and 122.0 CPU-minutes). The run is at the three locked corners: tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C). The delay line is drawn (see below), but its extracted netlist does not work yet, so the block and lane benches simulate the schematic netlists, the delay line with its estimated wire loads, and every transistor figure is from the schematic. Each lane run sends 18 words of PRBS7 and compares every whole word received after start-up (136 bits, one PRBS7 period and more). A run this short proves no low error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed. The model's margin is an estimate from its statistical eye with ±4 ps of correlated sinusoidal jitter at 475 MHz through the tree's transfer at Td and 2 ps rms of random jitter on each of DQ and DQS.
+All figures in the table come from one clean-clone run of `.ci/run` on commit b57a9ac (the `signoff run signoff/newel.toml` in it), at the three locked corners: tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C). The block and lane benches simulate the schematic netlists, the delay line with the wire loads of the first floorplan's extraction (see Delay line), so every transistor figure is from the schematic. Each lane run sends 18 words of PRBS7 and compares every whole word received after start-up. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed. The model's margin is an estimate from its statistical eye with ±4 ps of correlated sinusoidal jitter at 475 MHz through the tree's transfer at Td and 2 ps rms of random jitter on each of DQ and DQS.
 
 | Figure | Specification or own limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
 | PRBS7 bit errors | 0 at every corner | lane, schematic | 0 | 0 | 0 |
-| Bits compared (PRBS7, whole words) | at least 127 | lane, schematic | 136 | 136 | 136 |
-| Receive-pad eye height, mV | at least 250 at ss, extracted | lane, schematic | 605 | 567 | 654 |
-| Receive-pad eye width, UI | at least 0.55 at ss, extracted | lane, schematic | 0.880 | 0.819 | 0.927 |
-| Energy, pJ/bit | at most 48 at tt | lane, schematic | 17.2 | 16.9 | 18.6 |
-| Model eye width, UI |  | lane, model | 0.911 | 0.920 | 0.911 |
-| Model eye width less transistors, % | at most 20 | lane, model against schematic | 3.5 | 12.2 | 1.7 |
-| Td, receive pad to slicer clock at the trained code, ps | own row, 750 to 1300 | lane, schematic | 1265 | 1269 | 1279 |
-| Td in the model, ps |  | lane, model | 1272 | 1271 | 1282 |
-| Sampling offset of pin 0, transistors and model, ps | own row, model less transistors within 25 | lane, schematic and model | −23.3, −21.4 | −25.9, −25.3 | −10.4, −14.7 |
+| Bits compared (PRBS7, whole words) | at least 127 | lane, schematic | 136 | 128 | 136 |
+| Receive-pad eye height, mV | at least 250 at ss, extracted | lane, schematic | 606 | 567 | 651 |
+| Receive-pad eye width, UI | at least 0.55 at ss, extracted | lane, schematic | 0.880 | 0.811 | 0.927 |
+| Energy, pJ/bit | at most 48 at tt | lane, schematic | 17.3 | 17.0 | 18.7 |
+| Model eye width, UI |  | lane, model | 0.911 | 0.910 | 0.911 |
+| Model eye width less transistors, % | at most 20 | lane, model against schematic | 3.5 | 12.3 | 1.7 |
+| Td, receive pad to slicer clock at the trained code, ps | own row, 750 to 1300 | lane, schematic | 1273 | 1764 | 1261 |
+| Td in the model, ps |  | lane, model | 1285 | 1774 | 1270 |
+| Sampling offset of pin 0, transistors and model, ps | own row, model less transistors within 25 | lane, schematic and model | −15.8, −7.5 | −32.4, −21.8 | −29.4, −27.4 |
 | Code bits read back that differ | own row, 0 | lane, schematic | 0 | 0 | 0 |
-| Pin 0's codes from the logic: pull-up, pull-down, ODT, Vref, trims, DQS |  | lane, logic on the model | 27, 21, 27, 26, 32/31, 43 | 51, 51, 51, 25, 32/32, 15 | 20, 13, 20, 26, 32/31, 76 |
-| Full training, word clocks | at most 2048 | blocks, logic on the model | 1016 | 1026 | 1124 |
-| Wake-up training, word clocks | at most 256 | blocks, logic on the model | 174 | 148 | 209 |
+| Pin 0's DQS code from the logic |  | lane, logic on the model | 20 | 28 | 49 |
+| Full training, word clocks | at most 2048 | blocks, logic on the model | 1066 | 1098 | 1294 |
+| Wake-up training, word clocks | at most 256 | blocks, logic on the model | 150 | 149 | 185 |
+| DQS code of the full training and of the wake-up |  | blocks, logic on the model | 20, 20 | 29, 28 | 52, 52 |
+| Td at the full training's and the wake-up's code, ps | own rows, 750 to 1300 | blocks, model on the corner's parameters | 1285, 1285 | 1788, 1774 | 1295, 1295 |
 | Trainings ended in error | own row, 0 | blocks, logic on the model | 0 | 0 | 0 |
-| Timing margin at an estimated 1e-12, UI | stretch, at least 0.25 | blocks, model estimate | 0.756 | 0.714 | 0.728 |
+| Timing margin at an estimated 1e-12, UI | stretch, at least 0.25 | blocks, model estimate | 0.769 | 0.723 | 0.769 |
 | Channel loss at 1 GHz, dB | 3.8 to 4.2 | blocks, schematic | 4.00 | 4.00 | 4.00 |
 | Driver pull-up, ohm | 30.6 to 37.4 | blocks, schematic | 34.0 | 34.2 | 33.8 |
 | Driver pull-down, ohm | 30.6 to 37.4 | blocks, schematic | 34.2 | 34.2 | 34.7 |
 | ODT, ohm | 43.2 to 52.8 | blocks, schematic | 47.6 | 47.9 | 47.4 |
 | Pull-up, pull-down, ODT code of the block search | design range 10 to 57 | blocks, schematic | 27, 21, 27 | 51, 51, 51 | 20, 13, 20 |
-| Delay line largest step, both edges, ps | at most 25 at ss, extracted | blocks, schematic | 13.9 | 21.2 | 11.7 |
-| Delay line smallest step, both edges, ps | at least 0, extracted | blocks, schematic | 1.87 | 5.31 | 1.14 |
-| Delay line range, ps | at least 600 at ff, extracted | blocks, schematic | 1288 | 1664 | 1034 |
-| Strobe duty stack, ps | own row, at most 30 | blocks, schematic | 27.9 | 23.0 | 22.9 |
+| Delay line largest step, both edges, ps | at most 25 at ss, extracted | blocks, schematic | 12.2 | 17.2 | 10.0 |
+| Delay line smallest step, both edges, ps | at least 0, extracted | blocks, schematic | 10.1 | 12.6 | 7.8 |
+| Delay line range, ps | at least 600 at ff, extracted | blocks, schematic | 1399 | 1792 | 1115 |
+| Tap step over fine range, smallest and largest |  | blocks, schematic | 1.141, 1.160 | 1.126, 1.176 | 1.128, 1.165 |
+| Fine window margin, ps |  | blocks, schematic | 10.4 | 7.7 | 7.1 |
+| Line rise less fall, worst code, ps |  | blocks, schematic | 8.9 | 19.8 | 3.2 |
+| Strobe duty stack, ps | own row, at most 30 | blocks, schematic | 22.7 | 25.6 | 22.0 |
 | Tree true against complement skew, ps | own row, at most 15 | blocks, schematic | 8.6 | 4.5 | 2.2 |
-| Reduced strobe description against the full table, ps | own row, at most 10 | blocks, schematic | 5.2 | 5.1 | 2.9 |
-| Receiver delay, rising and falling pad crossing, ps |  | blocks, schematic | 131, 127 | 169, 169 | 106, 100 |
-| Code-0 strobe path, ps |  | blocks, schematic | 832 | 1072 | 660 |
+| Reduced strobe description against the full table, ps | own row, at most 10 | blocks, schematic | 0.53 | 0.50 | 0.82 |
+| Code-0 strobe path: receiver, line, tree, ps |  | blocks, schematic | 134, 651, 280 | 173, 850, 355 | 108, 507, 224 |
+| Code-0 strobe path, ps | 640 to 1040 in the plan | blocks, schematic | 1065 | 1378 | 839 |
 | ZQ comparator offset, one sigma of 30, mV | own row, at most 1.5 | blocks, schematic | 0.72 | 0.84 | 0.79 |
 | Slicer offset after trim, worst of 30 samples, mV | at most 10 | slicer, schematic | 2.21 |  |  |
 | Slicer offset before trim, sigma of 30 samples, mV | reported | slicer, schematic | 5.10 |  |  |
 | Logic bench failures, unknown outputs after reset | 0, 0 | logic, model and Icarus | 0, 0 |  |  |
 
-The delay-line rows above come from tables that timed the first output rise 1.0 ns after the register took each code. The tables now time settled edges, the third of the new code, and fail when the edge a period earlier differs by more than 1 ps (`doc/notes/dqs_delay_line-table-settled-edge.md`). At tt on the schematic (the full table alone, outside sign-off) this moved the largest step from 13.86 to 12.23 ps, the range from 1287.8 to 1290.7 ps and the worst rise less fall from 15.1 to 12.9 ps. The other corners, the lane and the whole CI were not run again with the settled-edge tables. The blocks bench also prints the code-0 path split into receiver, line and tree (`dqs_code_zero_receiver_ps`, `dqs_code_zero_line_ps`, `dqs_code_zero_tree_ps`), one line a tap with its step, fine range and ratio on each edge, and `dqs_fine_window_margin_ps`, the room that every tap's fine range leaves inside the window that monotonic steps and the 25 ps step need: 1.85 ps at tt on the schematic, set by tap 0 on rising edges.
-
-The rows that the specification gives on the extracted layout (delay step, range and monotonicity, the slow-corner pad eye) are measured here on the schematic, so the project's own rows `dqs_delay_line_extracted` and `lane_extracted` stay open until the drawn line works. The model times each bit from the running strobe's crossing and carries the input switch and both slicers on the DQ pad, so its sampling offset is within 5 ps of the lane's at every corner (`doc/notes/model-strobe-duty.md`). Td sits at 1.27 to 1.28 ns, the middle of the earliest whole passing run, which lies about 2 UI after the DQ eye's lag behind the strobe at the slicer input, so it stays only 21 to 35 ps inside the row's 1.3 ns. The driver and ODT rows are taken at the codes of the block bench's own search; the lane runs on the logic's codes, which differ by at most one code. That CI run took 21.7 minutes on 8 cores and 113.7 minutes of CPU (user and system), within the 30 minutes and 150 CPU-minutes aimed at; the drawn line's own sign-off ran beside it and ended SIGNOFF PASS. The crossed corners (ss cold, ff hot at low supply, passives crossed) are in `doc/crossed-corners.md`. `doc/channel_loss.png` shows the channel loss, `doc/eye_tt.png` an eye at the receive pad at tt from an earlier lane run, `doc/training_tt.png` the DQS scans of the logic at tt, and `doc/dqs_delay_line_layout.png` the drawn delay line. Everything not met or not built stands in `signoff/pending` with its reason.
+The strobe path was rebuilt for drawn wiring (Delay line, below), and the lane and both trainings now centre on the same run at every corner. At tt and ff that run puts Td at 1.26 to 1.30 ns. At ss the code-0 strobe path is about 1.38 ns, past the start of the run centred near 1.27 ns, so both trainings and the lane centre one UI later, near 1.77 ns, and the three Td rows fail at ss; they stand in `signoff/pending` with the insertion delay as the first attempt. At ss the lane also compares one word fewer (128 bits) because its first whole word arrives a UI later. The rows that the specification gives on the extracted layout (delay step, range and monotonicity, the slow-corner pad eye) are measured here on the schematic, so `dqs_delay_line_extracted` and `lane_extracted` stay open until the line is drawn again. The model times each bit from the running strobe's crossing and carries the input switch and both slicers on the DQ pad (`doc/notes/model-strobe-duty.md`). The driver and ODT rows are taken at the codes of the block bench's own search; the lane runs on the logic's codes. That CI run took 33.6 minutes on 8 cores and 199.1 minutes of CPU (user and system), over the 30 minutes and 150 CPU-minutes aimed at (the settled-edge delay tables cost about three times the old ones, (`dqs-table-time` in `signoff/pending`); `signoff run signoff/newel.toml` ended SIGNOFF OPEN with its four planted faults caught, and the drawn line's own sign-off ran beside it and ended SIGNOFF OPEN, with the first floorplan's LVS, range row and layout fault listed. The crossed corners (ss cold, ff hot at low supply, passives crossed) of the line before the rebuild are in `doc/crossed-corners.md`. `doc/channel_loss.png` shows the channel loss, `doc/eye_tt.png` an eye at the receive pad at tt from an earlier lane run, `doc/training_tt.png` the DQS scans of the logic at tt, and `doc/dqs_delay_line_layout.png` the first floorplan. Everything not met or not built stands in `signoff/pending` with its reason.
 
 ## Blocks
 
@@ -97,7 +100,7 @@ The channel (`benches/channel.spice`) is the project's own coupled RLGC ladder w
 
 A new code is taken on `load` through a two-flop synchronizer clocked by `fine_clock` (a buffer pair on `bus`), held in a static register (`cb6` to `cb0`, coarse bits Gray-coded, which the benches read back), and taken once more into a pipeline register on the next fall of `bus`. The pipeline register holds the four coarse bits, so every state that it can hold decodes to exactly one tap and the line runs from any power-up state. The predecode and the one-hot decode follow it, and each select flop takes its select on the fall of tap k+2. The fine code is pipelined beside the coarse bits and retimed at the fine stage a period later, so the new tap and the new fine units reach the output on the same edge, the third rising edge after `sync2` (2.3 to 2.5 ns). The code pins must be valid from 0.5 ns until 3 ns after `load` rises, and `load` must stay high, and then low, for longer than a strobe period plus the delay change.
 
-Every estimated wire load takes the value of the same net in the first floorplan's extraction, except the tap and mid nodes (3.0 and 2.5 fF, with each select flop clocked from short wires beside its cell), the fine cell's nodes (as a tap's), the fine unit lines (2.5 to 3.5 fF, with the retiming at the fine stage) and the new pipeline and clock nets, whose comments give their estimates. The delay tables time the third output edge of each new code and fail when the edge a period earlier differs by more than 1 ps, and every code is read back from the register at its timed edge (`doc/notes/dqs_delay_line-table-settled-edge.md`). The Results table gives the line's figures at the three corners. The code-0 strobe path is 1066 ps at tt and 1380 ps at ss against the 640 to 1040 ps that keeps the run centred near 1265 ps whole, so at ss Td falls in the next run (`doc/notes/dqs_delay_line-insertion-delay.md`). The glitch walk and the select timing are in `doc/notes/dqs_delay_line-pipelined-select.md` and `doc/design_review.rst` (S3).
+Every estimated wire load takes the value of the same net in the first floorplan's extraction, except the tap and mid nodes (3.0 and 2.5 fF, with each select flop clocked from short wires beside its cell), the fine cell's nodes (as a tap's), the fine unit lines (2.5 to 3.5 fF, with the retiming at the fine stage) and the new pipeline and clock nets, whose comments give their estimates. The delay tables time the third output edge of each new code and fail when the edge a period earlier differs by more than 1 ps, and every code is read back from the register at its timed edge (`doc/notes/dqs_delay_line-table-settled-edge.md`). The Results table gives the line's figures at the three corners. The code-0 strobe path is 1065 ps at tt and 1378 ps at ss against the 640 to 1040 ps that keeps the run centred near 1265 ps whole, so at ss Td falls in the next run (`doc/notes/dqs_delay_line-insertion-delay.md`). The glitch walk and the select timing are in `doc/notes/dqs_delay_line-pipelined-select.md` and `doc/design_review.rst` (S3).
 
 ## Delay line layout
 
@@ -129,12 +132,12 @@ CI prints that list after every run.
 
 | Bench | What it runs | CPU, measured on its own |
 |---|---|---|
-| `blocks` | every block's own measurements at the corner, with the full 128-code delay table on both edges, the model on the corner's parameters and one full training and wake-up of the logic on them | about 19 CPU-minutes at tt (`signoff sim`, one simulation a group, the machine shared) before the tables timed settled edges; the full table alone now takes 1217 CPU-seconds at tt against 431 |
+| `blocks` | every block's own measurements at the corner, with the full 128-code delay table on both edges, the model on the corner's parameters and one full training and wake-up of the logic on them | about 19 CPU-minutes at tt before the tables timed settled edges; the full table alone then took 1217 CPU-seconds at tt with 7.7 ns slots against 431 with the old edge, and the slot is now 8.2 ns. The reduced description is read off the full table |
 | `lane` | the reduced block description (16 taps and one tap's fine codes, leg sweeps), the model and the logic's training on it, then the whole transistor lane with pin 0's codes: 18 words of PRBS7 with a PRBS7 aggressor, codes read back, whole words compared, pad eye, energy, Td and sampling offset against the model | about 29 CPU-minutes at tt (`signoff sim`, two simulations a group, the machine shared), of which the transient took 20 minutes of wall time |
 | `slicer` | 30 fixed-seed mismatch samples at tt, one deck a sample with the trim search inside | about 5 CPU-minutes for 30 samples (`signoff sim`) |
 | `logic` | the Verilator byte bench's cases on the committed parameter sets and the Icarus reset test | about 25 CPU-seconds with the build |
 
-The planted faults are `slicer_trim_bits_swapped` (slicer row), `pullup_finger_lost` (a lost weight-32 finger, which ends training in error at ss through `make training-check`), `logic_latency_credit` (logic bench) and `model_tree_delay_zero` (the model's jitter-transfer test) in `signoff/newel.toml`, and `fine_unit_unconnected` (the layout's LVS) in `signoff/dqs_delay_line.toml`.
+The planted faults are `slicer_trim_bits_swapped` (slicer row), `pullup_finger_lost` (a lost weight-32 finger, which ends training in error at ss through `make training-check`), `logic_latency_credit` (logic bench) and `model_tree_delay_zero` (the model's jitter-transfer test) in `signoff/newel.toml`, and `fine_unit_unconnected` (the layout's LVS) in `signoff/dqs_delay_line.toml`, which stands in `signoff/pending` while the first floorplan does not match the schematic. The blocks bench may take up to 60 minutes and every time-out is doubled (`patience = 2`), because the settled-edge tables run for many minutes on a shared machine.
 
 ## Set-up and use
 
