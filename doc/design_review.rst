@@ -284,7 +284,7 @@ signoff/newel.toml`` in the work tree on commit fa9e3b7, before the output PMOS 
      - serious
      - A pipeline register takes the four coarse bits on the fall of ``bus`` one period after the synchronizer; the predecode and the one-hot decode follow it, so every state it can hold selects exactly one tap and the line starts from any power-up state.
      - ``make walk`` at tt, ss and ff with the wake-up search's jumps: no edge lost, no pulse under 400 ps; power-up decks at ss and ff.
-     - open: see ``dr4-glitch-walk-ss`` in ``signoff/pending`` for the walk figures. Power-up from a no-tap state runs and loads codes at ss and ff (scratch decks, ``doc/notes/dqs_delay_line-pipelined-select.md``). A rising select at ss meets its flop's mid-node window with little setup (``doc/notes/dqs_delay_line-select-setup-ss.md``). A one-tap downward step shortens one low pulse by a tap, so with taps of 88 to 113 ps no such step can leave a 400 ps pulse at tt or ss
+     - open: the walks on commit 4cd3367 (schematic) kept 1389 of 1391 edges at tt with a 177.4 ps low pulse on the downward single steps, and 1386 of 1389 at ss (3 lost in the bisection's second deck) with pulses down to 373.9 ps; an earlier ss walk on 065fe23 also gave a 195.9 ps high pulse (``dr4-glitch-walk-ss``). At ff the walk kept all 1391 edges, shortest pulses 471.9 and 445.5 ps. Power-up from a no-tap state runs and loads codes at ss and ff (scratch decks, ``doc/notes/dqs_delay_line-pipelined-select.md``). A rising select at ss meets its flop's mid-node window with little setup (``doc/notes/dqs_delay_line-select-setup-ss.md``). A one-tap downward step shortens one low pulse by a tap, so with taps of 88 to 113 ps no such step can leave a 400 ps pulse at tt or ss
    * - S4
      - Taps grew 1.53 to 1.59 times from ff to ss but the fine range only 1.15 times, and tap 0 was shorter than the rest, so the fine window closed.
      - serious

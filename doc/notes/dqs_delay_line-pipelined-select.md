@@ -74,7 +74,7 @@ In every deck the pipeline slaves resolve within the first nanosecond, the selec
 
 ## Glitch walk
 
-`make walk` on the schematic with the first floorplan's wire loads (single steps 0 to 127 to 0, the wake-up scan's jumps, the bisection, loads at eight strobe phases).
+`make walk` on the schematic with the first floorplan's wire loads (single steps 0 to 127 to 0, the wake-up scan's jumps, the bisection, loads at eight strobe phases). The first table is this attempt's line before the fine stage was rebuilt, with the old multiplexer.
 
 | Corner | Strobe edges | clk0 edges | Shortest high | Shortest low | Result |
 |---|---|---|---|---|---|
@@ -85,6 +85,18 @@ In every deck the pipeline slaves resolve within the first nanosecond, the selec
 At ss the lost edges (40 in all) come from one-tap downward steps and downward wake-up jumps, one each, and from the first load of a deck, a jump of many taps from the power-up code, which now reaches the taps inside the walk's counted window because the code takes a strobe period longer than before. No upward step loses an edge. Two decks end with a code other than the last one loaded (79 for 78, 76 for 72), because a lost edge makes the synchronizer miss a load. The 23.4 ps high glitch comes from a downward wake-up jump (tap 9 to tap 8 with fine 0 to 4), where the on-coming select flop switches while its tap is already high, and the 325.7 ps low pulse from the one-tap downward step from tap 3 to tap 2. Both are the select flop setup failure above.
 
 At tt the two lost edges are the first loads of two decks, jumps of many taps from the power-up code; every step and jump walked there kept its edges. The shortest pulses at tt are lows on downward steps: 375 to 390 ps on one-tap steps (a tap of about 108 ps off a half period), 335 ps on a downward wake-up jump (tap 9 to tap 8, fine 0 to 4) and 325.9 ps on the bisection's one-tap downward steps with fine code 3. At ff the walk passes, and its shortest pulse, 400.7 ps, is a one-tap downward step of the bisection with taps of about 64 ps, against 395 ps in the first attempt. A one-tap downward step shortens one low pulse by about a tap, so the 400 ps criterion needs taps under about 100 ps at the corner walked.
+
+### On the rebuilt line
+
+The same walk on the line with the rebuilt fine stage and multiplexer (commit 4cd3367, schematic, one simulation at a time, the counted window opened after the first load had passed the pipelined select):
+
+| Corner | Strobe edges | clk0 edges | Shortest high | Shortest low | Result |
+|---|---|---|---|---|---|
+| ss (1.71 V, 125 °C) | 1389 | 1386 | 463.0 ps | 373.9 ps | fail |
+| tt (1.8 V, 25 °C) | 1391 | 1389 | 482.4 ps | 177.4 ps | fail |
+| ff (1.89 V, −40 °C) | 1391 | 1391 | 471.9 ps | 445.5 ps | pass |
+
+At ss the three lost edges are in the bisection's second deck, and the shortest low is a one-tap downward step of the single-step walk. At tt one edge is lost in each of the last scan and bisection decks, and the 177.4 ps low pulse is on the downward single steps from 34 to 0. A walk at ss on commit 065fe23, with the 4 um output PMOS and the window opening 2 ns earlier, kept 1363 of 1366 edges and gave a 195.9 ps high pulse on the downward single steps. The walk passes at ff and is recorded as failed at tt and ss.
 
 ## Failures met
 
