@@ -386,7 +386,7 @@ cwire_pipeline_clockb_late pipeline_clockb_late vss 8f
 
 * pipeline register
 * Taken on the fall of bus one strobe period after the register, so the one-hot selects change between the sampling windows of the select flops, and the fine code waits a period with them. Every state of the coarse bits decodes to exactly one tap, so bus runs from power-up on.
-* The selects settle 250 to 380 ps (ff) and 400 to 600 ps (ss) after bus falls. At ss with this multiplexer the on-coming select of a downward step rises only about 115 ps before its flop's window, short of that flop's setup.
+* A rising select meets its flop's mid-node window with little setup at ss, and the glitch walk still loses edges at tt and ss (doc/notes/dqs_delay_line-select-setup-ss.md, doc/notes/dqs_delay_line-pipelined-select.md).
 xpipe3 cb3 pipeline_clock pipeline_clockb_late pipeline_clockb coarse3 coarseb3 vdd vss dqs_delay_pipeline_flop
 xpipe4 cb4 pipeline_clock pipeline_clockb_late pipeline_clockb coarse4 coarseb4 vdd vss dqs_delay_pipeline_flop
 xpipe5 cb5 pipeline_clock pipeline_clockb_late pipeline_clockb coarse5 coarseb5 vdd vss dqs_delay_pipeline_flop
@@ -570,7 +570,7 @@ cwire_bus bus vss 5.0f
 
 * control clock buffer
 * The fall of fine_clock (and the rise of fine_clockb) follows the fall of bus by two gate delays. The control section clocks on them, so bus and the fine nodes carry none of its clock load.
-* Wide, because each drives about 20 fF of route and a smaller pair let the synchronizer take load 2.56 ns after it rose at ss, beyond the table bench's 2.5 ns slot.
+* Wide, because each drives about 20 fF of route and a smaller pair let the synchronizer take load 2.56 ns after it rose at ss.
 xckbn fine_clockb bus vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xckbp fine_clockb bus vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xckn fine_clock fine_clockb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -100,7 +100,7 @@ The channel (`benches/channel.spice`) is the project's own coupled RLGC ladder w
 
 A new code is taken on `load` through a two-flop synchronizer clocked by `fine_clock` (a buffer pair on `bus`), held in a static register (`cb6` to `cb0`, coarse bits Gray-coded, which the benches read back), and taken once more into a pipeline register on the next fall of `bus`. The pipeline register holds the four coarse bits, so every state that it can hold decodes to exactly one tap and the line runs from any power-up state. The predecode and the one-hot decode follow it, and each select flop takes its select on the fall of tap k+2. The fine code is pipelined beside the coarse bits and retimed at the fine stage a period later, so the new tap and the new fine units reach the output on the same edge, the third rising edge after `sync2` (2.3 to 2.5 ns). The code pins must be valid from 0.5 ns until 3 ns after `load` rises, and `load` must stay high, and then low, for longer than a strobe period plus the delay change.
 
-Every estimated wire load takes the value of the same net in the first floorplan's extraction, except the tap and mid nodes (3.0 and 2.5 fF, with each select flop clocked from short wires beside its cell), the fine cell's nodes (as a tap's), the fine unit lines (2.5 to 3.5 fF, with the retiming at the fine stage) and the new pipeline and clock nets, whose comments give their estimates. The delay tables time the third output edge of each new code and fail when the edge a period earlier differs by more than 1 ps, and every code is read back from the register at its timed edge (`doc/notes/dqs_delay_line-table-settled-edge.md`). The Results table gives the line's figures at the three corners. The code-0 strobe path is 1065 ps at tt and 1378 ps at ss against the 640 to 1040 ps that keeps the run centred near 1265 ps whole, so at ss Td falls in the next run (`doc/notes/dqs_delay_line-insertion-delay.md`). The glitch walk and the select timing are in `doc/notes/dqs_delay_line-pipelined-select.md` and `doc/design_review.rst` (S3).
+Every estimated wire load takes the value of the same net in the first floorplan's extraction, except the tap and mid nodes (3.0 and 2.5 fF, with each select flop clocked from short wires beside its cell), the fine cell's nodes (as a tap's), the fine unit lines (2.5 to 3.5 fF, with the retiming at the fine stage) and the new pipeline and clock nets, whose comments give their estimates. The delay tables time the third output edge of each new code and fail when the edge a period earlier differs by more than 1 ps, and every code is read back from the register at its timed edge (`doc/notes/dqs_delay_line-table-settled-edge.md`). The Results table gives the line's figures at the three corners. The code-0 strobe path is 1065 ps at tt and 1378 ps at ss (clean-clone CI run of b57a9ac, schematic) against the 640 to 1040 ps that keeps the run centred near 1265 ps whole, so at ss Td falls in the next run (`doc/notes/dqs_delay_line-insertion-delay.md`). The glitch walk and the select timing are in `doc/notes/dqs_delay_line-pipelined-select.md` and `doc/design_review.rst` (S3).
 
 ## Delay line layout
 
