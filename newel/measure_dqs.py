@@ -33,16 +33,20 @@ SETTLED_EDGE = 5
 # The timed edge and the edge before it, one strobe period apart on a settled code, may differ by this
 SETTLE_PS = 1.0
 
-# The register takes a code up to 2.52 ns after load rises at ss, because the synchronizer clocks
-# from a buffer pair two gates behind bus, so 3 ns is allowed. The timed fall
-# comes four and a half periods after the first rise that follows sync2, which is less than half a
-# period after it, and up to a tap later (0.15 ns at ss) when the load moves the line a tap up.
+# The register takes a code 1.3 to 2.5 ns after load rises at every corner, because the
+# synchronizer clocks from a buffer pair two gates behind bus, so 3 ns is allowed. The timed fall
+# comes four and a half periods after the first rise that follows sync2, about 5 ns after sync2,
+# and up to a tap later (0.15 ns at ss) when the load moves the line a tap up.
 TAKEN_LATEST_NS = 3.0
 TIMED_LATEST_NS = 5.2
 
-# A load that reaches the synchronizer moves the output edge that it is clocked on by about 1 ps,
-# so the next load rises only after the last timed edge of this code.
-SLOT_NS = TAKEN_LATEST_NS + TIMED_LATEST_NS
+# Loads follow each other by six and a half periods, so the next code reaches the register at
+# least a period after this code's timed fall. Whole periods left no margin at ss, where the load
+# met the synchronizer's clock edge and the next code was taken 0.08 ns after the timed fall.
+# The next load passes the synchronizer during the timed edges, which the settled-edge check
+# would show. In 6 ns slots at tt and ss no delay of codes 0 to 31 moved by more than 0.4 ps
+# against 8.2 ns slots.
+SLOT_NS = 6.5
 
 # Figures of each code in a deck, in time order
 EDGE_FIGURES = ("taken", "before_rise", "rise", "before_fall", "fall")
@@ -248,7 +252,7 @@ def deck_figure(figures, name):
     return value
 
 
-def settled_edges(figures, index, code, next_load_ns=None):
+def settled_edges(figures, index, code, next_taken=None):
     """The timed rise and fall of one code, checked against the edges a period before them."""
     taken, before_rise, rise, before_fall, fall = (deck_figure(figures, f"{edge}{index}") for edge in EDGE_FIGURES)
     if not taken < before_rise < rise or not before_rise < before_fall < rise < fall:
@@ -258,8 +262,8 @@ def settled_edges(figures, index, code, next_load_ns=None):
         moved = (later - earlier - period) * 1e12
         if abs(moved) > SETTLE_PS:
             raise ValueError(f"code {code}: not settled, {edge} edges a period apart differ by {moved:.2f} ps")
-    if next_load_ns is not None and fall >= next_load_ns * 1e-9:
-        raise ValueError(f"code {code}: the next load rose before its timed fall")
+    if next_taken is not None and fall >= next_taken:
+        raise ValueError(f"code {code}: the register took the next code before its timed fall")
     return rise, fall
 
 
@@ -269,7 +273,6 @@ def deck_delays(figures, codes, vdd, previous=None):
     previous is the rise delay that the first code lies within half a period of; without it
     the first rise delay is taken as less than one period.
     """
-    loads = slot_starts(len(codes) + 1)[2:]
     in_rise = deck_figure(figures, "in_rise")
     in_fall = deck_figure(figures, "in_fall")
     rise = []
@@ -278,8 +281,8 @@ def deck_delays(figures, codes, vdd, previous=None):
         read = register_code([figures.get(f"read{index}_{bit}") for bit in range(len(REGISTER_NETS))], vdd)
         if read != code:
             raise ValueError(f"code {code} was asked for, the register holds {read}")
-        next_load = loads[index] if index < len(loads) else None
-        rise_time, fall_time = settled_edges(figures, index, code, next_load)
+        next_taken = deck_figure(figures, f"taken{index + 1}") if index + 1 < len(codes) else None
+        rise_time, fall_time = settled_edges(figures, index, code, next_taken)
         delay = phase_ps(rise_time, in_rise)
         reference = rise[-1] if rise else previous
         if reference is not None:

@@ -17,7 +17,8 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdg
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 FAILURE = re.compile(r"(simulation\(s\) aborted|^Error|error:|timestep too small|"
-                     r"could not find|unknown subckt|no such vector)", re.IGNORECASE | re.MULTILINE)
+                     r"could not find|unknown subckt|no such vector|is not a valid .* line, ignored)",
+                     re.IGNORECASE | re.MULTILINE)
 
 
 class SimulationError(RuntimeError):
@@ -124,13 +125,17 @@ def simulate(name, title, body, folder=None, need=(), models=True):
     deck = "\n".join(lines) + "\n" + body.rstrip() + "\n.end\n"
     (folder / "deck.sp").write_text(deck)
 
-    # Run with one thread, in the run's own folder
+    # Run with one thread, in the run's own folder, and report its processor time
     with slot():
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {folder / 'run.log'}")
+        with open(folder / "run.log", "w") as output:
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output,
+                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            _, status, usage = os.wait4(process.pid, 0)
+    returncode = process.returncode = os.waitstatus_to_exitcode(status)
+    print(f"spice: {name} took {usage.ru_utime + usage.ru_stime:.0f} CPU seconds", flush=True)
+    log = (folder / "run.log").read_text(errors="replace")
+    if returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {returncode}, see {folder / 'run.log'}")
     failure = FAILURE.search(log)
     if failure:
         raise SimulationError(f"{name}: '{failure.group(0)}' in {folder / 'run.log'}")

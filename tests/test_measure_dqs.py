@@ -151,14 +151,14 @@ def test_deck_delays_edges_out_of_order_fail():
         dqs.deck_delays(figures, codes, VDD)
 
 
-def test_deck_delays_fall_after_the_next_load_fails():
+def test_deck_delays_fall_after_the_next_code_is_taken_fails():
     codes = [8, 9]
     figures = deck_figures(codes, [500.0, 510.0], [500.0, 510.0])
-    next_load = dqs.slot_starts(3)[2] * 1e-9
-    shift = next_load + 0.1e-9 - figures["fall0"]
+    dqs.deck_delays(figures, codes, VDD)
+    shift = figures["taken1"] + 0.1e-9 - figures["fall0"]
     for name in ("before_rise0", "rise0", "before_fall0", "fall0"):
         figures[name] += shift
-    with pytest.raises(ValueError, match="code 8: the next load rose"):
+    with pytest.raises(ValueError, match="code 8: the register took the next code"):
         dqs.deck_delays(figures, codes, VDD)
 
 
@@ -170,7 +170,7 @@ def test_codes_deck_times_the_fifth_rise_after_sync2(monkeypatch):
     (name, title, body, need), codes = dqs.codes_job("dqs_test", "test deck", [16, 17])
     lines = body.splitlines()
     assert codes == [16, 17]
-    assert "meas tran taken1 when v(xline.sync2)=0.9 rise=1 td=15.5000n" in lines
+    assert "meas tran taken1 when v(xline.sync2)=0.9 rise=1 td=13.8000n" in lines
     assert "meas tran rise1 when v(out)=0.9 rise=5 td=$&after_taken1" in lines
     assert "meas tran before_rise1 when v(out)=0.9 rise=4 td=$&after_taken1" in lines
     assert "meas tran fall1 when v(out)=0.9 fall=1 td=$&after_rise1" in lines
@@ -178,7 +178,7 @@ def test_codes_deck_times_the_fifth_rise_after_sync2(monkeypatch):
     assert "meas tran read1_6 find v(xline.cb6) at=$&at_fall1" in lines
     assert lines.index("save in out xline.sync2 xline.cb0 xline.cb1 xline.cb2 xline.cb3 xline.cb4 xline.cb5 "
                        "xline.cb6") < lines.index("run")
-    assert ".tran 10p 23.700n" in lines
+    assert ".tran 10p 22.000n" in lines
     assert {"before_rise0", "before_fall1", "fall1", "read1_0", "taken0"} <= set(need)
     assert len(need) == 2 + 2 * (5 + 7)
 

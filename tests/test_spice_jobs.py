@@ -35,3 +35,32 @@ def test_one_slot_pool_for_each_count(monkeypatch):
     assert first.acquire(blocking=False)
     assert not spice.slot().acquire(blocking=False)
     first.release()
+
+
+DIVIDER = """vsupply top 0 dc 1.2
+rupper top middle 3k
+rlower middle 0 1k
+.control
+op
+let half = v(middle)
+print half
+quit
+.endc
+"""
+
+
+def test_a_deck_returns_its_figures_and_its_processor_time(tmp_path, capsys):
+    figures = spice.simulate("divider", "* divider", DIVIDER, folder=tmp_path, need=["half"], models=False)
+    assert figures["half"] == pytest.approx(0.3, abs=1e-6)
+    assert "spice: divider took" in capsys.readouterr().out
+
+
+def test_a_deck_that_ngspice_rejects_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.simulate("broken", "* broken", DIVIDER.replace("rlower middle 0 1k", "rlower middle"),
+                       folder=tmp_path, need=["half"], models=False)
+
+
+def test_a_missing_figure_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="no value for quarter"):
+        spice.simulate("divider", "* divider", DIVIDER, folder=tmp_path, need=["quarter"], models=False)
