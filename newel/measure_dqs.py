@@ -17,6 +17,9 @@ STEP_LIMIT_PS = 25.0
 # Strobe-domain code register, bit 0 first: cb2..cb0 fine in binary, cb6..cb3 coarse in Gray
 REGISTER_NETS = [f"cb{bit}" for bit in range(7)]
 
+# What the line uses: the one-hot tap selects, then the fine unit lines in binary
+LINE_NETS = [f"sel{tap}" for tap in range(COARSE_TAPS)] + [f"fine{bit}" for bit in range(FINE_BITS)]
+
 # Load timing, in ns. The first load of a deck leaves the power-up code, which may be any
 # distance away, so it is held high long enough for the strobe phase to jump. Later loads are
 # high for 1.25 ns and then low, so both levels outlast a strobe period plus a tap.
@@ -40,19 +43,21 @@ SETTLE_PS = 1.0
 TAKEN_LATEST_NS = 3.0
 TIMED_LATEST_NS = 5.2
 
-# Loads follow each other by six and a half periods, so the next code reaches the register at
-# least a period after this code's timed fall. Whole periods left no margin at ss, where the load
-# met the synchronizer's clock edge and the next code was taken 0.08 ns after the timed fall.
-# The next load passes the synchronizer during the timed edges, which the settled-edge check
-# would show. In 6 ns slots at tt and ss no delay of codes 0 to 31 moved by more than 0.4 ps
-# against 8.2 ns slots.
-SLOT_NS = 6.5
+# Loads follow each other by four and a half periods, so each load meets the strobe half a period
+# from where the one before it did, and the register takes the next code at least four periods
+# after this one. The next code then reaches the taps and unit lines at least 6.3 ns after this
+# code was taken, over a nanosecond after its timed fall. The register already holds the next
+# code at the timed fall, so the decks read back the selects and unit lines instead. The next
+# load passes the synchronizer and register during the timed edges, which the settled-edge check
+# would show.
+SLOT_NS = 4.5
 
 # Figures of each code in a deck, in time order
 EDGE_FIGURES = ("taken", "before_rise", "rise", "before_fall", "fall")
 
-# Codes measured in one deck of the full table
-CODES_PER_DECK = 32
+# Codes measured in one deck of the full table. Two decks side by side take as long as four of 32
+# codes two at a time, and spend half as much on power-up and the first load.
+CODES_PER_DECK = 64
 
 # Thevenin source of the POD driver against the ODT (34 ohm and 48 ohm)
 TRANSMIT_OHM = 34.0
@@ -116,6 +121,36 @@ def register_code(volts, vdd):
             raise ValueError(f"cb{position} at {level:.3f} V is neither low nor high")
     fine = bits & (FINE_CODES - 1)
     return (gray_to_binary(bits >> FINE_BITS, 7 - FINE_BITS) << FINE_BITS) | fine
+
+
+def missing_line_nets(netlist_text):
+    """LINE_NETS that the dqs_delay_line subcircuit of a netlist never names, in order."""
+    named = set()
+    for line in spice.subcircuit_body(netlist_text, "dqs_delay_line"):
+        named.update(word.lower() for word in line.split()[1:])
+    return [net for net in LINE_NETS if net not in named]
+
+
+def line_code(volts, vdd):
+    """The code that the line uses, from sel0..sel15 and fine0..fine2 (volts, in LINE_NETS order).
+
+    Exactly one select must be high, and no level may lie between the rails.
+    """
+    if len(volts) != len(LINE_NETS):
+        raise ValueError(f"expected {len(LINE_NETS)} line levels, got {len(volts)}")
+    high = []
+    for net, level in zip(LINE_NETS, volts):
+        if level is None or math.isnan(level):
+            raise ValueError(f"{net} was not read")
+        if level > 0.8 * vdd:
+            high.append(net)
+        elif level >= 0.2 * vdd:
+            raise ValueError(f"{net} at {level:.3f} V is neither low nor high")
+    taps = [int(net[3:]) for net in high if net.startswith("sel")]
+    if len(taps) != 1:
+        raise ValueError(f"{len(taps)} tap selects are high, not one")
+    fine = sum(1 << int(net[4:]) for net in high if net.startswith("fine"))
+    return taps[0] * FINE_CODES + fine
 
 
 # Decks
@@ -201,7 +236,7 @@ def codes_job(name, title, codes):
     The first code is loaded twice, so the power-up state of the register is gone before
     the first measurement. Each code is timed on the rise SETTLED_EDGE after the register
     takes it and on the fall after that rise, and again one period earlier, and is read back
-    from the register at its last timed edge.
+    from the tap selects and unit lines at its last timed edge.
     """
     vdd = supply()
     threshold = vdd / 2
@@ -224,14 +259,14 @@ def codes_job(name, title, codes):
             f"meas tran fall{index} when v(out)={threshold} fall=1 td=$&after_rise{index}",
             f"let at_fall{index} = fall{index}",
         ]
-        control += [f"meas tran read{index}_{bit} find v(xline.{net}) at=$&at_fall{index}"
-                    for bit, net in enumerate(REGISTER_NETS)]
+        control += [f"meas tran read{index}_{position} find v(xline.{net}) at=$&at_fall{index}"
+                    for position, net in enumerate(LINE_NETS)]
         need += [f"{edge}{index}" for edge in EDGE_FIGURES]
-        need += [f"read{index}_{bit}" for bit in range(len(REGISTER_NETS))]
+        need += [f"read{index}_{position}" for position in range(len(LINE_NETS))]
 
     # Stop once the last code's timed fall has passed, however late its register took it
     stop = starts[-1] + TAKEN_LATEST_NS + TIMED_LATEST_NS
-    probes = ["in", "out", "xline.sync2"] + [f"xline.{net}" for net in REGISTER_NETS]
+    probes = ["in", "out", "xline.sync2"] + [f"xline.{net}" for net in LINE_NETS]
     body = line_deck(sequence, starts, stop, "\n".join(control), probes=probes)
     return (name, title, body, need), list(codes)
 
@@ -252,7 +287,7 @@ def deck_figure(figures, name):
     return value
 
 
-def settled_edges(figures, index, code, next_taken=None):
+def settled_edges(figures, index, code):
     """The timed rise and fall of one code, checked against the edges a period before them."""
     taken, before_rise, rise, before_fall, fall = (deck_figure(figures, f"{edge}{index}") for edge in EDGE_FIGURES)
     if not taken < before_rise < rise or not before_rise < before_fall < rise < fall:
@@ -262,8 +297,6 @@ def settled_edges(figures, index, code, next_taken=None):
         moved = (later - earlier - period) * 1e12
         if abs(moved) > SETTLE_PS:
             raise ValueError(f"code {code}: not settled, {edge} edges a period apart differ by {moved:.2f} ps")
-    if next_taken is not None and fall >= next_taken:
-        raise ValueError(f"code {code}: the register took the next code before its timed fall")
     return rise, fall
 
 
@@ -278,11 +311,10 @@ def deck_delays(figures, codes, vdd, previous=None):
     rise = []
     fall = []
     for index, code in enumerate(codes):
-        read = register_code([figures.get(f"read{index}_{bit}") for bit in range(len(REGISTER_NETS))], vdd)
+        read = line_code([figures.get(f"read{index}_{position}") for position in range(len(LINE_NETS))], vdd)
         if read != code:
-            raise ValueError(f"code {code} was asked for, the register holds {read}")
-        next_taken = deck_figure(figures, f"taken{index + 1}") if index + 1 < len(codes) else None
-        rise_time, fall_time = settled_edges(figures, index, code, next_taken)
+            raise ValueError(f"code {code} was asked for, the line uses {read} at its timed fall")
+        rise_time, fall_time = settled_edges(figures, index, code)
         delay = phase_ps(rise_time, in_rise)
         reference = rise[-1] if rise else previous
         if reference is not None:

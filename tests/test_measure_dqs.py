@@ -17,6 +17,43 @@ def register_volts(code):
     return [VDD if (bits >> bit) & 1 else 0.0 for bit in range(7)]
 
 
+def line_volts(code):
+    """sel0..sel15 and fine0..fine2 levels for a code: one select high, the fine bits in binary."""
+    tap, fine = divmod(code, 8)
+    selects = [VDD if index == tap else 0.0 for index in range(16)]
+    return selects + [VDD if (fine >> bit) & 1 else 0.0 for bit in range(3)]
+
+
+def test_line_reads_every_code():
+    print("line read-back: all 128 codes from the selects and unit lines")
+    for code in range(128):
+        assert dqs.line_code(line_volts(code), VDD) == code
+
+
+def test_line_with_no_select_or_two_selects_fails():
+    volts = line_volts(45)
+    volts[5] = 0.0
+    with pytest.raises(ValueError, match="0 tap selects"):
+        dqs.line_code(volts, VDD)
+    volts = line_volts(45)
+    volts[9] = VDD
+    with pytest.raises(ValueError, match="2 tap selects"):
+        dqs.line_code(volts, VDD)
+
+
+def test_line_level_between_rails_missing_or_short_fails():
+    volts = line_volts(45)
+    volts[17] = 0.9
+    with pytest.raises(ValueError, match="fine1"):
+        dqs.line_code(volts, VDD)
+    volts = line_volts(45)
+    volts[3] = None
+    with pytest.raises(ValueError, match="sel3 was not read"):
+        dqs.line_code(volts, VDD)
+    with pytest.raises(ValueError):
+        dqs.line_code(line_volts(45)[:18], VDD)
+
+
 def test_register_reads_every_code():
     print("read-back: all 128 codes through the Gray coarse bits")
     for code in range(128):
@@ -67,9 +104,9 @@ def deck_figures(codes, rise_ps, fall_ps, read=None, before_rise_ps=None, before
         figures[f"fall{index}"] = fall
         figures[f"before_rise{index}"] = rise - period + (before_rise_ps[index] - rise_ps[index]) * 1e-12
         figures[f"before_fall{index}"] = fall - period + (before_fall_ps[index] - fall_ps[index]) * 1e-12
-        volts = register_volts(code if read is None else read[index])
-        for bit, level in enumerate(volts):
-            figures[f"read{index}_{bit}"] = level
+        volts = line_volts(code if read is None else read[index])
+        for position, level in enumerate(volts):
+            figures[f"read{index}_{position}"] = level
     return figures
 
 
@@ -95,7 +132,7 @@ def test_deck_delays_past_a_period_unwrap_from_the_previous_deck():
 def test_deck_delays_wrong_read_back_fails():
     codes = [8, 9]
     figures = deck_figures(codes, [500.0, 510.0], [500.0, 510.0], read=[8, 17])
-    with pytest.raises(ValueError, match="register holds 17"):
+    with pytest.raises(ValueError, match="line uses 17"):
         dqs.deck_delays(figures, codes, VDD)
 
 
@@ -151,17 +188,6 @@ def test_deck_delays_edges_out_of_order_fail():
         dqs.deck_delays(figures, codes, VDD)
 
 
-def test_deck_delays_fall_after_the_next_code_is_taken_fails():
-    codes = [8, 9]
-    figures = deck_figures(codes, [500.0, 510.0], [500.0, 510.0])
-    dqs.deck_delays(figures, codes, VDD)
-    shift = figures["taken1"] + 0.1e-9 - figures["fall0"]
-    for name in ("before_rise0", "rise0", "before_fall0", "fall0"):
-        figures[name] += shift
-    with pytest.raises(ValueError, match="code 8: the register took the next code"):
-        dqs.deck_delays(figures, codes, VDD)
-
-
 def test_codes_deck_times_the_fifth_rise_after_sync2(monkeypatch):
     print("codes deck: edges counted from sync2, read-back at the timed fall, only the probes kept")
     for key, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.8"),
@@ -170,17 +196,20 @@ def test_codes_deck_times_the_fifth_rise_after_sync2(monkeypatch):
     (name, title, body, need), codes = dqs.codes_job("dqs_test", "test deck", [16, 17])
     lines = body.splitlines()
     assert codes == [16, 17]
-    assert "meas tran taken1 when v(xline.sync2)=0.9 rise=1 td=13.8000n" in lines
+    assert "meas tran taken1 when v(xline.sync2)=0.9 rise=1 td=11.8000n" in lines
     assert "meas tran rise1 when v(out)=0.9 rise=5 td=$&after_taken1" in lines
     assert "meas tran before_rise1 when v(out)=0.9 rise=4 td=$&after_taken1" in lines
     assert "meas tran fall1 when v(out)=0.9 fall=1 td=$&after_rise1" in lines
     assert "meas tran before_fall1 when v(out)=0.9 fall=1 td=$&after_before_rise1" in lines
-    assert "meas tran read1_6 find v(xline.cb6) at=$&at_fall1" in lines
-    assert lines.index("save in out xline.sync2 xline.cb0 xline.cb1 xline.cb2 xline.cb3 xline.cb4 xline.cb5 "
-                       "xline.cb6") < lines.index("run")
-    assert ".tran 10p 22.000n" in lines
+    assert "meas tran read1_0 find v(xline.sel0) at=$&at_fall1" in lines
+    assert "meas tran read1_18 find v(xline.fine2) at=$&at_fall1" in lines
+    save = [line for line in lines if line.startswith("save ")]
+    assert save == ["save in out xline.sync2 " + " ".join(f"xline.sel{tap}" for tap in range(16))
+                    + " xline.fine0 xline.fine1 xline.fine2"]
+    assert lines.index(save[0]) < lines.index("run")
+    assert ".tran 10p 20.000n" in lines
     assert {"before_rise0", "before_fall1", "fall1", "read1_0", "taken0"} <= set(need)
-    assert len(need) == 2 + 2 * (5 + 7)
+    assert len(need) == 2 + 2 * (5 + 19)
 
 
 def ramp(step, count=128, start=400.0):
@@ -406,3 +435,12 @@ def test_code_zero_path_and_its_parts():
     del path["dqs_tree_ps"]
     with pytest.raises(KeyError):
         dqs.code_zero_path_figures(line, path)
+
+
+def test_line_nets_found_in_the_schematic_and_missing_in_a_netlist_without_them():
+    schematic = (dqs.spice.SPICE / "dqs_delay_line.spice").read_text()
+    assert dqs.missing_line_nets(schematic) == []
+    flat = ".subckt dqs_delay_line in out vdd vss\nxm1 out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n"
+    assert dqs.missing_line_nets(flat) == dqs.LINE_NETS
+    with pytest.raises(dqs.spice.SimulationError):
+        dqs.missing_line_nets(".subckt other a b\n.ends\n")
