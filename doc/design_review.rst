@@ -276,9 +276,9 @@ signoff/newel.toml`` in the work tree on commit fa9e3b7, before the output PMOS 
    * - S2
      - The extracted line of the first floorplan put the code-0 strobe path at 1321 ps at ss, past the 1040 ps at which the run centred near 1265 ps is cut, so Td jumps a UI.
      - serious
-     - The multiplexer was resized for the drawn loads. The path must lie within 640 to 1040 ps at every corner, but tap 0's own chain cell and the fine cell built like a tap added about 280 ps at ss, and the path grows 1.64 times from ff to ss against the window's 1.625. The next attempt builds the path mostly of inverters with a shorter multiplexer on shorter wires (a plain inverter chain grew 1.42 times in a scratch deck).
+     - The multiplexer was resized for the drawn loads. The path must lie within 640 to 1040 ps at every corner, but tap 0's own chain cell and the fine cell built like a tap added about 280 ps at ss, and the path grows 1.64 times from ff to ss against the window's 1.625. A second attempt timed every stage at ss and ff: stages that pull down grow 1.7 to 2.2 times and stages that pull up 1.4 to 1.6 times, so trimming stages alone cannot fit. Of four forms tried in scratch decks the best (the receiver's first inverter driving cell 0's second, the fine units on cell 0 and ``bus`` driving the tree root) gave 1098.5 ps at ss and 683.1 ps at ff and needs a fine retiming clocked from cell 0 that was not built. A shorter multiplexer, or an input-select line whose code-0 path skips the chain, is the next change to evaluate.
      - ``blocks`` prints the path and its split (``dqs_code_zero_*``); rows ``lane_td`` and the Td rows of S1.
-     - open, first attempt: code-0 path 134 + 651 + 280 = 1065 ps at tt, 173 + 850 + 355 = 1378 ps at ss and 108 + 507 + 224 = 839 ps at ff (receiver, line, tree; CI run, ``doc/notes/dqs_delay_line-insertion-delay.md``); lane Td 1273, 1764 and 1261 ps at tt, ss and ff (CI run, schematic), and at ss one word fewer is compared (128 bits against at least 127). Listed under ``newel:spec:lane_td`` and ``newel:spec:training_td_*``
+     - open, two attempts (``doc/notes/dqs_delay_line-insertion-delay-attempt-two.md``): code-0 path 134 + 651 + 280 = 1065 ps at tt, 173 + 850 + 355 = 1378 ps at ss and 108 + 507 + 224 = 839 ps at ff (receiver, line, tree; CI run, ``doc/notes/dqs_delay_line-insertion-delay.md``); lane Td 1273, 1764 and 1261 ps at tt, ss and ff (CI run, schematic), and at ss one word fewer is compared (128 bits against at least 127). Listed under ``newel:spec:lane_td`` and ``newel:spec:training_td_*``
    * - S3
      - The decode of a new code settled inside the window in which the old and new select flops sample, so a coarse step made or ate a strobe edge.
      - serious
@@ -300,14 +300,14 @@ signoff/newel.toml`` in the work tree on commit fa9e3b7, before the output PMOS 
    * - S6
      - The unit lines switched after the next rising edge, and the tables timed that edge, so code 8 read 116 ps short.
      - serious
-     - The fine code is pipelined with the coarse code and retimed at the fine stage; the tables time the third edge of each new code and fail when the edge a period earlier differs by more than 1 ps.
+     - The fine code is pipelined with the coarse code and retimed at the fine stage; the tables time the third edge of each new code and fail when the edge a period earlier differs by more than 1 ps. Each code is read back at its timed fall from the tap selects and unit lines that the line uses.
      - The tables' own settle check; the step rows.
      - partly covered: every code of every table settled within 1 ps (CI run). The unit lines switched 249 to 349 ps after the fall of ``bus`` at ss against 300 in decks clocked from ``bus`` itself, and the first edge after an upward step was within 14.5 ps of its settled value at ss (``doc/notes/dqs_delay_line-pipelined-select.md``)
    * - S7
      - On the extracted line the ss read-back failed: ``cb0`` to ``cb2`` stood at 1.32 to 1.36 V 0.8 ns after ``sync2``.
      - lesser
      - One register cell with the wide slave for all seven bits.
-     - Register read-back in every table deck and in the lane (``lane_code_readback``).
+     - Register read-back in the lane (``lane_code_readback``); the table decks read the selects and unit lines that the register feeds.
      - covered on the schematic: ``cb`` at 1.64 V or more 0.8 ns after ``sync2`` at ss (scratch decks); every code read back in the tables and the lanes (CI run)
    * - S8
      - The clean-clone CI took 156 CPU-minutes with other simulations on the machine.

@@ -43,14 +43,13 @@ SETTLE_PS = 1.0
 TAKEN_LATEST_NS = 3.0
 TIMED_LATEST_NS = 5.2
 
-# Loads follow each other by four and a half periods, so each load meets the strobe half a period
-# from where the one before it did, and the register takes the next code at least four periods
-# after this one. The next code then reaches the taps and unit lines at least 6.3 ns after this
-# code was taken, over a nanosecond after its timed fall. The register already holds the next
-# code at the timed fall, so the decks read back the selects and unit lines instead. The next
-# load passes the synchronizer and register during the timed edges, which the settled-edge check
-# would show.
-SLOT_NS = 4.5
+# Loads follow each other by six and a half periods, so each load meets the strobe half a period
+# from where the one before it did, and the register takes the next code at least a period after
+# this code's timed fall. The next load passes the synchronizer during the timed edges, which the
+# settled-edge check would show. In 4.5 ns slots the next code reached the pipeline register
+# about when the timed fall came, and code 52 at ff failed that check by 1.10 ps. Whole periods left no margin at ss, where a load met the synchronizer's clock edge and
+# the next code was taken 0.08 ns after the timed fall.
+SLOT_NS = 6.5
 
 # Figures of each code in a deck, in time order
 EDGE_FIGURES = ("taken", "before_rise", "rise", "before_fall", "fall")

@@ -196,7 +196,7 @@ def test_codes_deck_times_the_fifth_rise_after_sync2(monkeypatch):
     (name, title, body, need), codes = dqs.codes_job("dqs_test", "test deck", [16, 17])
     lines = body.splitlines()
     assert codes == [16, 17]
-    assert "meas tran taken1 when v(xline.sync2)=0.9 rise=1 td=11.8000n" in lines
+    assert "meas tran taken1 when v(xline.sync2)=0.9 rise=1 td=13.8000n" in lines
     assert "meas tran rise1 when v(out)=0.9 rise=5 td=$&after_taken1" in lines
     assert "meas tran before_rise1 when v(out)=0.9 rise=4 td=$&after_taken1" in lines
     assert "meas tran fall1 when v(out)=0.9 fall=1 td=$&after_rise1" in lines
@@ -207,7 +207,7 @@ def test_codes_deck_times_the_fifth_rise_after_sync2(monkeypatch):
     assert save == ["save in out xline.sync2 " + " ".join(f"xline.sel{tap}" for tap in range(16))
                     + " xline.fine0 xline.fine1 xline.fine2"]
     assert lines.index(save[0]) < lines.index("run")
-    assert ".tran 10p 20.000n" in lines
+    assert ".tran 10p 22.000n" in lines
     assert {"before_rise0", "before_fall1", "fall1", "read1_0", "taken0"} <= set(need)
     assert len(need) == 2 + 2 * (5 + 19)
 
