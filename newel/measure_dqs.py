@@ -47,8 +47,9 @@ TIMED_LATEST_NS = 5.2
 # from where the one before it did, and the register takes the next code at least a period after
 # this code's timed fall. The next load passes the synchronizer during the timed edges, which the
 # settled-edge check would show. In 4.5 ns slots the next code reached the pipeline register
-# about when the timed fall came, and code 52 at ff failed that check by 1.10 ps. Whole periods left no margin at ss, where a load met the synchronizer's clock edge and
-# the next code was taken 0.08 ns after the timed fall.
+# about when the timed fall came, and code 52 at ff failed that check by 1.10 ps. Whole periods
+# left no margin at ss, where a load met the synchronizer's clock edge and the next code was
+# taken 0.08 ns after the timed fall.
 SLOT_NS = 6.5
 
 # Figures of each code in a deck, in time order
