@@ -132,10 +132,12 @@ CI prints that list after every run.
 
 | Bench | What it runs | CPU, measured on its own |
 |---|---|---|
-| `blocks` | every block's own measurements at the corner, with the full 128-code delay table on both edges, the model on the corner's parameters and one full training and wake-up of the logic on them | about 19 CPU-minutes at tt before the tables timed settled edges; the full table alone then took 1217 CPU-seconds at tt with 7.7 ns slots against 431 with the old edge, and the slot is now 8.2 ns. The reduced description is read off the full table |
-| `lane` | the reduced block description (16 taps and one tap's fine codes, leg sweeps), the model and the logic's training on it, then the whole transistor lane with pin 0's codes: 18 words of PRBS7 with a PRBS7 aggressor, codes read back, whole words compared, pad eye, energy, Td and sampling offset against the model | about 29 CPU-minutes at tt (`signoff sim`, two simulations a group, the machine shared), of which the transient took 20 minutes of wall time |
+| `blocks` | every block's own measurements at the corner, with the full 128-code delay table on both edges, the model on the corner's parameters and one full training and wake-up of the logic on them | 29.5 CPU-minutes at tt (`signoff sim`, four simulations at once, the machine shared), of which the delay table took 1468 CPU-seconds in 6.5 ns slots. The reduced description is read off the full table |
+| `lane` | the reduced block description (16 taps and one tap's fine codes, leg sweeps), the model and the logic's training on it, then the whole transistor lane with pin 0's codes: 18 words of PRBS7 with a PRBS7 aggressor, codes read back, whole words compared, pad eye, energy, Td and sampling offset against the model | 23.8 CPU-minutes at tt (`signoff sim`, two simulations at once, the machine shared), of which the transient took 860 CPU-seconds and the reduced strobe decks 324 |
 | `slicer` | 30 fixed-seed mismatch samples at tt, one deck a sample with the trim search inside | about 5 CPU-minutes for 30 samples (`signoff sim`) |
 | `logic` | the Verilator byte bench's cases on the committed parameter sets and the Icarus reset test | about 25 CPU-seconds with the build |
+
+Every deck prints its own processor time in its bench's log (for example `spice: dqs_table0 took 315 CPU seconds`), so a bench that outgrows its share shows where.
 
 The planted faults are `slicer_trim_bits_swapped` (slicer row), `pullup_finger_lost` (a lost weight-32 finger, which ends training in error at ss through `make training-check`), `logic_latency_credit` (logic bench) and `model_tree_delay_zero` (the model's jitter-transfer test) in `signoff/newel.toml`, and `fine_unit_unconnected` (the layout's LVS) in `signoff/dqs_delay_line.toml`, which stands in `signoff/pending` while the first floorplan does not match the schematic. The blocks bench may take up to 60 minutes and every time-out is doubled (`patience = 2`), because the settled-edge tables run for many minutes on a shared machine.
 
