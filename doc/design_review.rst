@@ -290,7 +290,7 @@ signoff/newel.toml`` in the work tree on commit fa9e3b7, before the output PMOS 
      - serious
      - A chain cell drives tap 0; the fine units sit on a copy of the chain cell with a tap's own loads and wiring, split between its mid and tap nodes; the tap nodes carry short select-flop clock wires (3.0 fF estimated).
      - Rows ``dqs_delay_step`` and ``dqs_delay_monotonic`` on both edges; ``blocks`` prints each tap's ratio and ``dqs_fine_window_margin_ps``; table decks at the four crossings.
-     - covered on the schematic: ratio 1.141 to 1.160, 1.126 to 1.176 and 1.128 to 1.165 and window margin 10.4, 7.7 and 7.1 ps at tt, ss and ff; largest step 12.2, 17.2 and 10.0 ps, smallest 10.1, 12.6 and 7.8 ps (CI run). The window holds at the crossings, with 1.0% of margin at ss cold (``doc/notes/dqs_delay_line-ff-monotonic.md``); ``make crossed`` was not run again (``crossed-ss-cold-strobe``). Still to be proved on the extracted line
+     - covered on the schematic: ratio 1.141 to 1.160, 1.126 to 1.176 and 1.128 to 1.165 and window margin 10.4, 7.7 and 7.1 ps at tt, ss and ff; largest step 12.2, 17.2 and 10.0 ps, smallest 10.1, 12.6 and 7.8 ps (CI run). ``make crossed`` on commit 4c95260 (schematic, ``doc/crossed-corners.md``): the window holds at all four crossings, with 1.1 ps of margin and a 23.7 ps largest step at ss cold, but the duty stack is 60.6 ps at ss cold and 35.3 ps at ff hot at low supply (``crossed-ss-cold-strobe``). Still to be proved on the extracted line
    * - S5
      - Once drawn, the line's rise less fall reached -33 ps at ss and -28 ps at ff, so the duty stack left 30 ps.
      - serious
@@ -314,7 +314,7 @@ signoff/newel.toml`` in the work tree on commit fa9e3b7, before the output PMOS 
      - lesser
      - The blocks bench reads the lane's reduced description off its own table instead of three more decks a corner.
      - ``.ci/run`` prints its wall and CPU time.
-     - open: the settled-edge tables cost about three times the old ones; see ``dqs-table-time`` and the CI figures in the README
+     - open: the clean-clone CI of 3ed5f1f took 32.9 minutes and 207.7 CPU-minutes. Each deck now prints its processor time; the settled-edge tables took 25 to 30 CPU-minutes a corner even with codes loaded every 6.5 ns in two decks of 64, and the lane 22 to 29 (``dqs-table-time``, ``lane-bench-cost``, ``doc/notes/dqs_delay_line-table-time.md``)
    * - S9
      - The DQ receive pad carries about 630 fF of input switch and slicer load.
      - lesser

@@ -21,7 +21,7 @@ the byte on the model, and the transistor lane runs on the codes that it finds f
 
 ## Results
 
-All figures in the table come from one clean-clone run of `.ci/run` on commit b57a9ac (the `signoff run signoff/newel.toml` in it), at the three locked corners: tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C). The block and lane benches simulate the schematic netlists, the delay line with the wire loads of the first floorplan's extraction (see Delay line), so every transistor figure is from the schematic. Each lane run sends 18 words of PRBS7 and compares every whole word received after start-up. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed. The model's margin is an estimate from its statistical eye with ±4 ps of correlated sinusoidal jitter at 475 MHz through the tree's transfer at Td and 2 ps rms of random jitter on each of DQ and DQS.
+All figures in the table come from one clean-clone run of `.ci/run` on commit 3ed5f1f (the `signoff run signoff/newel.toml` in it), at the three locked corners: tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C). The block and lane benches simulate the schematic netlists, the delay line with the wire loads of the first floorplan's extraction (see Delay line), so every transistor figure is from the schematic. Each lane run sends 18 words of PRBS7 and compares every whole word received after start-up. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed. The model's margin is an estimate from its statistical eye with ±4 ps of correlated sinusoidal jitter at 475 MHz through the tree's transfer at Td and 2 ps rms of random jitter on each of DQ and DQS.
 
 | Figure | Specification or own limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -37,10 +37,10 @@ All figures in the table come from one clean-clone run of `.ci/run` on commit b5
 | Sampling offset of pin 0, transistors and model, ps | own row, model less transistors within 25 | lane, schematic and model | −15.8, −7.5 | −32.4, −21.8 | −29.4, −27.4 |
 | Code bits read back that differ | own row, 0 | lane, schematic | 0 | 0 | 0 |
 | Pin 0's DQS code from the logic |  | lane, logic on the model | 20 | 28 | 49 |
-| Full training, word clocks | at most 2048 | blocks, logic on the model | 1066 | 1098 | 1294 |
+| Full training, word clocks | at most 2048 | blocks, logic on the model | 1071 | 1098 | 1294 |
 | Wake-up training, word clocks | at most 256 | blocks, logic on the model | 150 | 149 | 185 |
-| DQS code of the full training and of the wake-up |  | blocks, logic on the model | 20, 20 | 29, 28 | 52, 52 |
-| Td at the full training's and the wake-up's code, ps | own rows, 750 to 1300 | blocks, model on the corner's parameters | 1285, 1285 | 1788, 1774 | 1295, 1295 |
+| DQS code of the full training and of the wake-up |  | blocks, logic on the model | 21, 20 | 29, 28 | 52, 52 |
+| Td at the full training's and the wake-up's code, ps | own rows, 750 to 1300 | blocks, model on the corner's parameters | 1296, 1285 | 1788, 1774 | 1295, 1295 |
 | Trainings ended in error | own row, 0 | blocks, logic on the model | 0 | 0 | 0 |
 | Timing margin at an estimated 1e-12, UI | stretch, at least 0.25 | blocks, model estimate | 0.769 | 0.723 | 0.769 |
 | Channel loss at 1 GHz, dB | 3.8 to 4.2 | blocks, schematic | 4.00 | 4.00 | 4.00 |
@@ -48,15 +48,15 @@ All figures in the table come from one clean-clone run of `.ci/run` on commit b5
 | Driver pull-down, ohm | 30.6 to 37.4 | blocks, schematic | 34.2 | 34.2 | 34.7 |
 | ODT, ohm | 43.2 to 52.8 | blocks, schematic | 47.6 | 47.9 | 47.4 |
 | Pull-up, pull-down, ODT code of the block search | design range 10 to 57 | blocks, schematic | 27, 21, 27 | 51, 51, 51 | 20, 13, 20 |
-| Delay line largest step, both edges, ps | at most 25 at ss, extracted | blocks, schematic | 12.2 | 17.2 | 10.0 |
-| Delay line smallest step, both edges, ps | at least 0, extracted | blocks, schematic | 10.1 | 12.6 | 7.8 |
+| Delay line largest step, both edges, ps | at most 25 at ss, extracted | blocks, schematic | 12.1 | 17.2 | 10.2 |
+| Delay line smallest step, both edges, ps | at least 0, extracted | blocks, schematic | 9.9 | 12.7 | 7.5 |
 | Delay line range, ps | at least 600 at ff, extracted | blocks, schematic | 1399 | 1792 | 1115 |
-| Tap step over fine range, smallest and largest |  | blocks, schematic | 1.141, 1.160 | 1.126, 1.176 | 1.128, 1.165 |
-| Fine window margin, ps |  | blocks, schematic | 10.4 | 7.7 | 7.1 |
+| Tap step over fine range, smallest and largest |  | blocks, schematic | 1.139, 1.159 | 1.127, 1.176 | 1.120, 1.169 |
+| Fine window margin, ps |  | blocks, schematic | 10.2 | 7.5 | 7.0 |
 | Line rise less fall, worst code, ps |  | blocks, schematic | 8.9 | 19.8 | 3.2 |
-| Strobe duty stack, ps | own row, at most 30 | blocks, schematic | 22.7 | 25.6 | 22.0 |
+| Strobe duty stack, ps | own row, at most 30 | blocks, schematic | 22.8 | 25.6 | 22.2 |
 | Tree true against complement skew, ps | own row, at most 15 | blocks, schematic | 8.6 | 4.5 | 2.2 |
-| Reduced strobe description against the full table, ps | own row, at most 10 | blocks, schematic | 0.53 | 0.50 | 0.82 |
+| Reduced strobe description against the full table, ps | own row, at most 10 | blocks, schematic | 0.59 | 0.54 | 0.77 |
 | Code-0 strobe path: receiver, line, tree, ps |  | blocks, schematic | 134, 651, 280 | 173, 850, 355 | 108, 507, 224 |
 | Code-0 strobe path, ps | 640 to 1040 in the plan | blocks, schematic | 1065 | 1378 | 839 |
 | ZQ comparator offset, one sigma of 30, mV | own row, at most 1.5 | blocks, schematic | 0.72 | 0.84 | 0.79 |
@@ -64,7 +64,7 @@ All figures in the table come from one clean-clone run of `.ci/run` on commit b5
 | Slicer offset before trim, sigma of 30 samples, mV | reported | slicer, schematic | 5.10 |  |  |
 | Logic bench failures, unknown outputs after reset | 0, 0 | logic, model and Icarus | 0, 0 |  |  |
 
-The strobe path was rebuilt for drawn wiring (Delay line, below), and the lane and both trainings now centre on the same run at every corner. At tt and ff that run puts Td at 1.26 to 1.30 ns. At ss the code-0 strobe path is about 1.38 ns, past the start of the run centred near 1.27 ns, so both trainings and the lane centre one UI later, near 1.77 ns, and the three Td rows fail at ss; they stand in `signoff/pending` with the insertion delay as the first attempt. At ss the lane also compares one word fewer (128 bits) because its first whole word arrives a UI later. The rows that the specification gives on the extracted layout (delay step, range and monotonicity, the slow-corner pad eye) are measured here on the schematic, so `dqs_delay_line_extracted` and `lane_extracted` stay open until the line is drawn again. The model times each bit from the running strobe's crossing and carries the input switch and both slicers on the DQ pad (`doc/notes/model-strobe-duty.md`). The driver and ODT rows are taken at the codes of the block bench's own search; the lane runs on the logic's codes. That CI run took 33.6 minutes on 8 cores and 199.1 minutes of CPU (user and system), over the 30 minutes and 150 CPU-minutes aimed at (the settled-edge delay tables cost about three times the old ones, see `dqs-table-time` in `signoff/pending`); `signoff run signoff/newel.toml` ended SIGNOFF OPEN with its four planted faults caught, and the drawn line's own sign-off ran beside it and ended SIGNOFF OPEN, with the first floorplan's LVS, range row and layout fault listed. The crossed corners (ss cold, ff hot at low supply, passives crossed) of the line before the rebuild are in `doc/crossed-corners.md`. `doc/channel_loss.png` shows the channel loss, `doc/eye_tt.png` an eye at the receive pad at tt from an earlier lane run, `doc/training_tt.png` the DQS scans of the logic at tt, and `doc/dqs_delay_line_layout.png` the first floorplan. Everything not met or not built stands in `signoff/pending` with its reason.
+The strobe path was rebuilt for drawn wiring (Delay line, below), and the lane and both trainings now centre on the same run at every corner. At tt and ff that run puts Td at 1.26 to 1.30 ns. At ss the code-0 strobe path is about 1.38 ns, past the start of the run centred near 1.27 ns, so both trainings and the lane centre one UI later, near 1.77 ns, and the three Td rows fail at ss; they stand in `signoff/pending` after two recorded attempts on the insertion delay. At ss the lane also compares one word fewer (128 bits) because its first whole word arrives a UI later. The rows that the specification gives on the extracted layout (delay step, range and monotonicity, the slow-corner pad eye) are measured here on the schematic, so `dqs_delay_line_extracted` and `lane_extracted` stay open until the line is drawn again. The model times each bit from the running strobe's crossing and carries the input switch and both slicers on the DQ pad (`doc/notes/model-strobe-duty.md`). The driver and ODT rows are taken at the codes of the block bench's own search; the lane runs on the logic's codes. That CI run took 32.9 minutes on 8 cores and 207.7 minutes of CPU (user and system), over the 30 minutes and 150 CPU-minutes aimed at: the blocks bench took 30 to 35 CPU-minutes a corner, 25 to 30 of them in the settled-edge delay table, and the lane 22 to 29 (see `dqs-table-time` and `lane-bench-cost` in `signoff/pending`); `signoff run signoff/newel.toml` ended SIGNOFF OPEN with its four planted faults caught, and the drawn line's own sign-off ran beside it and ended SIGNOFF OPEN, with the first floorplan's LVS, range row and layout fault listed. The crossed corners (ss cold, ff hot at low supply, passives crossed) of the rebuilt line are in `doc/crossed-corners.md`. `doc/channel_loss.png` shows the channel loss, `doc/eye_tt.png` an eye at the receive pad at tt from an earlier lane run, `doc/training_tt.png` the DQS scans of the logic at tt, and `doc/dqs_delay_line_layout.png` the first floorplan. Everything not met or not built stands in `signoff/pending` with its reason.
 
 ## Blocks
 
@@ -100,7 +100,7 @@ The channel (`benches/channel.spice`) is the project's own coupled RLGC ladder w
 
 A new code is taken on `load` through a two-flop synchronizer clocked by `fine_clock` (a buffer pair on `bus`), held in a static register (`cb6` to `cb0`, coarse bits Gray-coded, which the benches read back), and taken once more into a pipeline register on the next fall of `bus`. The pipeline register holds the four coarse bits, so every state that it can hold decodes to exactly one tap and the line runs from any power-up state. The predecode and the one-hot decode follow it, and each select flop takes its select on the fall of tap k+2. The fine code is pipelined beside the coarse bits and retimed at the fine stage a period later, so the new tap and the new fine units reach the output on the same edge, the third rising edge after `sync2` (2.3 to 2.5 ns). The code pins must be valid from 0.5 ns until 3 ns after `load` rises, and `load` must stay high, and then low, for longer than a strobe period plus the delay change.
 
-Every estimated wire load takes the value of the same net in the first floorplan's extraction, except the tap and mid nodes (3.0 and 2.5 fF, with each select flop clocked from short wires beside its cell), the fine cell's nodes (as a tap's), the fine unit lines (2.5 to 3.5 fF, with the retiming at the fine stage) and the new pipeline and clock nets, whose comments give their estimates. The delay tables time the third output edge of each new code and fail when the edge a period earlier differs by more than 1 ps, and every code is read back from the register at its timed edge (`doc/notes/dqs_delay_line-table-settled-edge.md`). The Results table gives the line's figures at the three corners. The code-0 strobe path is 1065 ps at tt and 1378 ps at ss (clean-clone CI run of b57a9ac, schematic) against the 640 to 1040 ps that keeps the run centred near 1265 ps whole, so at ss Td falls in the next run (`doc/notes/dqs_delay_line-insertion-delay.md`). The glitch walk and the select timing are in `doc/notes/dqs_delay_line-pipelined-select.md` and `doc/design_review.rst` (S3).
+Every estimated wire load takes the value of the same net in the first floorplan's extraction, except the tap and mid nodes (3.0 and 2.5 fF, with each select flop clocked from short wires beside its cell), the fine cell's nodes (as a tap's), the fine unit lines (2.5 to 3.5 fF, with the retiming at the fine stage) and the new pipeline and clock nets, whose comments give their estimates. The delay tables load a code every 6.5 ns, time the third output edge of each new code and fail when the edge a period earlier differs by more than 1 ps, and every code is read back at its timed edge from the tap selects and unit lines that the line uses (`doc/notes/dqs_delay_line-table-settled-edge.md`, `doc/notes/dqs_delay_line-table-time.md`). The Results table gives the line's figures at the three corners. The code-0 strobe path is 1065 ps at tt and 1378 ps at ss (clean-clone CI run of 3ed5f1f, schematic) against the 640 to 1040 ps that keeps the run centred near 1265 ps whole, so at ss Td falls in the next run (`doc/notes/dqs_delay_line-insertion-delay.md` and its second attempt). The glitch walk and the select timing are in `doc/notes/dqs_delay_line-pipelined-select.md` and `doc/design_review.rst` (S3).
 
 ## Delay line layout
 
