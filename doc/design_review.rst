@@ -272,7 +272,7 @@ signoff/newel.toml`` in the work tree on commit fa9e3b7, before the output PMOS 
      - serious
      - After Vref centring the full training scans DQS again at the Vref where the wake-up scans and keeps that run (state DQS re-centring). The byte bench prints both trainings' codes and Td.
      - Rows ``training_td_full``, ``training_td_wakeup`` (750 to 1300 ps) and ``training_code_split`` (at most 8 codes) at every corner, from the logic trained on the model at the corner's parameters; ``doc/notes/logic-dqs-scan-vref.md``.
-     - partly covered: both trainings now land on the same run at every corner (codes 20 and 20 at tt, 29 and 28 at ss, 52 and 52 at ff; CI run, model), and on every committed set of the old schematic (split at most 2). Td is 1285 and 1295 ps at tt and ff, but 1788 and 1774 ps at ss, because the code-0 path misses its window (S2); the Td rows are listed under ``newel:spec:training_td_*``
+     - partly covered: both trainings now land on the same run at every corner (codes 21 and 20 at tt, 29 and 28 at ss, 52 and 52 at ff; CI run of 3ed5f1f, model), and on every committed set of the old schematic (split at most 2). Td is 1285 to 1296 ps at tt and 1295 ps at ff, but 1788 and 1774 ps at ss, because the code-0 path misses its window (S2); the Td rows are listed under ``newel:spec:training_td_*``
    * - S2
      - The extracted line of the first floorplan put the code-0 strobe path at 1321 ps at ss, past the 1040 ps at which the run centred near 1265 ps is cut, so Td jumps a UI.
      - serious
@@ -290,25 +290,25 @@ signoff/newel.toml`` in the work tree on commit fa9e3b7, before the output PMOS 
      - serious
      - A chain cell drives tap 0; the fine units sit on a copy of the chain cell with a tap's own loads and wiring, split between its mid and tap nodes; the tap nodes carry short select-flop clock wires (3.0 fF estimated).
      - Rows ``dqs_delay_step`` and ``dqs_delay_monotonic`` on both edges; ``blocks`` prints each tap's ratio and ``dqs_fine_window_margin_ps``; table decks at the four crossings.
-     - covered on the schematic: ratio 1.141 to 1.160, 1.126 to 1.176 and 1.128 to 1.165 and window margin 10.4, 7.7 and 7.1 ps at tt, ss and ff; largest step 12.2, 17.2 and 10.0 ps, smallest 10.1, 12.6 and 7.8 ps (CI run). ``make crossed`` on commit 4c95260 (schematic, ``doc/crossed-corners.md``): the window holds at all four crossings, with 1.1 ps of margin and a 23.7 ps largest step at ss cold, but the duty stack is 60.6 ps at ss cold and 35.3 ps at ff hot at low supply (``crossed-ss-cold-strobe``). Still to be proved on the extracted line
+     - covered on the schematic: ratio 1.139 to 1.159, 1.127 to 1.176 and 1.120 to 1.169 and window margin 10.2, 7.5 and 7.0 ps at tt, ss and ff; largest step 12.1, 17.2 and 10.2 ps, smallest 9.9, 12.7 and 7.5 ps (CI run of 3ed5f1f). ``make crossed`` on commit 4c95260 (schematic, ``doc/crossed-corners.md``): the window holds at all four crossings, with 1.1 ps of margin and a 23.7 ps largest step at ss cold, but the duty stack is 60.6 ps at ss cold and 35.3 ps at ff hot at low supply (``crossed-ss-cold-strobe``). Still to be proved on the extracted line
    * - S5
      - Once drawn, the line's rise less fall reached -33 ps at ss and -28 ps at ff, so the duty stack left 30 ps.
      - serious
      - Equal loads on the fine cell's two nodes, units split between them, the control section clocked from its own buffer pair, and an output PMOS of 4.8 um.
      - Row ``dqs_strobe_duty_stack`` at every corner.
-     - covered on the schematic: duty stack 22.7, 25.6 and 22.0 ps and line rise less fall at most 8.9, 19.8 and 3.2 ps at tt, ss and ff (CI run); the pre-run had given 31.8 ps at ss before the output PMOS was widened (``doc/notes/dqs_delay_line-duty-ss.md``)
+     - covered on the schematic at the locked corners: duty stack 22.8, 25.6 and 22.2 ps and line rise less fall at most 9.0, 19.8 and 3.4 ps at tt, ss and ff (CI run of 3ed5f1f); at the crossings of ``make crossed`` it is 60.6 ps at ss cold and 35.3 ps at ff hot at low supply; the pre-run had given 31.8 ps at ss before the output PMOS was widened (``doc/notes/dqs_delay_line-duty-ss.md``)
    * - S6
      - The unit lines switched after the next rising edge, and the tables timed that edge, so code 8 read 116 ps short.
      - serious
      - The fine code is pipelined with the coarse code and retimed at the fine stage; the tables time the third edge of each new code and fail when the edge a period earlier differs by more than 1 ps. Each code is read back at its timed fall from the tap selects and unit lines that the line uses.
      - The tables' own settle check; the step rows.
-     - partly covered: every code of every table settled within 1 ps (CI run). The unit lines switched 249 to 349 ps after the fall of ``bus`` at ss against 300 in decks clocked from ``bus`` itself, and the first edge after an upward step was within 14.5 ps of its settled value at ss (``doc/notes/dqs_delay_line-pipelined-select.md``)
+     - partly covered: every code of every table settled within 1 ps (CI run of 3ed5f1f). The unit lines switched 249 to 349 ps after the fall of ``bus`` at ss against 300 in decks clocked from ``bus`` itself, and the first edge after an upward step was within 14.5 ps of its settled value at ss (``doc/notes/dqs_delay_line-pipelined-select.md``)
    * - S7
      - On the extracted line the ss read-back failed: ``cb0`` to ``cb2`` stood at 1.32 to 1.36 V 0.8 ns after ``sync2``.
      - lesser
      - One register cell with the wide slave for all seven bits.
      - Register read-back in the lane (``lane_code_readback``); the table decks read the selects and unit lines that the register feeds.
-     - covered on the schematic: ``cb`` at 1.64 V or more 0.8 ns after ``sync2`` at ss (scratch decks); every code read back in the tables and the lanes (CI run)
+     - covered on the schematic: ``cb`` at 1.64 V or more 0.8 ns after ``sync2`` at ss (scratch decks); every code read back in the tables (selects and unit lines) and the lanes (register), CI run of 3ed5f1f
    * - S8
      - The clean-clone CI took 156 CPU-minutes with other simulations on the machine.
      - lesser
