@@ -87,7 +87,7 @@ Each block is one subcircuit under `spice/`, with the reason for each size besid
 | `rx_deserializer` | d_rise d_fall clk clkb rst q0..q7 word_clk | two 1:4 flop deserializers and one divide-by-4; q0 is the earliest bit |
 | `zq_comparator` | inp inn clk swap out | input swap, static preamplifier and long-device latch; out high when inp is above inn with swap low |
 | `dqs_receiver` | dqs_t dqs_c out | differential to CMOS |
-| `dqs_delay_line` | in code6..0 load out | 16 coarse taps (code6..3) by 8 fine loads of the tap's own gate kind (code2..0); the code is taken on `load` and applied in the strobe domain, and its register (`cb6`..`cb0`, coarse bits Gray-coded) is read back by the benches |
+| `dqs_delay_line` | in code6..0 load out | 16 coarse taps (code6..3) by 8 fine loads of the tap's own gate kind (code2..0); the code is taken on `load` and applied in the strobe domain, and its register (`cb6`..`cb0`, coarse bits Gray-coded) is read back by the lane, the tap selects and unit lines by the delay tables |
 | `dqs_tree_buffer`, `dqs_tree_split` | in out; in clk clkb | tree buffer and true/complement split for one slicer pair |
 | `dqs_tree` (parent) | in clk0..7 clkb0..7 | buffer tree with wire loads for eight slicer pairs |
 | `dqs_dummy_load` | clk clkb | the clock-pin gates of one slicer pair and its deserializer, on pairs 1 to 7 |
@@ -98,7 +98,7 @@ The channel (`benches/channel.spice`) is the project's own coupled RLGC ladder w
 
 `dqs_delay_line` (`spice/dqs_delay_line.spice`) holds one subcircuit for each repeated cell (chain cell, code input, exclusive OR, flops, gates, multiplexer stacks and the two fine-unit kinds), instanced by the line. The strobe passes a chain cell into tap 0 and 16 further cells, so tap 0 is driven and loaded like every other tap. Each tap enters a NAND gate with its one-hot select, and a rotated NAND4, a NOR2 and a NAND2 bring the selected tap onto `bus`. Behind `bus` the fine stage is a copy of the chain cell (`fine_mid`, `fine_tap`) carrying a tap's own loads and wiring, with seven switched gate-load units on each of its two nodes (binary weights 1, 2 and 4), so the fine range follows the tap over corners and wiring and adds no duty error. Two inverters drive the tree root.
 
-A new code is taken on `load` through a two-flop synchronizer clocked by `fine_clock` (a buffer pair on `bus`), held in a static register (`cb6` to `cb0`, coarse bits Gray-coded, which the benches read back), and taken once more into a pipeline register on the next fall of `bus`. The pipeline register holds the four coarse bits, so every state that it can hold decodes to exactly one tap and the line runs from any power-up state. The predecode and the one-hot decode follow it, and each select flop takes its select on the fall of tap k+2. The fine code is pipelined beside the coarse bits and retimed at the fine stage a period later, so the new tap and the new fine units reach the output on the same edge, the third rising edge after `sync2` (2.3 to 2.5 ns). The code pins must be valid from 0.5 ns until 3 ns after `load` rises, and `load` must stay high, and then low, for longer than a strobe period plus the delay change.
+A new code is taken on `load` through a two-flop synchronizer clocked by `fine_clock` (a buffer pair on `bus`), held in a static register (`cb6` to `cb0`, coarse bits Gray-coded, which the lane reads back), and taken once more into a pipeline register on the next fall of `bus`. The pipeline register holds the four coarse bits, so every state that it can hold decodes to exactly one tap and the line runs from any power-up state. The predecode and the one-hot decode follow it, and each select flop takes its select on the fall of tap k+2. The fine code is pipelined beside the coarse bits and retimed at the fine stage a period later, so the new tap and the new fine units reach the output on the same edge, the third rising edge after `sync2` (2.3 to 2.5 ns). The code pins must be valid from 0.5 ns until 3 ns after `load` rises, and `load` must stay high, and then low, for longer than a strobe period plus the delay change.
 
 Every estimated wire load takes the value of the same net in the first floorplan's extraction, except the tap and mid nodes (3.0 and 2.5 fF, with each select flop clocked from short wires beside its cell), the fine cell's nodes (as a tap's), the fine unit lines (2.5 to 3.5 fF, with the retiming at the fine stage) and the new pipeline and clock nets, whose comments give their estimates. The delay tables load a code every 6.5 ns, time the third output edge of each new code and fail when the edge a period earlier differs by more than 1 ps, and every code is read back at its timed edge from the tap selects and unit lines that the line uses (`doc/notes/dqs_delay_line-table-settled-edge.md`, `doc/notes/dqs_delay_line-table-time.md`). The Results table gives the line's figures at the three corners. The code-0 strobe path is 1065 ps at tt and 1378 ps at ss (clean-clone CI run of 3ed5f1f, schematic) against the 640 to 1040 ps that keeps the run centred near 1265 ps whole, so at ss Td falls in the next run (`doc/notes/dqs_delay_line-insertion-delay.md` and its second attempt). The glitch walk and the select timing are in `doc/notes/dqs_delay_line-pipelined-select.md` and `doc/design_review.rst` (S3).
 
