@@ -276,9 +276,9 @@ signoff/newel.toml`` in the work tree on commit fa9e3b7, before the output PMOS 
    * - S2
      - The extracted line of the first floorplan put the code-0 strobe path at 1321 ps at ss, past the 1040 ps at which the run centred near 1265 ps is cut, so Td jumps a UI.
      - serious
-     - The multiplexer was resized for the drawn loads. The path must lie within 640 to 1040 ps at every corner, but tap 0's own chain cell and the fine cell built like a tap added about 280 ps at ss, and the path grows 1.64 times from ff to ss against the window's 1.625. A second attempt timed every stage at ss and ff: stages that pull down grow 1.7 to 2.2 times and stages that pull up 1.4 to 1.6 times, so trimming stages alone cannot fit. Of four forms tried in scratch decks the best (the receiver's first inverter driving cell 0's second, the fine units on cell 0 and ``bus`` driving the tree root) gave 1098.5 ps at ss and 683.1 ps at ff and needs a fine retiming clocked from cell 0 that was not built. A shorter multiplexer, or an input-select line whose code-0 path skips the chain, is the next change to evaluate.
+     - The multiplexer was resized for the drawn loads. The path must lie within 640 to 1040 ps at every corner, but tap 0's own chain cell and the fine cell built like a tap added about 280 ps at ss, and the path grows 1.64 times from ff to ss against the window's 1.625. A second attempt timed every stage at ss and ff: stages that pull down grow 1.7 to 2.2 times and stages that pull up 1.4 to 1.6 times, so trimming stages alone cannot fit. Of four forms tried in scratch decks the best (the receiver's first inverter driving cell 0's second, the fine units on cell 0 and ``bus`` driving the tree root) gave 1098.5 ps at ss and 683.1 ps at ff and needs a fine retiming clocked from cell 0 that was not built. A third attempt tried an input-select coarse line (16 entry NAND2 gates on the strobe bus, cells of two NAND2 gates) and that best form with the clock its fine retiming needs. The input-select line gave 1068.4 ps at ss and 673.1 ps at ff with the line's rise less fall held, 28.4 ps over, and the receiver's duty error grew by up to 10 ps driving the strobe bus; a form with an inverter in each cell fitted (1031.0 and 650.4 ps) but each cell's rising and falling steps differed by about 12 ps. Every form grows 1.59 to 1.64 times from ff to ss against the window's 1.625.
      - ``blocks`` prints the path and its split (``dqs_code_zero_*``); rows ``lane_td`` and the Td rows of S1.
-     - open, two attempts (``doc/notes/dqs_delay_line-insertion-delay-attempt-two.md``): code-0 path 134 + 651 + 280 = 1065 ps at tt, 173 + 850 + 355 = 1378 ps at ss and 108 + 507 + 224 = 839 ps at ff (receiver, line, tree; CI run, ``doc/notes/dqs_delay_line-insertion-delay.md``); lane Td 1273, 1764 and 1261 ps at tt, ss and ff (CI run, schematic), and at ss one word fewer is compared (128 bits against at least 127). Listed under ``newel:spec:lane_td`` and ``newel:spec:training_td_*``
+     - open, three attempts (``doc/notes/dqs_delay_line-insertion-delay-attempt-two.md``, ``-attempt-three.md``, scratch decks, schematic): code-0 path 134 + 651 + 280 = 1065 ps at tt, 173 + 850 + 355 = 1378 ps at ss and 108 + 507 + 224 = 839 ps at ff (receiver, line, tree; CI run, ``doc/notes/dqs_delay_line-insertion-delay.md``); lane Td 1273, 1764 and 1261 ps at tt, ss and ff (CI run, schematic), and at ss one word fewer is compared (128 bits against at least 127). Listed under ``newel:spec:lane_td`` and ``newel:spec:training_td_*``
    * - S3
      - The decode of a new code settled inside the window in which the old and new select flops sample, so a coarse step made or ate a strobe edge.
      - serious

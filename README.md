@@ -64,7 +64,7 @@ All figures in the table come from one clean-clone run of `.ci/run` on commit 3e
 | Slicer offset before trim, sigma of 30 samples, mV | reported | slicer, schematic | 5.10 |  |  |
 | Logic bench failures, unknown outputs after reset | 0, 0 | logic, model and Icarus | 0, 0 |  |  |
 
-The strobe path was rebuilt for drawn wiring (Delay line, below), and the lane and both trainings now centre on the same run at every corner. At tt and ff that run puts Td at 1.26 to 1.30 ns. At ss the code-0 strobe path is about 1.38 ns, past the start of the run centred near 1.27 ns, so both trainings and the lane centre one UI later, near 1.77 ns, and the three Td rows fail at ss; they stand in `signoff/pending` after two recorded attempts on the insertion delay. At ss the lane also compares one word fewer (128 bits) because its first whole word arrives a UI later. The rows that the specification gives on the extracted layout (delay step, range and monotonicity, the slow-corner pad eye) are measured here on the schematic, so `dqs_delay_line_extracted` and `lane_extracted` stay open until the line is drawn again. The model times each bit from the running strobe's crossing and carries the input switch and both slicers on the DQ pad (`doc/notes/model-strobe-duty.md`). The driver and ODT rows are taken at the codes of the block bench's own search; the lane runs on the logic's codes. That CI run took 32.9 minutes on 8 cores and 207.7 minutes of CPU (user and system), over the 30 minutes and 150 CPU-minutes aimed at: the blocks bench took 30 to 35 CPU-minutes a corner, 25 to 30 of them in the settled-edge delay table, and the lane 22 to 29 (see `dqs-table-time` and `lane-bench-cost` in `signoff/pending`); `signoff run signoff/newel.toml` ended SIGNOFF OPEN with its four planted faults caught, and the drawn line's own sign-off ran beside it and ended SIGNOFF OPEN, with the first floorplan's LVS, range row and layout fault listed. The crossed corners (ss cold, ff hot at low supply, passives crossed) of the rebuilt line are in `doc/crossed-corners.md`. `doc/channel_loss.png` shows the channel loss, `doc/eye_tt.png` an eye at the receive pad at tt from an earlier lane run, `doc/training_tt.png` the DQS scans of the logic at tt, and `doc/dqs_delay_line_layout.png` the first floorplan. Everything not met or not built stands in `signoff/pending` with its reason.
+The strobe path was rebuilt for drawn wiring (Delay line, below), and the lane and both trainings now centre on the same run at every corner. At tt and ff that run puts Td at 1.26 to 1.30 ns. At ss the code-0 strobe path is about 1.38 ns, past the start of the run centred near 1.27 ns, so both trainings and the lane centre one UI later, near 1.77 ns, and the three Td rows fail at ss; they stand in `signoff/pending` after three recorded attempts on the insertion delay, whose best form in scratch decks is still 28 ps over at ss. At ss the lane also compares one word fewer (128 bits) because its first whole word arrives a UI later. The rows that the specification gives on the extracted layout (delay step, range and monotonicity, the slow-corner pad eye) are measured here on the schematic, so `dqs_delay_line_extracted` and `lane_extracted` stay open until the line is drawn again. The model times each bit from the running strobe's crossing and carries the input switch and both slicers on the DQ pad (`doc/notes/model-strobe-duty.md`). The driver and ODT rows are taken at the codes of the block bench's own search; the lane runs on the logic's codes. That CI run took 32.9 minutes on 8 cores and 207.7 minutes of CPU (user and system), over the 30 minutes and 150 CPU-minutes aimed at: the blocks bench took 30 to 35 CPU-minutes a corner, 25 to 30 of them in the settled-edge delay table, and the lane 22 to 29 (see `dqs-table-time` and `lane-bench-cost` in `signoff/pending`); `signoff run signoff/newel.toml` ended SIGNOFF OPEN with its four planted faults caught, and the drawn line's own sign-off ran beside it and ended SIGNOFF OPEN, with the first floorplan's LVS, range row and layout fault listed. The crossed corners (ss cold, ff hot at low supply, passives crossed) of the rebuilt line are in `doc/crossed-corners.md`. `doc/channel_loss.png` shows the channel loss, `doc/eye_tt.png` an eye at the receive pad at tt from an earlier lane run, `doc/training_tt.png` the DQS scans of the logic at tt, and `doc/dqs_delay_line_layout.png` the first floorplan. Everything not met or not built stands in `signoff/pending` with its reason.
 
 ## Blocks
 
@@ -100,7 +100,7 @@ The channel (`benches/channel.spice`) is the project's own coupled RLGC ladder w
 
 A new code is taken on `load` through a two-flop synchronizer clocked by `fine_clock` (a buffer pair on `bus`), held in a static register (`cb6` to `cb0`, coarse bits Gray-coded, which the lane reads back), and taken once more into a pipeline register on the next fall of `bus`. The pipeline register holds the four coarse bits, so every state that it can hold decodes to exactly one tap and the line runs from any power-up state. The predecode and the one-hot decode follow it, and each select flop takes its select on the fall of tap k+2. The fine code is pipelined beside the coarse bits and retimed at the fine stage a period later, so the new tap and the new fine units reach the output on the same edge, the third rising edge after `sync2` (2.3 to 2.5 ns). The code pins must be valid from 0.5 ns until 3 ns after `load` rises, and `load` must stay high, and then low, for longer than a strobe period plus the delay change.
 
-Every estimated wire load takes the value of the same net in the first floorplan's extraction, except the tap and mid nodes (3.0 and 2.5 fF, with each select flop clocked from short wires beside its cell), the fine cell's nodes (as a tap's), the fine unit lines (2.5 to 3.5 fF, with the retiming at the fine stage) and the new pipeline and clock nets, whose comments give their estimates. The delay tables load a code every 6.5 ns, time the third output edge of each new code and fail when the edge a period earlier differs by more than 1 ps, and every code is read back at its timed edge from the tap selects and unit lines that the line uses (`doc/notes/dqs_delay_line-table-settled-edge.md`, `doc/notes/dqs_delay_line-table-time.md`). The Results table gives the line's figures at the three corners. The code-0 strobe path is 1065 ps at tt and 1378 ps at ss (clean-clone CI run of 3ed5f1f, schematic) against the 640 to 1040 ps that keeps the run centred near 1265 ps whole, so at ss Td falls in the next run (`doc/notes/dqs_delay_line-insertion-delay.md` and its second attempt). The glitch walk and the select timing are in `doc/notes/dqs_delay_line-pipelined-select.md` and `doc/design_review.rst` (S3).
+Every estimated wire load takes the value of the same net in the first floorplan's extraction, except the tap and mid nodes (3.0 and 2.5 fF, with each select flop clocked from short wires beside its cell), the fine cell's nodes (as a tap's), the fine unit lines (2.5 to 3.5 fF, with the retiming at the fine stage) and the new pipeline and clock nets, whose comments give their estimates. The delay tables load a code every 6.5 ns, time the third output edge of each new code and fail when the edge a period earlier differs by more than 1 ps, and every code is read back at its timed edge from the tap selects and unit lines that the line uses (`doc/notes/dqs_delay_line-table-settled-edge.md`, `doc/notes/dqs_delay_line-table-time.md`). The Results table gives the line's figures at the three corners. The code-0 strobe path is 1065 ps at tt and 1378 ps at ss (clean-clone CI run of 3ed5f1f, schematic) against the 640 to 1040 ps that keeps the run centred near 1265 ps whole, so at ss Td falls in the next run (`doc/notes/dqs_delay_line-insertion-delay.md` and its second and third attempts). The glitch walk and the select timing are in `doc/notes/dqs_delay_line-pipelined-select.md` and `doc/design_review.rst` (S3).
 
 ## Delay line layout
 
