@@ -44,9 +44,10 @@ TAKEN_LATEST_NS = 3.0
 TIMED_LATEST_NS = 5.2
 
 # Loads follow each other by six and a half periods, so each load meets the strobe half a period
-# from where the one before it did, and the register takes the next code at least a period after
-# this code's timed fall. The next load passes the synchronizer during the timed edges, which the
-# settled-edge check would show. In 4.5 ns slots the next code reached the pipeline register
+# from where the one before it did, and the register takes the next code about a period after
+# this code's timed fall (0.98 ns at the least over every table deck of a CI run), which the decks
+# check. The next load passes the synchronizer during the timed edges, which the settled-edge check
+# would show. In 4.5 ns slots the next code reached the pipeline register
 # about when the timed fall came, and code 52 at ff failed that check by 1.10 ps. Whole periods
 # left no margin at ss, where a load met the synchronizer's clock edge and the next code was
 # taken 0.08 ns after the timed fall.
@@ -287,7 +288,7 @@ def deck_figure(figures, name):
     return value
 
 
-def settled_edges(figures, index, code):
+def settled_edges(figures, index, code, next_taken=None):
     """The timed rise and fall of one code, checked against the edges a period before them."""
     taken, before_rise, rise, before_fall, fall = (deck_figure(figures, f"{edge}{index}") for edge in EDGE_FIGURES)
     if not taken < before_rise < rise or not before_rise < before_fall < rise < fall:
@@ -297,6 +298,8 @@ def settled_edges(figures, index, code):
         moved = (later - earlier - period) * 1e12
         if abs(moved) > SETTLE_PS:
             raise ValueError(f"code {code}: not settled, {edge} edges a period apart differ by {moved:.2f} ps")
+    if next_taken is not None and fall >= next_taken:
+        raise ValueError(f"code {code}: the register took the next code before its timed fall")
     return rise, fall
 
 
@@ -314,7 +317,8 @@ def deck_delays(figures, codes, vdd, previous=None):
         read = line_code([figures.get(f"read{index}_{position}") for position in range(len(LINE_NETS))], vdd)
         if read != code:
             raise ValueError(f"code {code} was asked for, the line uses {read} at its timed fall")
-        rise_time, fall_time = settled_edges(figures, index, code)
+        next_taken = deck_figure(figures, f"taken{index + 1}") if index + 1 < len(codes) else None
+        rise_time, fall_time = settled_edges(figures, index, code, next_taken)
         delay = phase_ps(rise_time, in_rise)
         reference = rise[-1] if rise else previous
         if reference is not None:

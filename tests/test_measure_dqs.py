@@ -30,27 +30,21 @@ def test_line_reads_every_code():
         assert dqs.line_code(line_volts(code), VDD) == code
 
 
-def test_line_with_no_select_or_two_selects_fails():
+@pytest.mark.parametrize("position, level, message", [
+    (5, 0.0, "0 tap selects"),
+    (9, VDD, "2 tap selects"),
+    (17, 0.9, "fine1 at 0.900 V"),
+    (3, None, "sel3 was not read"),
+])
+def test_line_read_back_fails_on_a_bad_level(position, level, message):
     volts = line_volts(45)
-    volts[5] = 0.0
-    with pytest.raises(ValueError, match="0 tap selects"):
-        dqs.line_code(volts, VDD)
-    volts = line_volts(45)
-    volts[9] = VDD
-    with pytest.raises(ValueError, match="2 tap selects"):
+    volts[position] = level
+    with pytest.raises(ValueError, match=message):
         dqs.line_code(volts, VDD)
 
 
-def test_line_level_between_rails_missing_or_short_fails():
-    volts = line_volts(45)
-    volts[17] = 0.9
-    with pytest.raises(ValueError, match="fine1"):
-        dqs.line_code(volts, VDD)
-    volts = line_volts(45)
-    volts[3] = None
-    with pytest.raises(ValueError, match="sel3 was not read"):
-        dqs.line_code(volts, VDD)
-    with pytest.raises(ValueError):
+def test_line_read_back_short_fails():
+    with pytest.raises(ValueError, match="expected 19"):
         dqs.line_code(line_volts(45)[:18], VDD)
 
 
@@ -185,6 +179,17 @@ def test_deck_delays_edges_out_of_order_fail():
     figures = deck_figures(codes, [500.0], [500.0])
     figures["before_rise0"], figures["rise0"] = figures["rise0"], figures["before_rise0"]
     with pytest.raises(ValueError, match="out of order"):
+        dqs.deck_delays(figures, codes, VDD)
+
+
+def test_deck_delays_fall_after_the_next_code_is_taken_fails():
+    codes = [8, 9]
+    figures = deck_figures(codes, [500.0, 510.0], [500.0, 510.0])
+    dqs.deck_delays(figures, codes, VDD)
+    shift = figures["taken1"] + 0.1e-9 - figures["fall0"]
+    for name in ("before_rise0", "rise0", "before_fall0", "fall0"):
+        figures[name] += shift
+    with pytest.raises(ValueError, match="code 8: the register took the next code"):
         dqs.deck_delays(figures, codes, VDD)
 
 

@@ -56,7 +56,7 @@ def test_a_deck_returns_its_figures_and_its_processor_time(tmp_path, capsys):
 
 
 def test_a_deck_that_ngspice_rejects_fails(tmp_path):
-    with pytest.raises(spice.SimulationError):
+    with pytest.raises(spice.SimulationError, match="is not a valid resistor instance line, ignored"):
         spice.simulate("broken", "* broken", DIVIDER.replace("rlower middle 0 1k", "rlower middle"),
                        folder=tmp_path, need=["half"], models=False)
 
