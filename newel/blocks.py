@@ -81,10 +81,6 @@ def group_transmitter(reduced):
         figures.update(measure_tx.serializer_check(figures))
         figures.update(measure_tx.zq_comparator())
     figures.update(measure_tx.parameters_tx())
-
-    # The lane loads the DQ serializer's complement output with a driver, as on the strobe
-    edges = measure_tx.driver_edges(figures["driver_code_pu"], figures["driver_code_pd"], complement_load="driver")
-    figures["tx_dqs_minus_dq_ps"] = edges["tx_dqs_minus_dq_ps"]
     return figures
 
 
@@ -115,12 +111,18 @@ def group_slicer(reduced):
 
 def group_strobe(reduced):
     from . import measure_dqs
-    figures = measure_dqs.strobe_path_delays(spice.jobs())
+
+    # The receiver and tree decks run beside the line's
+    with ThreadPoolExecutor(2) as pool:
+        path = pool.submit(measure_dqs.strobe_path_delays, spice.jobs())
+        line = pool.submit(measure_dqs.delay_line_reduced if reduced else measure_dqs.delay_line_table, spice.jobs())
+        figures = path.result()
+        line = line.result()
     if reduced:
-        figures.update(measure_dqs.expand_reduced(measure_dqs.delay_line_reduced(spice.jobs())))
+        figures.update(measure_dqs.expand_reduced(line))
     else:
         # Take the lane's reduced description from the full table, whose every code is a settled edge
-        full = measure_dqs.delay_line_table(spice.jobs())
+        full = line
         figures.update(full)
         figures["dqs_reduced_error_ps"] = measure_dqs.reduced_error_ps(full, measure_dqs.reduced_from_table(full))
         figures["dqs_duty_stack_ps"] = measure_dqs.duty_stack_ps(full, figures)

@@ -85,6 +85,32 @@ cwire_tree root vss 90f
 """
 
 
+# The receiver's load: the delay line's first cell with the loads on its two nodes at code 0.
+# Against the whole line as the load, the receiver's delay moved by 0.01 ps at most at tt and ss,
+# and the whole line took twelve times as long, because every tap and flop in it switches.
+LINE_INPUT_NETS = {"in": "out", "mid0": "mid0", "tap0": "tap0"}
+LINE_INPUT_CELLS = """* delay line input: cell 0, the idle select flop that it clocks, cell 1 and the tap 0 select
+xcell0 out mid0 tap0 vdd 0 dqs_delay_tap
+xclock_load0 0 tap0 mid0 clock_idle0 vdd 0 dqs_delay_flop
+xcell1 tap0 mid1 tap1 vdd 0 dqs_delay_tap
+xselect0 vdd tap0 mux0 vdd 0 dqs_delay_mux_select"""
+
+
+def line_input_load(netlist_text):
+    """The line's first cell and its loads, with the wire loads that the line's netlist puts on those nets."""
+    wires = {}
+    for line in spice.subcircuit_body(netlist_text, "dqs_delay_line"):
+        words = line.split()
+        if words[0].lower().startswith("c") and len(words) >= 4 and words[1] in LINE_INPUT_NETS and words[2] == "vss":
+            wires[words[1]] = words[3]
+    missing = [net for net in LINE_INPUT_NETS if net not in wires]
+    if missing:
+        raise spice.SimulationError("the delay line gives no wire load on " + ", ".join(missing))
+    lines = [LINE_INPUT_CELLS, "* wires, from the line's netlist"]
+    lines += [f"cwire_{net} {LINE_INPUT_NETS[net]} 0 {wires[net]}" for net in LINE_INPUT_NETS]
+    return "\n".join(lines)
+
+
 def supply():
     return spice.corner()["vdd"]
 
@@ -505,7 +531,7 @@ def receiver_job():
     The channel's loss slows the edges and shrinks the swing that the receiver sees, which
     adds about 15 ps at tt against a 60 ps ramp at the pads. Each transmitter is a 34 ohm
     source. Each receive pad carries the ODT legs at the code nearest 48 ohm, and the receiver
-    drives the delay line and the tree root, as in the lane.
+    drives what the delay line puts on its input.
     """
     vdd = supply()
     threshold = vdd / 2
@@ -529,10 +555,7 @@ def receiver_job():
         *[f"xodt_{pad} odt_enable odt5 odt4 odt3 odt2 odt1 odt0 {pad} vdd vdd 0 rx_odt"
           for pad in ("dq", "aggr", "dqs_t", "dqs_c")],
         "xreceiver dqs_t dqs_c out vdd 0 dqs_receiver",
-        "* delay line and tree root as the load, code and load pins held low",
-        "vline_code line_code 0 0",
-        "xline out line_code line_code line_code line_code line_code line_code line_code line_code line_out vdd 0 dqs_delay_line",
-        "xroot line_out vdd 0 bench_tree_root",
+        line_input_load(spice.netlist_of("dqs_delay_line").read_text()),
         ".tran 10p 9n",
         ".control",
         "run",

@@ -706,12 +706,11 @@ def zq_offset_statistics(offsets_mv, search_mv=ZQ_SEARCH_MV):
 CHANNEL_OHM = 40
 
 
-def edge_deck(code_pu, code_pd, complement_load="wire"):
+def edge_deck(code_pu, code_pd):
     """DQ sending 1010 and DQS_t and DQS_c sending 1010 and 0101, each from its own last latch mux.
 
     Each pad sees the channel's 40 ohm to VDDQ, which holds until the far-end reflection
-    returns after about 2 ns. As in the lane, the strobe's complement outputs drive disabled
-    drivers, and the DQ complement output carries a wire or a disabled driver.
+    returns after about 2 ns. As in the lane, every complement output drives a disabled driver.
     """
     lines = ["vvdd vdd 0 {vdd}", "vvddq vddq 0 {vdd}", "vhi hi 0 {vdd}", "vlo lo 0 0"]
     lines += clock_source("clk1g", "clk1g", 1e-9)
@@ -722,14 +721,9 @@ def edge_deck(code_pu, code_pd, complement_load="wire"):
                   f"cwire_serial_{name} serial_{name} 0 4f",
                   f"xsplitq_{name} serial_{name} q_{name} qb_{name} vdd 0 tx_phase_split",
                   driver_body(code_pu, code_pd, f"q_{name}", f"pad_{name}", f"driver_{name}"),
-                  f"xpad_{name} pad_{name} vddq 0 pad_esd", f"rchannel_{name} pad_{name} vddq {CHANNEL_OHM}"]
-        if name != "dq" or complement_load == "driver":
-            lines += [driver_body(code_pu, code_pd, f"qb_{name}", f"spare_{name}", f"driver_{name}_spare", "lo"),
-                      f"xpad_spare_{name} spare_{name} vddq 0 pad_esd"]
-        elif complement_load == "wire":
-            lines.append(f"cwire_qb_{name} qb_{name} 0 2f")
-        else:
-            raise TransmitError(f"unknown complement load {complement_load}")
+                  f"xpad_{name} pad_{name} vddq 0 pad_esd", f"rchannel_{name} pad_{name} vddq {CHANNEL_OHM}",
+                  driver_body(code_pu, code_pd, f"qb_{name}", f"spare_{name}", f"driver_{name}_spare", "lo"),
+                  f"xpad_spare_{name} spare_{name} vddq 0 pad_esd"]
     lines += [".tran 2p 6n",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
               "wrdata edges.txt v(pad_dq) v(pad_dqs_t) v(pad_dqs_c)",
@@ -804,10 +798,10 @@ def strobe_high_minus_low(time, dqs_t, dqs_c, after_s):
     return float(high.mean() - low.mean())
 
 
-def driver_edges(code_pu, code_pd, complement_load="wire"):
+def driver_edges(code_pu, code_pd):
     name = corner()["name"]
     report(f"driver edges and strobe skew at {name}, codes {code_pu}/{code_pd}")
-    figures = simulate("tx_edges", "* Driver edges into the channel", edge_deck(code_pu, code_pd, complement_load))
+    figures = simulate("tx_edges", "* Driver edges into the channel", edge_deck(code_pu, code_pd))
     table = read_table(figures["_folder"] / "edges.txt")
     time = table["time"]
     rise, fall = edges_20_80(time, table["v(pad_dq)"], 2e-9)

@@ -191,11 +191,16 @@ def subcircuit_body(text, cell):
     raise SimulationError(f"no subcircuit {cell}")
 
 
+def netlist_of(cell):
+    """The netlist that the decks take the cell from: signoff's, an extracted one, or the schematic."""
+    return Path(os.environ.get("SIGNOFF_NETLIST") or extracted_cells().get(cell) or SPICE / f"{cell}.spice")
+
+
 def is_extracted(cell):
     """1 when the cell simulated is not its schematic under spice/, else 0."""
-    netlist = os.environ.get("SIGNOFF_NETLIST") or extracted_cells().get(cell)
-    if not netlist:
+    netlist = netlist_of(cell)
+    if netlist == SPICE / f"{cell}.spice":
         return 0
-    simulated = subcircuit_body(Path(netlist).read_text(), cell)
+    simulated = subcircuit_body(netlist.read_text(), cell)
     schematic = subcircuit_body((SPICE / f"{cell}.spice").read_text(), cell)
     return 0 if simulated == schematic else 1

@@ -449,3 +449,25 @@ def test_line_nets_found_in_the_schematic_and_missing_in_a_netlist_without_them(
     assert dqs.missing_line_nets(flat) == dqs.LINE_NETS
     with pytest.raises(dqs.spice.SimulationError):
         dqs.missing_line_nets(".subckt other a b\n.ends\n")
+
+
+def test_receiver_load_takes_the_line_wires_from_its_netlist():
+    print("receiver load: the line's first cell with the wire loads of the netlist given")
+    netlist = (".subckt dqs_delay_line in code6 code5 code4 code3 code2 code1 code0 load out vdd vss\n"
+               "xtap0 in mid0 tap0 vdd vss dqs_delay_tap\n"
+               "cwire_tap0 tap0 vss 7.5f\ncwire_in in vss 1.25f\ncwire_mid0 mid0 vss 2.75f\n"
+               "cwire_mid1 mid1 vss 9f\n.ends\n")
+    load = dqs.line_input_load(netlist)
+    assert "cwire_in out 0 1.25f" in load
+    assert "cwire_mid0 mid0 0 2.75f" in load
+    assert "cwire_tap0 tap0 0 7.5f" in load
+    assert "9f" not in load
+    assert "xcell0 out mid0 tap0 vdd 0 dqs_delay_tap" in load
+    schematic = dqs.line_input_load((dqs.spice.SPICE / "dqs_delay_line.spice").read_text())
+    assert schematic.count("cwire_") == 3
+
+
+def test_receiver_load_without_a_line_wire_fails():
+    netlist = ".subckt dqs_delay_line in out vdd vss\ncwire_in in vss 1f\ncwire_tap0 tap0 vss 3f\n.ends\n"
+    with pytest.raises(dqs.spice.SimulationError, match="mid0"):
+        dqs.line_input_load(netlist)
