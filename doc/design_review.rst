@@ -314,7 +314,7 @@ signoff/newel.toml`` in the work tree on commit fa9e3b7, before the output PMOS 
      - lesser
      - The blocks bench reads the lane's reduced description off its own table instead of three more decks a corner.
      - ``.ci/run`` prints its wall and CPU time.
-     - open: the clean-clone CI of 3ed5f1f took 32.9 minutes and 207.7 CPU-minutes, and that of 4afb628 32.4 minutes and 205.2 CPU-minutes. Each deck now prints its processor time; the settled-edge tables took 25 to 30 CPU-minutes a corner even with codes loaded every 6.5 ns in two decks of 64, and the lane 22 to 29 (``dqs-table-time``, ``lane-bench-cost``, ``doc/notes/dqs_delay_line-table-time.md``)
+     - open: the clean-clone CI of 4a170a0 took 35.0 minutes and 224.3 CPU-minutes, against 32.4 minutes and 205.2 CPU-minutes for 4afb628 on another day. Each deck prints its processor time; the settled-edge tables took 29 to 31 CPU-minutes a corner with codes loaded every 6.5 ns in two decks of 64, and the lane 26 to 34. A fourth attempt loads the receiver bench with the line's first cell (7 CPU-seconds against 87 at tt) and takes the transmit edges from one deck; ngspice's device bypass gave wrong operating points and three simulations a bench cost more than they saved (``dqs-table-time``, ``lane-bench-cost``, ``doc/notes/dqs_delay_line-table-time.md``, ``doc/notes/ci-cost-attempt-four.md``)
    * - S9
      - The DQ receive pad carries about 630 fF of input switch and slicer load.
      - lesser

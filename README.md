@@ -21,7 +21,7 @@ the byte on the model, and the transistor lane runs on the codes that it finds f
 
 ## Results
 
-All figures in the table come from one clean-clone run of `.ci/run` on commit 3ed5f1f (the `signoff run signoff/newel.toml` in it), at the three locked corners: tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C). The block and lane benches simulate the schematic netlists, the delay line with the wire loads of the first floorplan's extraction (see Delay line), so every transistor figure is from the schematic. Each lane run sends 18 words of PRBS7 and compares every whole word received after start-up. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed. The model's margin is an estimate from its statistical eye with ±4 ps of correlated sinusoidal jitter at 475 MHz through the tree's transfer at Td and 2 ps rms of random jitter on each of DQ and DQS.
+All figures in the table come from one clean-clone run of `.ci/run` on commit 4a170a0 (the `signoff run signoff/newel.toml` in it), at the three locked corners: tt (1.8 V, 25 °C), ss (1.71 V, 125 °C, high R and C) and ff (1.89 V, −40 °C, low R and C). The block and lane benches simulate the schematic netlists, the delay line with the wire loads of the first floorplan's extraction (see Delay line), so every transistor figure is from the schematic. Each lane run sends 18 words of PRBS7 and compares every whole word received after start-up. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed. The model's margin is an estimate from its statistical eye with ±4 ps of correlated sinusoidal jitter at 475 MHz through the tree's transfer at Td and 2 ps rms of random jitter on each of DQ and DQS.
 
 | Figure | Specification or own limit | Source | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -31,10 +31,10 @@ All figures in the table come from one clean-clone run of `.ci/run` on commit 3e
 | Receive-pad eye width, UI | at least 0.55 at ss, extracted | lane, schematic | 0.880 | 0.811 | 0.927 |
 | Energy, pJ/bit | at most 48 at tt | lane, schematic | 17.3 | 17.0 | 18.7 |
 | Model eye width, UI |  | lane, model | 0.911 | 0.910 | 0.911 |
-| Model eye width less transistors, % | at most 20 | lane, model against schematic | 3.5 | 12.3 | 1.7 |
+| Model eye width less transistors, % | at most 20 | lane, model against schematic | 3.5 | 12.2 | 1.7 |
 | Td, receive pad to slicer clock at the trained code, ps | own row, 750 to 1300 | lane, schematic | 1273 | 1764 | 1261 |
 | Td in the model, ps |  | lane, model | 1285 | 1774 | 1270 |
-| Sampling offset of pin 0, transistors and model, ps | own row, model less transistors within 25 | lane, schematic and model | −15.8, −7.5 | −32.4, −21.8 | −29.4, −27.4 |
+| Sampling offset of pin 0, transistors and model, ps | own row, model less transistors within 25 | lane, schematic and model | −15.8, −7.6 | −32.4, −21.9 | −29.4, −27.4 |
 | Code bits read back that differ | own row, 0 | lane, schematic | 0 | 0 | 0 |
 | Pin 0's DQS code from the logic |  | lane, logic on the model | 20 | 28 | 49 |
 | Full training, word clocks | at most 2048 | blocks, logic on the model | 1071 | 1098 | 1294 |
@@ -42,7 +42,7 @@ All figures in the table come from one clean-clone run of `.ci/run` on commit 3e
 | DQS code of the full training and of the wake-up |  | blocks, logic on the model | 21, 20 | 29, 28 | 52, 52 |
 | Td at the full training's and the wake-up's code, ps | own rows, 750 to 1300 | blocks, model on the corner's parameters | 1296, 1285 | 1788, 1774 | 1295, 1295 |
 | Trainings ended in error | own row, 0 | blocks, logic on the model | 0 | 0 | 0 |
-| Timing margin at an estimated 1e-12, UI | stretch, at least 0.25 | blocks, model estimate | 0.769 | 0.723 | 0.769 |
+| Timing margin at an estimated 1e-12, UI | stretch, at least 0.25 | blocks, model estimate | 0.768 | 0.723 | 0.769 |
 | Channel loss at 1 GHz, dB | 3.8 to 4.2 | blocks, schematic | 4.00 | 4.00 | 4.00 |
 | Driver pull-up, ohm | 30.6 to 37.4 | blocks, schematic | 34.0 | 34.2 | 33.8 |
 | Driver pull-down, ohm | 30.6 to 37.4 | blocks, schematic | 34.2 | 34.2 | 34.7 |
@@ -53,7 +53,7 @@ All figures in the table come from one clean-clone run of `.ci/run` on commit 3e
 | Delay line range, ps | at least 600 at ff, extracted | blocks, schematic | 1399 | 1792 | 1115 |
 | Tap step over fine range, smallest and largest |  | blocks, schematic | 1.139, 1.159 | 1.127, 1.176 | 1.120, 1.169 |
 | Fine window margin, ps |  | blocks, schematic | 10.2 | 7.5 | 7.0 |
-| Line rise less fall, worst code, ps |  | blocks, schematic | 8.9 | 19.8 | 3.2 |
+| Line rise less fall, worst code, ps |  | blocks, schematic | 9.0 | 19.8 | 3.4 |
 | Strobe duty stack, ps | own row, at most 30 | blocks, schematic | 22.8 | 25.6 | 22.2 |
 | Tree true against complement skew, ps | own row, at most 15 | blocks, schematic | 8.6 | 4.5 | 2.2 |
 | Reduced strobe description against the full table, ps | own row, at most 10 | blocks, schematic | 0.59 | 0.54 | 0.77 |
@@ -64,7 +64,7 @@ All figures in the table come from one clean-clone run of `.ci/run` on commit 3e
 | Slicer offset before trim, sigma of 30 samples, mV | reported | slicer, schematic | 5.10 |  |  |
 | Logic bench failures, unknown outputs after reset | 0, 0 | logic, model and Icarus | 0, 0 |  |  |
 
-The strobe path was rebuilt for drawn wiring (Delay line, below), and the lane and both trainings now centre on the same run at every corner. At tt and ff that run puts Td at 1.26 to 1.30 ns. At ss the code-0 strobe path is about 1.38 ns, past the start of the run centred near 1.27 ns, so both trainings and the lane centre one UI later, near 1.77 ns, and the three Td rows fail at ss; they stand in `signoff/pending` after three recorded attempts on the insertion delay, whose best form in scratch decks is still 28 ps over at ss. At ss the lane also compares one word fewer (128 bits) because its first whole word arrives a UI later. The rows that the specification gives on the extracted layout (delay step, range and monotonicity, the slow-corner pad eye) are measured here on the schematic, so `dqs_delay_line_extracted` and `lane_extracted` stay open until the line is drawn again. The model times each bit from the running strobe's crossing and carries the input switch and both slicers on the DQ pad (`doc/notes/model-strobe-duty.md`). The driver and ODT rows are taken at the codes of the block bench's own search; the lane runs on the logic's codes. A second clean-clone run on 4afb628 printed the same figures and took 32.4 minutes and 205.2 CPU-minutes. The run of 3ed5f1f took 32.9 minutes on 8 cores and 207.7 minutes of CPU (user and system), over the 30 minutes and 150 CPU-minutes aimed at: the blocks bench took 30 to 35 CPU-minutes a corner, 25 to 30 of them in the settled-edge delay table, and the lane 22 to 29 (see `dqs-table-time` and `lane-bench-cost` in `signoff/pending`); `signoff run signoff/newel.toml` ended SIGNOFF OPEN with its four planted faults caught, and the drawn line's own sign-off ran beside it and ended SIGNOFF OPEN, with the first floorplan's LVS, range row and layout fault listed. The crossed corners (ss cold, ff hot at low supply, passives crossed) of the rebuilt line are in `doc/crossed-corners.md`. `doc/channel_loss.png` shows the channel loss, `doc/eye_tt.png` an eye at the receive pad at tt from an earlier lane run, `doc/training_tt.png` the DQS scans of the logic at tt, and `doc/dqs_delay_line_layout.png` the first floorplan. Everything not met or not built stands in `signoff/pending` with its reason.
+The strobe path was rebuilt for drawn wiring (Delay line, below), and the lane and both trainings now centre on the same run at every corner. At tt and ff that run puts Td at 1.26 to 1.30 ns. At ss the code-0 strobe path is about 1.38 ns, past the start of the run centred near 1.27 ns, so both trainings and the lane centre one UI later, near 1.77 ns, and the three Td rows fail at ss; they stand in `signoff/pending` after three recorded attempts on the insertion delay, whose best form in scratch decks is still 28 ps over at ss. At ss the lane also compares one word fewer (128 bits) because its first whole word arrives a UI later. The rows that the specification gives on the extracted layout (delay step, range and monotonicity, the slow-corner pad eye) are measured here on the schematic, so `dqs_delay_line_extracted` and `lane_extracted` stay open until the line is drawn again. The model times each bit from the running strobe's crossing and carries the input switch and both slicers on the DQ pad (`doc/notes/model-strobe-duty.md`). The driver and ODT rows are taken at the codes of the block bench's own search; the lane runs on the logic's codes. The run of 4a170a0 took 35.0 minutes on 8 cores and 224.3 minutes of CPU (user and system), over the 30 minutes and 150 CPU-minutes aimed at: the blocks bench's decks took 31 to 35 CPU-minutes a corner, 30 to 31 of them in the settled-edge delay table, and the lane's 26 to 34 (see `dqs-table-time` and `lane-bench-cost` in `signoff/pending` and `doc/notes/ci-cost-attempt-four.md`). Runs of 3ed5f1f and 4afb628 on other days gave the same figures to within 0.2 ps and took 32.9 and 32.4 minutes and 207.7 and 205.2 CPU-minutes; `signoff run signoff/newel.toml` ended SIGNOFF OPEN with its four planted faults caught, and the drawn line's own sign-off ran beside it and ended SIGNOFF OPEN, with the first floorplan's LVS, range row and layout fault listed. The crossed corners (ss cold, ff hot at low supply, passives crossed) of the rebuilt line are in `doc/crossed-corners.md`. `doc/channel_loss.png` shows the channel loss, `doc/eye_tt.png` an eye at the receive pad at tt from an earlier lane run, `doc/training_tt.png` the DQS scans of the logic at tt, and `doc/dqs_delay_line_layout.png` the first floorplan. Everything not met or not built stands in `signoff/pending` with its reason.
 
 ## Blocks
 
