@@ -34,6 +34,6 @@ The clean-clone `.ci/run` of 4a170a0 (the kept changes, two simulations a bench)
 | lane's reduced strobe decks | 576 | 499 | 617 |
 | the rest of the lane bench | 203 | 167 | 231 |
 
-The finger-lost fault's two parameter sets at ss took 537 and 572 CPU-seconds, and the faults 307 seconds of wall time after the benches. The same decks ran slower on the day of these runs than in the CI run of 3ed5f1f (the ss lane transient 901 against 804 CPU-seconds, a table deck 876 to 947 against 762 to 896), so the run's total does not show the decks that were saved.
+The finger-lost fault's two parameter sets at ss took 537 and 572 CPU-seconds, and the faults 307 seconds of wall time after the benches. The same decks ran slower on the day of these runs than in the CI run of 3ed5f1f (the ss lane transient 901 against 804 CPU-seconds, a table deck 876 to 947 against 762 to 896), so the run's total does not show the decks that were saved. A second clean-clone run of the same code (10bd176, which adds only a comment) gave the same figures and took 35.5 minutes and 243.1 CPU-minutes, its blocks bench's decks 2262 to 2542 CPU-seconds a corner against 1885 to 2114.
 
 What remains is the work that the rows need. The 128 settled codes a corner need at least six strobe periods each, because the next code must not be taken before the timed fall, and a 64-code deck of the 908-transistor line takes about 900 CPU-seconds at a 10 ps step. The three lane transients need about 1000 CPU-seconds each. Every model parameter set needs the reduced block description, about 450 CPU-seconds at ss, and CI makes five. The budget stays open under `dqs-table-time` and `lane-bench-cost`.
