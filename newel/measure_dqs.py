@@ -86,8 +86,9 @@ cwire_tree root vss 90f
 
 
 # The receiver's load: the delay line's first cell with the loads on its two nodes at code 0.
-# Against the whole line as the load, the receiver's delay moved by 0.01 ps at most at tt and ss,
-# and the whole line took twelve times as long, because every tap and flop in it switches.
+# Against the whole line as the load, the receiver's delay moved by 0.06 ps at most over the nine
+# committed parameter sets, and the whole line took twelve times as long, because every tap and
+# flop in it switches.
 # A line netlist that names these wires otherwise, as an extracted one does, stops the bench.
 LINE_INPUT_NETS = {"in": "out", "mid0": "mid0", "tap0": "tap0"}
 LINE_INPUT_CELLS = """* delay line input: cell 0, the idle select flop that it clocks, cell 1 and the tap 0 select

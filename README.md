@@ -64,7 +64,7 @@ All figures in the table come from one clean-clone run of `.ci/run` on commit 4a
 | Slicer offset before trim, sigma of 30 samples, mV | reported | slicer, schematic | 5.10 |  |  |
 | Logic bench failures, unknown outputs after reset | 0, 0 | logic, model and Icarus | 0, 0 |  |  |
 
-The strobe path was rebuilt for drawn wiring (Delay line, below), and the lane and both trainings now centre on the same run at every corner. At tt and ff that run puts Td at 1.26 to 1.30 ns. At ss the code-0 strobe path is about 1.38 ns, past the start of the run centred near 1.27 ns, so both trainings and the lane centre one UI later, near 1.77 ns, and the three Td rows fail at ss; they stand in `signoff/pending` after three recorded attempts on the insertion delay, whose best form in scratch decks is still 28 ps over at ss. At ss the lane also compares one word fewer (128 bits) because its first whole word arrives a UI later. The rows that the specification gives on the extracted layout (delay step, range and monotonicity, the slow-corner pad eye) are measured here on the schematic, so `dqs_delay_line_extracted` and `lane_extracted` stay open until the line is drawn again. The model times each bit from the running strobe's crossing and carries the input switch and both slicers on the DQ pad (`doc/notes/model-strobe-duty.md`). The driver and ODT rows are taken at the codes of the block bench's own search; the lane runs on the logic's codes. The run of 4a170a0 took 35.0 minutes on 8 cores and 224.3 minutes of CPU (user and system), over the 30 minutes and 150 CPU-minutes aimed at: the blocks bench's decks took 31 to 35 CPU-minutes a corner, 30 to 31 of them in the settled-edge delay table, and the lane's 26 to 34 (see `dqs-table-time` and `lane-bench-cost` in `signoff/pending` and `doc/notes/ci-cost-attempt-four.md`). Runs of 3ed5f1f and 4afb628 on other days gave the same figures to within 0.2 ps and took 32.9 and 32.4 minutes and 207.7 and 205.2 CPU-minutes. In the run of 4a170a0, `signoff run signoff/newel.toml` ended SIGNOFF OPEN with its four planted faults caught, and the drawn line's own sign-off ran beside it and ended SIGNOFF OPEN, with the first floorplan's LVS, range row and layout fault listed. The crossed corners (ss cold, ff hot at low supply, passives crossed) of the rebuilt line are in `doc/crossed-corners.md`. `doc/channel_loss.png` shows the channel loss, `doc/eye_tt.png` an eye at the receive pad at tt from an earlier lane run, `doc/training_tt.png` the DQS scans of the logic at tt, and `doc/dqs_delay_line_layout.png` the first floorplan. Everything not met or not built stands in `signoff/pending` with its reason.
+The strobe path was rebuilt for drawn wiring (Delay line, below), and the lane and both trainings now centre on the same run at every corner. At tt and ff that run puts Td at 1.26 to 1.30 ns. At ss the code-0 strobe path is about 1.38 ns, past the start of the run centred near 1.27 ns, so both trainings and the lane centre one UI later, near 1.77 ns, and the three Td rows fail at ss; they stand in `signoff/pending` after three recorded attempts on the insertion delay, whose best form in scratch decks is still 28 ps over at ss. At ss the lane also compares one word fewer (128 bits) because its first whole word arrives a UI later. The rows that the specification gives on the extracted layout (delay step, range and monotonicity, the slow-corner pad eye) are measured here on the schematic, so `dqs_delay_line_extracted` and `lane_extracted` stay open until the line is drawn again. The model times each bit from the running strobe's crossing and carries the input switch and both slicers on the DQ pad (`doc/notes/model-strobe-duty.md`). The driver and ODT rows are taken at the codes of the block bench's own search; the lane runs on the logic's codes. The run of 4a170a0 took 35.0 minutes on 8 cores and 224.3 minutes of CPU (user and system), over the 30 minutes and 150 CPU-minutes aimed at: the blocks bench's decks took 31 to 35 CPU-minutes a corner, 30 to 31 of them in the settled-edge delay table, and the lane's 26 to 34 (see `dqs-table-time` and `lane-bench-cost` in `signoff/pending` and `doc/notes/ci-cost-attempt-four.md`). Runs of 3ed5f1f and 4afb628 on other days gave the same figures to within 0.2 ps and 0.1 percentage point and took 32.9 and 32.4 minutes and 207.7 and 205.2 CPU-minutes. In the run of 4a170a0, `signoff run signoff/newel.toml` ended SIGNOFF OPEN with its four planted faults caught, and the drawn line's own sign-off ran beside it and ended SIGNOFF OPEN, with the first floorplan's LVS, range row and layout fault listed. The crossed corners (ss cold, ff hot at low supply, passives crossed) of the rebuilt line are in `doc/crossed-corners.md`. `doc/channel_loss.png` shows the channel loss, `doc/eye_tt.png` an eye at the receive pad at tt from an earlier lane run, `doc/training_tt.png` the DQS scans of the logic at tt, and `doc/dqs_delay_line_layout.png` the first floorplan. Everything not met or not built stands in `signoff/pending` with its reason.
 
 ## Blocks
 

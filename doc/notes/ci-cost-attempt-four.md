@@ -6,7 +6,7 @@ The clean-clone `.ci/run` of 4afb628 took 32.4 minutes on 8 cores and 205.2 CPU-
 
 | Change | Run | Effect |
 |---|---|---|
-| The receiver deck loads the receiver with the delay line's first cell, the idle select flop that it clocks, cell 1 and the tap 0 select, with the line's own wire loads on `in`, `mid0` and `tap0`, in place of the whole line and the tree root | the tt receiver deck of the CI run of the bypass trial below, both ways side by side without bypass; `make training-check` at ss against the committed ss set | 7 CPU-seconds against 87. The receiver's delay moved by +0.007 ps rising and +0.002 ps falling at tt and +0.010 ps at ss |
+| The receiver deck loads the receiver with the delay line's first cell, the idle select flop that it clocks, cell 1 and the tap 0 select, with the line's own wire loads on `in`, `mid0` and `tap0`, in place of the whole line and the tree root | the tt receiver deck of the CI run of the bypass trial below, both ways side by side without bypass; `make training-check` at ss against the committed ss set | 7 CPU-seconds against 87. The receiver's delay moved by +0.007 ps rising and +0.002 ps falling at tt and +0.010 ps at ss, and by 0.06 ps at most over the nine parameter sets |
 | The transmit edge deck loads the DQ serializer's complement output with a disabled driver, as the lane does, and gives all four transmit figures, so the second deck, with a wire on that output, is gone | `driver_edges` at tt and ss, both loads, scratch runs | driver rise and fall +0.16 and +0.14 ps at tt, +0.48 and +0.50 ps at ss; the strobe's high less low time moved by under 0.001 ps. One deck of 20 to 40 CPU-seconds less in each of the eight measurements |
 | The receiver and tree decks run beside the delay line's decks | CI runs of 0c1f321 and 4a170a0 | the table decks start with the bench instead of after the receiver deck |
 
