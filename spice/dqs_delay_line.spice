@@ -240,43 +240,43 @@ xclock_load1 vss tap1 mid1 clock_idle1 vdd vss dqs_delay_flop
 * wires, first floorplan's extraction
 cwire_in in vss 4.23f
 * wires, estimated
-* Each select flop takes its clocks from short wires beside the cell that clocks it, against 10 um of met2 and 5.5 um of risers on each clock net in the first floorplan. That floorplan's tap 1, which clocks no flop, drew 3.9 and 2.9 fF.
-cwire_mid0 mid0 vss 2.5f
-cwire_tap0 tap0 vss 3.0f
-cwire_mid1 mid1 vss 2.5f
-cwire_tap1 tap1 vss 3.0f
-cwire_mid2 mid2 vss 2.5f
-cwire_tap2 tap2 vss 3.0f
-cwire_mid3 mid3 vss 2.5f
-cwire_tap3 tap3 vss 3.0f
-cwire_mid4 mid4 vss 2.5f
-cwire_tap4 tap4 vss 3.0f
-cwire_mid5 mid5 vss 2.5f
-cwire_tap5 tap5 vss 3.0f
-cwire_mid6 mid6 vss 2.5f
-cwire_tap6 tap6 vss 3.0f
-cwire_mid7 mid7 vss 2.5f
-cwire_tap7 tap7 vss 3.0f
-cwire_mid8 mid8 vss 2.5f
-cwire_tap8 tap8 vss 3.0f
-cwire_mid9 mid9 vss 2.5f
-cwire_tap9 tap9 vss 3.0f
-cwire_mid10 mid10 vss 2.5f
-cwire_tap10 tap10 vss 3.0f
-cwire_mid11 mid11 vss 2.5f
-cwire_tap11 tap11 vss 3.0f
-cwire_mid12 mid12 vss 2.5f
-cwire_tap12 tap12 vss 3.0f
-cwire_mid13 mid13 vss 2.5f
-cwire_tap13 tap13 vss 3.0f
-cwire_mid14 mid14 vss 2.5f
-cwire_tap14 tap14 vss 3.0f
-cwire_mid15 mid15 vss 2.5f
-cwire_tap15 tap15 vss 3.0f
-cwire_mid16 mid16 vss 2.5f
-cwire_tap16 tap16 vss 3.0f
-cwire_mid17 mid17 vss 2.5f
-cwire_tap17 tap17 vss 3.0f
+* The first floorplan's slice without a flop clock sets the base, 3.4 fF on a tap node and 4.4 fF on a mid node. Each select flop sits above the cell that clocks it, in the same slice, and its select runs the two slices back to its multiplexer gate. Its clock stubs add about 8 um of met2 and 1 um of met1 with a via stack to each node, 1.0 fF at the kit's 0.1 fF/um for minimum met1 and met2.
+cwire_mid0 mid0 vss 5.4f
+cwire_tap0 tap0 vss 4.4f
+cwire_mid1 mid1 vss 5.4f
+cwire_tap1 tap1 vss 4.4f
+cwire_mid2 mid2 vss 5.4f
+cwire_tap2 tap2 vss 4.4f
+cwire_mid3 mid3 vss 5.4f
+cwire_tap3 tap3 vss 4.4f
+cwire_mid4 mid4 vss 5.4f
+cwire_tap4 tap4 vss 4.4f
+cwire_mid5 mid5 vss 5.4f
+cwire_tap5 tap5 vss 4.4f
+cwire_mid6 mid6 vss 5.4f
+cwire_tap6 tap6 vss 4.4f
+cwire_mid7 mid7 vss 5.4f
+cwire_tap7 tap7 vss 4.4f
+cwire_mid8 mid8 vss 5.4f
+cwire_tap8 tap8 vss 4.4f
+cwire_mid9 mid9 vss 5.4f
+cwire_tap9 tap9 vss 4.4f
+cwire_mid10 mid10 vss 5.4f
+cwire_tap10 tap10 vss 4.4f
+cwire_mid11 mid11 vss 5.4f
+cwire_tap11 tap11 vss 4.4f
+cwire_mid12 mid12 vss 5.4f
+cwire_tap12 tap12 vss 4.4f
+cwire_mid13 mid13 vss 5.4f
+cwire_tap13 tap13 vss 4.4f
+cwire_mid14 mid14 vss 5.4f
+cwire_tap14 tap14 vss 4.4f
+cwire_mid15 mid15 vss 5.4f
+cwire_tap15 tap15 vss 4.4f
+cwire_mid16 mid16 vss 5.4f
+cwire_tap16 tap16 vss 4.4f
+cwire_mid17 mid17 vss 5.4f
+cwire_tap17 tap17 vss 4.4f
 
 * code inputs
 * The register samples the pins on the second falling edge of the selected tap after load rises, up to 2.5 ns later with the drawn clock wiring, so the pins must be valid from 0.5 ns until 3 ns after load rises. The logic holds them for whole word clocks. Load must stay high, and then low, for longer than a strobe period plus the delay change that the new code makes.
@@ -565,8 +565,9 @@ cwire_mx2_2 mx2_2 vss 6.55f
 cwire_mx2_3 mx2_3 vss 6.51f
 cwire_mx3_0 mx3_0 vss 9.79f
 cwire_mx3_1 mx3_1 vss 9.78f
-* bus now reaches only the fine cell and the clock buffer beside the last gate, estimated
-cwire_bus bus vss 5.0f
+* wires, estimated
+* The pipeline register and both clock buffers sit beside the last gate. bus reaches the fine cell as a tap node reaches the next cell (3.4 fF), and each clock buffer through about 3 um of met1 and a riser (0.4 fF).
+cwire_bus bus vss 4.2f
 
 * control clock buffer
 * The fall of fine_clock (and the rise of fine_clockb) follows the fall of bus by two gate delays. The control section clocks on them, so bus and the fine nodes carry none of its clock load.
@@ -600,9 +601,9 @@ xunit_tap20 fine_tap fine2 fineb2 vdd vss dqs_delay_fine_unit_tap
 xunit_tap21 fine_tap fine2 fineb2 vdd vss dqs_delay_fine_unit_tap
 xunit_tap22 fine_tap fine2 fineb2 vdd vss dqs_delay_fine_unit_tap
 xunit_tap23 fine_tap fine2 fineb2 vdd vss dqs_delay_fine_unit_tap
-* wires, estimated as for a tap
-cwire_fine_mid fine_mid vss 2.5f
-cwire_fine_tap fine_tap vss 3.0f
+* wires, estimated as for a tap, and 10.5 um of met1 along each unit row (1.0 fF)
+cwire_fine_mid fine_mid vss 6.4f
+cwire_fine_tap fine_tap vss 5.4f
 
 * output
 * The first inverter is a chain cell's input, the last load of a tap node.
