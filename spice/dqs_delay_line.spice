@@ -2,14 +2,14 @@
 
 * chain cell
 .subckt dqs_delay_tap in mid out vdd vss
-* 1.6/3.2 inverters give about 70 ps a tap at ff and 113 ps at ss under the multiplexer, flop and wire loads
+* 1.6/3.2 inverters give about 77 ps a tap at ff and 125 ps at ss under the multiplexer, flop and wire loads
 xan mid in vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xap mid in vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
 xbn out mid vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xbp out mid vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
-* The 1.8/2.3 gates on the mid node stand in for the multiplexer input and the longer wire on the tap node, so both edges see the same tap delay. The PMOS share follows the multiplexer's 2 um PMOS. With the old 1.3 um one the rising taps came 1.2 ps a tap late at ss and ff.
+* The 1.8/1.8 gates make up the mid node's load to the tap node's, which carries the multiplexer input, so both edges see the same tap delay. A 2.3 um PMOS made the falling taps 0.8 ps a tap late at ff once the mid node carried its wire estimate.
 xcn vss mid vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xcp vdd mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
+xcp vdd mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 .ends
 
 * code pin buffer
@@ -201,14 +201,14 @@ xn1 y b vss vss sky130_fd_pr__nfet_01v8 w=0.88 l=0.15 ad=0.2552 as=0.2552 pd=2.3
 .subckt dqs_delay_fine_unit_mid node line lineb vdd vss
 * The gates of an NMOS and a PMOS, the kinds of input that load a tap node, with their channels on a code line instead of a supply. An unselected unit keeps only its overlap load, so the gates are long and narrow. At 0.15 um the overlap of the off units added about 50 ps at code 0 at ss.
 * The mid unit carries more NMOS and the tap unit more PMOS than the other. Equal units gave the falling output 8% more fine range than the rising one at ff.
-xn lineb node lineb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.68 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp line node line vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn lineb node lineb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.78 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp line node line vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.86 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
 * switched load unit, tap node
 .subckt dqs_delay_fine_unit_tap node line lineb vdd vss
-xn lineb node lineb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.61 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp line node line vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.86 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn lineb node lineb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.70 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp line node line vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.98 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
 .subckt dqs_delay_line in code6 code5 code4 code3 code2 code1 code0 load out vdd vss
@@ -586,7 +586,7 @@ cwire_fine_clockb fine_clockb vss 21.19f
 xfine bus fine_mid fine_tap vdd vss dqs_delay_tap
 xfine_clock_load vss fine_tap fine_mid fine_idle vdd vss dqs_delay_flop
 xfine_select_load vss fine_tap fine_idle_select vdd vss dqs_delay_mux_select
-* Bits 1 and 2 are two and four copies of the unit on each node. Seven units give about 0.88 of a tap.
+* Bits 1 and 2 are two and four copies of the unit on each node. Seven units give about 0.9 of a tap, so the step from the last fine code of a tap to the next tap is about 12 ps at ss, halfway between 0 and 25 ps.
 xunit_mid00 fine_mid fine0 fineb0 vdd vss dqs_delay_fine_unit_mid
 xunit_mid10 fine_mid fine1 fineb1 vdd vss dqs_delay_fine_unit_mid
 xunit_mid11 fine_mid fine1 fineb1 vdd vss dqs_delay_fine_unit_mid
