@@ -16,10 +16,14 @@ CASE_SET = SETS / "tt.txt"
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 FIGURE = re.compile(r"^([a-z_]+) = (-?[0-9]+)$")
 
+RUN_FIGURES = (
+    "full_run_start_ps", "full_run_end_ps", "full_run_centre_ps",
+    "wakeup_run_start_ps", "wakeup_run_end_ps", "wakeup_run_centre_ps",
+)
 TRAINING_FIGURES = (
     "code_pullup", "code_pulldown", "code_odt", "code_vref", "code_trim_rise", "code_trim_fall",
     "code_dqs", "code_dqs_full", "code_dqs_wakeup", "td_full_ps", "td_wakeup_ps",
-    "full_training_clocks", "wakeup_training_clocks", "trainings_in_error",
+    *RUN_FIGURES, "full_training_clocks", "wakeup_training_clocks", "trainings_in_error",
 )
 CASE_FIGURES = TRAINING_FIGURES + ("failures",)
 RESET_FIGURES = ("reset_unknowns", "reset_register_mismatches")
@@ -108,6 +112,21 @@ def reset_test(rtl=RTL, folder=BUILD):
     return figures(output, RESET_FIGURES)
 
 
+def run_edges(bench, sets):
+    """Each committed set's chosen runs, full training and wake-up, in ps of Td from the model's table."""
+    paths = sorted(Path(sets).glob("*.txt"))
+    if not paths:
+        raise BenchError(f"no parameter sets in {sets}")
+    say("chosen runs on every committed set, Td at the first and last passing code and at the code chosen (model)")
+    say(f"{'set':10} {'full training':>24} {'wake-up':>24}")
+    for path in paths:
+        found = figures(run([bench, path]), RUN_FIGURES + ("trainings_in_error",))
+        columns = [f"{found[f'{training}_run_start_ps']:5d} to {found[f'{training}_run_end_ps']:5d}, "
+                   f"{found[f'{training}_run_centre_ps']:5d}" for training in ("full", "wakeup")]
+        say(f"{path.stem:10} {columns[0]:>24} {columns[1]:>24}"
+            + ("" if found["trainings_in_error"] == 0 else f"  ({found['trainings_in_error']} in error)"))
+
+
 def child_cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -141,6 +160,7 @@ def main(arguments=None):
         output = run([bench, "--cases", "--sets", options.sets, options.parameters])
         sys.stdout.write("".join(line + "\n" for line in output.splitlines() if line.startswith("logic:")))
         cases = figures(output, CASE_FIGURES)
+        run_edges(bench, options.sets)
         say("reset test in Icarus")
         reset = reset_test()
     except (BenchError, OSError) as error:

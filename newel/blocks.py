@@ -22,6 +22,8 @@ CODE_LINES = {"code_pullup": ("driver_code_pu", 6), "code_pulldown": ("driver_co
               "code_odt": ("odt_code", 6), "code_vref": ("vref_code", 6),
               "code_trim_rise": ("trim_rise_code", 6), "code_trim_fall": ("trim_fall_code", 6),
               "code_dqs": ("dqs_code", 7)}
+RUN_LINES = ["full_run_start_ps", "full_run_end_ps", "full_run_centre_ps",
+             "wakeup_run_start_ps", "wakeup_run_end_ps", "wakeup_run_centre_ps"]
 TRAINING_LINES = ["full_training_clocks", "wakeup_training_clocks", "trainings_in_error",
                   "code_dqs_full", "code_dqs_wakeup", "td_full_ps", "td_wakeup_ps"]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -119,14 +121,17 @@ def group_strobe(reduced):
         figures = path.result()
         line = line.result()
     if reduced:
-        figures.update(measure_dqs.expand_reduced(line))
+        table = measure_dqs.expand_reduced(line)
+        figures.update(table)
     else:
         # Take the lane's reduced description from the full table, whose every code is a settled edge
-        full = line
-        figures.update(full)
-        figures["dqs_reduced_error_ps"] = measure_dqs.reduced_error_ps(full, measure_dqs.reduced_from_table(full))
-        figures["dqs_duty_stack_ps"] = measure_dqs.duty_stack_ps(full, figures)
-        figures.update(measure_dqs.code_zero_path_figures(full, figures))
+        table = line
+        figures.update(table)
+        figures["dqs_reduced_error_ps"] = measure_dqs.reduced_error_ps(table, measure_dqs.reduced_from_table(table))
+        figures["dqs_duty_stack_ps"] = measure_dqs.duty_stack_ps(table, figures)
+
+    # Code 0 is a settled edge of its own in both descriptions
+    figures.update(measure_dqs.code_zero_path_figures(table, figures))
     return figures
 
 
@@ -210,7 +215,11 @@ def training_figures(figures):
         if value != int(value) or not 0 <= value < 128:
             raise spice.SimulationError(f"the byte bench gave {line} = {value:g}, not a 7-bit code")
         strobe[line] = int(value)
-    for line in ("td_full_ps", "td_wakeup_ps"):
+    # The chosen runs are reported when the bench prints them, all six or none
+    runs = [line for line in RUN_LINES if line in figures]
+    if runs and len(runs) != len(RUN_LINES):
+        raise spice.SimulationError("the byte bench printed only " + ", ".join(runs) + " of the chosen runs")
+    for line in ("td_full_ps", "td_wakeup_ps", *runs):
         if not 0 < figures[line] < 1e5:
             raise spice.SimulationError(f"the byte bench gave {line} = {figures[line]:g}, not a delay")
 
@@ -222,6 +231,10 @@ def training_figures(figures):
                     training_code_dqs_wakeup=strobe["code_dqs_wakeup"],
                     training_td_full_ps=figures["td_full_ps"], training_td_wakeup_ps=figures["td_wakeup_ps"],
                     training_code_split=abs(strobe["code_dqs_full"] - strobe["code_dqs_wakeup"]))
+    if runs:
+        training.update({f"training_{line}": figures[line] for line in runs})
+        say("chosen runs in ps of Td, full training {:.0f} to {:.0f} centred at {:.0f}, "
+            "wake-up {:.0f} to {:.0f} centred at {:.0f}".format(*(figures[line] for line in runs)))
     return training
 
 

@@ -194,6 +194,13 @@ def make_set(process, vdd, temp, rescap, name, output=None):
     path = write(folder / FILE_NAME, figures, comments)
     if output:
         write(output, figures, comments)
+
+    # Print the code-0 strobe path, which decides the earliest run that the trainings can centre on
+    say(f"set {name}: code-0 strobe path {figures['dqs_code_zero_path_ps']:.1f} ps (receiver "
+        f"{figures['dqs_code_zero_receiver_ps']:.1f}, line {figures['dqs_code_zero_line_ps']:.1f}, "
+        f"tree {figures['dqs_code_zero_tree_ps']:.1f})")
+    for key in ("dqs_code_zero_path_ps", "dqs_code_zero_receiver_ps", "dqs_code_zero_line_ps", "dqs_code_zero_tree_ps"):
+        print(f"{key} = {figures[key]:.2f}", flush=True)
     return path
 
 

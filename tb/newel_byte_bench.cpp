@@ -1048,6 +1048,13 @@ void print_codes(const Run& run, const newel::Model& model) {
   std::printf("code_dqs_wakeup = %d\n", run.wake.codes.dqs);
   std::printf("td_full_ps = %ld\n", std::lround(model.td_ps(codes.dqs)));
   std::printf("td_wakeup_ps = %ld\n", std::lround(model.td_ps(run.wake.codes.dqs)));
+  // Each training's run in Td from the model's table: first and last passing code, and the code chosen
+  std::printf("full_run_start_ps = %ld\n", std::lround(model.td_ps(run.full.left_edge)));
+  std::printf("full_run_end_ps = %ld\n", std::lround(model.td_ps(run.full.right_edge)));
+  std::printf("full_run_centre_ps = %ld\n", std::lround(model.td_ps(codes.dqs)));
+  std::printf("wakeup_run_start_ps = %ld\n", std::lround(model.td_ps(run.wake.left_edge)));
+  std::printf("wakeup_run_end_ps = %ld\n", std::lround(model.td_ps(run.wake.right_edge)));
+  std::printf("wakeup_run_centre_ps = %ld\n", std::lround(model.td_ps(run.wake.codes.dqs)));
   std::printf("full_training_clocks = %d\n", run.full.clocks);
   std::printf("wakeup_training_clocks = %d\n", run.wake.clocks);
   std::printf("trainings_in_error = %d\n", static_cast<int>(!trained(run.full)) + static_cast<int>(!trained(run.wake)));
