@@ -106,8 +106,10 @@ module newel_sequencer #(
   localparam logic [6:0] ZqLowest  = 7'd10;
   localparam logic [6:0] ZqHighest = 7'd57;
 
+  // A pin delayed by two words shows its new rotation five clocks after the framing write, so
+  // the check of the aligned words starts then
   localparam int FramingObserve = Latency + 7;
-  localparam int FramingVerify  = FramingObserve + 12;
+  localparam int FramingVerify  = FramingObserve + 13;
 
   // History of what each clock sampled, so that a count arriving Latency clocks later is
   // credited to the code that produced it
@@ -158,6 +160,7 @@ module newel_sequencer #(
   // Moves and bisection
   logic [6:0]  move_target;
   logic        at_target;
+  logic        moved_down;
   logic        move_measure;
   logic [1:0]  measure_position;
   logic        measuring;
@@ -342,6 +345,7 @@ module newel_sequencer #(
       margin_applied   <= 1'b0;
       move_target      <= '0;
       at_target        <= 1'b0;
+      moved_down       <= 1'b0;
       move_measure     <= 1'b0;
       measure_position <= '0;
       measuring        <= 1'b0;
@@ -756,17 +760,21 @@ module newel_sequencer #(
           transmit_source <= SourcePrbs;
           if (!measuring) begin
             if (state_clocks == '0 || phase[0] == 1'b1) begin
-              at_target <= applied_dqs == move_target;
-              phase     <= '0;
+              at_target  <= applied_dqs == move_target;
+              moved_down <= move_target < applied_dqs;
+              phase      <= '0;
             end else if (!at_target) begin
               step = next_move_code(applied_dqs[6:3], move_target);
               dqs_value   <= step;
               dqs_write   <= 1'b1;
               applied_dqs <= step;
               phase       <= 6'd1;
+
+              // A downward move shortens the strobe phase in flight, which can upset the next
+              // word, so the measurement after it discards one more clock before it counts
               if (step == move_target && move_measure) begin
                 measuring        <= 1'b1;
-                measure_position <= 2'd1;
+                measure_position <= moved_down ? 2'd0 : 2'd1;
               end
             end else if (move_measure) begin
               measuring        <= 1'b1;
@@ -776,11 +784,13 @@ module newel_sequencer #(
             end
           end else begin
             phase <= '0;
-            if (measure_position != '0) begin
-              push.count = 1'b1;
+
+            // Count the middle clocks of a dwell, as the scans do
+            if (measure_position != 2'(Dwell - 1)) begin
+              push.count = measure_position != '0;
               push.last  = measure_position == 2'(Dwell - 2);
               push.code  = move_target;
-              measure_position <= (measure_position == 2'(Dwell - 2)) ? 2'd0 : measure_position + 2'd1;
+              measure_position <= measure_position + 2'd1;
             end
             // Narrow the bisection here, so the next step starts from registers
             if (result_ready) begin

@@ -37,6 +37,12 @@ constexpr int kDwell = 4;              // clocks on each scanned code, the first
 constexpr int kFirstCounted = kLatency - 1;
 constexpr int kLastCounted = kLatency + kDwell - 4;
 
+// The line takes a code 1.3 to 2.5 ns after its load and puts it on the strobe 2.3 to 2.5 ns
+// later, so a downward move shortens a strobe phase 3.5 to 5 ns after the load. The upset case
+// makes every bit that the slicers take from 3.5 to 6 ns after a downward load random.
+constexpr int kUpsetFromTicks = 14;
+constexpr int kUpsetTicks = 10;
+
 // Register map
 constexpr int kControl = 0;
 constexpr int kStatus = 1;
@@ -300,7 +306,8 @@ class Bench {
       analog_.transmit(beat);
     }
     if (word_edge) {
-      const auto beat = analog_.receive(applied_codes(), top_->calibrate, top_->driver_enable, framing_);
+      auto beat = analog_.receive(applied_codes(), top_->calibrate, top_->driver_enable, framing_);
+      if (upset_start_ >= 0) upset(beat);
       if (!divider_held_) {
         uint64_t packed = 0;
         for (int pin = 0; pin < kPins; ++pin) packed |= static_cast<uint64_t>(beat[pin]) << (8 * pin);
@@ -356,6 +363,10 @@ class Bench {
   uint32_t timeout() { return read_register(kTimeout) & 0xfff; }
 
   void trace_scans(std::FILE* file) { scan_file_ = file; }
+
+  // Upset the words around every downward move of the strobe code, as a shortened phase can
+  void upset_downward_moves(bool on) { upset_downward_ = on; }
+  int upsets() const { return upsets_; }
 
   Training train(bool full) {
     Training result;
@@ -543,9 +554,26 @@ class Bench {
     return analog_.conditions().phase_ticks + static_cast<int>(std::lround(drift / kTickPs));
   }
 
+  // Randomise the bits of one beat that the slicers took inside the upset window. A beat holds
+  // the bits of the 4 ns before its word edge, one every 2 ticks.
+  void upset(std::array<uint8_t, kPins>& beat) {
+    for (int bit = 0; bit < 8; ++bit) {
+      const int64_t taken = tick_ - kTicksPerFast + 2 * (bit + 1);
+      if (taken < upset_start_ || taken >= upset_start_ + kUpsetTicks) continue;
+      for (int pin = 0; pin < kPins; ++pin) beat[pin] ^= static_cast<uint8_t>((upset_random_() & 1) << bit);
+    }
+    if (tick_ >= upset_start_ + kUpsetTicks) upset_start_ = -1;
+  }
+
   void after_clock_edge() {
     // The delay line takes its code on load
-    if (top_->dqs_load) strobe_code_ = top_->code_dqs;
+    if (top_->dqs_load) {
+      if (upset_downward_ && static_cast<int>(top_->code_dqs) < strobe_code_) {
+        upset_start_ = tick_ + kUpsetFromTicks;
+        ++upsets_;
+      }
+      strobe_code_ = top_->code_dqs;
+    }
 
     // The divider stops while its reset is high and restarts on a strobe edge
     if (top_->divider_reset && !divider_held_) divider_held_ = true;
@@ -571,6 +599,10 @@ class Bench {
   bool framing_ = false;
   int strobe_code_ = 0;
   std::FILE* scan_file_ = nullptr;
+  bool upset_downward_ = false;
+  int64_t upset_start_ = -1;
+  int upsets_ = 0;
+  std::mt19937_64 upset_random_{0x6b1d};
 };
 
 // Whether a dwell of 16 samples a slicer is more likely than not to pass, from the model
@@ -994,6 +1026,42 @@ void case_skewed_pins(const newel::Parameters& parameters, Cases& cases) {
                      wake.right_edge, wake.clocks, full_errors, wake_errors));
 }
 
+// P6: a downward move shortens the strobe phase in flight, which can upset the next words. At 16
+// word_clk phases the wake-up with upset words must end exactly as the one without them.
+void case_downward_upset(const newel::Parameters& parameters, Cases& cases) {
+  int differ = 0;
+  int failed = 0;
+  int upsets = 0;
+  std::string phases;
+  for (int phase = 0; phase < 16; ++phase) {
+    Conditions conditions = default_conditions(parameters, 9);
+    conditions.phase_ticks = phase;
+    std::array<Training, 2> wake;
+    int errors = 0;
+    for (const bool upset : {false, true}) {
+      Bench bench(parameters, conditions, 90 + static_cast<uint64_t>(phase));
+      const Training full = bench.train(true);
+      bench.upset_downward_moves(upset);
+      wake[upset] = bench.train(false);
+      if (upset) {
+        upsets += bench.upsets();
+        bench.upset_downward_moves(false);
+        errors = trained(wake[upset]) ? prbs_total(bench) : -1;
+      }
+      if (!trained(full)) ++failed;
+    }
+    if (!trained(wake[1]) || errors != 0) ++failed;
+    if (wake[0].codes.dqs != wake[1].codes.dqs || wake[0].left_edge != wake[1].left_edge ||
+        wake[0].right_edge != wake[1].right_edge || wake[0].clocks != wake[1].clocks) {
+      ++differ;
+      phases += format(" %d (dqs %d against %d)", phase, wake[1].codes.dqs, wake[0].codes.dqs);
+    }
+  }
+  cases.check("P6 words upset after downward moves", differ == 0 && failed == 0 && upsets > 0,
+              format("%d downward moves upset, %d of 16 phases moved the wake-up%s, %d trainings failed", upsets,
+                     differ, phases.c_str(), failed));
+}
+
 // R2: dividers released on different strobe edges, changing words across the byte
 void case_dividers(const newel::Parameters& parameters, Cases& cases) {
   Conditions conditions = default_conditions(parameters, 8);
@@ -1127,6 +1195,7 @@ int main(int argc, char** argv) {
     case_strobe_phase(parameters, cases);
     case_skewed_pins(parameters, cases);
     case_dividers(parameters, cases);
+    case_downward_upset(parameters, cases);
     case_move("DR2 wake-up at tt, 1.71 V", folder + "/tt.txt", folder + "/tt_1v71.txt", cases, 70);
     case_move("DR2 wake-up at tt, 1.89 V", folder + "/tt.txt", folder + "/tt_1v89.txt", cases, 71);
     case_move("DR2 wake-up at ss, 1.89 V", folder + "/ss.txt", folder + "/ss_1v89.txt", cases, 72);

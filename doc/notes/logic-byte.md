@@ -116,14 +116,14 @@ last word the next code's (`doc/notes/logic-scan-count-window.md`).
 | DQS re-centring | Vref set halfway from the trained code to the last passing Vref code, where the wake-up scans, then codes from 0 up as in DQS centring; the run found is kept (edges in DQS_DELAY, width for the wake-up), and the trained Vref is written back | 161 | 521 |
 | Moves | to the first run's centre, down to code 0 and to the kept run's centre, the coarse tap one step at a time, a load every other clock | 18 | 99 |
 | Re-phase | divider reset, then FIFO restart | 10 | 10 |
-| Framing | see below | 30 | 30 |
-| Whole training | | 1210 | 2045 |
+| Framing | see below | 31 | 31 |
+| Whole training | | 1211 | 2046 |
 
-The clocks come from `python3 benches/logic.py --train tests/cases/model/tt.txt` with
-`NEWEL_BENCH_TRACE` set (model, commit f70d477, read latency 9). The same run took 1248 clocks on
-the ss set and 1510 on the ff set, where the first run lies late in the range. The last column adds
-up every scan run to its end and every move across the whole range, 3 clocks inside the 2048
-allowed. The latency of 9 added a clock to each scan's tail, to the trim's last step and to the
+The clocks come from `build/logic/obj/newel_byte_bench tests/cases/model/tt.txt` with
+`NEWEL_BENCH_TRACE` set (model, read latency 9, with the framing check of
+`doc/notes/logic-framing-word-delay.md`). The same run took 1249 clocks on the ss set and 1511 on
+the ff set, where the first run lies late in the range. The last column adds up every scan run to
+its end and every move across the whole range, 2 clocks inside the 2048 allowed. The latency of 9 added a clock to each scan's tail, to the trim's last step and to the
 start of each move.
 
 The first DQS scan only places the strobe for Vref centring. At the reset Vref the eye is so open
@@ -154,9 +154,11 @@ in the full training), takes the earliest whole passing run no longer than one a
 the width of the run that the full training kept (about one UI), bisects the right and then the
 left edge within those four codes, writes the trained Vref back, moves to the midpoint one tap at
 a time, re-phases the divider and the FIFO and redoes framing. Each bisection step holds its code
-until its count is in. The wake-up took 180 clocks on the tt set and on the ss set and 224 on the
-ff set (model, the run above), and at most 230 over the eight strobe phases of one UI in the byte
-bench's R1 case (`python3 benches/logic.py`, commit e90c994). In those runs its right edge equals
+until its count is in, and after a downward move it discards one more clock before it counts,
+because the shortened strobe phase can upset that word (`doc/notes/logic-wake-downward-move.md`).
+The wake-up took 185 clocks on the tt and ss sets and 229 on the ff set (model, the run above),
+and at most 234 over the eight strobe phases of one UI in the byte bench's R1 case on the tt set
+(`python3 benches/logic.py`). In those runs its right edge equals
 the full training's on all three sets (36, 41 and 72), and its left edge lies at most two codes
 below, so the wake-up's code is at most one below the full training's (29 against 30 on the ss
 set).
@@ -166,7 +168,8 @@ set).
 The transmitter sends a framing word of 0x00FF every fourth word and zeros in between, starting
 with zeros. Each pin's detector looks for a zero, eight ones and eight zeros in its last 33 bits
 and gives the rotation that turns them into 0x00FF. Over one period the sequencer records in which
-clock each pin found the word, delays every pin by whole words to the latest of them, and then
+clock each pin found the word, delays every pin by whole words to the latest of them, and then,
+from the fifth clock after the write, when a pin delayed by two words shows its new rotation,
 requires all eight aligned words to agree for four clocks with exactly one framing word among
 them. Any pin that misses its word, finds it twice or disagrees ends the training in error.
 Because the word delay is trained too, pins whose dividers start on different strobe edges still
@@ -181,7 +184,10 @@ and training clocks of one full training and one wake-up on any set. In that run
 the lane, so its slicers carry no offset and it has no skew, and `code_dqs` is the code after the
 wake-up, which the lane applies. The run also prints the strobe code of each training
 (`code_dqs_full`, `code_dqs_wakeup`) and the model's Td at each (`td_full_ps`, `td_wakeup_ps`:
-receiver, delay line at the code and tree, from the set's parameters). With `--scan FILE` it writes
+receiver, delay line at the code and tree, from the set's parameters), and the run that each
+training chose as Td at its first and last passing code and at the code chosen
+(`full_run_start_ps`, `full_run_end_ps`, `full_run_centre_ps` and the same for `wakeup`). After its
+cases, `python3 benches/logic.py` prints those runs for every committed set. With `--scan FILE` it writes
 the errors counted on every scanned code, the full training's first scan as `first`, its kept scan
 as `full` and the wake-up as `wake`. Setting `NEWEL_BENCH_TRACE` makes the bench print every
 training and the clocks of each state. The model is built from `model/`, or from the folder that
@@ -213,6 +219,7 @@ of each training.
 | R1 strobe delay over one UI | 8 phases, no skew between pins: full training, wake-up and PRBS7 without error each, wake-up in at most 256 clocks |
 | R3 skewed pins | pins skewed by +180, -180, +135, -135, +90, -90, +45 and -45 ps: each training's strobe code inside the other's run, PRBS7 without error after each, wake-up in at most 256 clocks |
 | R2 dividers | each pin's divider released on its own strobe edge: every word of every pin after full training and wake-up |
+| P6 upset after downward moves | at 16 `word_clk` phases, every bit taken 3.5 to 6 ns after a downward load of the strobe code is random during the wake-up: the wake-up ends with the code, edges and clocks of the same run without upsets, then PRBS7 without error |
 | DR2 supply moves | trained at tt 1.8 V, woken at 1.71 V and 1.89 V; trained at ss 1.71 V and woken at 1.89 V; trained at ff 1.89 V and woken at 1.71 V: wake-up in at most 256 clocks, then PRBS7 without error. The wake-up's run and the model's run at the wake-up's Vref are printed beside them |
 | DR15 | trained at -40 C, woken at 125 C (tt): as DR2 |
 
