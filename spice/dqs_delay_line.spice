@@ -14,22 +14,24 @@ xcp vdd mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.
 
 * code pin buffer
 .subckt dqs_delay_code_input code ca cab vdd vss
-xin cab code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xip cab code vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xjn ca cab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xjp ca cab vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 1.26/2.52 um, because a coarse bit drives up to 7.7 fF of route and two exclusive-OR inputs on each output
+xin cab code vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xip cab code vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xjn ca cab vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xjp ca cab vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 .ends
 
 * exclusive OR
 .subckt dqs_delay_xor a ab b bb y vdd vss
-xp0 u0 ab vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp1 y b u0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp2 u1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp3 y bb u1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn0 y a d0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn1 d0 b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn2 y ab d1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xn3 d1 bb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 2.52 um series PMOS and 1.26 um series NMOS drive the 10 fF route to the register within 0.33 ns of the pin at ss. With 0.84/0.42 um the rising output took 0.65 ns and the register missed it.
+xp0 u0 ab vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xp1 y b u0 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xp2 u1 a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xp3 y bb u1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xn0 y a d0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xn1 d0 b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xn2 y ab d1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xn3 d1 bb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 .ends
 
 * dynamic flop, taken on the fall of clk
@@ -113,19 +115,20 @@ cwire_xb xb vss 2.21f
 .subckt dqs_delay_fine_retime d clk clkb line lineb vdd vss
 xtmn d clk m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtmp d clkb m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-ximn mq m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-ximp mq m vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xjmn md mq vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xjmp md mq vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* One slave for each line, so both lines switch one gate after the clock.
-xtsn mq clkb x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtsp mq clk x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtbn md clkb xb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtbp md clk xb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+ximn mq m vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+ximp mq m vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xjmn md mq vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xjmp md mq vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+* One slave for each line, so both lines switch one gate after the clock. The 1.26 um NMOS side passes the node that falls when fine_clockb rises, and the 1.68 um PMOS side the node that rises when fine_clock falls a gate later, with the master inverters widened to match.
+xtsn mq clkb x vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xtsp mq clk x vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xtbn md clkb xb vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xtbp md clk xb vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * line drivers, sized for bit 2's eight units and used for every bit
-xisn line x vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The 3 um NMOS pulls a line down soon after the late slave node rises, so every line switches within 275 ps of the fall of bus at ss.
+xisn line x vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xisp line x vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xibn lineb xb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xibn lineb xb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xibp lineb xb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * wires, estimated as the first floorplan's retiming flop
 cwire_m m vss 1.89f
@@ -279,7 +282,7 @@ cwire_mid17 mid17 vss 2.5f
 cwire_tap17 tap17 vss 3.0f
 
 * code inputs
-* The register samples the pins on the second falling edge of the selected tap after load rises, up to 2.5 ns later with the drawn clock wiring, so the pins must be valid from 0.5 ns until 3 ns after load rises. The logic holds them for whole word clocks. Load must stay high, and then low, for longer than a strobe period plus the delay change that the new code makes.
+* The register samples the pins on the second falling edge of the selected tap after load rises, 1.35 to 2.5 ns later at ss with the drawn clock wiring. At ss a pin that changes up to 0.78 ns after load rises is still taken, Gray bits included, on the slowest tap step and with load just early enough for the synchronizer. The pins must be valid from 0.5 ns until 3 ns after load rises, and the logic holds them for whole word clocks. Load must stay high, and then low, for longer than a strobe period plus the delay change that the new code makes.
 * The new code reaches the taps and the fine units two falls of bus after the register takes it, and the first output edge that carries it leaves 2.3 to 2.5 ns after sync2 rises at every corner.
 xcode0 code0 ca0 cab0 vdd vss dqs_delay_code_input
 xcode1 code1 ca1 cab1 vdd vss dqs_delay_code_input
@@ -317,8 +320,8 @@ cwire_load load vss 4.61f
 xgray3 ca3 cab3 ca4 cab4 gray3 vdd vss dqs_delay_xor
 xgray4 ca4 cab4 ca5 cab5 gray4 vdd vss dqs_delay_xor
 xgray5 ca5 cab5 ca6 cab6 gray5 vdd vss dqs_delay_xor
-xgi6n gray6 cab6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgi6p gray6 cab6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgi6n gray6 cab6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgi6p gray6 cab6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * wires, first floorplan's extraction
 cwire_gray3 gray3 vss 10.18f
 cwire_gray4 gray4 vss 10.45f
@@ -570,11 +573,11 @@ cwire_bus bus vss 5.0f
 
 * control clock buffer
 * The fall of fine_clock (and the rise of fine_clockb) follows the fall of bus by two gate delays. The control section clocks on them, so bus and the fine nodes carry none of its clock load.
-* Wide, because each drives about 20 fF of route and a smaller pair let the synchronizer take load 2.56 ns after it rose at ss.
-xckbn fine_clockb bus vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xckbp fine_clockb bus vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xckn fine_clock fine_clockb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xckp fine_clock fine_clockb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Each drives about 20 fF of route, and a smaller pair let the synchronizer take load 2.56 ns after it rose at ss. Only the rise of fine_clockb and the fall of fine_clock are timed, so both inverters are skewed toward those edges. The first keeps the 6 um of gate that bus always carried, and the second's 3 um PMOS leaves fine_clockb 5 fF lighter.
+xckbn fine_clockb bus vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xckbp fine_clockb bus vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xckn fine_clock fine_clockb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xckp fine_clock fine_clockb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * wires, first floorplan's extraction
 * The first floorplan's bus and fine_a ran to the synchronizer and fine flops. Those routes now carry fine_clock and fine_clockb.
 cwire_fine_clock fine_clock vss 19.79f
