@@ -17,7 +17,7 @@ LAYOUT = build/layout/dqs_delay_line.gds
 # Marks a finished set-up, so the benches and tests install what is missing only once
 SETUP = build/setup.done
 
-.PHONY: all setup build layout extract lane blocks test walk parameters model-sets training-check crossed ibis plots flow signoff clean
+.PHONY: all setup build layout extract lane blocks test walk strobe-pulse parameters model-sets training-check crossed ibis plots flow signoff clean
 
 all: test
 
@@ -69,6 +69,17 @@ walk:
 	SIGNOFF_HEADER=$(CURDIR)/build/walk/$(NAME)/header.spice SIGNOFF_CORNER=$(NAME) SIGNOFF_VDD=$(VDD) \
 	  SIGNOFF_TEMP=$(TEMP) NEWEL_RUN_DIR=$(CURDIR)/build/walk/$(NAME) NEWEL_EXTRACTED="$(EXTRACTED)" \
 	  $(PYTHON) benches/dqs_glitch_walk.py | tee build/walk/$(NAME)/result.txt
+
+# Shortest strobe phases that the slicers and the deserializer's divider take behind the tree, at any
+# corner; the walk's pulse minimum comes from the run at ss
+strobe-pulse:
+	mkdir -p build/pulse/$(NAME)
+	$(PYTHON) -c 'from newel.parameters import header_text, default_rescap; \
+	  print(header_text("$(CORNER)", $(VDD), $(TEMP), "$(RESCAP)" or default_rescap("$(CORNER)")), end="")' \
+	  > build/pulse/$(NAME)/header.spice
+	SIGNOFF_HEADER=$(CURDIR)/build/pulse/$(NAME)/header.spice SIGNOFF_CORNER=$(NAME) SIGNOFF_VDD=$(VDD) \
+	  SIGNOFF_TEMP=$(TEMP) NEWEL_RUN_DIR=$(CURDIR)/build/pulse/$(NAME) \
+	  $(PYTHON) benches/strobe_pulse.py | tee build/pulse/$(NAME)/result.txt
 
 # Model parameters at any corner, supply and temperature, under build/params/NAME
 # RESCAP (nominal, high or low) defaults to high at ss and low at ff.

@@ -678,6 +678,12 @@ def code_zero_path_figures(line, path):
 
 # Code walk
 
+# Shortest clk0 phases that the walk accepts: what the slicers and the deserializer's divider
+# are shown to need at ss (make strobe-pulse), 311.1 ps high and 317.3 ps low, with its 50 ps margin
+STROBE_MINIMUM_HIGH_PS = 362.0
+STROBE_MINIMUM_LOW_PS = 368.0
+
+
 def crossings(time, values, threshold):
     """Rising and falling crossing times, interpolated between samples."""
     rising = []
