@@ -1,108 +1,782 @@
 #!/usr/bin/env python3
 # DQS delay line layout
 
+import math
+import re
 import sys
+from pathlib import Path
 
-from delay_line_kit import *
-import delay_line_control as control
-import delay_line_mux as mux
-import delay_line_slices as slices
+import klayout.db as db
 
-# Section origins: the slices over the multiplexer, their mx1 pins aligned, and the
-# control section right of both, level with the multiplexer's fine-stage pins
-X_SLICES, Y_SLICES = 0, 25230
-X_MUX, Y_MUX = 1000, 0
-X_CONTROL, Y_CONTROL = 137000, -8000
+SCHEMATIC = Path(__file__).resolve().parent.parent / "spice" / "dqs_delay_line.spice"
 
-# Vertical met3 tracks of the wires between sections
-FINE_TRACK = 118000
-FINE_PITCH = 1000
-SELECT_TRACK = 131000
-SELECT_PITCH = 700
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44),
+    "m1": (68, 20), "via": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+}
+
+layout = db.Layout()
+layout.dbu = 0.001
+LI = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+# Row template in nm, the same for every row
+# Devices wider than WN or WP are drawn as fingers.
+WN, WP = 1800, 3200
+EDGE = 510
+H = EDGE + WN + 1200 + WP + EDGE
+YMID = EDGE + WN + 600
+SD, ENDCAP = 290, 130
+
+# Floorplan: the multiplexer row, the chain row and the flop row, bottom to top
+PITCH = 7200
+ROW_M, ROW_A, ROW_B = 0, H, 2 * H
 
 
-def via3(cell, xc, yc):
-    box(cell, "via3", xc - 100, yc - 100, xc + 100, yc + 100)
-    box(cell, "m3", xc - 250, yc - 250, xc + 250, yc + 250)
-    box(cell, "m4", xc - 190, yc - 190, xc + 190, yc + 190)
+def track(i):
+    return 500 + 400 * i
 
 
-def strap_up(cell, xc, yc):
-    """A met2 supply strap up to met4."""
-    via2(cell, xc, yc)
-    via3(cell, xc, yc)
+def g5(v):
+    return int(round(v / 5.0)) * 5
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.shapes(LI[layer]).insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def polycon(cell, x, y):
+    box(cell, "poly", x - 135, y - 165, x + 135, y + 165)
+    box(cell, "licon", x - 85, y - 85, x + 85, y + 85)
+    box(cell, "npc", x - 185, y - 185, x + 185, y + 185)
+    box(cell, "li", x - 85, y - 170, x + 85, y + 170)
+
+
+def mcon(cell, x, y):
+    box(cell, "mcon", x - 85, y - 85, x + 85, y + 85)
+    box(cell, "li", x - 85, y - 85, x + 85, y + 85)
+
+
+def label(cell, layer, text, x0, y0, x1, y1):
+    box(cell, layer, x0, y0, x1, y1)
+    cell.shapes(layout.layer(LAYERS[layer][0], 16)).insert(db.Box(x0, y0, x1, y1))
+    cell.shapes(layout.layer(LAYERS[layer][0], 5)).insert(db.Text(text, db.Trans(db.Point((x0 + x1) // 2, (y0 + y1) // 2))))
+
+
+# Device sizes and instance nets from the schematic, by subcircuit and instance
+def read_schematic(path):
+    sizes, nets, sub = {}, {}, None
+    for line in path.read_text().splitlines():
+        words = line.lower().split()
+        if words[:1] == [".subckt"]:
+            sub = words[1]
+            nets[(sub, ".ports")] = words[2:]
+        elif words and words[0].startswith("x"):
+            nets[(sub, words[0])] = [w for w in words[1:] if "=" not in w]
+            if "sky130_fd_pr__" in line:
+                values = dict(re.findall(r"(\w+)=([\d.e+-]+)", line.lower()))
+                sizes[(sub, words[0])] = (g5(float(values["w"]) * 1000), g5(float(values["l"]) * 1000))
+    return sizes, nets
+
+
+SIZES, NETS = read_schematic(SCHEMATIC)
+
+
+def device(spec):
+    """'sub.inst left right' into (w, l, left, right)."""
+    name, left, right = spec.split()
+    sub, inst = name.split(".")
+    w, l = SIZES[("dqs_delay_" + sub if sub != "line" else "dqs_delay_line", inst)]
+    return w, l, left, right
+
+
+def slot(gate, n=None, p=None):
+    return gate, n and device(n), p and device(p)
+
+
+def via1(cell, x, y):
+    box(cell, "via", x - 75, y - 75, x + 75, y + 75)
+    box(cell, "m1", x - 160, y - 130, x + 160, y + 130)
+    box(cell, "m2", x - 130, y - 160, x + 130, y + 160)
+
+
+def via2(cell, x, y):
+    box(cell, "via2", x - 100, y - 100, x + 100, y + 100)
+    box(cell, "m2", x - 140, y - 185, x + 140, y + 185)
+    box(cell, "m3", x - 165, y - 165, x + 165, y + 165)
+
+
+def m2(cell, x, y0, y1):
+    box(cell, "m2", x - 100, y0, x + 100, y1)
+
+
+def m3(cell, x0, x1, y):
+    box(cell, "m3", min(x0, x1) - 150, y - 150, max(x0, x1) + 150, y + 150)
 
 
 def m3v(cell, x, y0, y1):
     box(cell, "m3", x - 150, min(y0, y1) - 150, x + 150, max(y0, y1) + 150)
 
 
-def m4h(cell, x0, x1, y):
-    box(cell, "m4", min(x0, x1) - 150, y - 150, max(x0, x1) + 150, y + 150)
+def riser(cell, x, y0, y1, top=False):
+    """met2 from a via1 at y0 to a via1 at y1, or to a via2 at y1 with top set."""
+    via1(cell, x, y0)
+    (via2 if top else via1)(cell, x, y1)
+    m2(cell, x, min(y0, y1), max(y0, y1))
 
 
-def dogleg(cell, a, b, xt):
-    """Pin a to pin b: met4 to the track at xt, met3 along it, met4 on to b."""
-    (xa, ya), (xb, yb) = a, b
-    via3(cell, xa, ya)
-    m4h(cell, xa, xt, ya)
-    via3(cell, xt, ya)
-    m3v(cell, xt, ya, yb)
-    via3(cell, xt, yb)
-    m4h(cell, xt, xb, yb)
-    via3(cell, xb, yb)
+def frame(cell, x0, x1, y, mirror=False):
+    """Rails, taps, implants and well of a row from x0 to x1, its VSS rail at y."""
+    def yy(v):
+        return y - v if mirror else y + v
+
+    def hbox(layer, a, b, v0, v1):
+        box(cell, layer, a, yy(v0), b, yy(v1))
+
+    for rail, tap_implant in ((0, "psdm"), (H, "nsdm")):
+        hbox("tap", x0, x1, rail - 205, rail + 205)
+        hbox(tap_implant, x0 - 125, x1 + 125, rail - 330, rail + 330)
+        hbox("li", x0 + 35, x1 - 35, rail - 85, rail + 85)
+        hbox("m1", x0 - 125, x1 + 125, rail - 200, rail + 200)
+        for x in range(x0 + 120, x1 - 290, 340):
+            hbox("licon", x, x + 170, rail - 85, rail + 85)
+            if (x - x0 - 120) % 680 == 0:
+                hbox("mcon", x, x + 170, rail - 85, rail + 85)
+    hbox("nsdm", x0 - 125, x1 + 125, 330, YMID)
+    hbox("psdm", x0 - 125, x1 + 125, YMID, H - 330)
+    hbox("nwell", x0 - 385, x1 + 385, YMID, H + 385)
+
+
+def place(parent, child, x, y, mirror=False, n=1, pitch=0):
+    cell = getattr(child, "cell", child)
+    trans = db.Trans(db.Trans.M0, x, y) if mirror else db.Trans(x, y)
+    if n == 1:
+        parent.insert(db.CellInstArray(cell.cell_index(), trans))
+    else:
+        parent.insert(db.CellInstArray(cell.cell_index(), trans, db.Vector(pitch, 0), db.Vector(0, 0), n, 1))
+
+
+# Row cells
+class RowCell:
+    """Devices in slots between a VSS rail at 0 and a VDD rail at H, NMOS below and PMOS above.
+
+    Each slot holds an NMOS, a PMOS or both on one gate, contacted in the gap to its right. Sources,
+    drains and gates rise in li1 strips to horizontal met1 tracks; tracks maps each net to the track
+    indices it runs on. A strip shared with another net at the same x reaches only its own half."""
+
+    def __init__(self, name, slots, tracks, extend=None, ties=(), open_nets=()):
+        self.cell = layout.create_cell(name)
+        self.name = name
+        c = self.cell
+        strips = {}
+        x = 0
+        self.gates = []
+        for gate, n, p in slots:
+            if gate is None:
+                x += 1200
+                continue
+            fingers = max(math.ceil(d[0] / cap) for d, cap in ((n, WN), (p, WP)) if d)
+            for f in range(fingers):
+                lmax = max(d[1] for d in (n, p) if d)
+                xd = x + 200
+                gx = xd + SD
+                xg = gx + lmax + 480
+                for kind, d in (("n", n), ("p", p)):
+                    if not d:
+                        continue
+                    w, l, left, right = d
+                    k = math.ceil(w / (WN if kind == "n" else WP))
+                    if f >= k:
+                        continue
+                    w = g5(w / k)
+                    y0 = EDGE if kind == "n" else H - EDGE - w
+                    box(c, "diff", xd, y0, xd + 2 * SD + lmax, y0 + w)
+                    if kind == "n":
+                        box(c, "poly", gx, y0 - ENDCAP, gx + l, YMID + 75)
+                    else:
+                        box(c, "poly", gx, YMID - 75, gx + l, y0 + w + ENDCAP)
+                    count = max(1, (w - 80 - 170) // 340 + 1)
+                    first = g5(y0 + (w - (count - 1) * 340 - 170) / 2)
+                    for sx, net in ((xd + 150, left), (xd + SD + lmax + 140, right)):
+                        for i in range(count):
+                            box(c, "licon", sx - 85, first + 340 * i, sx + 85, first + 340 * i + 170)
+                        strips.setdefault(sx, {})[kind] = [net, first - 85, first + 340 * (count - 1) + 255]
+                box(c, "poly", gx, YMID - 75, xg, YMID + 75)
+                polycon(c, xg, YMID)
+                strips[xg] = {"g": [gate, YMID - 170, YMID + 170]}
+                self.gates.append((gate, xg))
+                x += 1050 + lmax
+        self.width = x
+
+        # Strips: a net shared by both halves runs through, a supply runs to its rail
+        self.strips = []
+        for sx, halves in strips.items():
+            if "g" in halves:
+                net, y0, y1 = halves["g"]
+                self.strips.append([net, sx, y0, y1, "any"])
+                continue
+            n, p = halves.get("n"), halves.get("p")
+            if n and p and n[0] == p[0]:
+                self.strips.append([n[0], sx, n[1], p[2], "any"])
+                continue
+            for kind, half in (("n", n), ("p", p)):
+                if half:
+                    reach = kind if (n and p) else "any"
+                    self.strips.append([half[0], sx, half[1], half[2], reach])
+        for strip in self.strips:
+            strip[0], _, only = strip[0].partition("@")
+            if only:
+                strip[4] = int(only)
+            if strip[0] == "vss" and strip[4] != "p":
+                strip[2], strip[4] = 0, "rail"
+            elif strip[0] == "vdd" and strip[4] != "n":
+                strip[3], strip[4] = H, "rail"
+
+        # Ties from a rail to a supply track
+        for net, sx, index in ties:
+            y = track(index)
+            self.strips.append([net, sx, 0, y + 85, "tie"] if net == "vss" else [net, sx, y - 85, H, "tie"])
+
+        # Tracks: every strip reaches each track of its net on its own half
+        hits = {}
+        for strip in self.strips:
+            net, sx, y0, y1, reach = strip
+            if reach == "rail":
+                continue
+            for index in tracks.get(net, ()):
+                if reach == "n" and index > 6 or reach == "p" and index < 7 or reach == "tie" and track(index) not in (y0 + 85, y1 - 85):
+                    continue
+                if isinstance(reach, int) and index != reach:
+                    continue
+                y = track(index)
+                strip[2], strip[3] = min(strip[2], y - 85), max(strip[3], y + 85)
+                mcon(c, sx, y)
+                hits.setdefault((net, index), []).append(sx)
+            if net in tracks and not any(sx in hits.get((net, i), ()) for i in tracks[net]):
+                raise SystemExit(f"{name}: the strip of {net} at {sx} reaches none of its tracks")
+        for net, sx, y0, y1, _ in self.strips:
+            box(c, "li", sx - 85, y0, sx + 85, y1)
+
+        # Segments on each track, checked against their neighbours
+        self.seg = {}
+        extend = extend or {}
+        for (net, index), xs in hits.items():
+            xs.sort()
+            if any(b - a < 360 for a, b in zip(xs, xs[1:])):
+                raise SystemExit(f"{name}: contacts of {net} on track {index} too close: {xs}")
+            x0, x1 = xs[0] - 145, xs[-1] + 145
+            for key in (net, (net, index)):
+                low, high = extend.get(key, (None, None))
+                x0, x1 = x0 if low is None else min(x0, low), x1 if high is None else max(x1, high)
+            if x1 - x0 < 400:
+                x0, x1 = (x0 + x1) // 2 - 200, (x0 + x1) // 2 + 200
+            self.seg[(net, index)] = (x0, x1)
+            box(c, "m1", x0, track(index) - 115, x1, track(index) + 115)
+        for index in {i for _, i in self.seg}:
+            spans = sorted((x0, x1, net) for (net, i), (x0, x1) in self.seg.items() if i == index)
+            for a, b in zip(spans, spans[1:]):
+                if b[0] - a[1] < 140:
+                    raise SystemExit(f"{name}: {a[2]} and {b[2]} meet on track {index}")
+
+        # Every inner net must be joined inside the cell
+        for net in {s[0] for s in self.strips} - {"vss", "vdd"} - set(open_nets):
+            parts = [{("s", i)} | {("t", j) for j in tracks.get(net, ()) if (net, j) in hits and s[1] in hits[(net, j)]}
+                     for i, s in enumerate(self.strips) if s[0] == net]
+            merged = []
+            for part in parts:
+                for other in [m for m in merged if m & part]:
+                    merged.remove(other)
+                    part |= other
+                merged.append(part)
+            if len(merged) > 1:
+                raise SystemExit(f"{name}: {net} is drawn in {len(merged)} pieces")
+
+    def at(self, net, index=None):
+        """(x0, x1, y) of a net's met1 segment, on its only track or the one given."""
+        keys = [k for k in self.seg if k[0] == net and (index is None or k[1] == index)]
+        if len(keys) != 1:
+            raise SystemExit(f"{self.name}: {net} has segments {keys}")
+        return (*self.seg[keys[0]], track(keys[0][1]))
+
+
+# Tap slice, chain row: chain cell and first multiplexer gate
+def chain_row(name, nand=True, sel="sel", onward=True, feed=0):
+    slots = [(None, None, None),
+             slot("in", "tap.xan vss mid", "tap.xap vdd mid"),
+             slot("mid", "tap.xcn vss vss", "tap.xcp vdd vdd"),
+             slot("mid", "tap.xbn vss tap", "tap.xbp vdd tap")]
+    if nand:
+        slots += [slot("tap", "mux_select.xn1 vss s", "mux_select.xp1 vdd mx1"),
+                  slot(sel, "mux_select.xn0 s mx1", "mux_select.xp0 vdd mx1")]
+    tracks = {"in": [feed], "mid": [1], "tap": [0], "s": [1], "mx1": [15], "sel": [8]}
+    # The tap runs on to the next slice's chain input; the last tap only to its riser.
+    return RowCell(name, slots, tracks, extend={"tap": (None, PITCH + 2465 if onward else 4880)})
+
+
+def flop_slots(prefix, d, q="q", clk="clk", clkb="clkb", m="m", mq="mq", qb="qb"):
+    """Dynamic flop taken on the fall of clk, the two pass gates paired on their clocks."""
+    return [slot(clkb, f"{prefix}tsn {mq} {qb}", f"{prefix}tmp {m} {d}"),
+            slot(clk, f"{prefix}tmn {d} {m}", f"{prefix}tsp {qb} {mq}"),
+            slot(m, f"{prefix}imn vss {mq}", f"{prefix}imp vdd {mq}"),
+            slot(qb, f"{prefix}isn vss {q}", f"{prefix}isp vdd {q}")]
+
+
+# Tap slice, flop row: decode NOR and select flop
+def flop_row(name, decode=True, units=None):
+    slots = [(None, None, None)] * 2
+    tracks = {"clkb": [0], "clk": [0], "mq": [2, 8], "qb": [3, 9], "m": [4, 10]}
+    ties, d = [], "vss"
+    if decode:
+        slots = [slot("a", "nor2.xn1 vss d", "nor2.xp0 vdd s"), slot("b", "nor2.xn0 d vss", "nor2.xp1 d s")]
+        tracks.update({"d": [1, 9], "s": [8], "a": [15], "b": [15], "q": [0]})
+        d = "d"
+    else:
+        tracks["vss"] = [9]
+        ties = [("vss", 1550, 9)]
+    slots += flop_slots("flop.x", d)
+    extend = {}
+    if units:
+        # Fine units, bit 2 nearest the flop, each bit's mid and tap units side by side
+        # The mid line starts left of its riser by as much as the tap line runs on past the last mid unit.
+        last = {}
+        x = 7200
+        for bit in (2, 2, 2, 2, 1, 1, 0):
+            for node, sub in (("clkb@5", "fine_unit_mid"), ("clk@0", "fine_unit_tap")):
+                unit = slot(node, f"{sub}.xn lb{bit} lb{bit}", f"{sub}.xp l{bit} l{bit}")
+                slots.append(unit)
+                lmax = max(unit[1][1], unit[2][1])
+                last[node] = x + 970 + lmax
+                x += 1050 + lmax
+        extend[("clkb", 5)] = (3520 - 145 - (last["clk@0"] - 4720) + (last["clkb@5"] - 3520), None)
+        tracks.update({"clkb": [0, 5], "lb0": [1], "lb1": [1], "lb2": [1], "l0": [7], "l1": [7], "l2": [7]})
+    return RowCell(name, slots, tracks, ties=ties, extend=extend)
+
+
+# Multiplexer: two NAND4 gates facing their NOR2, drawn as one group for taps 8g to 8g + 7
+GROUP = 8 * PITCH
+NOR_X = GROUP // 2 - 2920
+NAND_X = NOR_X - 19200
+
+
+def nand4():
+    slots = []
+    for stack in range(4):
+        nodes = ["y", f"s{stack}0", f"s{stack}1", f"s{stack}2", "vss"]
+        for i in range(4):
+            gate = "abcd"[(stack + i) % 4]
+            p = f"mux_nand4.xp{stack} y vdd" if i == 0 else None
+            slots.append(slot(gate, f"mux_nand4.xn{stack}{i} {nodes[i]} {nodes[i + 1]}", p))
+    tracks = {"y": [8], "a": [12], "b": [13], "c": [14], "d": [15]}
+    tracks.update({f"s{stack}{i}": [1] for stack in range(4) for i in range(3)})
+
+    # Inputs run over the four slices that feed them, all of one length; the output on to its NOR2
+    span = (300 - NAND_X, GROUP // 2 - 300 - NAND_X)
+    extend = {net: span for net in "abcd"}
+    extend["y"] = (None, NOR_X + 1120 + 145 - NAND_X)
+    return RowCell("dl_nand4", slots, tracks, extend=extend)
+
+
+def mux_group():
+    nor = RowCell("dl_mux_nor2", [
+        slot("a", "mux_nor2.xn0 vss y", "mux_nor2.xp0 s0 y"),
+        slot("a", None, "mux_nor2.xp3 vdd s1"),
+        slot("b", "mux_nor2.xn1 vss y", "mux_nor2.xp2 s1 y"),
+        slot("b", None, "mux_nor2.xp1 vdd s0"),
+    ], {"y": [5], "s0": [10], "s1": [9], "a": [8], "b": [8]})
+    gate = nand4()
+    c = layout.create_cell("dl_mux_group")
+    place(c, gate, NAND_X, 0)
+    place(c, nor, NOR_X, 0)
+    c.insert(db.CellInstArray(gate.cell.cell_index(), db.Trans(db.Trans.M90, GROUP - NAND_X, 0)))
+    return c, nor
+
+
+# Last multiplexer gate with the clock buffers that bus drives
+def root():
+    return RowCell("dl_root", [
+        slot("pipeline_clock", "line.xpccn vss pipeline_clockb_late", "line.xpccp vdd pipeline_clockb_late"),
+        slot("pipeline_clockb", "line.xpcbn vss pipeline_clock", "line.xpcbp vdd pipeline_clock"),
+        slot("bus", "line.xpcan vss pipeline_clockb", "line.xpcap vdd pipeline_clockb"),
+        slot("mx3_0", "line.xmxdn0 bus s0", "line.xmxdp0 bus vdd"),
+        slot("mx3_0", "line.xmxdn3 s1 vss"),
+        slot("mx3_1", "line.xmxdn2 bus s1", "line.xmxdp1 bus vdd"),
+        slot("mx3_1", "line.xmxdn1 s0 vss"),
+        slot("bus", "line.xckbn vss fine_clockb", "line.xckbp vdd fine_clockb"),
+        slot("fine_clockb", "line.xckn vss fine_clock", "line.xckp vdd fine_clock"),
+    ], {"s0": [1], "s1": [2], "bus": [3], "pipeline_clock": [4], "mx3_0": [5], "mx3_1": [5],
+        "pipeline_clockb": [6], "pipeline_clockb_late": [7], "fine_clockb": [8], "fine_clock": [9]},
+        extend={net: (None, 14400) for net in ("pipeline_clock", "pipeline_clockb", "pipeline_clockb_late")})
+
+
+# Tap slice: the chain row mirrored under the flop row, sharing their VSS rail
+SEL = [ROW_A + 600 + 700 * i for i in (9, 8, 7)]
+JOGS = (2000, 4000)
+
+
+def ya(index):
+    return ROW_B - track(index)
+
+
+def yb(index):
+    return ROW_B + track(index)
+
+
+def tap_slice(name, chain, flops, own=True, passing=True, arriving=True):
+    c = layout.create_cell(name)
+    place(c, chain, 0, ROW_B, mirror=True)
+    place(c, flops, 0, ROW_B)
+
+    # Clock the select flop from its own tap and mid node
+    riser(c, 3520, ya(1), yb(0))
+    riser(c, 4720, ya(0), yb(0))
+
+    # Select wire: two slices left, changing track once in each slice
+    t0, t1, t2 = SEL
+    if own:
+        riser(c, 6780, yb(0), t0, top=True)
+        m3(c, JOGS[0], 6780, t0)
+        m3v(c, JOGS[0], t1, t0)
+        m3(c, 0, JOGS[0], t1)
+    if passing:
+        m3(c, JOGS[1], PITCH, t1)
+        m3v(c, JOGS[1], t2, t1)
+        m3(c, 0, JOGS[1], t2)
+    if arriving:
+        m3(c, 7120, PITCH, t2)
+        riser(c, 7120, ya(8), t2, top=True)
+    return c
+
+
+# Control cells
+def pipeline_fine():
+    """Fine code bit of the pipeline register, its clocks on the row's through tracks."""
+    return RowCell("dl_pipeline_fine", flop_slots("flop.x", "d"), {
+        "d": [0, 10], "mq": [1, 10], "m": [2, 8], "qb": [3, 9], "clk": [4], "q": [5], "clkb": [7]},
+        extend={"clk": (0, 4800), "clkb": (0, 4800), ("d", 0): (580, None)}, open_nets=["d"])
+
+
+def pipeline_coarse():
+    return RowCell("dl_pipeline_coarse", [
+        slot("clk", "pipeline_flop.xtmn d m", "pipeline_flop.xfmp2 fmp m"),
+        slot("clkb", "pipeline_flop.xfmn2 fmn m", "pipeline_flop.xtmp d m"),
+        slot("mq", "pipeline_flop.xfmn1 fmn vss", "pipeline_flop.xfmp1 fmp vdd"),
+        slot("m", "pipeline_flop.ximn vss mq", "pipeline_flop.ximp vdd mq"),
+        slot("write", "pipeline_flop.xwn vss foot"),
+        slot("clk", None, "pipeline_flop.xhp vdd head"),
+        slot("m", "pipeline_flop.xwx foot x", "pipeline_flop.xhx head x"),
+        slot("mq", "pipeline_flop.xwb foot xb", "pipeline_flop.xhb head xb"),
+        slot("xb", "pipeline_flop.xkxn vss x", "pipeline_flop.xkxp vdd x"),
+        slot("x", "pipeline_flop.xkbn vss xb", "pipeline_flop.xkbp vdd xb"),
+        slot("x", "pipeline_flop.xoqn vss q", "pipeline_flop.xoqp vdd q"),
+        slot("xb", "pipeline_flop.xobn vss qb", "pipeline_flop.xobp vdd qb"),
+    ], {"d": [0, 9], "fmn": [0], "foot": [0], "m": [1], "mq": [2], "x": [3], "clk": [4], "xb": [5],
+        "write": [6], "clkb": [7], "fmp": [8], "head": [8], "q": [9], "qb": [9]},
+        extend={"clk": (0, 20400), "clkb": (0, 20400), "write": (0, 20400), ("d", 9): (150, None)}, open_nets=["d"])
+
+
+def register():
+    """Code register bit, its clocks on the row's through tracks."""
+    return RowCell("dl_register", [
+        slot("clkb", "register_flop.xtmn d m", "register_flop.xfmp2 fmp m"),
+        slot("clk", "register_flop.xfmn2 fmn m", "register_flop.xtmp d m"),
+        slot("mq", "register_flop.xfmn1 fmn vss", "register_flop.xfmp1 fmp vdd"),
+        slot("m", "register_flop.ximn vss mq", "register_flop.ximp vdd mq"),
+        slot("clk", "register_flop.xtsn mq x", "register_flop.xfsp2 fsp x"),
+        slot("clkb", "register_flop.xfsn2 fsn x", "register_flop.xtsp mq x"),
+        slot("y", "register_flop.xfsn1 fsn vss", "register_flop.xfsp1 fsp vdd"),
+        slot("x", "register_flop.xisn vss y", "register_flop.xisp vdd y"),
+    ], {"clk": [0], "d": [1, 9], "fmn": [1], "mq": [1, 8], "fsn": [1], "m": [2], "x": [2], "y": [3],
+        "clkb": [6], "fmp": [8], "fsp": [9]},
+        extend={"clk": (0, 9600), "clkb": (0, 9600), ("d", 9): (150, None)}, open_nets=["d"])
+
+
+def retime():
+    return RowCell("dl_retime", [
+        slot("x", "fine_retime.xisn vss line", "fine_retime.xisp vdd line"),
+        slot("clk", "fine_retime.xtmn d m", "fine_retime.xtsp x mq"),
+        slot("clkb", "fine_retime.xtsn mq x", "fine_retime.xtmp m d"),
+        slot("m", "fine_retime.ximn vss mq", "fine_retime.ximp vdd mq"),
+        slot("mq", "fine_retime.xjmn vss md", "fine_retime.xjmp vdd md"),
+        slot("clkb", "fine_retime.xtbn md xb"),
+        slot("clk", None, "fine_retime.xtbp md xb"),
+        slot("xb", "fine_retime.xibn vss lineb", "fine_retime.xibp vdd lineb"),
+    ], {"x": [1, 7], "md": [1], "m": [2, 7], "xb": [2], "mq": [3, 8], "d": [4, 9], "line": [6], "lineb": [6],
+        "clkb": [13], "clk": [14]}, extend={("d", 9): (2550, None)}, open_nets=["d"])
+
+
+def predecode():
+    return RowCell("dl_predecode", [
+        slot("a", "nand2.xn1 y s", "nand2.xp0 y vdd"),
+        slot("b", "nand2.xn0 s vss", "nand2.xp1 vdd y"),
+    ], {"s": [1], "y": [3, 9], "a": [5], "b": [5]})
+
+
+def synchronizer():
+    """Two flops on fine_clock, the second with wide outputs for the register clocks."""
+    slots = flop_slots("flop.x", "load", q="sync1", m="m1", mq="mq1", qb="qb1", clk="fine_clock", clkb="fine_clockb")
+    slots += flop_slots("line.xs2_", "sync1", q="sync2", m="m2", mq="mq2", qb="qb2", clk="fine_clock", clkb="fine_clockb")
+    slots.append(slot("sync2", "line.xsin vss sync2b", "line.xsip vdd sync2b"))
+    return RowCell("dl_synchronizer", slots, {
+        "load": [0, 10], "mq1": [1, 10], "m1": [2, 8], "qb1": [3, 9], "sync1": [5, 11], "mq2": [1, 10],
+        "m2": [2, 12], "qb2": [3, 9], "fine_clockb": [13], "fine_clock": [14], "sync2": [0], "sync2b": [6]},
+        extend={"sync2": (None, 13200), "sync2b": (None, 13200), ("load", 0): (580, None)}, open_nets=["load"])
+
+
+def inputs():
+    """Code pin buffers, bits 3 to 6 interleaved with the Gray gates that take them."""
+    slots = []
+
+    def buffer(bit):
+        slots.extend([slot(f"code{bit}", f"code_input.xin vss cab{bit}", f"code_input.xip vdd cab{bit}"),
+                      slot(f"cab{bit}", f"code_input.xjn vss ca{bit}", f"code_input.xjp vdd ca{bit}")])
+
+    def gray(bit):
+        a, ab, b, bb, y = f"ca{bit}", f"cab{bit}", f"ca{bit + 1}", f"cab{bit + 1}", f"gray{bit}"
+        slots.extend([slot(ab, f"xor.xn2 {y} d1_{bit}", f"xor.xp0 vdd u0_{bit}"),
+                      slot(b, f"xor.xn1 d0_{bit} vss", f"xor.xp1 u0_{bit} {y}"),
+                      slot(a, f"xor.xn0 {y} d0_{bit}", f"xor.xp2 vdd u1_{bit}"),
+                      slot(bb, f"xor.xn3 d1_{bit} vss", f"xor.xp3 u1_{bit} {y}")])
+
+    for bit in range(5):
+        buffer(bit)
+    gray(3)
+    buffer(5)
+    gray(4)
+    buffer(6)
+    gray(5)
+    slots.append(slot("cab6", "line.xgi6n vss gray6", "line.xgi6p vdd gray6"))
+    tracks = {"cab0": [3], "cab1": [3], "cab2": [3], "ca3": [3], "cab3": [4], "ca4": [5], "cab4": [6],
+              "ca5": [3], "cab5": [4], "ca6": [5], "cab6": [6], "gray6": [2]}
+    for bit in (3, 4, 5):
+        tracks.update({f"d0_{bit}": [0], f"d1_{bit}": [1], f"gray{bit}": [2, 8], f"u0_{bit}": [7], f"u1_{bit}": [7]})
+    tracks.update({f"code{bit}": [12] for bit in range(7)})
+    return RowCell("dl_inputs", slots, tracks, open_nets=["gray3", "gray4", "gray5"])
+
+
+class At:
+    """A row cell placed with its VSS rail at y, mirrored for a chain row."""
+
+    def __init__(self, parent, rowcell, x, y, mirror=False, n=1, pitch=0):
+        self.rowcell, self.x, self.y, self.mirror = rowcell, x, y, mirror
+        place(parent, rowcell, x, y, mirror, n, pitch)
+
+    def pin(self, net, index=None, dx=None, k=0, pitch=0):
+        """Point on a net's segment, dx from the cell's origin or at the segment's middle."""
+        x0, x1, y = self.rowcell.at(net, index)
+        dx = (x0 + x1) // 2 if dx is None else dx
+        if not x0 + 130 <= dx <= x1 - 130:
+            raise SystemExit(f"{self.rowcell.name}: {dx} is off the segment of {net} ({x0}, {x1})")
+        return self.x + k * pitch + dx, self.y - y if self.mirror else self.y + y
+
+
+# Wires between cells: met2 risers and met3 trunks, each checked against the others
+RISERS, TRUNKS = [], []
+
+
+def claim(kind, net, a, lo, hi):
+    """Refuse a riser (a = x) or trunk (a = y) that comes near another net's."""
+    store, gap, reach = (RISERS, 430, 200) if kind == "m2" else (TRUNKS, 700, 480)
+    for other, b, olo, ohi in store:
+        if other != net and abs(a - b) < gap and lo < ohi + reach and olo < hi + reach:
+            raise SystemExit(f"{kind} of {net} at {a} ({lo}, {hi}) meets {other} at {b} ({olo}, {ohi})")
+    store.append((net, a, lo, hi))
+
+
+def join(cell, net, points, y=None):
+    """Points on met1 joined by risers to a trunk at y, or by one riser where they share an x."""
+    if y is None:
+        (x, ya), (_, yb) = points
+        claim("m2", net, x, min(ya, yb), max(ya, yb))
+        riser(cell, x, ya, yb)
+        return
+    for x, yp in points:
+        claim("m2", net, x, min(yp, y), max(yp, y))
+        riser(cell, x, yp, y, top=True)
+    xs = [x for x, _ in points]
+    claim("m3", net, y, min(xs), max(xs))
+    if max(xs) > min(xs):
+        m3(cell, min(xs), max(xs), y)
+
+
+def over(row, index):
+    """Trunk track over a row."""
+    return row + 600 + 700 * index
+
+
+# Floorplan positions along x
+X_FINE = 18 * PITCH
+X_ROOT = X_FINE - 4800
+X_OUT = X_FINE + PITCH
+X_RETIME = X_OUT + 4800
+X_SYNC = X_RETIME + 3 * 12000
+X_REGISTER = X_SYNC + 13200
+X_PREDECODE = X_FINE + 33600
+X_PIPELINE = X_ROOT + 14400
 
 
 def build():
     top = layout.create_cell("dqs_delay_line")
-    sections = []
-    for module, x, y in ((slices, X_SLICES, Y_SLICES), (mux, X_MUX, Y_MUX), (control, X_CONTROL, Y_CONTROL)):
-        cell, pins = module.build()
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(x, y))))
-        sections.append({net: (px + x, py + y) for net, (px, py) in pins.items()})
-    taps, tree, register = sections
 
-    # first multiplexer level, straight down and all the same length
+    # Tap slices and the fine stage
+    chain, flops = chain_row("dl_chain"), flop_row("dl_flops")
+    idle = flop_row("dl_flops_idle", decode=False)
+    place(top, tap_slice("dl_slice0", chain, idle, own=False, passing=False), 0, 0)
+    place(top, tap_slice("dl_slice1", chain, idle, own=False), PITCH, 0)
+    place(top, tap_slice("dl_slice", chain, flops), 2 * PITCH, 0, n=14, pitch=PITCH)
+    place(top, tap_slice("dl_slice16", chain_row("dl_chain16", nand=False), flops, arriving=False), 16 * PITCH, 0)
+    place(top, tap_slice("dl_slice17", chain_row("dl_chain17", nand=False, onward=False), flops,
+                         passing=False, arriving=False), 17 * PITCH, 0)
+    fine_chain = chain_row("dl_fine_chain", sel="vss", feed=15)
+    fine_flops = flop_row("dl_fine_flops", decode=False, units=True)
+    place(top, tap_slice("dl_fine", fine_chain, fine_flops, own=False, passing=False, arriving=False), X_FINE, 0)
+    fine_b = At(top, fine_flops, X_FINE, ROW_B)
+    out = At(top, RowCell("dl_output", [(None, None, None),
+                                        slot("in", "line.xoan vss out_a", "line.xoap vdd out_a"),
+                                        slot("out_a", "line.xobn vss out", "line.xobp vdd out")],
+                          {"in": [0], "out_a": [1], "out": [3]}), X_OUT, ROW_B, mirror=True)
+
+    # Claim the slices' own wires, so the wires drawn over them keep clear
+    t0, t1, t2 = SEL
+    for j in range(19):
+        x = j * PITCH
+        claim("m2", f"mid{j}", x + 3520, ya(1), yb(0))
+        claim("m2", f"tap{j}", x + 4720, ya(0), yb(0))
+        if 2 <= j <= 17:
+            claim("m2", f"sel{j - 2}", x + 6780, t0, yb(0))
+            claim("m3", f"sel{j - 2}", t0, x + JOGS[0], x + 6780)
+            claim("m3", f"sel{j - 2}", t1, x, x + JOGS[0])
+        if 1 <= j <= 16:
+            claim("m3", f"sel{j - 1}", t1, x + JOGS[1], x + PITCH)
+            claim("m3", f"sel{j - 1}", t2, x, x + JOGS[1])
+        if j <= 15:
+            claim("m2", f"sel{j}", x + 7120, ya(8), t2)
+            claim("m3", f"sel{j}", t2, x + 7120, x + PITCH)
+
+    # Multiplexer groups and the last gate
+    group, nor = mux_group()
+    place(top, group, 0, ROW_M, n=2, pitch=GROUP)
+    base = root()
+    gate = At(top, base, X_ROOT, ROW_M)
+
+    # Control rows
+    retimes = At(top, retime(), X_RETIME, ROW_B, mirror=True, n=3, pitch=12000)
+    sync = At(top, synchronizer(), X_SYNC, ROW_B, mirror=True)
+    registers = At(top, register(), X_REGISTER, ROW_B, mirror=True, n=7, pitch=9600)
+    predecodes = At(top, predecode(), X_PREDECODE, ROW_B, n=8, pitch=9600)
+    fines = At(top, pipeline_fine(), X_PIPELINE, ROW_M, n=3, pitch=4800)
+    coarses = At(top, pipeline_coarse(), X_PIPELINE + 14400, ROW_M, n=4, pitch=20400)
+    codes = At(top, inputs(), X_PIPELINE + 14400 + 4 * 20400, ROW_M)
+    x_end = codes.x + codes.rowcell.width + 1000
+
+    # First multiplexer level down to the NAND4 input tracks
     for k in range(16):
-        (xa, ya), (xb, yb) = taps[f"mx1_{k}"], tree[f"mx1_{k}"]
-        if xa != xb:
-            raise SystemExit(f"mx1_{k} pins are not aligned: {xa} and {xb}")
-        m3v(top, xa, ya, yb)
+        x = k * PITCH + 6180
+        join(top, f"mx1_{k}", [(x, ya(15)), (x, ROW_M + track(12 + k % 4))])
 
-    # fine stage clocks and code lines; fine1 left of fine0 left of fineb0, so no
-    # met4 run passes close by another net's run at the next pin
-    for index, net in enumerate(["bus", "fine_a", "fine1", "fine0", "fineb0", "fineb1", "fine2", "fineb2"]):
-        dogleg(top, tree[net], register[net], FINE_TRACK + FINE_PITCH * index)
+    # Fine stage input and the second and third multiplexer levels to the last gate
+    # mx3_1 turns back along the row, so both third-level wires are as long.
+    join(top, "bus", [gate.pin("bus", dx=7120), (X_FINE + 2320, ya(15))])
+    t5 = ROW_M + track(5)
+    x0, x1 = NOR_X + 2800, GROUP + NOR_X + 2800
+    a, b = gate.pin("mx3_0", dx=5320), gate.pin("mx3_1", dx=7720)
+    r4, r5, r6 = (over(ROW_M, i) for i in (4, 5, 6))
+    join(top, "mx3_0", [(x0, t5), a], r6)
+    turn = g5((x1 + b[0] - a[0] + x0 + 2 * r5 - 2 * r6) / 2)
+    for x, y in ((x1, r5), (b[0], r4)):
+        claim("m2", "mx3_1", x, t5, y)
+        riser(top, x, t5, y, top=True)
+    for y, x in ((r5, x1), (r4, b[0])):
+        claim("m3", "mx3_1", y, turn, x)
+        m3(top, turn, x, y)
+    m3v(top, turn, r4, r5)
 
-    # predecoded selects down to the slices' NOR lines
-    for index, net in enumerate(["hi3", "hi2", "hi1", "hi0", "lo3", "lo2", "lo1", "lo0"]):
-        dogleg(top, taps[net], register[net], SELECT_TRACK + SELECT_PITCH * index)
+    # Decode lines from the predecode gates over the flop row to each slice's NOR
+    lines = {f"lo{i}": over(ROW_B, 2 + i) for i in range(4)}
+    lines.update({f"hi{i}": over(ROW_B, 6 + i) for i in range(4)})
+    taps = {net: [] for net in lines}
+    for k in range(16):
+        hi, lo = NETS[("dqs_delay_line", f"xdec{k}")][:2]
+        taps[hi].append(((k + 2) * PITCH + 1120, yb(15)))
+        taps[lo].append(((k + 2) * PITCH + 2320, yb(15)))
+    order = ["lo0", "lo1", "lo2", "lo3", "hi0", "hi1", "hi2", "hi3"]
+    for i, net in enumerate(order):
+        taps[net].append(predecodes.pin("y", 9, dx=600 + 700 * (i % 4), k=i, pitch=9600))
+        join(top, net, taps[net], lines[net])
 
-    # supplies: met4 spines over the left straps, joined to the control section's
-    # straps by a vss line under the block and a vdd line over it
-    box(top, "m4", 200, -10000, 1800, 48300)
-    box(top, "m4", 2100, 0, 3600, 49800)
-    for y in range(Y_SLICES + 600, Y_SLICES + 18800, 2000):
-        strap_up(top, X_SLICES + 650, y)
-        strap_up(top, X_SLICES + 2350, y)
-    for y in range(Y_MUX + 600, Y_MUX + 23000, 2000):
-        strap_up(top, X_MUX + 400, y)
-        strap_up(top, X_MUX + 2100, y)
-    box(top, "m4", 200, -10000, X_CONTROL + 48800, -9200)
-    box(top, "m4", 2100, 49000, X_CONTROL + 50200, 49800)
-    box(top, "m4", X_CONTROL + 47800, -10000, X_CONTROL + 48800, Y_CONTROL + 34000)
-    box(top, "m4", X_CONTROL + 49200, Y_CONTROL + 600, X_CONTROL + 50200, 49800)
-    for y in range(Y_CONTROL + 600, Y_CONTROL + 34400, 2000):
-        strap_up(top, X_CONTROL + 48300, y)
-        strap_up(top, X_CONTROL + 49700, y)
+    # Fine clocks from the last gate's buffers to the retiming flops and the synchronizer
+    for net, pin, dx, i in (("fine_clock", "clk", 9000, 0), ("fine_clockb", "clkb", 5200, 1)):
+        pins = [gate.pin(net, dx=13000 - 2000 * i)] + [retimes.pin(pin, dx=dx, k=j, pitch=12000) for j in range(3)]
+        join(top, net, pins + [sync.pin(net, dx=dx - 2000)], over(ROW_A, i))
 
-    # ports, labelled on the metal of their pads
-    ports = {"in": taps["in"], "out": tree["out"], "load": register["load"]}
-    ports.update({f"code{bit}": register[f"code{bit}"] for bit in range(7)})
-    for net, (x, y) in ports.items():
-        pin(top, "m3", net, x - 250, y - 250, x + 250, y + 250)
-    pin(top, "m4", "vss", 200, -10000, 1800, -9200)
-    pin(top, "m4", "vdd", 2100, 49000, 3600, 49800)
+    # Pipeline clocks along the register's row; write passes over the fine bits
+    box(top, "m1", X_PIPELINE, ROW_M + track(6) - 115, X_PIPELINE + 14400, ROW_M + track(6) + 115)
+
+    # Fine code to the retiming flops, and the unit lines from them to the fine stage
+    for bit in range(3):
+        x = retimes.x + 12000 * (2 - bit) + 2750
+        join(top, f"fine_code{bit}", [fines.pin("q", k=bit, pitch=4800), (x, ya(4)), (x, ya(9))], over(ROW_A, 2 + bit))
+    for bit, kind, net, i in ((0, "line", "l0", 3), (0, "lineb", "lb0", 5), (1, "line", "l1", None),
+                              (1, "lineb", "lb1", 4), (2, "line", "l2", None), (2, "lineb", "lb2", 5)):
+        start = retimes.pin(kind, k=2 - bit, pitch=12000)
+        x0, x1, y = fine_flops.at(net)
+        end = (min(max(start[0], X_FINE + x0 + 300), X_FINE + x1 - (800 if kind == "line" else 300)), ROW_B + y)
+        join(top, net, [start, end], None if i is None else over(ROW_A, i))
+
+    # Code register: inputs from the pins, outputs to the pipeline register
+    for bit in range(7):
+        d = registers.pin("d", 1, dx=350, k=bit, pitch=9600)
+        if bit < 3:
+            source, i = [codes.pin(f"cab{bit}")], 4 + bit
+        else:
+            dx = 14300 + 7200 * (bit - 3) if bit < 6 else 31980
+            source = [codes.pin(f"gray{bit}", 2, dx=dx)] + ([codes.pin(f"gray{bit}", 8, dx=dx)] if bit < 6 else [])
+            i = {3: 7, 4: 8, 5: 9, 6: 4}[bit]
+        join(top, f"d{bit}", [d, (d[0], ya(9))] + source, over(ROW_M, i))
+    for bit in range(3):
+        d = fines.pin("d", 0, dx=780, k=bit, pitch=4800)
+        join(top, f"cb{bit}", [d, (d[0], ROW_M + track(10)), registers.pin("x", dx=6000, k=bit, pitch=9600)],
+             over(ROW_M, 7 + bit))
+    for bit in range(3, 7):
+        d = coarses.pin("d", 0, dx=350, k=bit - 3, pitch=20400)
+        join(top, f"cb{bit}", [d, (d[0], ROW_M + track(9)), registers.pin("y", dx=8750, k=bit, pitch=9600)],
+             over(ROW_M, bit - 3))
+
+    # Pipeline register outputs to the predecode gates
+    trunk = {"coarse3": 6, "coarseb3": 7, "coarseb4": 8, "coarse4": 2, "coarse5": 3, "coarseb5": 4, "coarse6": 5,
+             "coarseb6": 6}
+    for bit in range(3, 7):
+        for net, pin in ((f"coarse{bit}", "q"), (f"coarseb{bit}", "qb")):
+            pins = [coarses.pin(pin, dx=16500 if pin == "q" else 19380, k=bit - 3, pitch=20400)]
+            for i, name in enumerate(order):
+                inputs_of = NETS[("dqs_delay_line", f"xpre_{name}")][:2]
+                for port, dx, wanted in (("a", 3200, inputs_of[0]), ("b", 6200, inputs_of[1])):
+                    if wanted == net:
+                        pins.append(predecodes.pin(port, dx=dx, k=i, pitch=9600))
+            join(top, net, pins, over(ROW_A, trunk[net]))
+
+    # Ports, labelled on their metal
+    y = ya(0)
+    box(top, "m1", -2880, y - 115, 2520, y + 115)
+    label(top, "m1", "in", -2880, y - 115, -1880, y + 115)
+    x0, x1, y = out.rowcell.at("out")
+    label(top, "m1", "out", X_OUT + x0, ROW_B - y - 115, X_OUT + x1, ROW_B - y + 115)
+    for bit in range(7):
+        x0, x1, y = codes.rowcell.at(f"code{bit}")
+        label(top, "m1", f"code{bit}", codes.x + x0, y - 115, codes.x + x1, y + 115)
+    x = sync.x + 780
+    join(top, "load", [(x, ya(0)), (x, ya(10))])
+    label(top, "m1", "load", x - 200, ya(0) - 115, x + 200, ya(0) + 115)
+
+    # Rows and supply straps
+    x_start = -7000
+    frame(top, x_start, x_end, ROW_M)
+    frame(top, x_start, x_end, ROW_B, mirror=True)
+    frame(top, x_start, x_end, ROW_B)
+    for net, x0, rails in (("vss", x_start + 500, (ROW_M, ROW_B)), ("vdd", x_start + 2000, (ROW_A, 3 * H))):
+        label(top, "m2", net, x0, ROW_M - 400, x0 + 1000, 3 * H + 400)
+        for y in rails:
+            for x in (x0 + 250, x0 + 750):
+                via1(top, x, y)
     return top
 
 
