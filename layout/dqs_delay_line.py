@@ -107,7 +107,8 @@ def via2(cell, x, y):
 
 
 def m2(cell, x, y0, y1):
-    box(cell, "m2", x - 100, y0, x + 100, y1)
+    # As wide as the via2 pad, so a short riser leaves no notch between its two pads
+    box(cell, "m2", x - 140, y0, x + 140, y1)
 
 
 def m3(cell, x0, x1, y):
@@ -471,7 +472,7 @@ def pipeline_coarse():
         slot("xb", "pipeline_flop.xobn vss qb", "pipeline_flop.xobp vdd qb"),
     ], {"d": [0, 9], "fmn": [0], "foot": [0], "m": [1], "mq": [2], "x": [3], "clk": [4], "xb": [5],
         "write": [6], "clkb": [7], "fmp": [8], "head": [8], "q": [9], "qb": [9]},
-        extend={"clk": (0, 20400), "clkb": (0, 20400), "write": (0, 20400), ("d", 9): (150, None)}, open_nets=["d"])
+        extend={"clk": (0, 20400), "clkb": (0, 20400), "write": (0, 20400), ("d", 9): (280, None)}, open_nets=["d"])
 
 
 def register():
@@ -737,7 +738,7 @@ def build():
         join(top, f"cb{bit}", [d, (d[0], ROW_M + track(10)), registers.pin("x", dx=6000, k=bit, pitch=9600)],
              over(ROW_M, 7 + bit))
     for bit in range(3, 7):
-        d = coarses.pin("d", 0, dx=350, k=bit - 3, pitch=20400)
+        d = coarses.pin("d", 0, dx=410, k=bit - 3, pitch=20400)
         join(top, f"cb{bit}", [d, (d[0], ROW_M + track(9)), registers.pin("y", dx=8750, k=bit, pitch=9600)],
              over(ROW_M, bit - 3))
 
