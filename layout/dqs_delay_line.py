@@ -21,11 +21,11 @@ layout.dbu = 0.001
 LI = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
 
 # Row template in nm, the same for every row
-# Devices wider than WN or WP are drawn as fingers.
+# Devices stand against the middle line, which keeps gates and outputs short; wider ones are drawn as fingers.
 WN, WP = 1800, 3200
 EDGE = 510
-H = EDGE + WN + 1200 + WP + EDGE
-YMID = EDGE + WN + 600
+H = EDGE + WN + 800 + WP + EDGE
+YMID = EDGE + WN + 400
 SD, ENDCAP = 290, 130
 
 # Floorplan: the multiplexer row, the chain row and the flop row, bottom to top
@@ -190,7 +190,7 @@ class RowCell:
                     if f >= k:
                         continue
                     w = g5(w / k)
-                    y0 = EDGE if kind == "n" else H - EDGE - w
+                    y0 = YMID - 400 - w if kind == "n" else YMID + 400
                     box(c, "diff", xd, y0, xd + 2 * SD + lmax, y0 + w)
                     if kind == "n":
                         box(c, "poly", gx, y0 - ENDCAP, gx + l, YMID + 75)
@@ -245,7 +245,7 @@ class RowCell:
             if reach == "rail":
                 continue
             for index in tracks.get(net, ()):
-                if reach == "n" and index > 6 or reach == "p" and index < 7 or reach == "tie" and track(index) not in (y0 + 85, y1 - 85):
+                if reach == "n" and track(index) > YMID or reach == "p" and track(index) < YMID or reach == "tie" and track(index) not in (y0 + 85, y1 - 85):
                     continue
                 if isinstance(reach, int) and index != reach:
                     continue
@@ -301,7 +301,7 @@ class RowCell:
 
 
 # Tap slice, chain row: chain cell and first multiplexer gate
-def chain_row(name, nand=True, sel="sel", onward=True, feed=0):
+def chain_row(name, nand=True, sel="sel", onward=True, feed=1):
     slots = [(None, None, None),
              slot("in", "tap.xan vss mid", "tap.xap vdd mid"),
              slot("mid", "tap.xcn vss vss", "tap.xcp vdd vdd"),
@@ -309,7 +309,7 @@ def chain_row(name, nand=True, sel="sel", onward=True, feed=0):
     if nand:
         slots += [slot("tap", "mux_select.xn1 vss s", "mux_select.xp1 vdd mx1"),
                   slot(sel, "mux_select.xn0 s mx1", "mux_select.xp0 vdd mx1")]
-    tracks = {"in": [feed], "mid": [1], "tap": [0], "s": [1], "mx1": [15], "sel": [8]}
+    tracks = {"in": [feed], "mid": [2], "tap": [1], "s": [2], "mx1": [14], "sel": [8]}
     # The tap runs on to the next slice's chain input; the last tap only to its riser.
     return RowCell(name, slots, tracks, extend={"tap": (None, PITCH + 2465 if onward else 4880)})
 
@@ -325,11 +325,11 @@ def flop_slots(prefix, d, q="q", clk="clk", clkb="clkb", m="m", mq="mq", qb="qb"
 # Tap slice, flop row: decode NOR and select flop
 def flop_row(name, decode=True, units=None):
     slots = [(None, None, None)] * 2
-    tracks = {"clkb": [0], "clk": [0], "mq": [2, 8], "qb": [3, 9], "m": [4, 10]}
+    tracks = {"clkb": [0], "clk": [0], "mq": [2, 8], "qb": [3, 9], "m": [5, 10]}
     ties, d = [], "vss"
     if decode:
         slots = [slot("a", "nor2.xn1 vss d", "nor2.xp0 vdd s"), slot("b", "nor2.xn0 d vss", "nor2.xp1 d s")]
-        tracks.update({"d": [1, 9], "s": [8], "a": [15], "b": [15], "q": [0]})
+        tracks.update({"d": [1, 9], "s": [8], "a": [14], "b": [14], "q": [0]})
         d = "d"
     else:
         tracks["vss"] = [9]
@@ -342,14 +342,14 @@ def flop_row(name, decode=True, units=None):
         last = {}
         x = 7200
         for bit in (2, 2, 2, 2, 1, 1, 0):
-            for node, sub in (("clkb@5", "fine_unit_mid"), ("clk@0", "fine_unit_tap")):
+            for node, sub in (("clkb@4", "fine_unit_mid"), ("clk@7", "fine_unit_tap")):
                 unit = slot(node, f"{sub}.xn lb{bit} lb{bit}", f"{sub}.xp l{bit} l{bit}")
                 slots.append(unit)
                 lmax = max(unit[1][1], unit[2][1])
                 last[node] = x + 970 + lmax
                 x += 1050 + lmax
-        extend[("clkb", 5)] = (3520 - 145 - (last["clk@0"] - 4720) + (last["clkb@5"] - 3520), None)
-        tracks.update({"clkb": [0, 5], "lb0": [1], "lb1": [1], "lb2": [1], "l0": [7], "l1": [7], "l2": [7]})
+        extend[("clkb", 4)] = (3520 - 145 - (last["clk@7"] - 4720) + (last["clkb@4"] - 3520), None)
+        tracks.update({"clkb": [0, 4], "clk": [0, 7], "lb0": [1], "lb1": [1], "lb2": [1], "l0": [10], "l1": [10], "l2": [10]})
     return RowCell(name, slots, tracks, ties=ties, extend=extend)
 
 
@@ -367,14 +367,30 @@ def nand4():
             gate = "abcd"[(stack + i) % 4]
             p = f"mux_nand4.xp{stack} y vdd" if i == 0 else None
             slots.append(slot(gate, f"mux_nand4.xn{stack}{i} {nodes[i]} {nodes[i + 1]}", p))
-    tracks = {"y": [8], "a": [12], "b": [13], "c": [14], "d": [15]}
+    rows = {"d": 10, "a": 11, "c": 12, "b": 13}
+    tracks = {"y": [8], "vdd": [9, 14], **{net: [index] for net, index in rows.items()}}
     tracks.update({f"s{stack}{i}": [1] for stack in range(4) for i in range(3)})
 
-    # Inputs run over the four slices that feed them, all of one length; the output on to its NOR2
-    span = (300 - NAND_X, GROUP // 2 - 300 - NAND_X)
-    extend = {net: span for net in "abcd"}
+    # Each input runs between two VDD shields from the gates to the drops of both gates of the group
+    # (the mirrored gate's drops in reverse order), its track as much shorter as its gate strips and
+    # drop are longer, so the four inputs load their NAND gates alike.
+    left, right = 300 - NAND_X, GROUP // 2 - 300 - NAND_X
+    extend, spans = {}, {}
+    for j, net in enumerate("abcd"):
+        reach = [1200 * i + 1120 for i, (g, _, _) in enumerate(slots) if g == net]
+        reach += [6180 + 7200 * j - NAND_X, GROUP // 2 - NAND_X - 6180 - 7200 * j]
+        climb = 4 * (track(rows[net]) - YMID) + (H - track(14)) + (H - track(rows[net]))
+        spans[net] = (min(reach) - 160, max(reach) + 160, climb)
+    total = max(hi - lo + climb for lo, hi, climb in spans.values())
+    for net, (lo, hi, climb) in spans.items():
+        grow = (total - climb - (hi - lo)) // 2
+        lo, hi = lo - grow, hi + grow
+        shift = max(0, left - lo) - max(0, hi - right)
+        extend[net] = (g5(lo + shift), g5(hi + shift))
+    extend["vdd"] = (left, right)
     extend["y"] = (None, NOR_X + 1120 + 145 - NAND_X)
-    return RowCell("dl_nand4", slots, tracks, extend=extend)
+    ties = [("vdd", left + 200, index) for index in (9, 14)]
+    return RowCell("dl_nand4", slots, tracks, extend=extend, ties=ties)
 
 
 def mux_group():
@@ -383,7 +399,7 @@ def mux_group():
         slot("a", None, "mux_nor2.xp3 vdd s1"),
         slot("b", "mux_nor2.xn1 vss y", "mux_nor2.xp2 s1 y"),
         slot("b", None, "mux_nor2.xp1 vdd s0"),
-    ], {"y": [5], "s0": [10], "s1": [9], "a": [8], "b": [8]})
+    ], {"y": [5], "s0": [7], "s1": [6], "a": [8], "b": [8]})
     gate = nand4()
     c = layout.create_cell("dl_mux_group")
     place(c, gate, NAND_X, 0)
@@ -404,13 +420,13 @@ def root():
         slot("mx3_1", "line.xmxdn1 s0 vss"),
         slot("bus", "line.xckbn vss fine_clockb", "line.xckbp vdd fine_clockb"),
         slot("fine_clockb", "line.xckn vss fine_clock", "line.xckp vdd fine_clock"),
-    ], {"s0": [1], "s1": [2], "bus": [3], "pipeline_clock": [4], "mx3_0": [5], "mx3_1": [5],
+    ], {"s0": [1], "s1": [2], "bus": [12], "pipeline_clock": [4], "mx3_0": [5], "mx3_1": [5],
         "pipeline_clockb": [6], "pipeline_clockb_late": [7], "fine_clockb": [8], "fine_clock": [9]},
         extend={net: (None, 14400) for net in ("pipeline_clock", "pipeline_clockb", "pipeline_clockb_late")})
 
 
 # Tap slice: the chain row mirrored under the flop row, sharing their VSS rail
-SEL = [ROW_A + 600 + 700 * i for i in (9, 8, 7)]
+SEL = [ROW_A + 600 + 700 * i for i in (8, 7, 6)]
 JOGS = (2000, 4000)
 
 
@@ -428,8 +444,8 @@ def tap_slice(name, chain, flops, own=True, passing=True, arriving=True):
     place(c, flops, 0, ROW_B)
 
     # Clock the select flop from its own tap and mid node
-    riser(c, 3520, ya(1), yb(0))
-    riser(c, 4720, ya(0), yb(0))
+    riser(c, 3520, ya(2), yb(0))
+    riser(c, 4720, ya(1), yb(0))
 
     # Select wire: two slices left, changing track once in each slice
     t0, t1, t2 = SEL
@@ -614,6 +630,9 @@ X_REGISTER = X_SYNC + 13200
 X_PREDECODE = X_FINE + 33600
 X_PIPELINE = X_ROOT + 14400
 
+# Extra turn of mx3_1, set from the extracted capacitance so that both third-level wires load alike
+MX3_TRIM = 35000
+
 
 def build():
     top = layout.create_cell("dqs_delay_line")
@@ -627,21 +646,21 @@ def build():
     place(top, tap_slice("dl_slice16", chain_row("dl_chain16", nand=False), flops, arriving=False), 16 * PITCH, 0)
     place(top, tap_slice("dl_slice17", chain_row("dl_chain17", nand=False, onward=False), flops,
                          passing=False, arriving=False), 17 * PITCH, 0)
-    fine_chain = chain_row("dl_fine_chain", sel="vss", feed=15)
+    fine_chain = chain_row("dl_fine_chain", sel="vss", feed=14)
     fine_flops = flop_row("dl_fine_flops", decode=False, units=True)
     place(top, tap_slice("dl_fine", fine_chain, fine_flops, own=False, passing=False, arriving=False), X_FINE, 0)
     fine_b = At(top, fine_flops, X_FINE, ROW_B)
     out = At(top, RowCell("dl_output", [(None, None, None),
                                         slot("in", "line.xoan vss out_a", "line.xoap vdd out_a"),
                                         slot("out_a", "line.xobn vss out", "line.xobp vdd out")],
-                          {"in": [0], "out_a": [1], "out": [3]}), X_OUT, ROW_B, mirror=True)
+                          {"in": [1], "out_a": [2], "out": [3]}), X_OUT, ROW_B, mirror=True)
 
     # Claim the slices' own wires, so the wires drawn over them keep clear
     t0, t1, t2 = SEL
     for j in range(19):
         x = j * PITCH
-        claim("m2", f"mid{j}", x + 3520, ya(1), yb(0))
-        claim("m2", f"tap{j}", x + 4720, ya(0), yb(0))
+        claim("m2", f"mid{j}", x + 3520, ya(2), yb(0))
+        claim("m2", f"tap{j}", x + 4720, ya(1), yb(0))
         if 2 <= j <= 17:
             claim("m2", f"sel{j - 2}", x + 6780, t0, yb(0))
             claim("m3", f"sel{j - 2}", t0, x + JOGS[0], x + 6780)
@@ -672,33 +691,33 @@ def build():
     # First multiplexer level down to the NAND4 input tracks
     for k in range(16):
         x = k * PITCH + 6180
-        join(top, f"mx1_{k}", [(x, ya(15)), (x, ROW_M + track(12 + k % 4))])
+        join(top, f"mx1_{k}", [(x, ya(14)), (x, ROW_M + track({"a": 11, "b": 13, "c": 12, "d": 10}["abcd"[k % 4]]))])
 
     # Fine stage input and the second and third multiplexer levels to the last gate
     # mx3_1 turns back along the row, so both third-level wires are as long.
-    join(top, "bus", [gate.pin("bus", dx=7120), (X_FINE + 2320, ya(15))])
+    join(top, "bus", [gate.pin("bus", dx=7120), (X_FINE + 2320, ya(14))])
     t5 = ROW_M + track(5)
     x0, x1 = NOR_X + 2800, GROUP + NOR_X + 2800
     a, b = gate.pin("mx3_0", dx=5320), gate.pin("mx3_1", dx=7720)
-    r4, r5, r6 = (over(ROW_M, i) for i in (4, 5, 6))
+    r2, r3, r6 = (over(ROW_M, i) for i in (2, 3, 6))
     join(top, "mx3_0", [(x0, t5), a], r6)
-    turn = g5((x1 + b[0] - a[0] + x0 + 2 * r5 - 2 * r6) / 2)
-    for x, y in ((x1, r5), (b[0], r4)):
-        claim("m2", "mx3_1", x, t5, y)
+    turn = g5((x1 + b[0] + 2 * r6 - 2 * t5 - a[0] + x0 - (r3 - r2) - abs(r3 - t5) - abs(t5 - r2)) / 2) - MX3_TRIM
+    for x, y in ((x1, r3), (b[0], r2)):
+        claim("m2", "mx3_1", x, min(t5, y), max(t5, y))
         riser(top, x, t5, y, top=True)
-    for y, x in ((r5, x1), (r4, b[0])):
+    for y, x in ((r3, x1), (r2, b[0])):
         claim("m3", "mx3_1", y, turn, x)
         m3(top, turn, x, y)
-    m3v(top, turn, r4, r5)
+    m3v(top, turn, r2, r3)
 
     # Decode lines from the predecode gates over the flop row to each slice's NOR
-    lines = {f"lo{i}": over(ROW_B, 2 + i) for i in range(4)}
-    lines.update({f"hi{i}": over(ROW_B, 6 + i) for i in range(4)})
+    lines = {f"lo{i}": over(ROW_B, 1 + i) for i in range(4)}
+    lines.update({f"hi{i}": over(ROW_B, 5 + i) for i in range(4)})
     taps = {net: [] for net in lines}
     for k in range(16):
         hi, lo = NETS[("dqs_delay_line", f"xdec{k}")][:2]
-        taps[hi].append(((k + 2) * PITCH + 1120, yb(15)))
-        taps[lo].append(((k + 2) * PITCH + 2320, yb(15)))
+        taps[hi].append(((k + 2) * PITCH + 1120, yb(14)))
+        taps[lo].append(((k + 2) * PITCH + 2320, yb(14)))
     order = ["lo0", "lo1", "lo2", "lo3", "hi0", "hi1", "hi2", "hi3"]
     for i, net in enumerate(order):
         taps[net].append(predecodes.pin("y", 9, dx=600 + 700 * (i % 4), k=i, pitch=9600))
@@ -723,24 +742,25 @@ def build():
         end = (min(max(start[0], X_FINE + x0 + 300), X_FINE + x1 - (800 if kind == "line" else 300)), ROW_B + y)
         join(top, net, [start, end], None if i is None else over(ROW_A, i))
 
-    # Code register: inputs from the pins, outputs to the pipeline register
+    # Code register: inputs from the pins, outputs to the pipeline register, on trunks over the chain row
+    trunk = {"d0": 5, "d1": 0, "d2": 1, "d3": 2, "d4": 3, "d5": 4, "d6": 5,
+             "cb0": 0, "cb1": 1, "cb2": 2, "cb3": 3, "cb4": 4, "cb5": 6, "cb6": 7}
     for bit in range(7):
         d = registers.pin("d", 1, dx=350, k=bit, pitch=9600)
         if bit < 3:
-            source, i = [codes.pin(f"cab{bit}")], 4 + bit
+            source = [codes.pin(f"cab{bit}")]
         else:
             dx = 14300 + 7200 * (bit - 3) if bit < 6 else 31980
             source = [codes.pin(f"gray{bit}", 2, dx=dx)] + ([codes.pin(f"gray{bit}", 8, dx=dx)] if bit < 6 else [])
-            i = {3: 7, 4: 8, 5: 9, 6: 4}[bit]
-        join(top, f"d{bit}", [d, (d[0], ya(9))] + source, over(ROW_M, i))
-    for bit in range(3):
-        d = fines.pin("d", 0, dx=780, k=bit, pitch=4800)
-        join(top, f"cb{bit}", [d, (d[0], ROW_M + track(10)), registers.pin("x", dx=6000, k=bit, pitch=9600)],
-             over(ROW_M, 7 + bit))
-    for bit in range(3, 7):
-        d = coarses.pin("d", 0, dx=410, k=bit - 3, pitch=20400)
-        join(top, f"cb{bit}", [d, (d[0], ROW_M + track(9)), registers.pin("y", dx=8750, k=bit, pitch=9600)],
-             over(ROW_M, bit - 3))
+        join(top, f"d{bit}", [d, (d[0], ya(9))] + source, over(ROW_M, trunk[f"d{bit}"]))
+    for bit in range(7):
+        if bit < 3:
+            d = fines.pin("d", 0, dx=780, k=bit, pitch=4800)
+            pins = [d, (d[0], ROW_M + track(10)), registers.pin("x", dx=6000, k=bit, pitch=9600)]
+        else:
+            d = coarses.pin("d", 0, dx=410, k=bit - 3, pitch=20400)
+            pins = [d, (d[0], ROW_M + track(9)), registers.pin("y", dx=8750, k=bit, pitch=9600)]
+        join(top, f"cb{bit}", pins, over(ROW_M, trunk[f"cb{bit}"]))
 
     # Pipeline register outputs to the predecode gates
     trunk = {"coarse3": 6, "coarseb3": 7, "coarseb4": 8, "coarse4": 2, "coarse5": 3, "coarseb5": 4, "coarse6": 5,
@@ -756,7 +776,7 @@ def build():
             join(top, net, pins, over(ROW_A, trunk[net]))
 
     # Ports, labelled on their metal
-    y = ya(0)
+    y = ya(1)
     box(top, "m1", -2880, y - 115, 2520, y + 115)
     label(top, "m1", "in", -2880, y - 115, -1880, y + 115)
     x0, x1, y = out.rowcell.at("out")
