@@ -420,7 +420,7 @@ def root():
         slot("mx3_1", "line.xmxdn1 s0 vss"),
         slot("bus", "line.xckbn vss fine_clockb", "line.xckbp vdd fine_clockb"),
         slot("fine_clockb", "line.xckn vss fine_clock", "line.xckp vdd fine_clock"),
-    ], {"s0": [1], "s1": [2], "bus": [12], "pipeline_clock": [4], "mx3_0": [5], "mx3_1": [5],
+    ], {"s0": [1], "s1": [2], "bus": [12], "pipeline_clock": [3], "mx3_0": [5], "mx3_1": [5],
         "pipeline_clockb": [6], "pipeline_clockb_late": [7], "fine_clockb": [8], "fine_clock": [9]},
         extend={net: (None, 14400) for net in ("pipeline_clock", "pipeline_clockb", "pipeline_clockb_late")})
 
@@ -468,7 +468,7 @@ def tap_slice(name, chain, flops, own=True, passing=True, arriving=True):
 def pipeline_fine():
     """Fine code bit of the pipeline register, its clocks on the row's through tracks."""
     return RowCell("dl_pipeline_fine", flop_slots("flop.x", "d"), {
-        "d": [0, 10], "mq": [1, 10], "m": [2, 8], "qb": [3, 9], "clk": [4], "q": [5], "clkb": [7]},
+        "d": [0, 10], "mq": [1, 10], "m": [2, 8], "clk": [3], "qb": [4, 9], "q": [5], "clkb": [7]},
         extend={"clk": (0, 4800), "clkb": (0, 4800), ("d", 0): (580, None)}, open_nets=["d"])
 
 
@@ -486,8 +486,8 @@ def pipeline_coarse():
         slot("x", "pipeline_flop.xkbn vss xb", "pipeline_flop.xkbp vdd xb"),
         slot("x", "pipeline_flop.xoqn vss q", "pipeline_flop.xoqp vdd q"),
         slot("xb", "pipeline_flop.xobn vss qb", "pipeline_flop.xobp vdd qb"),
-    ], {"d": [0, 9], "fmn": [0], "foot": [0], "m": [1], "mq": [2], "x": [3], "clk": [4], "xb": [5],
-        "write": [6], "clkb": [7], "fmp": [8], "head": [8], "q": [9], "qb": [9]},
+    ], {"d": [0, 9], "fmn": [0], "foot": [0], "m": [1], "clk": [3], "mq": [5], "write": [6], "clkb": [7],
+        "fmp": [8], "head": [8], "q": [9], "qb": [9], "x": [11], "xb": [12]},
         extend={"clk": (0, 20400), "clkb": (0, 20400), "write": (0, 20400), ("d", 9): (280, None)}, open_nets=["d"])
 
 
@@ -502,8 +502,8 @@ def register():
         slot("clkb", "register_flop.xfsn2 fsn x", "register_flop.xtsp mq x"),
         slot("y", "register_flop.xfsn1 fsn vss", "register_flop.xfsp1 fsp vdd"),
         slot("x", "register_flop.xisn vss y", "register_flop.xisp vdd y"),
-    ], {"clk": [0], "d": [1, 9], "fmn": [1], "mq": [1, 8], "fsn": [1], "m": [2], "x": [2], "y": [3],
-        "clkb": [6], "fmp": [8], "fsp": [9]},
+    ], {"d": [1, 9], "fmn": [1], "mq": [1, 8], "fsn": [1], "m": [2], "x": [2], "y": [3], "clk": [4],
+        "clkb": [7], "fmp": [8], "fsp": [9]},
         extend={"clk": (0, 9600), "clkb": (0, 9600), ("d", 9): (150, None)}, open_nets=["d"])
 
 
@@ -535,7 +535,7 @@ def synchronizer():
     slots.append(slot("sync2", "line.xsin vss sync2b", "line.xsip vdd sync2b"))
     return RowCell("dl_synchronizer", slots, {
         "load": [0, 10], "mq1": [1, 10], "m1": [2, 8], "qb1": [3, 9], "sync1": [5, 11], "mq2": [1, 10],
-        "m2": [2, 12], "qb2": [3, 9], "fine_clockb": [13], "fine_clock": [14], "sync2": [0], "sync2b": [6]},
+        "m2": [2, 12], "qb2": [3, 9], "fine_clockb": [13], "fine_clock": [14], "sync2": [4], "sync2b": [7]},
         extend={"sync2": (None, 13200), "sync2b": (None, 13200), ("load", 0): (580, None)}, open_nets=["load"])
 
 
