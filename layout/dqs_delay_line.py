@@ -171,7 +171,6 @@ class RowCell:
         c = self.cell
         strips = {}
         x = 0
-        self.gates = []
         for gate, n, p in slots:
             if gate is None:
                 x += 1200
@@ -205,11 +204,10 @@ class RowCell:
                 box(c, "poly", gx, YMID - 75, xg, YMID + 75)
                 polycon(c, xg, YMID)
                 strips[xg] = {"g": [gate, YMID - 170, YMID + 170]}
-                self.gates.append((gate, xg))
                 x += 1050 + lmax
         self.width = x
 
-        # Strips: a net shared by both halves runs through, a supply runs to its rail
+        # Run a net that both halves share through, and each supply to its rail
         self.strips = []
         for sx, halves in strips.items():
             if "g" in halves:
@@ -233,12 +231,12 @@ class RowCell:
             elif strip[0] == "vdd" and strip[4] != "n":
                 strip[3], strip[4] = H, "rail"
 
-        # Ties from a rail to a supply track
+        # Tie supply tracks to their rail
         for net, sx, index in ties:
             y = track(index)
             self.strips.append([net, sx, 0, y + 85, "tie"] if net == "vss" else [net, sx, y - 85, H, "tie"])
 
-        # Tracks: every strip reaches each track of its net on its own half
+        # Contact every strip to each track of its net on its own half
         hits = {}
         for strip in self.strips:
             net, sx, y0, y1, reach = strip
@@ -258,7 +256,7 @@ class RowCell:
         for net, sx, y0, y1, _ in self.strips:
             box(c, "li", sx - 85, y0, sx + 85, y1)
 
-        # Segments on each track, checked against their neighbours
+        # Draw each net's segment on its tracks, clear of its neighbours
         self.seg = {}
         extend = extend or {}
         for (net, index), xs in hits.items():
@@ -279,7 +277,7 @@ class RowCell:
                 if b[0] - a[1] < 140:
                     raise SystemExit(f"{name}: {a[2]} and {b[2]} meet on track {index}")
 
-        # Every inner net must be joined inside the cell
+        # Check that every inner net is joined inside the cell
         for net in {s[0] for s in self.strips} - {"vss", "vdd"} - set(open_nets):
             parts = [{("s", i)} | {("t", j) for j in tracks.get(net, ()) if (net, j) in hits and s[1] in hits[(net, j)]}
                      for i, s in enumerate(self.strips) if s[0] == net]
@@ -310,7 +308,8 @@ def chain_row(name, nand=True, sel="sel", onward=True, feed=1):
         slots += [slot("tap", "mux_select.xn1 vss s", "mux_select.xp1 vdd mx1"),
                   slot(sel, "mux_select.xn0 s mx1", "mux_select.xp0 vdd mx1")]
     tracks = {"in": [feed], "mid": [2], "tap": [1], "s": [2], "mx1": [14], "sel": [8]}
-    # The tap runs on to the next slice's chain input; the last tap only to its riser.
+
+    # Run the tap on to the next slice's chain input, the last tap only to its riser
     return RowCell(name, slots, tracks, extend={"tap": (None, PITCH + 2465 if onward else 4880)})
 
 
@@ -337,7 +336,7 @@ def flop_row(name, decode=True, units=None):
     slots += flop_slots("flop.x", d)
     extend = {}
     if units:
-        # Fine units, bit 2 nearest the flop, each bit's mid and tap units side by side
+        # Add the fine units, bit 2 nearest the flop, each bit's mid and tap units side by side
         # The mid line starts left of its riser by as much as the tap line runs on past the last mid unit.
         last = {}
         x = 7200
@@ -371,9 +370,9 @@ def nand4():
     tracks = {"y": [8], "vdd": [9, 14], **{net: [index] for net, index in rows.items()}}
     tracks.update({f"s{stack}{i}": [1] for stack in range(4) for i in range(3)})
 
-    # Each input runs between two VDD shields from the gates to the drops of both gates of the group
-    # (the mirrored gate's drops in reverse order), its track as much shorter as its gate strips and
-    # drop are longer, so the four inputs load their NAND gates alike.
+    # Run each input between two VDD shields from its gates to the drops of both gates of the group
+    # (the mirrored gate's in reverse order). A track is as much shorter as its gate strips and drop
+    # are longer, so the four inputs load their NAND gates alike.
     left, right = 300 - NAND_X, GROUP // 2 - 300 - NAND_X
     extend, spans = {}, {}
     for j, net in enumerate("abcd"):
@@ -405,7 +404,7 @@ def mux_group():
     place(c, gate, NAND_X, 0)
     place(c, nor, NOR_X, 0)
     c.insert(db.CellInstArray(gate.cell.cell_index(), db.Trans(db.Trans.M90, GROUP - NAND_X, 0)))
-    return c, nor
+    return c
 
 
 # Last multiplexer gate with the clock buffers that bus drives
@@ -447,7 +446,7 @@ def tap_slice(name, chain, flops, own=True, passing=True, arriving=True):
     riser(c, 3520, ya(2), yb(0))
     riser(c, 4720, ya(1), yb(0))
 
-    # Select wire: two slices left, changing track once in each slice
+    # Take the select two slices left, changing track once in each slice
     t0, t1, t2 = SEL
     if own:
         riser(c, 6780, yb(0), t0, top=True)
@@ -586,7 +585,7 @@ class At:
         return self.x + k * pitch + dx, self.y - y if self.mirror else self.y + y
 
 
-# Wires between cells: met2 risers and met3 trunks, each checked against the others
+# Wires between cells, met2 risers and met3 trunks, each checked against the others
 RISERS, TRUNKS = [], []
 
 
@@ -602,9 +601,9 @@ def claim(kind, net, a, lo, hi):
 def join(cell, net, points, y=None):
     """Points on met1 joined by risers to a trunk at y, or by one riser where they share an x."""
     if y is None:
-        (x, ya), (_, yb) = points
-        claim("m2", net, x, min(ya, yb), max(ya, yb))
-        riser(cell, x, ya, yb)
+        (x, y0), (_, y1) = points
+        claim("m2", net, x, min(y0, y1), max(y0, y1))
+        riser(cell, x, y0, y1)
         return
     for x, yp in points:
         claim("m2", net, x, min(yp, y), max(yp, y))
@@ -637,7 +636,7 @@ MX3_TRIM = 35000
 def build():
     top = layout.create_cell("dqs_delay_line")
 
-    # Tap slices and the fine stage
+    # Place the tap slices and the fine stage
     chain, flops = chain_row("dl_chain"), flop_row("dl_flops")
     idle = flop_row("dl_flops_idle", decode=False)
     place(top, tap_slice("dl_slice0", chain, idle, own=False, passing=False), 0, 0)
@@ -649,13 +648,12 @@ def build():
     fine_chain = chain_row("dl_fine_chain", sel="vss", feed=14)
     fine_flops = flop_row("dl_fine_flops", decode=False, units=True)
     place(top, tap_slice("dl_fine", fine_chain, fine_flops, own=False, passing=False, arriving=False), X_FINE, 0)
-    fine_b = At(top, fine_flops, X_FINE, ROW_B)
     out = At(top, RowCell("dl_output", [(None, None, None),
                                         slot("in", "line.xoan vss out_a", "line.xoap vdd out_a"),
                                         slot("out_a", "line.xobn vss out", "line.xobp vdd out")],
                           {"in": [1], "out_a": [2], "out": [3]}), X_OUT, ROW_B, mirror=True)
 
-    # Claim the slices' own wires, so the wires drawn over them keep clear
+    # Claim the slices' own wires, so that the wires drawn over them keep clear
     t0, t1, t2 = SEL
     for j in range(19):
         x = j * PITCH
@@ -672,13 +670,11 @@ def build():
             claim("m2", f"sel{j}", x + 7120, ya(8), t2)
             claim("m3", f"sel{j}", t2, x + 7120, x + PITCH)
 
-    # Multiplexer groups and the last gate
-    group, nor = mux_group()
-    place(top, group, 0, ROW_M, n=2, pitch=GROUP)
-    base = root()
-    gate = At(top, base, X_ROOT, ROW_M)
+    # Place the multiplexer groups and the last gate
+    place(top, mux_group(), 0, ROW_M, n=2, pitch=GROUP)
+    gate = At(top, root(), X_ROOT, ROW_M)
 
-    # Control rows
+    # Place the control rows
     retimes = At(top, retime(), X_RETIME, ROW_B, mirror=True, n=3, pitch=12000)
     sync = At(top, synchronizer(), X_SYNC, ROW_B, mirror=True)
     registers = At(top, register(), X_REGISTER, ROW_B, mirror=True, n=7, pitch=9600)
@@ -688,13 +684,13 @@ def build():
     codes = At(top, inputs(), X_PIPELINE + 14400 + 4 * 20400, ROW_M)
     x_end = codes.x + codes.rowcell.width + 1000
 
-    # First multiplexer level down to the NAND4 input tracks
+    # Drop the first multiplexer level to the NAND4 input tracks
     for k in range(16):
         x = k * PITCH + 6180
         join(top, f"mx1_{k}", [(x, ya(14)), (x, ROW_M + track({"a": 11, "b": 13, "c": 12, "d": 10}["abcd"[k % 4]]))])
 
-    # Fine stage input and the second and third multiplexer levels to the last gate
-    # mx3_1 turns back along the row, so both third-level wires are as long.
+    # Feed the fine stage, and take the third multiplexer level to the last gate
+    # mx3_1 turns back along the row, so that both third-level wires load the NOR2 gates alike.
     join(top, "bus", [gate.pin("bus", dx=7120), (X_FINE + 2320, ya(14))])
     t5 = ROW_M + track(5)
     x0, x1 = NOR_X + 2800, GROUP + NOR_X + 2800
@@ -710,7 +706,7 @@ def build():
         m3(top, turn, x, y)
     m3v(top, turn, r2, r3)
 
-    # Decode lines from the predecode gates over the flop row to each slice's NOR
+    # Run the decode lines from the predecode gates over the flop row to each slice's NOR
     lines = {f"lo{i}": over(ROW_B, 1 + i) for i in range(4)}
     lines.update({f"hi{i}": over(ROW_B, 5 + i) for i in range(4)})
     taps = {net: [] for net in lines}
@@ -723,15 +719,15 @@ def build():
         taps[net].append(predecodes.pin("y", 9, dx=600 + 700 * (i % 4), k=i, pitch=9600))
         join(top, net, taps[net], lines[net])
 
-    # Fine clocks from the last gate's buffers to the retiming flops and the synchronizer
+    # Take the fine clocks from the last gate's buffers to the retiming flops and the synchronizer
     for net, pin, dx, i in (("fine_clock", "clk", 9000, 0), ("fine_clockb", "clkb", 5200, 1)):
         pins = [gate.pin(net, dx=13000 - 2000 * i)] + [retimes.pin(pin, dx=dx, k=j, pitch=12000) for j in range(3)]
         join(top, net, pins + [sync.pin(net, dx=dx - 2000)], over(ROW_A, i))
 
-    # Pipeline clocks along the register's row; write passes over the fine bits
+    # Carry write over the fine bits of the pipeline register, whose clocks abut along the row
     box(top, "m1", X_PIPELINE, ROW_M + track(6) - 115, X_PIPELINE + 14400, ROW_M + track(6) + 115)
 
-    # Fine code to the retiming flops, and the unit lines from them to the fine stage
+    # Take the fine code to the retiming flops, and the unit lines from them to the fine stage
     for bit in range(3):
         x = retimes.x + 12000 * (2 - bit) + 2750
         join(top, f"fine_code{bit}", [fines.pin("q", k=bit, pitch=4800), (x, ya(4)), (x, ya(9))], over(ROW_A, 2 + bit))
@@ -742,7 +738,7 @@ def build():
         end = (min(max(start[0], X_FINE + x0 + 300), X_FINE + x1 - (800 if kind == "line" else 300)), ROW_B + y)
         join(top, net, [start, end], None if i is None else over(ROW_A, i))
 
-    # Code register: inputs from the pins, outputs to the pipeline register, on trunks over the chain row
+    # Wire the code register from the pin buffers and Gray gates to the pipeline register
     trunk = {"d0": 5, "d1": 0, "d2": 1, "d3": 2, "d4": 3, "d5": 4, "d6": 5,
              "cb0": 0, "cb1": 1, "cb2": 2, "cb3": 3, "cb4": 4, "cb5": 6, "cb6": 7}
     for bit in range(7):
@@ -762,7 +758,7 @@ def build():
             pins = [d, (d[0], ROW_M + track(9)), registers.pin("y", dx=8750, k=bit, pitch=9600)]
         join(top, f"cb{bit}", pins, over(ROW_M, trunk[f"cb{bit}"]))
 
-    # Pipeline register outputs to the predecode gates
+    # Wire the pipeline register to the predecode gates
     trunk = {"coarse3": 6, "coarseb3": 7, "coarseb4": 8, "coarse4": 2, "coarse5": 3, "coarseb5": 4, "coarse6": 5,
              "coarseb6": 6}
     for bit in range(3, 7):
@@ -775,7 +771,7 @@ def build():
                         pins.append(predecodes.pin(port, dx=dx, k=i, pitch=9600))
             join(top, net, pins, over(ROW_A, trunk[net]))
 
-    # Ports, labelled on their metal
+    # Label the ports on their metal
     y = ya(1)
     box(top, "m1", -2880, y - 115, 2520, y + 115)
     label(top, "m1", "in", -2880, y - 115, -1880, y + 115)
@@ -788,7 +784,7 @@ def build():
     join(top, "load", [(x, ya(0)), (x, ya(10))])
     label(top, "m1", "load", x - 200, ya(0) - 115, x + 200, ya(0) + 115)
 
-    # Rows and supply straps
+    # Draw the rows and the supply straps
     x_start = -7000
     frame(top, x_start, x_end, ROW_M)
     frame(top, x_start, x_end, ROW_B, mirror=True)
