@@ -265,7 +265,7 @@ class RowCell:
                 raise SystemExit(f"{name}: contacts of {net} on track {index} too close: {xs}")
             x0, x1 = xs[0] - 145, xs[-1] + 145
             for key in (net, (net, index)):
-                low, high = extend.get(key, (None, None))
+                low, high = {"across": (0, self.width), "right": (None, self.width)}.get(extend.get(key), extend.get(key, (None, None)))
                 x0, x1 = x0 if low is None else min(x0, low), x1 if high is None else max(x1, high)
             if x1 - x0 < 400:
                 x0, x1 = (x0 + x1) // 2 - 200, (x0 + x1) // 2 + 200
@@ -421,7 +421,7 @@ def root():
         slot("fine_clockb", "line.xckn vss fine_clock", "line.xckp vdd fine_clock"),
     ], {"s0": [1], "s1": [2], "bus": [12], "pipeline_clock": [3], "mx3_0": [5], "mx3_1": [5],
         "pipeline_clockb": [6], "pipeline_clockb_late": [7], "fine_clockb": [8], "fine_clock": [9]},
-        extend={net: (None, 14400) for net in ("pipeline_clock", "pipeline_clockb", "pipeline_clockb_late")})
+        extend={net: "right" for net in ("pipeline_clock", "pipeline_clockb", "pipeline_clockb_late")})
 
 
 # Tap slice: the chain row mirrored under the flop row, sharing their VSS rail
@@ -468,7 +468,7 @@ def pipeline_fine():
     """Fine code bit of the pipeline register, its clocks on the row's through tracks."""
     return RowCell("dl_pipeline_fine", flop_slots("flop.x", "d"), {
         "d": [0, 10], "mq": [1, 10], "m": [2, 8], "clk": [3], "qb": [4, 9], "q": [5], "clkb": [7]},
-        extend={"clk": (0, 4800), "clkb": (0, 4800), ("d", 0): (580, None)}, open_nets=["d"])
+        extend={"clk": "across", "clkb": "across", ("d", 0): (580, None)}, open_nets=["d"])
 
 
 def pipeline_coarse():
@@ -487,7 +487,7 @@ def pipeline_coarse():
         slot("xb", "pipeline_flop.xobn vss qb", "pipeline_flop.xobp vdd qb"),
     ], {"d": [0, 9], "fmn": [0], "foot": [0], "m": [1], "clk": [3], "mq": [5], "write": [6], "clkb": [7],
         "fmp": [8], "head": [8], "q": [9], "qb": [9], "x": [11], "xb": [12]},
-        extend={"clk": (0, 20400), "clkb": (0, 20400), "write": (0, 20400), ("d", 9): (280, None)}, open_nets=["d"])
+        extend={"clk": "across", "clkb": "across", "write": "across", ("d", 9): (280, None)}, open_nets=["d"])
 
 
 def register():
@@ -503,7 +503,7 @@ def register():
         slot("x", "register_flop.xisn vss y", "register_flop.xisp vdd y"),
     ], {"d": [1, 9], "fmn": [1], "mq": [1, 8], "fsn": [1], "m": [2], "x": [2], "y": [3], "clk": [4],
         "clkb": [7], "fmp": [8], "fsp": [9]},
-        extend={"clk": (0, 9600), "clkb": (0, 9600), ("d", 9): (150, None)}, open_nets=["d"])
+        extend={"clk": "across", "clkb": "across", ("d", 9): (150, None)}, open_nets=["d"])
 
 
 def retime():
@@ -535,7 +535,7 @@ def synchronizer():
     return RowCell("dl_synchronizer", slots, {
         "load": [0, 10], "mq1": [1, 10], "m1": [2, 8], "qb1": [3, 9], "sync1": [5, 11], "mq2": [1, 10],
         "m2": [2, 12], "qb2": [3, 9], "fine_clockb": [13], "fine_clock": [14], "sync2": [4], "sync2b": [7]},
-        extend={"sync2": (None, 13200), "sync2b": (None, 13200), ("load", 0): (580, None)}, open_nets=["load"])
+        extend={"sync2": "right", "sync2b": "right", ("load", 0): (580, None)}, open_nets=["load"])
 
 
 def inputs():
@@ -572,17 +572,18 @@ def inputs():
 class At:
     """A row cell placed with its VSS rail at y, mirrored for a chain row."""
 
-    def __init__(self, parent, rowcell, x, y, mirror=False, n=1, pitch=0):
-        self.rowcell, self.x, self.y, self.mirror = rowcell, x, y, mirror
-        place(parent, rowcell, x, y, mirror, n, pitch)
+    def __init__(self, parent, rowcell, x, y, mirror=False, n=1):
+        self.rowcell, self.x, self.y, self.mirror, self.pitch = rowcell, x, y, mirror, rowcell.width
+        self.end = x + n * rowcell.width
+        place(parent, rowcell, x, y, mirror, n, rowcell.width)
 
-    def pin(self, net, index=None, dx=None, k=0, pitch=0):
+    def pin(self, net, index=None, dx=None, k=0):
         """Point on a net's segment, dx from the cell's origin or at the segment's middle."""
         x0, x1, y = self.rowcell.at(net, index)
         dx = (x0 + x1) // 2 if dx is None else dx
         if not x0 + 130 <= dx <= x1 - 130:
             raise SystemExit(f"{self.rowcell.name}: {dx} is off the segment of {net} ({x0}, {x1})")
-        return self.x + k * pitch + dx, self.y - y if self.mirror else self.y + y
+        return self.x + k * self.pitch + dx, self.y - y if self.mirror else self.y + y
 
 
 # Wires between cells, met2 risers and met3 trunks, each checked against the others
@@ -619,15 +620,12 @@ def over(row, index):
     return row + 600 + 700 * index
 
 
-# Floorplan positions along x
+# The fine stage follows the last slice, with the last gate under it and its output cell at the next slice
+# The predecode stands 2.4 um further out than it needs, so that longer fine units move none of its wires.
 X_FINE = 18 * PITCH
 X_ROOT = X_FINE - 4800
 X_OUT = X_FINE + PITCH
-X_RETIME = X_OUT + 4800
-X_SYNC = X_RETIME + 3 * 12000
-X_REGISTER = X_SYNC + 13200
-X_PREDECODE = X_FINE + 33600
-X_PIPELINE = X_ROOT + 14400
+X_PREDECODE = X_FINE + 36000
 
 # Extra turn of mx3_1, set from the extracted capacitance so that both third-level wires load alike
 MX3_TRIM = 35000
@@ -674,15 +672,15 @@ def build():
     place(top, mux_group(), 0, ROW_M, n=2, pitch=GROUP)
     gate = At(top, root(), X_ROOT, ROW_M)
 
-    # Place the control rows
-    retimes = At(top, retime(), X_RETIME, ROW_B, mirror=True, n=3, pitch=12000)
-    sync = At(top, synchronizer(), X_SYNC, ROW_B, mirror=True)
-    registers = At(top, register(), X_REGISTER, ROW_B, mirror=True, n=7, pitch=9600)
-    predecodes = At(top, predecode(), X_PREDECODE, ROW_B, n=8, pitch=9600)
-    fines = At(top, pipeline_fine(), X_PIPELINE, ROW_M, n=3, pitch=4800)
-    coarses = At(top, pipeline_coarse(), X_PIPELINE + 14400, ROW_M, n=4, pitch=20400)
-    codes = At(top, inputs(), X_PIPELINE + 14400 + 4 * 20400, ROW_M)
-    x_end = codes.x + codes.rowcell.width + 1000
+    # Place the control rows, each cell abutting the last
+    retimes = At(top, retime(), out.end, ROW_B, mirror=True, n=3)
+    sync = At(top, synchronizer(), retimes.end, ROW_B, mirror=True)
+    registers = At(top, register(), sync.end, ROW_B, mirror=True, n=7)
+    predecodes = At(top, predecode(), max(X_PREDECODE, X_FINE + fine_flops.width + 430), ROW_B, n=8)
+    fines = At(top, pipeline_fine(), gate.end, ROW_M, n=3)
+    coarses = At(top, pipeline_coarse(), fines.end, ROW_M, n=4)
+    codes = At(top, inputs(), coarses.end, ROW_M)
+    x_end = codes.end + 1000
 
     # Drop the first multiplexer level to the NAND4 input tracks
     for k in range(16):
@@ -691,10 +689,10 @@ def build():
 
     # Feed the fine stage, and take the third multiplexer level to the last gate
     # mx3_1 turns back along the row, so that both third-level wires load the NOR2 gates alike.
-    join(top, "bus", [gate.pin("bus", dx=7120), (X_FINE + 2320, ya(14))])
+    join(top, "bus", [gate.pin("bus"), (X_FINE + 2320, ya(14))])
     t5 = ROW_M + track(5)
     x0, x1 = NOR_X + 2800, GROUP + NOR_X + 2800
-    a, b = gate.pin("mx3_0", dx=5320), gate.pin("mx3_1", dx=7720)
+    a, b = gate.pin("mx3_0"), gate.pin("mx3_1")
     r2, r3, r6 = (over(ROW_M, i) for i in (2, 3, 6))
     join(top, "mx3_0", [(x0, t5), a], r6)
     turn = g5((x1 + b[0] + 2 * r6 - 2 * t5 - a[0] + x0 - (r3 - r2) - abs(r3 - t5) - abs(t5 - r2)) / 2) - MX3_TRIM
@@ -716,24 +714,25 @@ def build():
         taps[lo].append(((k + 2) * PITCH + 2320, yb(14)))
     order = ["lo0", "lo1", "lo2", "lo3", "hi0", "hi1", "hi2", "hi3"]
     for i, net in enumerate(order):
-        taps[net].append(predecodes.pin("y", 9, dx=600 + 700 * (i % 4), k=i, pitch=9600))
+        taps[net].append(predecodes.pin("y", 9, dx=600 + 700 * (i % 4), k=i))
         join(top, net, taps[net], lines[net])
 
     # Take the fine clocks from the last gate's buffers to the retiming flops and the synchronizer
-    for net, pin, dx, i in (("fine_clock", "clk", 9000, 0), ("fine_clockb", "clkb", 5200, 1)):
-        pins = [gate.pin(net, dx=13000 - 2000 * i)] + [retimes.pin(pin, dx=dx, k=j, pitch=12000) for j in range(3)]
-        join(top, net, pins + [sync.pin(net, dx=dx - 2000)], over(ROW_A, i))
+    for net, pin, dx, i in (("fine_clock", "clk", 4200, 0), ("fine_clockb", "clkb", 7800, 1)):
+        pins = [gate.pin(net)] + [retimes.pin(pin, dx=dx, k=j) for j in range(3)]
+        join(top, net, pins + [sync.pin(net, dx=3200 + 3800 * (1 - i))], over(ROW_A, i))
 
-    # Carry write over the fine bits of the pipeline register, whose clocks abut along the row
-    box(top, "m1", X_PIPELINE, ROW_M + track(6) - 115, X_PIPELINE + 14400, ROW_M + track(6) + 115)
+    # Bridge the pipeline clocks from the last gate to the register, and write over its fine bits
+    for index, x1 in ((3, fines.x), (6, fines.end), (7, fines.x)):
+        box(top, "m1", gate.end - 200, ROW_M + track(index) - 115, x1 + 200, ROW_M + track(index) + 115)
 
     # Take the fine code to the retiming flops, and the unit lines from them to the fine stage
     for bit in range(3):
-        x = retimes.x + 12000 * (2 - bit) + 2750
-        join(top, f"fine_code{bit}", [fines.pin("q", k=bit, pitch=4800), (x, ya(4)), (x, ya(9))], over(ROW_A, 2 + bit))
+        d = retimes.pin("d", 4, dx=2750, k=2 - bit)
+        join(top, f"fine_code{bit}", [fines.pin("q", k=bit), d, (d[0], ya(9))], over(ROW_A, 2 + bit))
     for bit, kind, net, i in ((0, "line", "l0", 3), (0, "lineb", "lb0", 5), (1, "line", "l1", None),
                               (1, "lineb", "lb1", 4), (2, "line", "l2", None), (2, "lineb", "lb2", 5)):
-        start = retimes.pin(kind, k=2 - bit, pitch=12000)
+        start = retimes.pin(kind, k=2 - bit)
         x0, x1, y = fine_flops.at(net)
         end = (min(max(start[0], X_FINE + x0 + 300), X_FINE + x1 - (800 if kind == "line" else 300)), ROW_B + y)
         join(top, net, [start, end], None if i is None else over(ROW_A, i))
@@ -742,7 +741,7 @@ def build():
     trunk = {"d0": 5, "d1": 0, "d2": 1, "d3": 2, "d4": 3, "d5": 4, "d6": 5,
              "cb0": 0, "cb1": 1, "cb2": 2, "cb3": 3, "cb4": 4, "cb5": 6, "cb6": 7}
     for bit in range(7):
-        d = registers.pin("d", 1, dx=350, k=bit, pitch=9600)
+        d = registers.pin("d", 1, dx=350, k=bit)
         if bit < 3:
             source = [codes.pin(f"cab{bit}")]
         else:
@@ -751,11 +750,11 @@ def build():
         join(top, f"d{bit}", [d, (d[0], ya(9))] + source, over(ROW_M, trunk[f"d{bit}"]))
     for bit in range(7):
         if bit < 3:
-            d = fines.pin("d", 0, dx=780, k=bit, pitch=4800)
-            pins = [d, (d[0], ROW_M + track(10)), registers.pin("x", dx=6000, k=bit, pitch=9600)]
+            d = fines.pin("d", 0, dx=780, k=bit)
+            pins = [d, (d[0], ROW_M + track(10)), registers.pin("x", dx=6000, k=bit)]
         else:
-            d = coarses.pin("d", 0, dx=410, k=bit - 3, pitch=20400)
-            pins = [d, (d[0], ROW_M + track(9)), registers.pin("y", dx=8750, k=bit, pitch=9600)]
+            d = coarses.pin("d", 0, dx=410, k=bit - 3)
+            pins = [d, (d[0], ROW_M + track(9)), registers.pin("y", dx=8750, k=bit)]
         join(top, f"cb{bit}", pins, over(ROW_M, trunk[f"cb{bit}"]))
 
     # Wire the pipeline register to the predecode gates
@@ -763,12 +762,12 @@ def build():
              "coarseb6": 6}
     for bit in range(3, 7):
         for net, pin in ((f"coarse{bit}", "q"), (f"coarseb{bit}", "qb")):
-            pins = [coarses.pin(pin, dx=16500 if pin == "q" else 19380, k=bit - 3, pitch=20400)]
+            pins = [coarses.pin(pin, dx=16700 if pin == "q" else 19100, k=bit - 3)]
             for i, name in enumerate(order):
                 inputs_of = NETS[("dqs_delay_line", f"xpre_{name}")][:2]
-                for port, dx, wanted in (("a", 3200, inputs_of[0]), ("b", 6200, inputs_of[1])):
+                for port, dx, wanted in (("a", 3800, inputs_of[0]), ("b", 7600, inputs_of[1])):
                     if wanted == net:
-                        pins.append(predecodes.pin(port, dx=dx, k=i, pitch=9600))
+                        pins.append(predecodes.pin(port, dx=dx, k=i))
             join(top, net, pins, over(ROW_A, trunk[net]))
 
     # Label the ports on their metal
