@@ -240,7 +240,7 @@ xclock_load1 vss tap1 mid1 clock_idle1 vdd vss dqs_delay_flop
 * wires, first floorplan's extraction
 cwire_in in vss 4.23f
 * wires, estimated
-* The first floorplan's slice without a flop clock sets the base, 3.4 fF on a tap node and 4.4 fF on a mid node. Each select flop sits above the cell that clocks it, in the same slice, and its select runs the two slices back to its multiplexer gate. Its clock stubs add about 8 um of met2 and 1 um of met1 with a via stack to each node, 1.0 fF at the kit's 0.1 fF/um for minimum met1 and met2.
+* The first floorplan's slice without a flop clock sets the base, 3.4 fF on a tap node and 4.4 fF on a mid node. Each select flop sits above the cell that clocks it, in the same slice, and its select runs the two slices back to its multiplexer gate. Its clock stubs add about 8 um of met2 and 1 um of met1 with a via stack to each node, 1.0 fF at 0.1 fF/um. The kit's extraction values give 0.085 and 0.078 fF/um for minimum met1 and met2 over the substrate, and crossings add to that.
 cwire_mid0 mid0 vss 5.4f
 cwire_tap0 tap0 vss 4.4f
 cwire_mid1 mid1 vss 5.4f
