@@ -2,7 +2,7 @@
 
 The code-0 strobe path (receiver, line at code 0 and tree, rising edges from the receive pad) grew with the new wire estimates on the tap, mid and fine nodes. Cell 0 and the fine stage, both on the code-0 path, carry 1.4 and 2.9 fF more than before, and the fine stage 1.0 fF more for its unit row. The table gives the path on the schematic, from the blocks bench (`signoff sim signoff/newel.toml blocks`, full tables, commit 9eafedd) at tt, ss and ff, and from `make parameters` (reduced description) at tt with the supply moved.
 
-| Condition | Receiver, ps | Line at code 0, ps | Tree, ps | Path, ps | Path before, ps |
+| Condition | Receiver, ps | Line at code 0, ps | Tree, ps | Path, ps | Path in the CI run of 3ed5f1f, ps |
 |---|---|---|---|---|---|
 | tt | 134.0 | 675.3 | 279.9 | 1089.1 | 1065 |
 | ss | 172.8 | 880.3 | 355.4 | 1408.5 | 1378 |
