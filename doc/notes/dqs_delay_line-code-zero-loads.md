@@ -1,6 +1,6 @@
 # DQS delay line: code-0 path with the floorplan's tap loads
 
-The code-0 strobe path (receiver, line at code 0 and tree, rising edges from the receive pad) grew with the new wire estimates on the tap, mid and fine nodes. Cell 0 and the fine stage, both on the code-0 path, carry 1.4 and 2.9 fF more than before, and the fine stage 1.0 fF more for its unit row. The table gives the path on the schematic, from the blocks bench (`signoff sim signoff/newel.toml blocks`, full tables, commit 9eafedd) at tt, ss and ff, and from `make parameters` (reduced description) at tt with the supply moved.
+The code-0 strobe path (receiver, line at code 0 and tree, rising edges from the receive pad) grew with the new wire estimates on the tap, mid and fine nodes. On that path the tap and mid nodes of cell 0 carry 1.4 and 2.9 fF more than before, and those of the fine stage 2.4 and 3.9 fF more with its unit row. The table gives the path on the schematic, from the blocks bench (`signoff sim signoff/newel.toml blocks`, full tables, commit 9eafedd) at tt, ss and ff, and from `make parameters` (reduced description) at tt with the supply moved.
 
 | Condition | Receiver, ps | Line at code 0, ps | Tree, ps | Path, ps | Path in the CI run of 3ed5f1f, ps |
 |---|---|---|---|---|---|
