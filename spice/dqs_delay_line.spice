@@ -389,7 +389,7 @@ cwire_pipeline_clockb_late pipeline_clockb_late vss 8f
 
 * pipeline register
 * Taken on the fall of bus one strobe period after the register, so the one-hot selects change between the sampling windows of the select flops, and the fine code waits a period with them. Every state of the coarse bits decodes to exactly one tap, so bus runs from power-up on.
-* A rising select meets its flop's mid-node window with little setup at ss, and the glitch walk still loses edges at tt and ss (doc/notes/dqs_delay_line-select-setup-ss.md, doc/notes/dqs_delay_line-pipelined-select.md).
+* A rising select meets its flop's mid-node window with little setup at ss (doc/notes/dqs_delay_line-select-setup-ss.md). The glitch walk keeps every edge at tt, ss and ff on this schematic (doc/notes/dqs_delay_line-glitch-walk.md).
 xpipe3 cb3 pipeline_clock pipeline_clockb_late pipeline_clockb coarse3 coarseb3 vdd vss dqs_delay_pipeline_flop
 xpipe4 cb4 pipeline_clock pipeline_clockb_late pipeline_clockb coarse4 coarseb4 vdd vss dqs_delay_pipeline_flop
 xpipe5 cb5 pipeline_clock pipeline_clockb_late pipeline_clockb coarse5 coarseb5 vdd vss dqs_delay_pipeline_flop

@@ -305,7 +305,7 @@ The lane bench ends with one line for every row that it feeds, `row NAME, met on
 | `make model-sets` | the nine committed parameter sets |
 | `make training-check CORNER=ss VDD=1.71 TEMP=125` | one full training on parameters made at that corner, failing when it ends in error |
 | `make crossed` | builds, then runs the block bench at the crossed corners of `doc/crossed-corners.md` |
-| `make walk CORNER=ss VDD=1.71 TEMP=125` | the strobe glitch walk at any corner: single steps, the wake-up search's jumps, the bisection, and every tap boundary with the pins at their latest time, each load read back from the register and from the selects and unit lines (about 40 CPU-minutes at tt); `EXTRACTED=build/extracted/dqs_delay_line.spice` walks the drawn line |
+| `make walk CORNER=ss VDD=1.71 TEMP=125` | the strobe glitch walk at any corner: single steps, the wake-up search's jumps, the bisection, and every tap boundary with the pins at their latest time, each load read back from the register and from the selects and unit lines (about 60 CPU-minutes at tt or ss); `EXTRACTED=build/extracted/dqs_delay_line.spice` walks the drawn line |
 | `make strobe-pulse CORNER=ss VDD=1.71 TEMP=125` | shortens one low and one high strobe phase in steps in front of the tree with its slicer and deserializer loads, and checks the walk's pulse minimum against what that corner needs (about 8 CPU-minutes at ss) |
 | `make ibis` | writes `ibis/newel.ibs` from the blocks at tt, ss and ff, about 6 CPU-minutes |
 | `make plots` | redraws the channel loss, eye, training and bathtub plots from the newest runs under `build/` |
