@@ -94,6 +94,16 @@ def slot(gate, n=None, p=None):
     return gate, n and device(n), p and device(p)
 
 
+def fingers(n, p):
+    return max(math.ceil(d[0] / cap) for d, cap in ((n, WN), (p, WP)) if d)
+
+
+def slots_width(slots):
+    """Width of a row cell's slots, each finger a gate and its contacts."""
+    return sum(1200 if gate is None else fingers(n, p) * (1050 + max(d[1] for d in (n, p) if d))
+               for gate, n, p in slots)
+
+
 def via1(cell, x, y):
     box(cell, "via", x - 75, y - 75, x + 75, y + 75)
     box(cell, "m1", x - 160, y - 130, x + 160, y + 130)
@@ -112,7 +122,9 @@ def m2(cell, x, y0, y1):
 
 
 def m3(cell, x0, x1, y):
-    box(cell, "m3", min(x0, x1) - 150, y - 150, max(x0, x1) + 150, y + 150)
+    # A trunk between via2 pads closer than 630 nm is as tall as the pads, so it leaves no notch between them
+    half = 165 if abs(x1 - x0) < 630 else 150
+    box(cell, "m3", min(x0, x1) - 150, y - half, max(x0, x1) + 150, y + half)
 
 
 def m3v(cell, x, y0, y1):
@@ -175,8 +187,7 @@ class RowCell:
             if gate is None:
                 x += 1200
                 continue
-            fingers = max(math.ceil(d[0] / cap) for d, cap in ((n, WN), (p, WP)) if d)
-            for f in range(fingers):
+            for f in range(fingers(n, p)):
                 lmax = max(d[1] for d in (n, p) if d)
                 xd = x + 200
                 gx = xd + SD
@@ -206,6 +217,8 @@ class RowCell:
                 strips[xg] = {"g": [gate, YMID - 170, YMID + 170]}
                 x += 1050 + lmax
         self.width = x
+        if x != slots_width(slots):
+            raise SystemExit(f"{name}: drawn {x} wide against {slots_width(slots)}")
 
         # Run a net that both halves share through, and each supply to its rail
         self.strips = []
@@ -408,8 +421,9 @@ def mux_group():
 
 
 # Last multiplexer gate with the clock buffers that bus drives
-def root():
-    return RowCell("dl_root", [
+# The cell ends at x_end whatever its devices' widths, and bus runs on to the fine stage's input at x_bus.
+def root(x_end, x_bus):
+    slots = [
         slot("pipeline_clock", "line.xpccn vss pipeline_clockb_late", "line.xpccp vdd pipeline_clockb_late"),
         slot("pipeline_clockb", "line.xpcbn vss pipeline_clock", "line.xpcbp vdd pipeline_clock"),
         slot("bus", "line.xpcan vss pipeline_clockb", "line.xpcap vdd pipeline_clockb"),
@@ -419,9 +433,13 @@ def root():
         slot("mx3_1", "line.xmxdn1 s0 vss"),
         slot("bus", "line.xckbn vss fine_clockb", "line.xckbp vdd fine_clockb"),
         slot("fine_clockb", "line.xckn vss fine_clock", "line.xckp vdd fine_clock"),
-    ], {"s0": [1], "s1": [2], "bus": [12], "pipeline_clock": [3], "mx3_0": [5], "mx3_1": [5],
-        "pipeline_clockb": [6], "pipeline_clockb_late": [7], "fine_clockb": [8], "fine_clock": [9]},
-        extend={net: "right" for net in ("pipeline_clock", "pipeline_clockb", "pipeline_clockb_late")})
+    ]
+    x = x_end - slots_width(slots)
+    extend = {net: "right" for net in ("pipeline_clock", "pipeline_clockb", "pipeline_clockb_late")}
+    extend["bus"] = (x_bus - x - 145, x_bus - x + 145)
+    return x, RowCell("dl_root", slots, {
+        "s0": [1], "s1": [2], "bus": [12], "pipeline_clock": [3], "mx3_0": [5], "mx3_1": [5],
+        "pipeline_clockb": [6], "pipeline_clockb_late": [7], "fine_clockb": [8], "fine_clock": [9]}, extend=extend)
 
 
 # Tap slice: the chain row mirrored under the flop row, sharing their VSS rail
@@ -569,12 +587,40 @@ def inputs():
     return RowCell("dl_inputs", slots, tracks, open_nets=["gray3", "gray4", "gray5"])
 
 
+# Cells placed in each row, so that a cell grown by a resize stops the script instead of overlapping its neighbour
+SPANS = []
+
+
+def edge_nets(rowcell, side):
+    if not isinstance(rowcell, RowCell):
+        return "its devices"
+    xs = [sx for _, sx, *_ in rowcell.strips]
+    near = max(xs) - 1200 if side == "right" else min(xs) + 1200
+    nets = {net for net, sx, *_ in rowcell.strips if (sx >= near if side == "right" else sx <= near)}
+    return ", ".join(sorted(nets - {"vss", "vdd"})) or "supplies"
+
+
+def occupy(row, name, rowcell, x0, x1):
+    """Refuse a cell that overlaps another in its row, naming the nets that would meet."""
+    for other, orow, ocell, o0, o1 in SPANS:
+        if orow == row and x0 < o1 and o0 < x1:
+            left, right = sorted([(x0, x1, name, rowcell), (o0, o1, other, ocell)], key=lambda e: e[0])
+            raise SystemExit(f"{row} row: {left[2]} reaches {left[1]} over {right[2]} from {right[0]}, "
+                             f"so {edge_nets(left[3], 'right')} would meet {edge_nets(right[3], 'left')}")
+    SPANS.append((name, row, rowcell, x0, x1))
+
+
+def row_of(y, mirror):
+    return {(ROW_M, False): "multiplexer", (ROW_B, True): "chain", (ROW_B, False): "flop"}[(y, mirror)]
+
+
 class At:
     """A row cell placed with its VSS rail at y, mirrored for a chain row."""
 
     def __init__(self, parent, rowcell, x, y, mirror=False, n=1):
         self.rowcell, self.x, self.y, self.mirror, self.pitch = rowcell, x, y, mirror, rowcell.width
         self.end = x + n * rowcell.width
+        occupy(row_of(y, mirror), rowcell.name, rowcell, x, self.end)
         place(parent, rowcell, x, y, mirror, n, rowcell.width)
 
     def pin(self, net, index=None, dx=None, k=0):
@@ -620,10 +666,10 @@ def over(row, index):
     return row + 600 + 700 * index
 
 
-# The fine stage follows the last slice, with the last gate under it and its output cell at the next slice
+# The fine stage follows the last slice, with the last gate ending under it and its output cell at the next slice
 # The predecode stands 2.4 um further out than it needs, so that longer fine units move none of its wires.
 X_FINE = 18 * PITCH
-X_ROOT = X_FINE - 4800
+X_ROOT_END = X_FINE + 9600
 X_OUT = X_FINE + PITCH
 X_PREDECODE = X_FINE + 36000
 
@@ -646,6 +692,14 @@ def build():
     fine_chain = chain_row("dl_fine_chain", sel="vss", feed=14)
     fine_flops = flop_row("dl_fine_flops", decode=False, units=True)
     place(top, tap_slice("dl_fine", fine_chain, fine_flops, own=False, passing=False, arriving=False), X_FINE, 0)
+
+    # Record the slices' rows
+    for j in range(19):
+        cells = (fine_chain, fine_flops) if j == 18 else (chain, idle if j < 2 else flops)
+        for row, cell in zip(("chain", "flop"), cells):
+            occupy(row, f"{cell.name} of slice {j}", cell, j * PITCH, j * PITCH + cell.width)
+
+    # Place the output cell at the next slice
     out = At(top, RowCell("dl_output", [(None, None, None),
                                         slot("in", "line.xoan vss out_a", "line.xoap vdd out_a"),
                                         slot("out_a", "line.xobn vss out", "line.xobp vdd out")],
@@ -670,7 +724,9 @@ def build():
 
     # Place the multiplexer groups and the last gate
     place(top, mux_group(), 0, ROW_M, n=2, pitch=GROUP)
-    gate = At(top, root(), X_ROOT, ROW_M)
+    occupy("multiplexer", "dl_mux_group", None, 0, 2 * GROUP)
+    x_root, cell = root(X_ROOT_END, X_FINE + 2320)
+    gate = At(top, cell, x_root, ROW_M)
 
     # Place the control rows, each cell abutting the last
     retimes = At(top, retime(), out.end, ROW_B, mirror=True, n=3)
@@ -689,7 +745,7 @@ def build():
 
     # Feed the fine stage, and take the third multiplexer level to the last gate
     # mx3_1 turns back along the row, so that both third-level wires load the NOR2 gates alike.
-    join(top, "bus", [gate.pin("bus"), (X_FINE + 2320, ya(14))])
+    join(top, "bus", [gate.pin("bus", dx=X_FINE + 2320 - gate.x), (X_FINE + 2320, ya(14))])
     t5 = ROW_M + track(5)
     x0, x1 = NOR_X + 2800, GROUP + NOR_X + 2800
     a, b = gate.pin("mx3_0"), gate.pin("mx3_1")
