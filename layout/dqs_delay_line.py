@@ -14,6 +14,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44),
     "m1": (68, 20), "via": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+    "via3": (70, 44), "m4": (71, 20),
 }
 
 layout = db.Layout()
@@ -125,6 +126,11 @@ def m3(cell, x0, x1, y):
     # A trunk between via2 pads closer than 630 nm is as tall as the pads, so it leaves no notch between them
     half = 165 if abs(x1 - x0) < 630 else 150
     box(cell, "m3", min(x0, x1) - 150, y - half, max(x0, x1) + 150, y + half)
+
+
+def m4(cell, x0, x1, y):
+    # As tall as the via3 pads all along, so the pads leave no notch
+    box(cell, "m4", min(x0, x1) - 165, y - 165, max(x0, x1) + 165, y + 165)
 
 
 def m3v(cell, x, y0, y1):
@@ -439,7 +445,7 @@ def root(x_end, x_bus):
     extend["bus"] = (x_bus - x - 145, x_bus - x + 145)
     return x, RowCell("dl_root", slots, {
         "s0": [1], "s1": [2], "bus": [12], "pipeline_clock": [3], "mx3_0": [5], "mx3_1": [5],
-        "pipeline_clockb": [6], "pipeline_clockb_late": [7], "fine_clockb": [8], "fine_clock": [9]}, extend=extend)
+        "pipeline_clockb": [6], "pipeline_clockb_late": [14], "fine_clockb": [8], "fine_clock": [9]}, extend=extend)
 
 
 # Tap slice: the chain row mirrored under the flop row, sharing their VSS rail
@@ -485,7 +491,7 @@ def tap_slice(name, chain, flops, own=True, passing=True, arriving=True):
 def pipeline_fine():
     """Fine code bit of the pipeline register, its clocks on the row's through tracks."""
     return RowCell("dl_pipeline_fine", flop_slots("flop.x", "d"), {
-        "d": [0, 10], "mq": [1, 10], "m": [2, 8], "clk": [3], "qb": [4, 9], "q": [5], "clkb": [7]},
+        "d": [0, 10], "mq": [1, 10], "m": [2, 8], "clk": [3], "qb": [4, 9], "q": [5], "clkb": [14]},
         extend={"clk": "across", "clkb": "across", ("d", 0): (580, None)}, open_nets=["d"])
 
 
@@ -503,7 +509,7 @@ def pipeline_coarse():
         slot("x", "pipeline_flop.xkbn vss xb", "pipeline_flop.xkbp vdd xb"),
         slot("x", "pipeline_flop.xoqn vss q", "pipeline_flop.xoqp vdd q"),
         slot("xb", "pipeline_flop.xobn vss qb", "pipeline_flop.xobp vdd qb"),
-    ], {"d": [0, 9], "fmn": [0], "foot": [0], "m": [1], "clk": [3], "mq": [5], "write": [6], "clkb": [7],
+    ], {"d": [0, 9], "fmn": [0], "foot": [0], "m": [1], "clk": [3], "mq": [5], "write": [6], "clkb": [14],
         "fmp": [8], "head": [8], "q": [9], "qb": [9], "x": [11], "xb": [12]},
         extend={"clk": "across", "clkb": "across", "write": "across", ("d", 9): (280, None)}, open_nets=["d"])
 
@@ -632,21 +638,24 @@ class At:
         return self.x + k * self.pitch + dx, self.y - y if self.mirror else self.y + y
 
 
-# Wires between cells, met2 risers and met3 trunks, each checked against the others
-RISERS, TRUNKS = [], []
+# Wires between cells, met2 risers and met3 or met4 trunks, each checked against the others
+RISERS, TRUNKS, TRUNKS4 = [], [], []
+JOG = 500
 
 
 def claim(kind, net, a, lo, hi):
     """Refuse a riser (a = x) or trunk (a = y) that comes near another net's."""
-    store, gap, reach = (RISERS, 430, 200) if kind == "m2" else (TRUNKS, 700, 480)
+    store, gap, reach = {"m2": (RISERS, 430, 200), "m3": (TRUNKS, 700, 480), "m4": (TRUNKS4, 700, 480)}[kind]
     for other, b, olo, ohi in store:
         if other != net and abs(a - b) < gap and lo < ohi + reach and olo < hi + reach:
             raise SystemExit(f"{kind} of {net} at {a} ({lo}, {hi}) meets {other} at {b} ({olo}, {ohi})")
     store.append((net, a, lo, hi))
 
 
-def join(cell, net, points, y=None):
-    """Points on met1 joined by risers to a trunk at y, or by one riser where they share an x."""
+def join(cell, net, points, y=None, layer="m3"):
+    """Points on met1 joined by risers to a trunk at y, or by one riser where they share an x.
+
+    A met4 trunk takes each riser through a via3 JOG to the right of its via2."""
     if y is None:
         (x, y0), (_, y1) = points
         claim("m2", net, x, min(y0, y1), max(y0, y1))
@@ -655,9 +664,15 @@ def join(cell, net, points, y=None):
     for x, yp in points:
         claim("m2", net, x, min(yp, y), max(yp, y))
         riser(cell, x, yp, y, top=True)
-    xs = [x for x, _ in points]
-    claim("m3", net, y, min(xs), max(xs))
-    if max(xs) > min(xs):
+        if layer == "m4":
+            claim("m3", net, y, x, x + JOG)
+            box(cell, "m3", x - 165, y - 165, x + JOG + 190, y + 165)
+            box(cell, "via3", x + JOG - 100, y - 100, x + JOG + 100, y + 100)
+    xs = [x + (JOG if layer == "m4" else 0) for x, _ in points]
+    claim(layer, net, y, min(xs), max(xs))
+    if layer == "m4":
+        m4(cell, min(xs), max(xs), y)
+    elif max(xs) > min(xs):
         m3(cell, min(xs), max(xs), y)
 
 
@@ -761,8 +776,11 @@ def build():
     m3v(top, turn, r2, r3)
 
     # Run the decode lines from the predecode gates over the flop row to each slice's NOR
-    lines = {f"lo{i}": over(ROW_B, 1 + i) for i in range(4)}
-    lines.update({f"hi{i}": over(ROW_B, 5 + i) for i in range(4)})
+    # The low lines run on met3 and the high lines on met4 between them, each 1.4 um from the next line
+    # of its layer, and no two lines that switch together at a tap step are neighbours. Eight lines
+    # side by side on met3 coupled up to 31 fF of their 47 fF to their neighbours.
+    lines = {net: over(ROW_B, 1 + 2 * i) for i, net in enumerate(("lo1", "lo2", "lo0", "lo3"))}
+    lines.update({net: over(ROW_B, 2 + 2 * i) for i, net in enumerate(("hi1", "hi2", "hi0", "hi3"))})
     taps = {net: [] for net in lines}
     for k in range(16):
         hi, lo = NETS[("dqs_delay_line", f"xdec{k}")][:2]
@@ -771,7 +789,7 @@ def build():
     order = ["lo0", "lo1", "lo2", "lo3", "hi0", "hi1", "hi2", "hi3"]
     for i, net in enumerate(order):
         taps[net].append(predecodes.pin("y", 9, dx=600 + 700 * (i % 4), k=i))
-        join(top, net, taps[net], lines[net])
+        join(top, net, taps[net], lines[net], "m4" if net.startswith("hi") else "m3")
 
     # Take the fine clocks from the last gate's buffers to the retiming flops and the synchronizer
     for net, pin, dx, i in (("fine_clock", "clk", 4200, 0), ("fine_clockb", "clkb", 7800, 1)):
@@ -779,7 +797,8 @@ def build():
         join(top, net, pins + [sync.pin(net, dx=3200 + 3800 * (1 - i))], over(ROW_A, i))
 
     # Bridge the pipeline clocks from the last gate to the register, and write over its fine bits
-    for index, x1 in ((3, fines.x), (6, fines.end), (7, fines.x)):
+    # The late clock runs by the VDD rail, because beside write on the next track it coupled 12 fF to it.
+    for index, x1 in ((3, fines.x), (6, fines.end), (14, fines.x)):
         box(top, "m1", gate.end - 200, ROW_M + track(index) - 115, x1 + 200, ROW_M + track(index) + 115)
 
     # Take the fine code to the retiming flops, and the unit lines from them to the fine stage

@@ -376,16 +376,17 @@ cwire_cbb6 cbb6 vss 12.51f
 
 * pipeline clock
 * The first gate is the only load on bus and drives only the slaves' pull-down clock devices and the next gate. The second opens the slaves' pull-ups and the masters, and the third closes the masters.
-xpcan pipeline_clockb bus vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xpcap pipeline_clockb bus vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xpcbn pipeline_clock pipeline_clockb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xpcbp pipeline_clock pipeline_clockb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xpccn pipeline_clockb_late pipeline_clock vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpccp pipeline_clockb_late pipeline_clock vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* wires, estimated: the buffer sits beside the four coarse flops (about 20 um of met1), and the later clocks run along all seven (about 40 um)
-cwire_pipeline_clockb pipeline_clockb vss 4f
-cwire_pipeline_clock pipeline_clock vss 8f
-cwire_pipeline_clockb_late pipeline_clockb_late vss 8f
+* The first stage is twice the first sizing, and the second stage's NMOS, which gives the timed fall of pipeline_clock, four times, because each clock runs along the seven flops (96 um) with 26 to 28 fF of drawn wire. At the first sizing the register's output followed bus by 589 ps at ss, and a new tap showed one period late.
+xpcan pipeline_clockb bus vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xpcap pipeline_clockb bus vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+xpcbn pipeline_clock pipeline_clockb vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+xpcbp pipeline_clock pipeline_clockb vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+xpccn pipeline_clockb_late pipeline_clock vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xpccp pipeline_clockb_late pipeline_clock vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+* wires, drawn, second floorplan's extraction
+cwire_pipeline_clockb pipeline_clockb vss 25.52f
+cwire_pipeline_clock pipeline_clock vss 28.38f
+cwire_pipeline_clockb_late pipeline_clockb_late vss 25.58f
 
 * pipeline register
 * Taken on the fall of bus one strobe period after the register, so the one-hot selects change between the sampling windows of the select flops, and the fine code waits a period with them. Every state of the coarse bits decodes to exactly one tap, so bus runs from power-up on.
