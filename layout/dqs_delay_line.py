@@ -14,6 +14,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44),
     "m1": (68, 20), "via": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+    "via3": (70, 44), "m4": (71, 20),
 }
 
 layout = db.Layout()
@@ -94,6 +95,16 @@ def slot(gate, n=None, p=None):
     return gate, n and device(n), p and device(p)
 
 
+def fingers(n, p):
+    return max(math.ceil(d[0] / cap) for d, cap in ((n, WN), (p, WP)) if d)
+
+
+def slots_width(slots):
+    """Width of a row cell's slots, each finger a gate and its contacts."""
+    return sum(1200 if gate is None else fingers(n, p) * (1050 + max(d[1] for d in (n, p) if d))
+               for gate, n, p in slots)
+
+
 def via1(cell, x, y):
     box(cell, "via", x - 75, y - 75, x + 75, y + 75)
     box(cell, "m1", x - 160, y - 130, x + 160, y + 130)
@@ -112,7 +123,14 @@ def m2(cell, x, y0, y1):
 
 
 def m3(cell, x0, x1, y):
-    box(cell, "m3", min(x0, x1) - 150, y - 150, max(x0, x1) + 150, y + 150)
+    # A trunk between via2 pads closer than 630 nm is as tall as the pads, so it leaves no notch between them
+    half = 165 if abs(x1 - x0) < 630 else 150
+    box(cell, "m3", min(x0, x1) - 150, y - half, max(x0, x1) + 150, y + half)
+
+
+def m4(cell, x0, x1, y):
+    # As tall as the via3 pads all along, so the pads leave no notch
+    box(cell, "m4", min(x0, x1) - 165, y - 165, max(x0, x1) + 165, y + 165)
 
 
 def m3v(cell, x, y0, y1):
@@ -175,8 +193,7 @@ class RowCell:
             if gate is None:
                 x += 1200
                 continue
-            fingers = max(math.ceil(d[0] / cap) for d, cap in ((n, WN), (p, WP)) if d)
-            for f in range(fingers):
+            for f in range(fingers(n, p)):
                 lmax = max(d[1] for d in (n, p) if d)
                 xd = x + 200
                 gx = xd + SD
@@ -206,6 +223,8 @@ class RowCell:
                 strips[xg] = {"g": [gate, YMID - 170, YMID + 170]}
                 x += 1050 + lmax
         self.width = x
+        if x != slots_width(slots):
+            raise SystemExit(f"{name}: drawn {x} wide against {slots_width(slots)}")
 
         # Run a net that both halves share through, and each supply to its rail
         self.strips = []
@@ -408,8 +427,9 @@ def mux_group():
 
 
 # Last multiplexer gate with the clock buffers that bus drives
-def root():
-    return RowCell("dl_root", [
+# The cell ends at x_end whatever its devices' widths, and bus runs on to the fine stage's input at x_bus.
+def root(x_end, x_bus):
+    slots = [
         slot("pipeline_clock", "line.xpccn vss pipeline_clockb_late", "line.xpccp vdd pipeline_clockb_late"),
         slot("pipeline_clockb", "line.xpcbn vss pipeline_clock", "line.xpcbp vdd pipeline_clock"),
         slot("bus", "line.xpcan vss pipeline_clockb", "line.xpcap vdd pipeline_clockb"),
@@ -419,9 +439,13 @@ def root():
         slot("mx3_1", "line.xmxdn1 s0 vss"),
         slot("bus", "line.xckbn vss fine_clockb", "line.xckbp vdd fine_clockb"),
         slot("fine_clockb", "line.xckn vss fine_clock", "line.xckp vdd fine_clock"),
-    ], {"s0": [1], "s1": [2], "bus": [12], "pipeline_clock": [3], "mx3_0": [5], "mx3_1": [5],
-        "pipeline_clockb": [6], "pipeline_clockb_late": [7], "fine_clockb": [8], "fine_clock": [9]},
-        extend={net: "right" for net in ("pipeline_clock", "pipeline_clockb", "pipeline_clockb_late")})
+    ]
+    x = x_end - slots_width(slots)
+    extend = {net: "right" for net in ("pipeline_clock", "pipeline_clockb", "pipeline_clockb_late")}
+    extend["bus"] = (x_bus - x - 145, x_bus - x + 145)
+    return x, RowCell("dl_root", slots, {
+        "s0": [1], "s1": [2], "bus": [12], "pipeline_clock": [3], "mx3_0": [5], "mx3_1": [5],
+        "pipeline_clockb": [6], "pipeline_clockb_late": [14], "fine_clockb": [8], "fine_clock": [9]}, extend=extend)
 
 
 # Tap slice: the chain row mirrored under the flop row, sharing their VSS rail
@@ -467,7 +491,7 @@ def tap_slice(name, chain, flops, own=True, passing=True, arriving=True):
 def pipeline_fine():
     """Fine code bit of the pipeline register, its clocks on the row's through tracks."""
     return RowCell("dl_pipeline_fine", flop_slots("flop.x", "d"), {
-        "d": [0, 10], "mq": [1, 10], "m": [2, 8], "clk": [3], "qb": [4, 9], "q": [5], "clkb": [7]},
+        "d": [0, 10], "mq": [1, 10], "m": [2, 8], "clk": [3], "qb": [4, 9], "q": [5], "clkb": [14]},
         extend={"clk": "across", "clkb": "across", ("d", 0): (580, None)}, open_nets=["d"])
 
 
@@ -485,7 +509,7 @@ def pipeline_coarse():
         slot("x", "pipeline_flop.xkbn vss xb", "pipeline_flop.xkbp vdd xb"),
         slot("x", "pipeline_flop.xoqn vss q", "pipeline_flop.xoqp vdd q"),
         slot("xb", "pipeline_flop.xobn vss qb", "pipeline_flop.xobp vdd qb"),
-    ], {"d": [0, 9], "fmn": [0], "foot": [0], "m": [1], "clk": [3], "mq": [5], "write": [6], "clkb": [7],
+    ], {"d": [0, 9], "fmn": [0], "foot": [0], "m": [1], "clk": [3], "mq": [5], "write": [6], "clkb": [14],
         "fmp": [8], "head": [8], "q": [9], "qb": [9], "x": [11], "xb": [12]},
         extend={"clk": "across", "clkb": "across", "write": "across", ("d", 9): (280, None)}, open_nets=["d"])
 
@@ -569,12 +593,40 @@ def inputs():
     return RowCell("dl_inputs", slots, tracks, open_nets=["gray3", "gray4", "gray5"])
 
 
+# Cells placed in each row, so that a cell grown by a resize stops the script instead of overlapping its neighbour
+SPANS = []
+
+
+def edge_nets(rowcell, side):
+    if not isinstance(rowcell, RowCell):
+        return "its devices"
+    xs = [sx for _, sx, *_ in rowcell.strips]
+    near = max(xs) - 1200 if side == "right" else min(xs) + 1200
+    nets = {net for net, sx, *_ in rowcell.strips if (sx >= near if side == "right" else sx <= near)}
+    return ", ".join(sorted(nets - {"vss", "vdd"})) or "supplies"
+
+
+def occupy(row, name, rowcell, x0, x1):
+    """Refuse a cell that overlaps another in its row, naming the nets that would meet."""
+    for other, orow, ocell, o0, o1 in SPANS:
+        if orow == row and x0 < o1 and o0 < x1:
+            left, right = sorted([(x0, x1, name, rowcell), (o0, o1, other, ocell)], key=lambda e: e[0])
+            raise SystemExit(f"{row} row: {left[2]} reaches {left[1]} over {right[2]} from {right[0]}, "
+                             f"so {edge_nets(left[3], 'right')} would meet {edge_nets(right[3], 'left')}")
+    SPANS.append((name, row, rowcell, x0, x1))
+
+
+def row_of(y, mirror):
+    return {(ROW_M, False): "multiplexer", (ROW_B, True): "chain", (ROW_B, False): "flop"}[(y, mirror)]
+
+
 class At:
     """A row cell placed with its VSS rail at y, mirrored for a chain row."""
 
     def __init__(self, parent, rowcell, x, y, mirror=False, n=1):
         self.rowcell, self.x, self.y, self.mirror, self.pitch = rowcell, x, y, mirror, rowcell.width
         self.end = x + n * rowcell.width
+        occupy(row_of(y, mirror), rowcell.name, rowcell, x, self.end)
         place(parent, rowcell, x, y, mirror, n, rowcell.width)
 
     def pin(self, net, index=None, dx=None, k=0):
@@ -586,21 +638,24 @@ class At:
         return self.x + k * self.pitch + dx, self.y - y if self.mirror else self.y + y
 
 
-# Wires between cells, met2 risers and met3 trunks, each checked against the others
-RISERS, TRUNKS = [], []
+# Wires between cells, met2 risers and met3 or met4 trunks, each checked against the others
+RISERS, TRUNKS, TRUNKS4 = [], [], []
+JOG = 500
 
 
 def claim(kind, net, a, lo, hi):
     """Refuse a riser (a = x) or trunk (a = y) that comes near another net's."""
-    store, gap, reach = (RISERS, 430, 200) if kind == "m2" else (TRUNKS, 700, 480)
+    store, gap, reach = {"m2": (RISERS, 430, 200), "m3": (TRUNKS, 700, 480), "m4": (TRUNKS4, 700, 480)}[kind]
     for other, b, olo, ohi in store:
         if other != net and abs(a - b) < gap and lo < ohi + reach and olo < hi + reach:
             raise SystemExit(f"{kind} of {net} at {a} ({lo}, {hi}) meets {other} at {b} ({olo}, {ohi})")
     store.append((net, a, lo, hi))
 
 
-def join(cell, net, points, y=None):
-    """Points on met1 joined by risers to a trunk at y, or by one riser where they share an x."""
+def join(cell, net, points, y=None, layer="m3"):
+    """Points on met1 joined by risers to a trunk at y, or by one riser where they share an x.
+
+    A met4 trunk takes each riser through a via3 JOG to the right of its via2."""
     if y is None:
         (x, y0), (_, y1) = points
         claim("m2", net, x, min(y0, y1), max(y0, y1))
@@ -609,9 +664,15 @@ def join(cell, net, points, y=None):
     for x, yp in points:
         claim("m2", net, x, min(yp, y), max(yp, y))
         riser(cell, x, yp, y, top=True)
-    xs = [x for x, _ in points]
-    claim("m3", net, y, min(xs), max(xs))
-    if max(xs) > min(xs):
+        if layer == "m4":
+            claim("m3", net, y, x, x + JOG)
+            box(cell, "m3", x - 165, y - 165, x + JOG + 190, y + 165)
+            box(cell, "via3", x + JOG - 100, y - 100, x + JOG + 100, y + 100)
+    xs = [x + (JOG if layer == "m4" else 0) for x, _ in points]
+    claim(layer, net, y, min(xs), max(xs))
+    if layer == "m4":
+        m4(cell, min(xs), max(xs), y)
+    elif max(xs) > min(xs):
         m3(cell, min(xs), max(xs), y)
 
 
@@ -620,10 +681,10 @@ def over(row, index):
     return row + 600 + 700 * index
 
 
-# The fine stage follows the last slice, with the last gate under it and its output cell at the next slice
+# The fine stage follows the last slice, with the last gate ending under it and its output cell at the next slice
 # The predecode stands 2.4 um further out than it needs, so that longer fine units move none of its wires.
 X_FINE = 18 * PITCH
-X_ROOT = X_FINE - 4800
+X_ROOT_END = X_FINE + 9600
 X_OUT = X_FINE + PITCH
 X_PREDECODE = X_FINE + 36000
 
@@ -646,6 +707,14 @@ def build():
     fine_chain = chain_row("dl_fine_chain", sel="vss", feed=14)
     fine_flops = flop_row("dl_fine_flops", decode=False, units=True)
     place(top, tap_slice("dl_fine", fine_chain, fine_flops, own=False, passing=False, arriving=False), X_FINE, 0)
+
+    # Record the slices' rows
+    for j in range(19):
+        cells = (fine_chain, fine_flops) if j == 18 else (chain, idle if j < 2 else flops)
+        for row, cell in zip(("chain", "flop"), cells):
+            occupy(row, f"{cell.name} of slice {j}", cell, j * PITCH, j * PITCH + cell.width)
+
+    # Place the output cell at the next slice
     out = At(top, RowCell("dl_output", [(None, None, None),
                                         slot("in", "line.xoan vss out_a", "line.xoap vdd out_a"),
                                         slot("out_a", "line.xobn vss out", "line.xobp vdd out")],
@@ -670,7 +739,9 @@ def build():
 
     # Place the multiplexer groups and the last gate
     place(top, mux_group(), 0, ROW_M, n=2, pitch=GROUP)
-    gate = At(top, root(), X_ROOT, ROW_M)
+    occupy("multiplexer", "dl_mux_group", None, 0, 2 * GROUP)
+    x_root, cell = root(X_ROOT_END, X_FINE + 2320)
+    gate = At(top, cell, x_root, ROW_M)
 
     # Place the control rows, each cell abutting the last
     retimes = At(top, retime(), out.end, ROW_B, mirror=True, n=3)
@@ -689,7 +760,7 @@ def build():
 
     # Feed the fine stage, and take the third multiplexer level to the last gate
     # mx3_1 turns back along the row, so that both third-level wires load the NOR2 gates alike.
-    join(top, "bus", [gate.pin("bus"), (X_FINE + 2320, ya(14))])
+    join(top, "bus", [gate.pin("bus", dx=X_FINE + 2320 - gate.x), (X_FINE + 2320, ya(14))])
     t5 = ROW_M + track(5)
     x0, x1 = NOR_X + 2800, GROUP + NOR_X + 2800
     a, b = gate.pin("mx3_0"), gate.pin("mx3_1")
@@ -705,8 +776,11 @@ def build():
     m3v(top, turn, r2, r3)
 
     # Run the decode lines from the predecode gates over the flop row to each slice's NOR
-    lines = {f"lo{i}": over(ROW_B, 1 + i) for i in range(4)}
-    lines.update({f"hi{i}": over(ROW_B, 5 + i) for i in range(4)})
+    # The low lines run on met3 and the high lines on met4 between them, each 1.4 um from the next line
+    # of its layer, and no two lines that switch together at a tap step are neighbours. Eight lines
+    # side by side on met3 coupled up to 31 fF of their 47 fF to their neighbours.
+    lines = {net: over(ROW_B, 1 + 2 * i) for i, net in enumerate(("lo1", "lo2", "lo0", "lo3"))}
+    lines.update({net: over(ROW_B, 2 + 2 * i) for i, net in enumerate(("hi1", "hi2", "hi0", "hi3"))})
     taps = {net: [] for net in lines}
     for k in range(16):
         hi, lo = NETS[("dqs_delay_line", f"xdec{k}")][:2]
@@ -715,7 +789,7 @@ def build():
     order = ["lo0", "lo1", "lo2", "lo3", "hi0", "hi1", "hi2", "hi3"]
     for i, net in enumerate(order):
         taps[net].append(predecodes.pin("y", 9, dx=600 + 700 * (i % 4), k=i))
-        join(top, net, taps[net], lines[net])
+        join(top, net, taps[net], lines[net], "m4" if net.startswith("hi") else "m3")
 
     # Take the fine clocks from the last gate's buffers to the retiming flops and the synchronizer
     for net, pin, dx, i in (("fine_clock", "clk", 4200, 0), ("fine_clockb", "clkb", 7800, 1)):
@@ -723,7 +797,8 @@ def build():
         join(top, net, pins + [sync.pin(net, dx=3200 + 3800 * (1 - i))], over(ROW_A, i))
 
     # Bridge the pipeline clocks from the last gate to the register, and write over its fine bits
-    for index, x1 in ((3, fines.x), (6, fines.end), (7, fines.x)):
+    # The late clock runs by the VDD rail, because beside write on the next track it coupled 12 fF to it.
+    for index, x1 in ((3, fines.x), (6, fines.end), (14, fines.x)):
         box(top, "m1", gate.end - 200, ROW_M + track(index) - 115, x1 + 200, ROW_M + track(index) + 115)
 
     # Take the fine code to the retiming flops, and the unit lines from them to the fine stage
