@@ -91,6 +91,8 @@ READBACK = [
     ("xslicer_fall", "rx_slicer", "trim", 6, "trim_fall_code"),
 ]
 REGISTER_PROBES = [f"v(xdelay.{net})" for net in readback.REGISTER_NETS]
+LINE_PROBES = [f"v(xdelay.{net})" for net in readback.LINE_NETS]
+COMPLEMENT_PROBES = [f"v(xdelay.{net})" for net in readback.COMPLEMENT_NETS]
 
 
 def front_end(codes, ramp=False):
@@ -198,6 +200,15 @@ def readback_buses(lines, codes):
     return buses
 
 
+def check_line_nets():
+    """Stop when the delay line's netlist names no tap select or fine line to read back."""
+    body = spice.subcircuit_body(spice.netlist_of("dqs_delay_line").read_text(), "dqs_delay_line")
+    named = {word.lower() for line in body for word in line.split()[1:]}
+    missing = [net for net in readback.LINE_NETS + readback.COMPLEMENT_NETS if net not in named]
+    if missing:
+        raise spice.SimulationError("the delay line's netlist names no " + ", ".join(missing))
+
+
 def transient(name, title, codes, lines, probes, stop_ps):
     """Run a lane deck and return its table of probes and the final level of every code bus.
 
@@ -209,7 +220,9 @@ def transient(name, title, codes, lines, probes, stop_ps):
         return front_end(codes, ramp) + receiver(codes) + lines
 
     buses = readback_buses(deck(False), codes)
+    check_line_nets()
     finals = [probe for _, bus_probes, _ in buses.values() for probe in bus_probes]
+    finals += LINE_PROBES + COMPLEMENT_PROBES
     final_at = f"{stop_ps - 1}p"
 
     def body(ramp):
@@ -265,7 +278,12 @@ def run(codes, name="lane"):
     read, errors = readback.compare_buses(buses, final, vdd)
     for code_name, code in read.items():
         result[f"{code_name}_read"] = -1 if code is None else code
-    result["dqs_code_error"] = errors
+
+    # Tap selects and fine lines against the register
+    line, line_errors = readback.compare_line(read["dqs_code"], [final[probe] for probe in LINE_PROBES],
+                                              [final[probe] for probe in COMPLEMENT_PROBES], vdd)
+    result["dqs_line_code_read"] = -1 if line is None else line
+    result["dqs_code_error"] = errors + line_errors
     return result
 
 

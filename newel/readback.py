@@ -1,10 +1,17 @@
 # Code read-back from the circuit
 
+from . import measure_dqs
+
 STROBE_BITS = 7
 FINE_BITS = 3
 
 # Strobe-domain register outputs inside dqs_delay_line, bit 0 first
 REGISTER_NETS = [f"cb{bit}" for bit in range(STROBE_BITS)]
+
+# What the line uses: the tap selects and fine lines that the delay tables read, then the fine
+# lines' complements
+LINE_NETS = measure_dqs.LINE_NETS
+COMPLEMENT_NETS = [f"fineb{bit}" for bit in range(FINE_BITS)]
 
 
 class ReadbackError(ValueError):
@@ -103,3 +110,30 @@ def compare_buses(buses, final, vdd):
         read[name] = strobe_code(volts, vdd) if strobe else binary_code(volts, vdd)
         errors += differing_bits(asked, read[name], len(probes))
     return read, errors
+
+
+def line_code(volts, complements, vdd):
+    """The code that the line uses, from its selects and fine lines (LINE_NETS order) and the fine
+    lines' complements; None unless exactly one select is high, every level is decided and each
+    complement is the opposite of its fine line."""
+    if len(volts) != len(LINE_NETS) or len(complements) != FINE_BITS:
+        raise ReadbackError(f"{len(volts)} select and fine line levels and {len(complements)} complements, "
+                            f"{len(LINE_NETS)} and {FINE_BITS} expected")
+    levels = [logic_level(level, vdd) for level in list(volts) + list(complements)][len(volts):]
+    try:
+        code = measure_dqs.line_code([float(level) for level in volts], vdd)
+    except ValueError:
+        return None
+    fine = [(code >> bit) & 1 for bit in range(FINE_BITS)]
+    if any(level is None or level == bit for level, bit in zip(levels, fine)):
+        return None
+    return code
+
+
+def compare_line(register, volts, complements, vdd):
+    """The line's code and the bits in which it differs from the register's; every bit counts when
+    either cannot be read."""
+    line = line_code(volts, complements, vdd)
+    if register is None or line is None:
+        return line, STROBE_BITS
+    return line, differing_bits(register, line, STROBE_BITS)

@@ -2,8 +2,8 @@
 
 import pytest
 
-from newel.readback import (ReadbackError, binary_code, bus_nets, compare_buses, differing_bits,
-                            gray_to_binary, strobe_code, subcircuit_ports)
+from newel.readback import (ReadbackError, binary_code, bus_nets, compare_buses, compare_line, differing_bits,
+                            gray_to_binary, line_code, strobe_code, subcircuit_ports)
 
 VDD = 1.8
 
@@ -107,3 +107,67 @@ def test_compare_buses_missing_probe_fails():
         compare_buses({"vref": (21, ["v(vref0)"], False)}, {}, VDD)
     with pytest.raises(ReadbackError):
         compare_buses({}, {}, VDD)
+
+
+def line_levels(code):
+    """sel0..sel15, fine0..fine2 and fineb0..fineb2 for a code: one select high, fine bits in binary."""
+    tap, fine = divmod(code, 8)
+    selects = [VDD * (index == tap) for index in range(16)]
+    lines = [VDD * ((fine >> bit) & 1) for bit in range(3)]
+    return selects + lines, [VDD - level for level in lines]
+
+
+def test_line_reads_every_code():
+    print("readback: every code from the tap selects and fine lines")
+    for code in range(128):
+        assert line_code(*line_levels(code), VDD) == code
+
+
+def test_line_code_45_levels():
+    # 45 is tap 5 with fine 5: sel5, fine0 and fine2 high, fineb1 high
+    volts, complements = line_levels(45)
+    assert [index for index, level in enumerate(volts[:16]) if level] == [5]
+    assert volts[16:] == [VDD, 0, VDD] and complements == [0, VDD, 0]
+
+
+def test_line_needs_exactly_one_select():
+    print("readback: no select or two selects high give no code")
+    volts, complements = line_levels(45)
+    volts[5] = 0.0
+    assert line_code(volts, complements, VDD) is None
+    volts[5] = volts[12] = VDD
+    assert line_code(volts, complements, VDD) is None
+
+
+def test_line_complement_must_oppose_its_line():
+    volts, complements = line_levels(45)
+    complements[1] = 0.0
+    assert line_code(volts, complements, VDD) is None
+    volts, complements = line_levels(45)
+    complements[2] = 0.5 * VDD
+    assert line_code(volts, complements, VDD) is None
+
+
+def test_line_against_register_both_ways():
+    print("readback: a line one fine step off the register counts one bit, either way")
+    assert compare_line(45, *line_levels(45), VDD) == (45, 0)
+    assert compare_line(45, *line_levels(44), VDD) == (44, 1)
+    assert compare_line(44, *line_levels(45), VDD) == (45, 1)
+
+    # Tap 5 against tap 6 is bits 3 and 4
+    assert compare_line(45, *line_levels(53), VDD) == (53, 2)
+    assert compare_line(None, *line_levels(45), VDD) == (45, 7)
+    volts, complements = line_levels(45)
+    volts[7] = VDD
+    assert compare_line(45, volts, complements, VDD) == (None, 7)
+
+
+def test_line_missing_or_garbled_levels_fail():
+    volts, complements = line_levels(45)
+    with pytest.raises(ReadbackError):
+        line_code(volts[:18], complements, VDD)
+    with pytest.raises(ReadbackError):
+        line_code(volts, complements[:2], VDD)
+    volts[16] = float("nan")
+    with pytest.raises(ReadbackError):
+        line_code(volts, complements, VDD)
