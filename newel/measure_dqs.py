@@ -89,7 +89,6 @@ cwire_tree root vss 90f
 # Against the whole line as the load, the receiver's delay moved by 0.06 ps at most over the nine
 # committed parameter sets, and the whole line took twelve times as long, because every tap and
 # flop in it switches.
-# A line netlist that names these wires otherwise, as an extracted one does, stops the bench.
 LINE_INPUT_NETS = {"in": "out", "mid0": "mid0", "tap0": "tap0"}
 LINE_INPUT_CELLS = """* delay line input: cell 0, the idle select flop that it clocks, cell 1 and the tap 0 select
 xcell0 out mid0 tap0 vdd 0 dqs_delay_tap
@@ -97,11 +96,22 @@ xclock_load0 0 tap0 mid0 clock_idle0 vdd 0 dqs_delay_flop
 xcell1 tap0 mid1 tap1 vdd 0 dqs_delay_tap
 xselect0 vdd tap0 mux0 vdd 0 dqs_delay_mux_select"""
 
+# A drawn line has no cell of its own and no estimated wire, so the whole extracted line loads the
+# receiver, with the tree root behind it. Its code pins and load stay low, because the selected
+# tap does not change what the line puts on its input.
+LINE_WHOLE = """* delay line, extracted, with the tree root
+xline out 0 0 0 0 0 0 0 0 line_out vdd 0 dqs_delay_line
+xline_load line_out vdd 0 bench_tree_root"""
+
 
 def line_input_load(netlist_text):
-    """The line's first cell and its loads, with the wire loads that the line's netlist puts on those nets."""
+    """The line's first cell with the wire loads that the line's netlist puts on those nets, or the
+    whole line when its netlist carries no estimated wire, as an extracted one does not."""
+    body = spice.subcircuit_body(netlist_text, "dqs_delay_line")
+    if not any(line.lower().startswith("cwire_") for line in body):
+        return LINE_WHOLE
     wires = {}
-    for line in spice.subcircuit_body(netlist_text, "dqs_delay_line"):
+    for line in body:
         words = line.split()
         if words[0].lower().startswith("c") and len(words) >= 4 and words[1] in LINE_INPUT_NETS and words[2] == "vss":
             wires[words[1]] = words[3]

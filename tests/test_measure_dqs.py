@@ -471,3 +471,13 @@ def test_receiver_load_without_a_line_wire_fails():
     netlist = ".subckt dqs_delay_line in out vdd vss\ncwire_in in vss 1f\ncwire_tap0 tap0 vss 3f\n.ends\n"
     with pytest.raises(dqs.spice.SimulationError, match="mid0"):
         dqs.line_input_load(netlist)
+
+
+def test_receiver_load_is_the_whole_line_when_drawn():
+    print("receiver load: an extracted line, with no estimated wire, loads the receiver whole")
+    netlist = (".subckt dqs_delay_line in code6 code5 code4 code3 code2 code1 code0 load out vdd vss\n"
+               "X0 mid0 in vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15\n"
+               "Cw0 in vss 4.1e-15\nCw1 in mid0 2e-16\n.ends dqs_delay_line\n")
+    load = dqs.line_input_load(netlist)
+    assert "xline out 0 0 0 0 0 0 0 0 line_out vdd 0 dqs_delay_line" in load
+    assert "bench_tree_root" in load and "dqs_delay_tap" not in load
