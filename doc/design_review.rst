@@ -48,7 +48,7 @@ Review of the plan
      - serious
      - The code is taken on ``load`` and applied in the strobe domain while the old and new taps are both low. The coarse select is one-hot and moves one tap at a time.
      - ``make walk``: codes walked through ``dqs_delay_line`` and ``dqs_tree`` with the wake-up search's jumps, edges counted, shortest pulse against 400 ps.
-     - open: tt and ff pass (466 and 467 edges kept, shortest pulses 417 and 442 ps); at ss a one-tap downward step gives a 395.6 ps pulse, and the single steps from 78 to 0 and the corrected bisection were not run at ss (``make walk``, schematic). On the extracted line of the first floorplan the walk fails at every corner: 1344 of 1372 edges kept at tt (shortest pulse 83 ps), 1327 of 1366 at ss (35 ps) and 1325 of 1369 at ff (405 ps) (``make walk EXTRACTED=...``, extracted layout), because the coarse select settles inside its sampling window (``doc/notes/dqs_delay_line-layout-select-window.md``). Listed as ``dr4-glitch-walk-ss`` and ``newel:spec:dqs_delay_line_extracted``. The line was then rebuilt with a pipelined coarse select (S3), whose walks are given there
+     - open: tt and ff pass (466 and 467 edges kept, shortest pulses 417 and 442 ps); at ss a one-tap downward step gives a 395.6 ps pulse, and the single steps from 78 to 0 and the corrected bisection were not run at ss (``make walk``, schematic). On the extracted line of the first floorplan the walk fails at every corner: 1344 of 1372 edges kept at tt (shortest pulse 83 ps), 1327 of 1366 at ss (35 ps) and 1325 of 1369 at ff (405 ps) (``make walk EXTRACTED=...``, extracted layout), because the coarse select settles inside its sampling window (``doc/notes/dqs_delay_line-layout-select-window.md``). The line was then rebuilt with a pipelined coarse select (S3), whose walks are given there
    * - DR5
      - A self-locking PRBS7 checker locks at all 16 word rotations, so its lock chooses no framing.
      - serious
@@ -285,7 +285,7 @@ signoff/newel.toml`` in the work tree on commit fa9e3b7, before the output PMOS 
      - serious
      - A pipeline register takes the four coarse bits on the fall of ``bus`` one period after the synchronizer; the predecode and the one-hot decode follow it, so every state it can hold selects exactly one tap and the line starts from any power-up state.
      - ``make walk`` at tt, ss and ff with the wake-up search's jumps: no edge lost, no pulse under 400 ps; power-up decks at ss and ff.
-     - open: the walks on commit 4cd3367 (schematic) kept 1389 of 1391 edges at tt with a 177.4 ps low pulse on the downward single steps, and 1386 of 1389 at ss (3 lost in the bisection's second deck) with pulses down to 373.9 ps; an earlier ss walk on 065fe23 also gave a 195.9 ps high pulse (``dr4-glitch-walk-ss``). At ff the walk kept all 1391 edges, shortest pulses 471.9 and 445.5 ps. Power-up from a no-tap state runs and loads codes at ss and ff (scratch decks, ``doc/notes/dqs_delay_line-pipelined-select.md``). A rising select at ss meets its flop's mid-node window with little setup (``doc/notes/dqs_delay_line-select-setup-ss.md``). A one-tap downward step shortens one low pulse by a tap, so with taps of 88 to 113 ps no such step can leave a 400 ps pulse at tt or ss
+     - repaired on the schematic: with the load path of P1 the walks on 5d17ee8 (schematic) read back all 458 loads and kept every edge at tt, ss and ff, shortest pulses 479.6 and 414.1 ps at tt, 458.3 and 385.8 ps at ss and 471.0 and 445.7 ps at ff, against the 362 and 368 ps that the strobe pulse bench derives at ss (P9, ``doc/notes/dqs_delay_line-glitch-walk.md``). The earlier walks on 4cd3367 kept 1389 of 1391 edges at tt and 1386 of 1389 at ss. The walk on the extracted line was not run (``dr4-glitch-walk-extracted``)
    * - S4
      - Taps grew 1.53 to 1.59 times from ff to ss but the fine range only 1.15 times, and tap 0 was shorter than the rest, so the fine window closed.
      - serious
@@ -342,8 +342,8 @@ The strobe path rebuilt for drawn wiring was reviewed at commit fa1f980, before 
 floorplan, with single-threaded scratch decks on the schematic at tt and ss, the settled-edge
 table deck at ss with drawn tap wiring and with the ``bus`` route added, and the byte bench's
 scans on the committed tt, ss and ff sets. The lane, the blocks bench and the extracted line were
-not run for it. Figures marked computed are hand arithmetic on those runs. The findings are
-repaired with the line's second floorplan, except P5, whose fix was not adopted.
+not run for it. Figures marked computed are hand arithmetic on those runs. The findings were
+repaired with the line's second floorplan, except P4, which stays open, and P5, whose fix was not adopted.
 
 .. list-table::
    :header-rows: 1
@@ -360,25 +360,25 @@ repaired with the line's second floorplan, except P5, whose fix was not adopted.
      - serious
      - Take the Gray conversion out of the register's setup path (the logic sends the coarse bits Gray-coded) or size the exclusive-OR gates for their routes, and state the pin window measured at ss. The walk loads its first code twice, drives the pins on the same edge as ``load``, adds a case at the latest stated pin time and reads the register back after every load. Its pulse criterion is what the slicer's precharge and the deserializer's divider are shown to need at ss (P9), not a fixed 400 ps.
      - ``make walk`` at tt, ss and ff on the repaired schematic and on the extracted line; a table deck at ss with the pins 0.5 ns after ``load``.
-     - open: repaired with the line's second floorplan; listed as ``dr4-glitch-walk-ss``
+     - repaired on the schematic: the code input buffers and Gray gates are sized for their routes, and at ss a pin that changes up to 0.78 ns after ``load`` is still taken (scratch deck on 5210995, ``doc/notes/dqs_delay_line-pin-window.md``). The walk loads its first code twice, drives the pins with ``load``, walks every tap boundary with the pins 0.5 ns after ``load`` and reads the register, selects and unit lines back after every load. ``make walk`` on 5d17ee8 (schematic) read back all 458 loads and kept every edge at tt, ss and ff (1615, 1615 and 1618), shortest low pulse 385.8 ps at ss against the 368 ps that P9's bench derives. The walk on the extracted line was not run (``dr4-glitch-walk-extracted``)
    * - P2
      - The route from ``bus`` to the pipeline clock buffer is not in the schematic: ``cwire_bus`` is 5 fF, while the first floorplan placed the pipeline register about 20 fF of route away. With 25 fF on ``bus`` at ss code 0 rises 61.0 ps later (849.8 to 910.8 ps) and the line's rise less fall over codes 0 to 16 becomes 27.7 to 32.4 ps against 25.
      - serious
      - Place the pipeline register, its clock buffer and the predecode beside the last multiplexer gate, so ``bus`` stays a few micrometres long, and enter the chosen route's wire in the schematic before the line is drawn.
      - ``blocks`` at ss and ff and ``make walk`` at ss with the route's load, then on the extracted line.
-     - open: repaired with the line's second floorplan; the Td rows stay listed under ``newel:spec:lane_td`` and ``newel:spec:training_td_*``
+     - repaired: the pipeline register, its clock buffer and the predecode are drawn beside the last multiplexer gate, and ``bus`` extracts 7.1 fF (f062c45). The pipeline clocks themselves extract 25.5 to 28.4 fF along the register, so their buffer was doubled (``doc/notes/dqs_delay_line-layout-pipeline-clock.md``); the code-0 path is listed under P4
    * - P3
      - The tap and mid wire estimates (3.0 and 2.5 fF) are below what the first floorplan's tap 1 drew with no flop clock on it (2.9 and 3.9 fF), and the select flops' clock or select wires run two slices. With 1.9 fF more on every mid node and 0.4 fF more on every tap node at ss the tap step grows from 113.4 to 120.4 ps while the fine range stays at 99.6 ps, so the largest ss step comes to about 24.9 ps against 25 (computed).
      - serious
      - Put the measured tap loads and the flop clock or select stubs into the estimates, size the fine units so that the largest ss step sits near the middle of the fine window (about 12 ps), and resize them from the extracted tap and fine-node capacitances before sign-off.
      - ``dqs_delay_step`` at ss and ``dqs_delay_monotonic`` at every corner, the tap ratio and fine window margin at ss, ff and ss cold, on the extracted line.
-     - open: repaired with the line's second floorplan; listed as ``dqs-ratio-margin`` and ``newel:spec:dqs_delay_line_extracted``
+     - repaired on the schematic and drawn: the tap and mid estimates carry the first floorplan's slice loads and the clock stubs, and the fine units were lengthened about 15%, so the rising boundary step at ss is 11.8 to 12.6 ps (blocks on 9eafedd, schematic, ``doc/notes/dqs_delay_line-fine-window-loads.md``). The drawn tap and mid nodes extract 4.3 and 3.7 fF and the two fine nodes 13.1 and 13.7 fF (f062c45); the figures on the extracted line are in the Results table of the README
    * - P4
      - The code-0 window (640 to 1040 ps) was derived from run positions at the reset Vref, but both trainings now scan at the trained Vref, where the later run starts at 1119 to 1133 ps at tt, ss and ff. The top of the window is therefore about 1110 ps, and the run centres at 1288 to 1296 ps leave the Td rows only 4 to 12 ps below 1300 ps. The DQ receive path (input switch and slicer load) sets that centre.
      - serious
      - Take the window from measured runs (top about 1110 ps, at every corner and at tt after a 5% supply move). The byte bench prints each chosen run's start, end and centre in ps. The DQ receive path's delay is budgeted against the 1300 ps row. The fourth attempt on the code-0 path is made against this window.
      - Td rows at every corner; the run edges printed by the byte bench; the code-0 path at tt at 1.71 and 1.89 V.
-     - open: the code-0 path is 1378 ps at ss (CI run of 4a170a0, schematic); listed under ``newel:spec:lane_td`` and ``newel:spec:training_td_*``
+     - open: the byte bench prints each chosen run's start, end and centre in ps, and the code-0 path is printed at every corner and by ``make parameters`` for every set. On the schematic with the new wire estimates the path is 1089, 1408.5 and 859 ps at tt, ss and ff and 1185 and 1011 ps at tt at 1.71 and 1.89 V (blocks and ``make parameters`` on 9eafedd, ``doc/notes/dqs_delay_line-code-zero-loads.md``), above the 1110 ps top at ss and at tt 1.71 V; listed under ``newel:spec:lane_td``, ``newel:spec:training_td_*`` and ``supply-move-td``
    * - P5
      - The delay tables cost about 91 CPU-minutes over three corners, the lane transients 53, the lane's reduced strobe decks 28 and the finger-lost fault 18 (CI run of 4a170a0). Timing only the 38 codes that hold every distinct transition would cost about 560 CPU-seconds a corner against 1772 to 1847 (computed).
      - serious
@@ -390,22 +390,22 @@ repaired with the line's second floorplan, except P5, whose fix was not adopted.
      - lesser
      - Discard one more word clock after a downward move before counting, or let the model drop an edge in a listed case.
      - A byte-bench case with an edge dropped after a downward move.
-     - open: repaired with the line's second floorplan
+     - repaired: after a downward move the wake-up's bisection sample discards one more word clock before it counts. A byte-bench case that makes random every bit sampled 3.5 to 6 ns after a downward load moved the code or an edge at 3 to 5 of 16 phases before and at none after, on all nine committed sets (model, ``doc/notes/logic-wake-downward-move.md``). The longest wake-up on the ff set is then 257 clocks against 256 (``logic-wakeup-ff-r1``)
    * - P7
      - On single-code downward steps at ss the fine lines switch 249 to 349 ps after the pipeline clock, while the new tap's first edge reaches the fine stage about 387 ps after it (computed), so that edge can carry part of the fine code.
      - lesser
      - Switch the fine lines within 300 ps of the pipeline clock at ss, measured at the far end of the unit row.
      - A table or walk deck at ss that times the far end of the unit row.
-     - open: repaired with the line's second floorplan
+     - repaired: the fine retiming flops and line drivers were resized, and the walk prints the time from the fall of ``bus`` to the far unit line, 276.6, 215.2 and 164.9 ps at ss, tt and ff (``make walk`` on 5d17ee8, schematic, ``doc/notes/dqs_delay_line-fine-lines-ss.md``)
    * - P8
      - The lane reads back only ``cb0`` to ``cb6``, so a register that disagrees with the tap selects or the fine lines passes.
      - lesser
      - Read the tap selects and the fine lines in the lane too.
      - Row ``lane_code_readback``.
-     - open: repaired with the line's second floorplan
+     - repaired: the lane reads ``sel0`` to ``sel15`` and the unit lines with their complements at the end of its run, decodes them as the delay tables do, and counts in ``dqs_code_error`` every bit in which the line's code differs from the register's, all seven when no single select is high
    * - P9
      - The strobe toggles through training, so a one-tap downward move shortens the phase in flight by that tap (385 ps at ss), which no select timing avoids.
      - lesser
      - Show the slicers and the divider working with a 385 ps low pulse at ss, in a bench of their own, and hold the walk to the shortest phase that they need.
      - That bench at ss; ``make walk``.
-     - open: repaired with the line's second floorplan
+     - repaired: ``make strobe-pulse`` shortens one low and one high phase in front of the tree with its slicer and deserializer loads. At ss the slicers took a 317.3 ps low and a 311.1 ps high phase at clk0 and missed one bit at 280.3 and 275.9 ps, and the divider kept its count down to 180 ps (bench on 5210995, schematic). The walk holds every pulse to those phases plus 50 ps (368 ps low, 362 ps high), so the 385 ps low pulse of a one-tap downward move at ss passes

@@ -115,20 +115,28 @@ Every estimated wire load takes the value of the same net in the first floorplan
 
 ## Delay line layout
 
-The first floorplan of `dqs_delay_line` is drawn by a Python script on `klayout.db` (`layout/dqs_delay_line.py`, with its kit of shapes and one module for each section), which `make layout` runs with `$PYTHON_EXE` into `build/layout/dqs_delay_line.gds`. The script draws each repeated cell once and places it in arrays, and writes every wire out. The block is 187.2 by 59.8 um (11,195 um2) in three sections: the 18 tap slices above the multiplexer tree and fine stage, and the code register with its synchronizer, predecode and fine retiming to their right. `doc/dqs_delay_line_layout.png` is drawn by `make layout-plot`.
+`dqs_delay_line` is drawn by one Python script on `klayout.db` (`layout/dqs_delay_line.py`), which `make layout` runs with `$PYTHON_EXE` into `build/layout/dqs_delay_line.gds`. The script reads each device's width and length from `spice/dqs_delay_line.spice` by instance name, so a resize needs no new floorplan, and it stops and names the two nets when a wider cell would collide with its neighbour. Each repeated cell is drawn once and arrayed, and every wire is written out.
 
-`signoff/dqs_delay_line.toml` (kind analog, tt, ss and ff) checks the drawn line: DRC in the kit's KLayout deck and Magic's full rules, LVS against the schematic without its estimated wire loads (written by `make layout`), extraction (capacitance only), and its own row, the range from code 0 to code 127 at ff on the extracted netlist. The planted fault `fine_unit_unconnected` leaves out one fine-load unit's code-line via, for LVS to catch. The floorplan was drawn from the schematic before the rebuild above, so it still passes DRC and extraction but no longer matches the schematic, and its LVS, range row and fault stand in `signoff/pending` until the line is drawn again. Its extraction gave the wire loads that the schematic now carries:
+The block is 276.4 by 21.3 um (5,875.6 um2) in three rows of one template: the multiplexer row, the chain row and the flop row. The 18 tap slices stand at the left, each with its chain cell, its select flop, its decode gate and its first-level multiplexer gate, so each select flop takes its clock from short wires. The fine stage is drawn as a nineteenth slice with its units on nodes drawn like a tap node. The last multiplexer gate sits under the fine stage with the two clock buffers that `bus` drives, and the pipeline register, predecode, code register, synchronizer and Gray gates follow to the right in the same rows. `doc/dqs_delay_line_layout.png` is drawn by `make layout-plot`.
 
-| Net (extracted, coupling included) | Wiring |
-|---|---|
-| each tap node, each mid node | 4.9, 4.4 fF |
-| first, second, third multiplexer level | 9.6, 6.5, 9.8 fF |
-| `bus` and its complement | 19.8, 21.2 fF |
-| fine code lines | 10.1 to 17.7 fF |
-| register clocks `sync2`, `sync2b` | 33.6, 34.1 fF |
-| predecode lines `hi0`..`hi3`, `lo0`..`lo3` | 34 to 46 fF |
+`signoff/dqs_delay_line.toml` (kind analog, tt, ss and ff) checks the drawn line: DRC in the kit's KLayout deck and Magic's full rules, LVS against the schematic without its estimated wire loads (written by `make layout`), extraction (capacitance only), and its own row, the range from code 0 to code 127 at ff on the extracted netlist. The planted fault `fine_unit_unconnected` leaves out one fine unit's contact to its code line, for LVS to catch. On commit f062c45 it ended SIGNOFF PASS, with a range of 1217 ps at ff. `signoff/newel.toml` gives the line its `layout` key, so the `blocks` and `lane` benches simulate its extracted netlist at every corner, and the receiver bench loads the whole extracted line with the tree root behind it.
 
-On its own extracted netlist the first floorplan lost strobe pulses on coarse code changes, read back a wrong code at ss and had taps about 1.7 times its fine range at ff (`doc/notes/dqs_delay_line-layout-*.md`, findings S2 to S7 of `doc/design_review.rst`), which is what the rebuilt schematic answers.
+The extraction of f062c45 (Magic, capacitance only, coupling included) against the estimates that the schematic carried before the line was drawn:
+
+| Net | Extracted | Estimate before drawing |
+|---|---|---|
+| tap k, mid k (k = 2 to 15) | 4.31 to 4.36, 3.67 to 3.72 fF | 4.4, 5.4 fF |
+| `fine_mid`, `fine_tap` (units' wiring included) | 13.1, 13.7 fF | 6.4, 5.4 fF |
+| `bus` | 7.1 fF | 4.2 fF |
+| first, second, third multiplexer level | 10.0 to 10.6, 7.9 to 8.2, 14.8 to 14.9 fF | 9.5 to 9.6, 6.5, 9.8 fF |
+| `fine_clock`, `fine_clockb` | 22.2, 22.5 fF | 19.8, 21.2 fF |
+| pipeline clocks | 25.5 to 28.4 fF | 4 to 8 fF |
+| register clocks `sync2`, `sync2b` | 21.2, 22.3 fF | 33.6, 34.1 fF |
+| predecode lines `hi0`..`hi3`, `lo0`..`lo3` | 28.6 to 37.9, 34.1 to 35.9 fF | 37 to 46, 34 to 42 fF |
+| unit lines `fine0`..`fine2` and complements | 4.7 to 6.4 fF | 2.5 to 3.5 fF |
+| coarse pipeline outputs | 9.1 to 13.1 fF | 2.0 fF |
+
+The pipeline clocks run along the seven flops of the pipeline register (96 um), so the first extraction's clocks let the coarse code land a period late at ss. The pipeline clock buffer was then doubled (`doc/notes/dqs_delay_line-layout-pipeline-clock.md`). The drawing's other failures and the rework of its node loads are in `doc/notes/dqs_delay_line-layout-second-floorplan.md`. The first floorplan, drawn before the line was rebuilt, is described in `doc/notes/dqs_delay_line-layout-*.md` and findings S2 to S7 of `doc/design_review.rst`.
 
 ## Logic and model
 
@@ -322,7 +330,7 @@ A strobe path whose code-0 delay holds its window at ss (so that Td at ss stays 
 | Folder | Content |
 |---|---|
 | `spice/` | one block a file, as a SPICE subcircuit |
-| `layout/` | the delay line's layout script, its sections and its plot |
+| `layout/` | the delay line's layout script and its plot |
 | `rtl/` | the byte logic, one module a file |
 | `flow/` | the byte logic's OpenROAD flow settings, constraints and routed checks |
 | `model/` | the C++ behavioural model, its command and the AMI receiver |
