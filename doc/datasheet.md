@@ -219,9 +219,9 @@ Copy `newel_rx_ami.so` and `newel_rx_channel.spice` from `build/model/` beside `
 
 ## Layout
 
-![First floorplan of the delay line](dqs_delay_line_layout.png)
+![Delay line layout](dqs_delay_line_layout.png)
 
-The delay line is the one block drawn so far, by `layout/dqs_delay_line.py` on `klayout.db` (187.2 by 59.8 um, plot by `make layout-plot` on commit 134f33e). This first floorplan passes DRC and gave the wire loads that the schematic carries, but it was drawn before the strobe path was rebuilt, so it no longer matches the schematic and its LVS fails. The line is drawn again from the rebuilt schematic next, and every row that the specification gives on the extracted layout is measured on the schematic until then.
+The delay line is the one block drawn so far, by `layout/dqs_delay_line.py` on `klayout.db`, 276.4 by 21.3 um (5,875.6 um2), plotted by `make layout-plot` on commit f062c45. Its 18 tap slices and the fine stage stand at the left of three rows, and the last multiplexer gate, the pipeline register, predecode, code register and synchronizer follow to the right. It passes DRC in the kit's KLayout deck and in Magic and LVS against the schematic, and the `blocks` and `lane` benches simulate its extracted netlist (capacitance only). Its own sign-off (`signoff run signoff/dqs_delay_line.toml` on f062c45) gave a range of 1217 ps at ff against at least 600 and ended SIGNOFF PASS.
 
 ## Channel
 
