@@ -119,7 +119,7 @@ Every estimated wire load takes the value of the same net in the first floorplan
 
 The block is 276.4 by 21.3 um (5,875.6 um2) in three rows of one template: the multiplexer row, the chain row and the flop row. The 18 tap slices stand at the left, each with its chain cell, its select flop, its decode gate and its first-level multiplexer gate, so each select flop takes its clock from short wires. The fine stage is drawn as a nineteenth slice with its units on nodes drawn like a tap node. The last multiplexer gate sits under the fine stage with the two clock buffers that `bus` drives, and the pipeline register, predecode, code register, synchronizer and Gray gates follow to the right in the same rows. `doc/dqs_delay_line_layout.png` is drawn by `make layout-plot`.
 
-`signoff/dqs_delay_line.toml` (kind analog, tt, ss and ff) checks the drawn line: DRC in the kit's KLayout deck and Magic's full rules, LVS against the schematic without its estimated wire loads (written by `make layout`), extraction (capacitance only), and its own row, the range from code 0 to code 127 at ff on the extracted netlist. The planted fault `fine_unit_unconnected` leaves out one fine unit's contact to its code line, for LVS to catch. On commit f062c45 it ended SIGNOFF PASS, with a range of 1217 ps at ff. `signoff/newel.toml` gives the line its `layout` key, so the `blocks` and `lane` benches simulate its extracted netlist at every corner, and the receiver bench loads the whole extracted line with the tree root behind it.
+`signoff/dqs_delay_line.toml` (kind analog, tt, ss and ff) checks the drawn line: DRC in the kit's KLayout deck and Magic's full rules, LVS against the schematic without its estimated wire loads (written by `make layout`), extraction (capacitance only), and its own row, the range from code 0 to code 127 at ff on the extracted netlist. The planted fault `fine_unit_unconnected` leaves out one fine unit's contact to its code line, for LVS to catch. On commit f062c45 it ended SIGNOFF PASS, with a range of 1217 ps at ff. The `blocks` and `lane` benches still simulate the schematic line. With the line's `layout` key in `signoff/newel.toml` they simulate its extracted netlist, and the receiver bench then loads the whole extracted line with the tree root behind it, but on the extraction of f062c45 the lane's reduced description stopped at tt because code 64 did not settle within 1 ps (`doc/notes/dqs_delay_line-extracted-benches.md`), so the key is not set.
 
 The extraction of f062c45 (Magic, capacitance only, coupling included) against the estimates that the schematic carried before the line was drawn:
 
@@ -292,7 +292,7 @@ The lane bench ends with one line for every row that it feeds, `row NAME, met on
 
 | Row | Missed at | Why |
 |---|---|---|
-| `lane_extracted` | every corner | the lane simulates the schematic delay line until the line is drawn again |
+| `lane_extracted` | every corner | the lane simulates the schematic delay line, because on the extracted line code 64 did not settle at tt |
 | `lane_td` | ss | the code-0 strobe path is about 1.38 ns at ss, so Td falls one UI later (about 1.78 ns) |
 | `ami_eye_agreement` | ff | a stretch row, printed and gating nothing: the AMI eye at 1e-12 with jitter is 17.6% narrower than the transistor eye |
 
@@ -323,7 +323,7 @@ CI (`.ci/run`) installs what it uses (`make setup`), builds the model and the by
 
 ## Not built yet
 
-A strobe path whose code-0 delay holds its window at ss (so that Td at ss stays in the earliest run), a drawn delay line of the rebuilt schematic whose extracted netlist meets the rows, one divide-by-4 for the byte with its reset retimed to the strobe, and the ZQ replica legs and select that feed the comparator are not built yet. Each stands in `signoff/pending`, as do the rows missed on the schematic, the logic's setup slack and the CPU budget.
+A strobe path whose code-0 delay holds its window at ss (so that Td at ss stays in the earliest run), the extracted delay line in the block and lane benches, model parameter sets made from it, one divide-by-4 for the byte with its reset retimed to the strobe, and the ZQ replica legs and select that feed the comparator are not built yet. Each stands in `signoff/pending`, as do the rows missed on the schematic, the logic's setup slack and the CPU budget.
 
 ## Layout of the repository
 

@@ -221,7 +221,7 @@ Copy `newel_rx_ami.so` and `newel_rx_channel.spice` from `build/model/` beside `
 
 ![Delay line layout](dqs_delay_line_layout.png)
 
-The delay line is the one block drawn so far, by `layout/dqs_delay_line.py` on `klayout.db`, 276.4 by 21.3 um (5,875.6 um2), plotted by `make layout-plot` on commit f062c45. Its 18 tap slices and the fine stage stand at the left of three rows, and the last multiplexer gate, the pipeline register, predecode, code register and synchronizer follow to the right. It passes DRC in the kit's KLayout deck and in Magic and LVS against the schematic, and the `blocks` and `lane` benches simulate its extracted netlist (capacitance only). Its own sign-off (`signoff run signoff/dqs_delay_line.toml` on f062c45) gave a range of 1217 ps at ff against at least 600 and ended SIGNOFF PASS.
+The delay line is the one block drawn so far, by `layout/dqs_delay_line.py` on `klayout.db`, 276.4 by 21.3 um (5,875.6 um2), plotted by `make layout-plot` on commit f062c45. Its 18 tap slices and the fine stage stand at the left of three rows, and the last multiplexer gate, the pipeline register, predecode, code register and synchronizer follow to the right. It passes DRC in the kit's KLayout deck and in Magic and LVS against the schematic. The `blocks` and `lane` benches still simulate the schematic, because on its extracted netlist the lane's reduced description did not settle at code 64 at tt. Its own sign-off (`signoff run signoff/dqs_delay_line.toml` on f062c45) gave a range of 1217 ps at ff against at least 600 and ended SIGNOFF PASS.
 
 ## Channel
 
@@ -235,13 +235,13 @@ The rows below are not met, or not built, and stand in `signoff/pending` with th
 
 | Item | Figure today | Source |
 |---|---|---|
-| Rows on the extracted layout (delay step, range and monotonicity, slow-corner pad eye) | measured on the schematic, above; the drawn line no longer matches | blocks and lane, schematic |
+| Rows on the extracted layout (delay step, range and monotonicity, slow-corner pad eye) | measured on the schematic, above; on the extracted line the lane's reduced description stopped at tt (code 64 not settled by 1.17 ps against 1) | blocks and lane, schematic; lane on f062c45, extracted |
 | Td at ss, in the lane and at both trainings' codes | 1778 ps in the lane, 1788 ps at both trainings' codes, against 750 to 1300; the code-0 path is 1378 ps against 1110 | lane and blocks, schematic and model |
 | Td after supply and temperature moves | 1804 ps from tt 1.8 V to 1.71 V, 1307 ps to 1.89 V, 1795 ps from ss to 1.89 V and 1791 ps from −40 to 125 °C at tt (1299 ps from ff to 1.71 V is inside) | byte bench on e90c994, model |
 | AMI eye against the transistors at ff (stretch) | 17.6% against 15% | lane, AMI receiver on the model |
 | Receive-pad load | 78 fF, and 549 fF behind 32 Ω at tt | blocks, schematic |
 | ZQ replica legs, pin and select | not built; the byte bench takes ZQ decisions from the model | |
 | One divider for the byte, with its reset retimed to the strobe | not built; the lane has one live slicer pair | |
-| Strobe code changes on the running strobe | the glitch walk loses up to 3 of 1389 edges at ss and leaves a 177.4 ps pulse at tt; the load path misses its 0.5 ns pin window at ss | `make walk` and scratch decks, schematic |
+| Strobe code changes on the running strobe | `make walk` keeps every edge and reads back every load at tt, ss and ff on the schematic (shortest low pulse 385.8 ps at ss against 368); not run on the extracted line | `make walk` on 5d17ee8, schematic |
 | Transmit pad in the model | the driver's own pad load of 0.7 to 1.2 pF is not yet in the model, which places 200 fF there | `make ibis`, schematic |
 | CI time | the clean-clone CI run of 9ad1578 took 31.4 minutes on 8 cores and 223.0 CPU-minutes on the machine of 2026-12-22, and 24.9 minutes and 164.2 CPU-minutes on an earlier machine, against 30 and 150 | `.ci/run` |
