@@ -111,7 +111,7 @@ The channel (`benches/channel.spice`) is the project's own coupled RLGC ladder w
 
 A new code is taken on `load` through a two-flop synchronizer clocked by `fine_clock` (a buffer pair on `bus`), held in a static register (`cb6` to `cb0`, coarse bits Gray-coded, which the lane reads back), and taken once more into a pipeline register on the next fall of `bus`. The pipeline register holds the four coarse bits, so every state that it can hold decodes to exactly one tap and the line runs from any power-up state. The predecode and the one-hot decode follow it, and each select flop takes its select on the fall of tap k+2. The fine code is pipelined beside the coarse bits and retimed at the fine stage a period later, so the new tap and the new fine units reach the output on the same edge, the third rising edge after `sync2` (2.3 to 2.5 ns). The code pins must be valid from 0.5 ns until 3 ns after `load` rises, and `load` must stay high, and then low, for longer than a strobe period plus the delay change.
 
-Every estimated wire load takes the value of the same net in the first floorplan's extraction, except the tap and mid nodes (3.0 and 2.5 fF, with each select flop clocked from short wires beside its cell), the fine cell's nodes (as a tap's), the fine unit lines (2.5 to 3.5 fF, with the retiming at the fine stage) and the new pipeline and clock nets, whose comments give their estimates. The delay tables load a code every 6.5 ns, time the third output edge of each new code and fail when the edge a period earlier differs by more than 1 ps, and every code is read back at its timed edge from the tap selects and unit lines that the line uses (`doc/notes/dqs_delay_line-table-settled-edge.md`, `doc/notes/dqs_delay_line-table-time.md`). The Results table gives the line's figures at the three corners. The code-0 strobe path is 1065 ps at tt and 1378 ps at ss (clean-clone CI run of 3ed5f1f, schematic) against the 640 to 1040 ps that keeps the run centred near 1265 ps whole, so at ss Td falls in the next run (`doc/notes/dqs_delay_line-insertion-delay.md` and its second and third attempts). The select timing is in `doc/notes/dqs_delay_line-pipelined-select.md` and `doc/design_review.rst` (S3), and the glitch walk in `doc/notes/dqs_delay_line-glitch-walk.md`. The walk fails on any load that the register or the line does not take, on any lost edge, and on any clk0 pulse shorter than the slicers and the deserializer's divider are shown to need at ss (`make strobe-pulse`, plus a 50 ps margin).
+The tap and mid nodes carry 4.4 and 5.4 fF (the first floorplan's slice loads and each select flop's clock stubs), the fine nodes a tap's loads and the unit row, `bus` its short route to the fine cell and the two clock buffers beside the last gate, and the pipeline clocks their drawn 28 to 31 fF; the other estimates take the first floorplan's extraction, and each comment gives its source. The code input buffers and Gray gates are sized for their routes, so at ss the register still takes a pin that changes 0.78 ns after `load` (scratch deck on 5210995, schematic, `doc/notes/dqs_delay_line-pin-window.md`). The delay tables load a code every 6.5 ns, time the third output edge of each new code and fail when the edge a period earlier differs by more than 1 ps, and every code is read back at its timed edge from the tap selects and unit lines that the line uses (`doc/notes/dqs_delay_line-table-settled-edge.md`, `doc/notes/dqs_delay_line-table-time.md`). The Results table gives the line's figures at the three corners. The code-0 strobe path is 1089, 1408.5 and 859 ps at tt, ss and ff, and 1185 and 1011 ps at tt at 1.71 and 1.89 V (blocks and `make parameters` on 9eafedd, schematic), against a window of 640 to 1110 ps taken from the runs that both trainings scan (`doc/notes/dqs_delay_line-code-zero-loads.md`), so at ss and at tt 1.71 V Td falls in the next run (`doc/notes/dqs_delay_line-insertion-delay.md` and its second and third attempts). The select timing is in `doc/notes/dqs_delay_line-pipelined-select.md` and `doc/design_review.rst` (S3), and the glitch walk in `doc/notes/dqs_delay_line-glitch-walk.md`. The walk fails on any load that the register or the line does not take, on any lost edge, and on any clk0 pulse shorter than the slicers and the deserializer's divider are shown to need at ss (`make strobe-pulse`, plus a 50 ps margin).
 
 ## Delay line layout
 

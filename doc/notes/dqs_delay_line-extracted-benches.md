@@ -6,8 +6,12 @@ The second floorplan passes DRC, LVS and its own range row (`signoff run signoff
 
 The lane bench at tt (`signoff sim signoff/newel.toml lane --corner tt` on f062c45, extracted line) stopped in the reduced description's third deck. Code 64 did not settle: its rising edges a period apart differed by 1.17 ps, against the 1 ps that the settled-edge decks allow. The three reduced decks took 217, 195 and 189 CPU seconds on the extracted line, and the whole bench 827 CPU seconds before it stopped. Because the bench stops, every lane row at tt goes unmeasured, so the layout key was taken out again and the benches simulate the schematic.
 
-Code 64 is the first code of tap 8, the coarse change from tap 7 to tap 8 that moves the most significant coarse bit. A drift of about 1 ps a period after the code has landed points to a node that charges slowly after the change, not to a code that lands late, which would move the edge by a tap. The cause has not been found. Allowing more than 1 ps between settled edges would ease a gate, so it was not done.
+Code 64 was the first code of the reduced description's second deck, so its fine bits changed from the code loaded before it. In the three decks of that run the first slot's rising edges a period apart differed by 0.32, 1.17 and 0.32 ps, and every later slot, whose fine code did not change, by 0.06 ps or less on the rising edge. The blocks bench at ss on the extraction of ed2428b, before the pipeline clock was doubled, stopped the same way at every code whose fine part changes all three bits (codes 8k and 8k+4, 1.3 to 2.7 ps on the rising edge), while the schematic settles within 0.30 ps (`doc/notes/dqs_delay_line-extracted-settle.md`). So on the drawn wiring the rising edge still carries part of the old fine code at the timed edge. The cause, for example the unit lines' extracted load and their coupling to the fine nodes, has not been traced. Allowing more than 1 ps between settled edges would ease a gate, so it was not done.
+
+## At ss and ff
+
+The lane bench at ss on the same extracted line (`signoff sim signoff/newel.toml lane --corner ss` on f062c45) ran through and met every row it feeds except `lane_td` (1775.8 ps, the code-0 path of `newel:spec:lane_td`): pad eye 567.1 mV and 0.811 UI, 0 errors in 128 bits, code read-back 0 bits from the register, selects and unit lines, energy 17.0 pJ/bit, and `lane_extracted` 1. It took 1742 CPU seconds, of which the lane transient 947. At ff the same bench ran through as well (2335 CPU seconds) and met every row it feeds but the stretch row `ami_eye_agreement` (18.4%): pad eye 653.7 mV and 0.919 UI, 0 errors in 136 bits, code read-back 0 bits, Td 1293.6 ps and `lane_extracted` 1.
 
 ## Next
 
-Time codes 63 to 65 at tt on the extracted line edge by edge for ten periods, with the pipeline, retiming and select nodes probed, to find which node is still moving, then return the layout key.
+Time a fine change (codes 7 to 8 and 3 to 4) at tt and ss on the extracted line edge by edge over ten periods, with the unit lines and both fine nodes probed, to find what is still moving at the timed edge, repair it in the schematic and the drawing, rerun the lane and the blocks at every corner on the extracted line, and then return the layout key.
