@@ -378,7 +378,7 @@ repaired with the line's second floorplan, except P4, which stays open, and P5, 
      - serious
      - Take the window from measured runs (top about 1110 ps, at every corner and at tt after a 5% supply move). The byte bench prints each chosen run's start, end and centre in ps. The DQ receive path's delay is budgeted against the 1300 ps row. The fourth attempt on the code-0 path is made against this window.
      - Td rows at every corner; the run edges printed by the byte bench; the code-0 path at tt at 1.71 and 1.89 V.
-     - open: the byte bench prints each chosen run's start, end and centre in ps, and the code-0 path is printed at every corner and by ``make parameters`` for every set. On the schematic with the new wire estimates the path is 1089, 1408.5 and 859 ps at tt, ss and ff and 1185 and 1011 ps at tt at 1.71 and 1.89 V (blocks and ``make parameters`` on 9eafedd, ``doc/notes/dqs_delay_line-code-zero-loads.md``), above the 1110 ps top at ss and at tt 1.71 V; listed under ``newel:spec:lane_td``, ``newel:spec:training_td_*`` and ``supply-move-td``
+     - open: the byte bench prints each chosen run's start, end and centre in ps, and the code-0 path is printed at every corner and by ``make parameters`` for every set. On the schematic with the new wire estimates the path is 1089, 1408.5 and 859 ps at tt, ss and ff and 1185 and 1011 ps at tt at 1.71 and 1.89 V (blocks and ``make parameters`` on 9eafedd, ``doc/notes/dqs_delay_line-code-zero-loads.md``), above the 1110 ps top at ss and at tt 1.71 V; listed under ``newel:spec:lane_td``, ``newel:spec:training_td_*`` and ``supply-move-td``. On the drawn line the path is over the window at tt too, so Td at tt falls one UI late there; the benches simulate the schematic line
    * - P5
      - The delay tables cost about 91 CPU-minutes over three corners, the lane transients 53, the lane's reduced strobe decks 28 and the finger-lost fault 18 (CI run of 4a170a0). Timing only the 38 codes that hold every distinct transition would cost about 560 CPU-seconds a corner against 1772 to 1847 (computed).
      - serious

@@ -12,6 +12,10 @@ Code 64 was the first code of the reduced description's second deck, so its fine
 
 The lane bench at ss on the same extracted line (`signoff sim signoff/newel.toml lane --corner ss` on f062c45) ran through and met every row it feeds except `lane_td` (1775.8 ps, the code-0 path of `newel:spec:lane_td`): pad eye 567.1 mV and 0.811 UI, 0 errors in 128 bits, code read-back 0 bits from the register, selects and unit lines, energy 17.0 pJ/bit, and `lane_extracted` 1. It took 1742 CPU seconds, of which the lane transient 947. At ff the same bench ran through as well (2335 CPU seconds) and met every row it feeds but the stretch row `ami_eye_agreement` (18.4%): pad eye 653.7 mV and 0.919 UI, 0 errors in 136 bits, code read-back 0 bits, Td 1293.6 ps and `lane_extracted` 1.
 
+## Td at tt on the drawn line
+
+The extracted line's code-0 delay is longer than the schematic's, so on the drawn line the code-0 strobe path is over its window at tt as well as at ss: code 0 samples inside the first eye, the training finds no failing code below that run and centres one UI later, and Td at tt misses its row there. The lane at tt on f062c45 stopped in its reduced description, before the training and the transient, so no figure of the project's own runs is given for it. The README, the datasheet and the reasons of `newel:spec:lane_td` and `newel:spec:lane_extracted` say so in words.
+
 ## Next
 
 Time a fine change (codes 7 to 8 and 3 to 4) at tt and ss on the extracted line edge by edge over ten periods, with the unit lines and both fine nodes probed, to find what is still moving at the timed edge, repair it in the schematic and the drawing, rerun the lane and the blocks at every corner on the extracted line, and then return the layout key.
