@@ -69,7 +69,7 @@ The figures in the table come from `signoff sim signoff/newel.toml BENCH --corne
 | Slicer offset before trim, sigma of 30 samples, mV | reported | slicer, schematic | 5.10 |  |  |
 | Logic bench failures, unknown outputs after reset | 0, 0 | logic, model and Icarus | 0, 0 |  |  |
 
-The strobe path was rebuilt for drawn wiring (Delay line, below), and the lane and both trainings centre on the same run at every corner. At tt and ff that run puts Td at 1.28 to 1.30 ns on the schematic line. At ss, and at tt on the drawn line, the code-0 strobe path is past the start of the run centred near 1.29 ns (about 1.38 ns at ss on the schematic), so both trainings and the lane centre one UI later, near 1.78 ns at ss, and the three Td rows fail there; the benches simulate the schematic line, where they fail at ss only, and they stand in `signoff/pending` after three recorded attempts on the insertion delay, whose best form in scratch decks is still 28 ps over at ss. At ss the lane also compares one word fewer (128 bits) because its first whole word arrives a UI later. The rows that the specification gives on the extracted layout (delay step, range and monotonicity, the slow-corner pad eye) are measured here on the schematic, so `dqs_delay_line_extracted` and `lane_extracted` stay open until the benches simulate the drawn line. The model times each bit from the running strobe's crossing and carries the input switch and both slicers on the DQ pad (`doc/notes/model-strobe-duty.md`). The driver and ODT rows are taken at the codes of the block bench's own search; the lane runs on the logic's codes, which differ by one pull-down step at tt and ff because the logic calibrates the pull-down against the pull-up replica through the comparator.
+The strobe path was rebuilt for drawn wiring (Delay line, below), and the lane and both trainings centre on the same run at every corner. At tt and ff that run puts Td at 1.28 to 1.30 ns on the schematic line (lane on e90c994). At ss, and at tt on the drawn line, the code-0 strobe path is past the start of the run centred near 1.29 ns (1378 ps at ss, blocks on e90c994, schematic), so both trainings and the lane centre one UI later, near 1.78 ns at ss (lane on e90c994, schematic), and the three Td rows fail there; the benches simulate the schematic line, where they fail at ss only, and they stand in `signoff/pending` after three recorded attempts on the insertion delay, whose best form in scratch decks is still 28 ps over at ss. At ss the lane also compares one word fewer (128 bits) because its first whole word arrives a UI later. The rows that the specification gives on the extracted layout (delay step, range and monotonicity, the slow-corner pad eye) are measured here on the schematic, so `dqs_delay_line_extracted` and `lane_extracted` stay open until the benches simulate the drawn line. The model times each bit from the running strobe's crossing and carries the input switch and both slicers on the DQ pad (`doc/notes/model-strobe-duty.md`). The driver and ODT rows are taken at the codes of the block bench's own search; the lane runs on the logic's codes, which differ by one pull-down step at tt and ff because the logic calibrates the pull-down against the pull-up replica through the comparator.
 
 The AMI eye at 1e-12 carries the jitter that the receiver returns, while the transistor eye has none, so it is the narrower at tt and ff; at ff it is 17.6% narrower, which misses the stretch row's 15% (`ami-eye-ff` in `signoff/pending`). The row therefore does not measure the model alone. Without jitter the AMI receiver's peak-distortion eye is 0.901, 0.903 and 0.900 UI at tt, ss and ff against 0.880, 0.811 and 0.927 UI of the transistors, 2.4%, 11.4% and 2.9% apart (`ami_peak_distortion_width_ui` of the same lane runs), so at ss the jitter's narrowing happens to cancel a model eye 11% wider than the transistors'. Every row of the blocks bench other than the trainings' equals the one that the run of 9c37eec gave. What moved comes from the logic, whose read latency is now 9 word clocks, because the PRBS7 error flags pass one more register before the sequencer so that the byte meets setup at the slow view (Logic flow, below): the full training takes 3 to 11 word clocks more and the wake-up 17, both trainings now pick code 21 at tt (21 and 20 before), and the lane's code moved from 20 to 21 at tt and from 52 to 53 at ff (its own reduced description), so its Td moved from 1273 to 1284 ps and from 1287 to 1295 ps.
 
@@ -293,7 +293,7 @@ The lane bench ends with one line for every row that it feeds, `row NAME, met on
 | Row | Missed at | Why |
 |---|---|---|
 | `lane_extracted` | every corner | the lane simulates the schematic delay line, because on the extracted line code 64 did not settle at tt |
-| `lane_td` | ss, and tt on the drawn line | the code-0 strobe path is about 1.4 ns at ss on the schematic line, so Td falls one UI later (about 1.78 ns); on the drawn line, which the benches do not simulate, the path is over its window at tt as well, so Td at tt falls one UI late there too |
+| `lane_td` | ss, and tt on the drawn line | the code-0 strobe path is 1408.5 ps at ss (blocks on 9eafedd, schematic), so Td falls one UI later (1773.9 ps in the clean-clone CI run of d766128, schematic); on the drawn line, which the benches do not simulate, the path is over its window at tt as well (a whole-lane simulation of the extracted line at tt, outside the benches), so Td at tt falls one UI late there too |
 | `ami_eye_agreement` | ff | a stretch row, printed and gating nothing: the AMI eye at 1e-12 with jitter is 17.6% narrower than the transistor eye |
 
 `make blocks` ends the same way. There `dqs_delay_line_extracted` is missed at every corner, and `training_td_full` and `training_td_wakeup` at ss, for the same reasons. The blocks and lane benches check before their first simulation that ngspice, make, Verilator, the model command, the byte bench build and the channel deck are there (the lane also that pyibis-ami loads the AMI receiver), and stop with a message that names what is missing.

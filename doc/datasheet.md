@@ -1,6 +1,6 @@
 # NEWEL DQ/DQS data slice
 
-NEWEL is the data slice of a DDR4-style memory-controller PHY on SKY130. It carries one byte of eight DQ pins and one differential DQS at 2 Gb/s per pin, from a 1.8 V supply (±5%) over −40 to 125 °C. The transmit side is an 8:1 latch-mux serializer and a 34 Ω pseudo-open-drain (POD) driver for each pin, calibrated by ZQ. The receive side terminates each pin in 48 Ω to VDDQ, compares it with a Vref from a resistor ladder, and samples it in two StrongARM slicers, one on each edge of the delayed strobe. The strobe passes a receiver, a delay line of 16 coarse taps with 8 fine steps, and a buffer tree to the eight slicer pairs of the byte, so it reaches the slicers about 1.3 ns (Td) after its pad on the schematic line at tt and ff; on the drawn line the training centres one UI later at tt, as it does at ss. The byte logic trains every code by itself, from reset in a full training and after a supply or temperature move in a short wake-up.
+NEWEL is the data slice of a DDR4-style memory-controller PHY on SKY130. It carries one byte of eight DQ pins and one differential DQS at 2 Gb/s per pin, from a 1.8 V supply (±5%) over −40 to 125 °C. The transmit side is an 8:1 latch-mux serializer and a 34 Ω pseudo-open-drain (POD) driver for each pin, calibrated by ZQ. The receive side terminates each pin in 48 Ω to VDDQ, compares it with a Vref from a resistor ladder, and samples it in two StrongARM slicers, one on each edge of the delayed strobe. The strobe passes a receiver, a delay line of 16 coarse taps with 8 fine steps, and a buffer tree to the eight slicer pairs of the byte, so it reaches the slicers about 1.3 ns (Td) after its pad on the schematic line at tt and ff (1284 and 1295 ps, lane on e90c994, schematic); on the drawn line the training centres one UI later at tt, as it does at ss. The byte logic trains every code by itself, from reset in a full training and after a supply or temperature move in a short wake-up.
 
 The slice is delivered as transistor-level SPICE blocks, synthesisable SystemVerilog for the byte, a C++ behavioural model of the lane, an IBIS file of the pads, and an AMI receiver built from the model. This guide gives what you need to place the slice in a controller and to simulate it on a board. It is not signed off: rows of the specification are still open, and they are listed under Open items.
 
@@ -92,7 +92,7 @@ After reset, write CONTROL.start and wait for STATUS.done or STATUS.error. A ful
 
 A training ends in error, with STATUS naming the state, when a code ends at either end of its range, no passing run is found, the framing fails or a state outlasts TIMEOUT. STATUS.valid is set only by a full training without error. A ZQ code outside 10 to 57 sets the ZQ warning but does not end the training, because the calibration still holds the resistances (a 480 Ω reference, for example, trains valid at codes 9, 8 and 9 on the typical model).
 
-Write CONTROL.wake after a supply or temperature move. The wake-up keeps the ZQ, trim and Vref codes and finds the strobe code again: it samples two fine codes of every coarse tap, takes the earliest whole run no longer than about one UI, bisects both edges, moves the code one tap at a time, and re-phases and re-frames. A wake-up without a valid full training ends at once in error and changes no code. Because the ZQ codes are kept, the driver and the termination follow temperature: a slice calibrated at 25 °C and woken at 125 °C or at −40 °C has its pull-down outside 34 Ω ± 10%. Start a full training after a large temperature move.
+Write CONTROL.wake after a supply or temperature move. The wake-up keeps the ZQ, trim and Vref codes and finds the strobe code again: it samples two fine codes of every coarse tap, takes the earliest whole run no longer than about one UI, bisects both edges, moves the code one tap at a time, and re-phases and re-frames. A wake-up without a valid full training ends at once in error and changes no code. Because the ZQ codes are kept, the driver and the termination follow temperature: a slice calibrated at 25 °C and woken at 125 °C or at −40 °C has its pull-down outside 34 Ω ± 10% (codes calibrated at tt held at those temperatures in schematic simulations outside the benches). Start a full training after a large temperature move.
 
 Every count that the training makes is credited to the code applied 9 word clocks earlier (the read latency, which includes one register on the PRBS7 error flags before the sequencer), and a scanned code is held for 4 word clocks, of which the middle two are counted.
 
@@ -130,7 +130,7 @@ Figures at the three corners of the sign-off: tt is typical process at 1.8 V and
 | Energy per bit with termination and one eighth of the strobe path, pJ | 17.3 | 17.0 | 18.7 | at most 48 at tt | lane |
 | Channel insertion loss at 1 GHz, dB | 4.00 | 4.00 | 4.00 | 3.8 to 4.2 | blocks |
 
-The blocks rows come from `signoff sim signoff/newel.toml blocks --corner CORNER` on commit e90c994, the lane rows from `signoff sim signoff/newel.toml lane --corner CORNER` on the same commit, and the slicer rows from `signoff sim signoff/newel.toml slicer` on commit 9c37eec (30 fixed-seed mismatch samples at tt; the slicer and its decks have not changed since). The resistances are taken at VDDQ/2 at the codes of the bench's own search. The Vref ladder current is read once, after the Vref table's last code, 63, one of the lightest codes; the ladder draws most at the middle codes, over twice as much, near the reset code 21, and that current is not measured by the bench.
+The blocks rows come from `signoff sim signoff/newel.toml blocks --corner CORNER` on commit e90c994, the lane rows from `signoff sim signoff/newel.toml lane --corner CORNER` on the same commit, and the slicer rows from `signoff sim signoff/newel.toml slicer` on commit 9c37eec (30 fixed-seed mismatch samples at tt; the slicer and its decks have not changed since). The resistances are taken at VDDQ/2 at the codes of the bench's own search. The Vref ladder current is read once, after the Vref table's last code, 63, one of the lightest codes; the ladder draws most at the middle codes, over twice as much, near the reset code 21 (a DC sweep of the schematic ladder over every code, outside the benches), and the bench does not measure that current.
 
 The pads as IBIS shows them (`ibis/newel.ibs`, written by `make ibis` from the schematic blocks and committed as fe58fae):
 
@@ -236,7 +236,7 @@ The rows below are not met, or not built, and stand in `signoff/pending` with th
 | Item | Figure today | Source |
 |---|---|---|
 | Rows on the extracted layout (delay step, range and monotonicity, slow-corner pad eye) | measured on the schematic, above; on the extracted line the lane's reduced description stopped at tt (code 64 not settled by 1.17 ps against 1) | blocks and lane, schematic; lane on f062c45, extracted |
-| Td at ss, and at tt on the drawn line, in the lane and at both trainings' codes | at ss 1778 ps in the lane, 1788 ps at both trainings' codes, against 750 to 1300; the code-0 path is 1378 ps against 1110. On the drawn line the code-0 path is over its window at tt as well, so Td at tt falls one UI late there | lane and blocks, schematic and model; the benches do not simulate the drawn line |
+| Td at ss, and at tt on the drawn line, in the lane and at both trainings' codes | at ss 1778 ps in the lane, 1788 ps at both trainings' codes, against 750 to 1300; the code-0 path is 1378 ps against 1110. On the drawn line the code-0 path is over its window at tt as well, so Td at tt falls one UI late there | lane and blocks on e90c994, schematic and model; the drawn line at tt: a whole-lane simulation of the extracted line, outside the benches, which do not simulate the drawn line |
 | Td after supply and temperature moves | 1804 ps from tt 1.8 V to 1.71 V, 1307 ps to 1.89 V, 1795 ps from ss to 1.89 V and 1791 ps from −40 to 125 °C at tt (1299 ps from ff to 1.71 V is inside) | byte bench on e90c994, model |
 | AMI eye against the transistors at ff (stretch) | 17.6% against 15% | lane, AMI receiver on the model |
 | Receive-pad load | 78 fF, and 549 fF behind 32 Ω at tt | blocks, schematic |

@@ -14,7 +14,7 @@ The lane bench at ss on the same extracted line (`signoff sim signoff/newel.toml
 
 ## Td at tt on the drawn line
 
-The extracted line's code-0 delay is longer than the schematic's, so on the drawn line the code-0 strobe path is over its window at tt as well as at ss: code 0 samples inside the first eye, the training finds no failing code below that run and centres one UI later, and Td at tt misses its row there. The lane at tt on f062c45 stopped in its reduced description, before the training and the transient, so no figure of the project's own runs is given for it. The README, the datasheet and the reasons of `newel:spec:lane_td` and `newel:spec:lane_extracted` say so in words.
+The extracted line's code-0 delay is longer than the schematic's, so on the drawn line the code-0 strobe path is over its window at tt as well as at ss: code 0 samples inside the first eye, the training finds no failing code below that run and centres one UI later, and Td at tt misses its row there. The lane at tt on f062c45 stopped in its reduced description, before the training and the transient, so no figure of the project's own runs is given for it; the finding comes from a whole-lane simulation of the extracted line at tt (capacitance only, receiver, tree and dummy pair loads, PRBS7 with the aggressor) made outside the benches. The README, the datasheet and the reasons of `newel:spec:lane_td` and `newel:spec:lane_extracted` say so in words.
 
 ## Next
 
